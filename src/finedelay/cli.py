@@ -1,0 +1,75 @@
+"""finedelay's command line: `finedelay build [CELL ...]` writes each cell's GDS and LEF.
+
+Every failure is one line on stderr and exit status 1; views are written through a
+temporary file and a rename, so a failed run leaves no half-written view.
+"""
+import argparse
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import assemble, kit, lef, recipe
+from .errors import FinedelayError
+
+
+def library_cells(root):
+    """Every cell that has a recipe under cells/, in name order."""
+    return sorted(p.stem for p in (Path(root) / "cells").glob("*.toml"))
+
+
+def write_gds_atomic(layout, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=".tmp.gds", dir=path.parent)
+    os.close(handle)
+    try:
+        layout.write(temporary)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+
+
+def build(cells, root, out, kit_name):
+    kit.root(kit_name)
+    root, out = Path(root), Path(out)
+    known = library_cells(root)
+    for cell in cells or known:
+        if cell not in known:
+            raise FinedelayError(f"unknown cell '{cell}': no cells/{cell}.toml")
+        schematic = root / "cells" / f"{cell}.spice"
+        recipe_path = root / "cells" / f"{cell}.toml"
+        if not schematic.is_file():
+            raise FinedelayError(f"missing schematic {schematic}")
+        layout, info = assemble.build_layout(cell, schematic, recipe_path)
+        rec = recipe.read(recipe_path)
+        lef.write(layout, cell, rec.lef_pins(), out / "lef" / f"{cell}.lef",
+                  f"finedelay build {cell}")
+        write_gds_atomic(layout, out / "gds" / f"{cell}.gds")
+        print(f"{cell}: {info['sites']} sites ({info['width']:.2f} um wide), "
+              f"{out / 'gds' / (cell + '.gds')}, {out / 'lef' / (cell + '.lef')}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="finedelay", description=__doc__.splitlines()[0])
+    sub = parser.add_subparsers(dest="command", required=True)
+    p_build = sub.add_parser("build", help="write build/gds/CELL.gds and build/lef/CELL.lef")
+    p_build.add_argument("cells", nargs="*", help="cells to build (default: every recipe)")
+    p_build.add_argument("--root", default=".", help="project folder holding cells/")
+    p_build.add_argument("--out", default="build", help="folder for the views")
+    p_build.add_argument("--kit", default=kit.KIT_NAME, help="process kit (only ihp-sg13g2)")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "build":
+            build(args.cells, args.root, args.out, args.kit)
+    except FinedelayError as error:
+        print(f"finedelay: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+"""A cell's recipe, cells/NAME.toml: function, pins and the device order (architecture §3).
+
+In this release the column order is fixed in the recipe; CP-SAT will choose it later.
+"""
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import FinedelayError
+
+DIRECTIONS = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
+              "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
+
+
+@dataclass
+class Recipe:
+    cell: str
+    function: str
+    pins: dict                      # pin name -> 'input' | 'output' | 'power' | 'ground'
+    nmos: list                      # device names, left to right
+    pmos: list
+    footprint: str = ""
+    notes: dict = field(default_factory=dict)
+
+    def lef_pins(self):
+        return {name: DIRECTIONS[kind] for name, kind in self.pins.items()}
+
+    def supply(self, kind):
+        """The pin that is the row's power ('power') or ground ('ground') rail."""
+        names = [n for n, k in self.pins.items() if k == kind]
+        if len(names) != 1:
+            raise FinedelayError(f"{self.cell}: recipe needs exactly one {kind} pin")
+        return names[0]
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FinedelayError(f"missing recipe {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FinedelayError(f"{path}: {error}") from None
+    try:
+        recipe = Recipe(cell=data["cell"], function=data["function"], pins=dict(data["pins"]),
+                        nmos=list(data["order"]["nmos"]), pmos=list(data["order"]["pmos"]),
+                        footprint=data.get("footprint", ""), notes=data.get("notes", {}))
+    except (KeyError, TypeError) as error:
+        raise FinedelayError(f"{path}: missing or wrong recipe entry {error}") from None
+    if recipe.cell != path.stem:
+        raise FinedelayError(f"{path}: recipe names cell '{recipe.cell}', not '{path.stem}'")
+    for name, kind in recipe.pins.items():
+        if kind not in DIRECTIONS:
+            raise FinedelayError(f"{path}: pin {name} has unknown kind '{kind}'")
+    if len(recipe.nmos) != len(recipe.pmos):
+        raise FinedelayError(f"{path}: order.nmos and order.pmos differ in length")
+    return recipe
