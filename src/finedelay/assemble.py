@@ -122,6 +122,7 @@ class Assembly:
     def levels(self):
         """y of the two contact levels in the gap between the bands (um)."""
         size = rules.value("Cnt_a")
+        # A contact strip's Metal1 ends this far past its Activ edge (negative: inside).
         strip_overhang = rules.value("M1_c1") - rules.value("Cnt_c")
         nmos_top = self.nmos_y0 + self.wn
         pmos_bottom = self.pmos_y1 - self.wp
@@ -129,7 +130,7 @@ class Assembly:
                                 nmos_top + strip_overhang + rules.value("M1_b")))
         high = rules.snap(low + size + rules.value("M1_b"))
         top_needed = max(high + size + rules.value("Cnt_e"),
-                         high + size + rules.value("M1_b") - strip_overhang)
+                         high + size + rules.value("M1_b") + strip_overhang)
         if top_needed > pmos_bottom + 1e-9:
             raise FinedelayError(f"{self.rec.cell}: W n + W p leaves no room for two contact "
                                  f"levels between the bands (needs {top_needed:.3f} um, "
@@ -374,11 +375,11 @@ def draw(a, x0, p, shapes):
         _, pad = draw_poly_contact(shapes, cx, yc)
         if level == "high":
             # Grow the input pad up to cover a pin grid point, clear of the PMOS strips.
-            ceiling = a.pmos_y1 - a.wp + (endcap - rules.value("Cnt_c")) - space
+            ceiling = a.pmos_y1 - a.wp - (endcap - rules.value("Cnt_c")) - space
             box = shapes.box("Metal1", pad.left, pad.bottom, pad.right,
                              _pin_top(pad.bottom, pad.top, ceiling, t))
             pin_shapes.setdefault(net, []).append(box)
-    ceiling = a.pmos_y1 - a.wp + (endcap - rules.value("Cnt_c")) - space
+    ceiling = a.pmos_y1 - a.wp - (endcap - rules.value("Cnt_c")) - space
     for stub in p["stubs"]:
         box = shapes.box("Metal1", stub.x0, a.high, stub.x1,
                          _pin_top(a.high, a.high + size, ceiling, t))
