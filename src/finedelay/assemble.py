@@ -27,10 +27,11 @@ STUB_HALF = 0.1   # a pin reaches this far past its grid point, for a Via1 (V1.a
 
 @dataclass
 class Placed:
-    """A terminal or gate group's Metal1 in x, um."""
+    """A terminal or gate group's Metal1 in x, um; index is the terminal's, for straps."""
     net: str
     x0: float
     x1: float
+    index: int = -1
 
 
 def orient(devices, cell):
@@ -75,9 +76,10 @@ def columns_from(rec, subckt):
     listed = rec.nmos + rec.pmos
     missing = sorted(set(by_name) - set(listed))
     unknown = sorted(set(listed) - set(by_name))
-    if missing or unknown or len(set(listed)) != len(listed):
+    twice = sorted({n for n in listed if listed.count(n) > 1})
+    if missing or unknown or twice:
         raise FinedelayError(f"{rec.cell}: order must list each device once "
-                             f"(missing {missing}, unknown {unknown})")
+                             f"(missing {missing}, unknown {unknown}, twice {twice})")
     nmos = [by_name[n] for n in rec.nmos]
     pmos = [by_name[n] for n in rec.pmos]
     for n, p in zip(nmos, pmos):
@@ -188,13 +190,13 @@ def plan(a, x0):
             if net in (a.vss, a.vdd):
                 if (row == "n") != (net == a.vss):
                     raise FinedelayError(f"{a.rec.cell}: {net} on the wrong row's terminal")
-                rails.append((row, x))
+                rails.append((row, i, x))
         inner = {n_net, p_net} - {a.vss, a.vdd}
         if inner:
             if n_net != p_net:
                 raise FinedelayError(f"{a.rec.cell}: nets {sorted(inner)} need Metal1 tracks "
                                      "between columns; the z3 placer is not built yet")
-            straps.append(Placed(n_net, x - half, x + half))
+            straps.append(Placed(n_net, x - half, x + half, i))
     strap_nets = {s.net for s in straps}
     for net in {a.sides[r][i][k] for r in "np" for i in range(len(a.nmos)) for k in (0, 1)}:
         if net in (a.vss, a.vdd):
@@ -295,7 +297,7 @@ def choose_x0(a):
         x0 = rules.snap(lo + k * rules.GRID)
         try:
             result, misses = plan(a, x0)
-        except FinedelayError:
+        except (FinedelayError, ValueError):
             if k == steps and best is None:
                 raise
             continue
@@ -317,14 +319,19 @@ def build_layout(cell_name, schematic, recipe_path):
         raise FinedelayError(f"{cell_name}: recipe pins {sorted(rec.pins)} differ from the "
                              f"schematic's ports {sorted(subckt.ports)}")
     t = row_template.load()
-    a = Assembly(rec, subckt, t)
-    x0, p, misses = choose_x0(a)
-    if misses:
-        raise FinedelayError(f"{cell_name}: pins {sorted(set(misses))} cover no template grid point")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(cell_name)
-    draw(a, x0, p, Shapes(layout, cell))
+    try:
+        a = Assembly(rec, subckt, t)
+        x0, p, misses = choose_x0(a)
+        if misses:
+            raise FinedelayError(f"{cell_name}: pins {sorted(set(misses))} cover no template "
+                                 "grid point")
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(cell_name)
+        draw(a, x0, p, Shapes(layout, cell))
+    except ValueError as error:
+        # A primitive refused its parameters (W under a contact, L under Gat.a, ...).
+        raise FinedelayError(f"{cell_name}: {error}") from None
     return layout, {"width": a.width, "sites": a.sites, "x0": x0}
 
 
@@ -352,8 +359,7 @@ def draw(a, x0, p, shapes):
     for gx0, gx1 in p["gates"]:
         shapes.box("GatPoly", gx0, a.nmos_y0 + a.wn, gx1, a.pmos_y1 - a.wp)
     # Supply straps to the rails.
-    for row, x in p["rails"]:
-        idx = p["terminals"].index(x)
+    for row, idx, x in p["rails"]:
         strip = (n if row == "n" else pm).metal[idx]
         if row == "n":
             shapes.box("Metal1", x - half, rails["VSS"].top, x + half, strip.top)
@@ -362,8 +368,7 @@ def draw(a, x0, p, shapes):
     pin_shapes = {"VSS": [rails["VSS"]], "VDD": [rails["VDD"]]}
     # Vertical straps through the gap.
     for s in p["straps"]:
-        idx = p["terminals"].index(rules.snap(s.x0 + half))
-        box = shapes.box("Metal1", s.x0, n.metal[idx].bottom, s.x1, pm.metal[idx].top)
+        box = shapes.box("Metal1", s.x0, n.metal[s.index].bottom, s.x1, pm.metal[s.index].top)
         pin_shapes.setdefault(s.net, []).append(box)
     # Gate groups: poly bar at the contact level, poly contact, Metal1 pad or track.
     level_y = {"low": a.low, "high": a.high}

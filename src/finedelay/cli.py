@@ -10,7 +10,16 @@ import tempfile
 from pathlib import Path
 
 from . import assemble, kit, lef, recipe
+from .atomic import write_text_atomic
 from .errors import FinedelayError
+
+
+class _Parser(argparse.ArgumentParser):
+    """Bad arguments are bad input too: one line and exit 1, like every other failure."""
+
+    def error(self, message):
+        print(f"finedelay: error: {message}", file=sys.stderr)
+        sys.exit(1)
 
 
 def library_cells(root):
@@ -20,23 +29,30 @@ def library_cells(root):
 
 def write_gds_atomic(layout, path):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=".tmp.gds", dir=path.parent)
-    os.close(handle)
+    temporary = None
     try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=".tmp.gds",
+                                             dir=path.parent)
+        os.close(handle)
         layout.write(temporary)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
-    except BaseException:
-        if os.path.exists(temporary):
+    except (OSError, RuntimeError) as error:
+        raise FinedelayError(f"cannot write {path}: {error}") from None
+    finally:
+        if temporary and os.path.exists(temporary):
             os.unlink(temporary)
-        raise
 
 
 def build(cells, root, out, kit_name):
     kit.root(kit_name)
     root, out = Path(root), Path(out)
+    if not (root / "cells").is_dir():
+        raise FinedelayError(f"no cells/ folder under {root}")
     known = library_cells(root)
+    if not known:
+        raise FinedelayError(f"no cell recipe in {root / 'cells'}")
     for cell in cells or known:
         if cell not in known:
             raise FinedelayError(f"unknown cell '{cell}': no cells/{cell}.toml")
@@ -46,15 +62,17 @@ def build(cells, root, out, kit_name):
             raise FinedelayError(f"missing schematic {schematic}")
         layout, info = assemble.build_layout(cell, schematic, recipe_path)
         rec = recipe.read(recipe_path)
-        lef.write(layout, cell, rec.lef_pins(), out / "lef" / f"{cell}.lef",
-                  f"finedelay build {cell}")
+        # The LEF is made before either view is written, so a cell whose LEF cannot be made
+        # leaves no GDS either.
+        lef_text = lef.render(layout, cell, rec.lef_pins(), f"finedelay build {cell}")
         write_gds_atomic(layout, out / "gds" / f"{cell}.gds")
+        write_text_atomic(out / "lef" / f"{cell}.lef", lef_text)
         print(f"{cell}: {info['sites']} sites ({info['width']:.2f} um wide), "
               f"{out / 'gds' / (cell + '.gds')}, {out / 'lef' / (cell + '.lef')}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="finedelay", description=__doc__.splitlines()[0])
+    parser = _Parser(prog="finedelay", description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="command", required=True)
     p_build = sub.add_parser("build", help="write build/gds/CELL.gds and build/lef/CELL.lef")
     p_build.add_argument("cells", nargs="*", help="cells to build (default: every recipe)")

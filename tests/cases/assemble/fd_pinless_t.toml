@@ -1,0 +1,12 @@
+# Port X of the schematic has no pin here.
+cell = "fd_pinless_t"
+function = "!A"
+
+[pins]
+A = "input"
+VDD = "power"
+VSS = "ground"
+
+[order]
+nmos = ["XN1"]
+pmos = ["XP1"]

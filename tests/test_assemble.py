@@ -1,0 +1,341 @@
+"""The assembler (finedelay architecture §7, §16 step 1): fd_dly2_1 drawn from its recipe and
+schematic, read back from the layout; and the refusals, each one FinedelayError line, on the
+small cells in tests/cases/assemble/. Lengths are um."""
+import re
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from finedelay import assemble, layers, netlist, recipe, rules
+from finedelay import template as row_template
+from finedelay.errors import FinedelayError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+CASES = Path(__file__).parent / "cases" / "assemble"
+DBU = 0.001
+
+
+def case(name):
+    return name, CASES / f"{name}.spice", CASES / f"{name}.toml"
+
+
+def refusal(name, spice=None, toml=None):
+    """The one-line message of a case that must fail."""
+    cell, default_spice, default_toml = case(name)
+    with pytest.raises(FinedelayError) as caught:
+        assemble.build_layout(cell, spice or default_spice, toml or default_toml)
+    message = str(caught.value)
+    assert message and "\n" not in message
+    return message
+
+
+def sized_copy(tmp_path, name, wn=None, wp=None, l=None, source=None):
+    """A copy of a case (or of cells/fd_dly2_1) with every nmos W, pmos W or L replaced."""
+    spice = (source or CASES) / f"{name}.spice"
+    lines = []
+    for line in spice.read_text().splitlines():
+        if wn is not None and "sg13_lv_nmos" in line:
+            line = re.sub(r"\bw=\S+", f"w={wn}u", line)
+        if wp is not None and "sg13_lv_pmos" in line:
+            line = re.sub(r"\bw=\S+", f"w={wp}u", line)
+        if l is not None:
+            line = re.sub(r"\bl=\S+", f"l={l}u", line)
+        lines.append(line)
+    (tmp_path / f"{name}.spice").write_text("\n".join(lines) + "\n")
+    shutil.copy((source or CASES) / f"{name}.toml", tmp_path / f"{name}.toml")
+    return name, tmp_path / f"{name}.spice", tmp_path / f"{name}.toml"
+
+
+def assembly(cell, spice, toml):
+    """The assembler's checks of sizes without drawing (Assembly runs them in __init__)."""
+    return assemble.Assembly(recipe.read(toml), netlist.read(spice), row_template.load())
+
+
+# ---------------------------------------------------------------- fd_dly2_1, read back
+
+@pytest.fixture(scope="module")
+def dly2():
+    layout, info = assemble.build_layout("fd_dly2_1", CELLS / "fd_dly2_1.spice",
+                                         CELLS / "fd_dly2_1.toml")
+    return layout, layout.cell("fd_dly2_1"), info
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*layers.gds(name))
+    assert index is not None, f"no {name} layer in the layout"
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def labels(layout, cell):
+    """Label text -> (x, y) in dbu; each label once."""
+    index = layout.find_layer(*layers.gds("Metal1.text"))
+    out = {}
+    for shape in cell.shapes(index).each():
+        assert shape.is_text()
+        assert shape.text.string not in out, f"label {shape.text.string} twice"
+        out[shape.text.string] = (shape.text.x, shape.text.y)
+    return out
+
+
+def um(value_dbu):
+    return round(value_dbu * DBU, 3)
+
+
+def test_dly2_width_is_whole_sites_and_boundary_is_the_row(dly2):
+    layout, cell, info = dly2
+    t = row_template.load()
+    width = info["width"]
+    assert width / t.row.site == pytest.approx(round(width / t.row.site), abs=1e-9)
+    assert info["sites"] == round(width / t.row.site) and info["sites"] >= 1
+    boundary = list(region(layout, cell, "prBoundary").each())
+    assert len(boundary) == 1 and boundary[0].is_box()
+    box = boundary[0].bbox()
+    assert (um(box.left), um(box.bottom), um(box.right), um(box.top)) == (0, 0, width, 3.78)
+
+
+@pytest.mark.parametrize("pin", ["A", "X"])
+def test_dly2_signal_label_on_a_grid_point_of_its_pin_metal(dly2, pin):
+    layout, cell, _ = dly2
+    x, y = labels(layout, cell)[pin]
+    point = db.Point(x, y)
+    pins = [p.bbox() for p in region(layout, cell, "Metal1.pin").each() if p.is_box()
+            and p.bbox().contains(point)]
+    assert pins, f"label {pin} is on no Metal1.pin box"
+    on_grid = [b for b in pins if (um(x), um(y)) in row_template.pin_grid_points(
+        (um(b.left), um(b.bottom), um(b.right), um(b.top)))]
+    assert on_grid, f"label {pin} at ({um(x)}, {um(y)}) is not a pin grid point"
+    metal = region(layout, cell, "Metal1").merged()
+    assert not metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+
+
+def test_dly2_supply_labels_on_their_rails(dly2):
+    layout, cell, info = dly2
+    t = row_template.load()
+    found = labels(layout, cell)
+    metal = region(layout, cell, "Metal1").merged()
+    for net, rail_y in (("VSS", t.rails.vss_y), ("VDD", t.rails.vdd_y)):
+        x, y = found[net]
+        rail = db.Box(0, int(round((rail_y - t.rails.width / 2) / DBU)),
+                      int(round(info["width"] / DBU)), int(round((rail_y + t.rails.width / 2) / DBU)))
+        assert rail.contains(db.Point(x, y)), f"{net} label is off its rail"
+        assert (db.Region(rail) - metal).is_empty(), f"{net} rail is not all Metal1"
+
+
+def test_dly2_pins_are_on_four_separate_pieces_of_metal(dly2):
+    layout, cell, _ = dly2
+    metal = list(region(layout, cell, "Metal1").merged().each())
+    pieces = {}
+    for net, (x, y) in labels(layout, cell).items():
+        under = [i for i, polygon in enumerate(metal) if polygon.inside(db.Point(x, y))]
+        assert len(under) == 1, f"label {net} is on {len(under)} pieces of Metal1"
+        pieces[net] = under[0]
+    assert sorted(pieces) == ["A", "VDD", "VSS", "X"]
+    assert len(set(pieces.values())) == 4, f"pins share metal (a short): {pieces}"
+
+
+def test_dly2_has_twelve_gates_of_the_schematics_l_and_w(dly2):
+    layout, cell, _ = dly2
+    t = row_template.load()
+    devices = netlist.read(CELLS / "fd_dly2_1.spice").devices
+    gates = (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")).merged()
+    found = []
+    for polygon in gates.each():
+        assert polygon.is_box(), f"gate {polygon} is not a box"
+        box = polygon.bbox()
+        band = "n" if box.top * DBU <= t.bands.nmos_y[1] + 1e-9 else "p"
+        found.append((band, um(box.width()), um(box.height())))
+    wanted = [("n" if d.model == "sg13_lv_nmos" else "p", round(d.l, 3), round(d.w, 3))
+              for d in devices]
+    assert len(found) == 12
+    assert sorted(found) == sorted(wanted)
+
+
+# ---------------------------------------------------------------- order and columns
+
+def test_order_that_needs_a_diffusion_break_fails():
+    message = refusal("fd_break_t")
+    assert "diffusion break" in message and "XN1C" in message
+
+
+def test_device_missing_from_the_order_fails():
+    message = refusal("fd_missing_t")
+    assert "XN1C" in message and "XP1C" in message
+
+
+def test_device_listed_twice_in_the_order_fails():
+    refusal("fd_twice_t")
+
+
+def test_device_listed_twice_is_named():
+    message = refusal("fd_twice_t")
+    assert "XN1C" in message
+
+
+def test_device_not_in_the_schematic_fails():
+    message = refusal("fd_unknown_t")
+    assert "XN1D" in message
+
+
+def test_column_whose_gates_differ_fails():
+    message = refusal("fd_gates_t")
+    assert "XN1/XP2" in message and "gate" in message
+
+
+def test_column_whose_lengths_differ_fails():
+    message = refusal("fd_lengths_t")
+    assert "XN1/XP1" in message and "L" in message
+
+
+# ---------------------------------------------------------------- recipe against schematic
+
+@pytest.mark.parametrize("name", ["fd_pins_t", "fd_pinless_t"])
+def test_recipe_pins_that_differ_from_the_ports_fail(name):
+    message = refusal(name)
+    assert "pins" in message and "ports" in message and "X" in message
+
+
+def test_recipe_whose_cell_differs_from_its_file_fails():
+    message = refusal("fd_misnamed_t")
+    assert "fd_misnamed_t.toml" in message and "fd_stk2_t" in message
+
+
+def test_garbled_recipe_fails_naming_the_file():
+    message = refusal("fd_garbled_t")
+    assert "fd_garbled_t.toml" in message and "line 6" in message
+
+
+def test_missing_recipe_fails(tmp_path):
+    message = refusal("fd_stk2_t", toml=tmp_path / "fd_stk2_t.toml")
+    assert "missing recipe" in message and "fd_stk2_t.toml" in message
+
+
+def test_subckt_named_other_than_the_cell_fails():
+    with pytest.raises(FinedelayError, match="fd_stk2_t"):
+        assemble.build_layout("fd_other_t", CASES / "fd_stk2_t.spice", CASES / "fd_stk2_t.toml")
+
+
+# ---------------------------------------------------------------- W against the bands
+
+NMOS_BAND = 0.74   # template bands.nmos_y, 0.59 to 1.33 um
+PMOS_BAND = 1.12   # template bands.pmos_y, 2.075 to 3.195 um
+
+
+def test_band_heights_are_the_templates():
+    t = row_template.load()
+    assert round(t.bands.nmos_y[1] - t.bands.nmos_y[0], 3) == NMOS_BAND
+    assert round(t.bands.pmos_y[1] - t.bands.pmos_y[0], 3) == PMOS_BAND
+
+
+def test_nmos_w_of_the_band_passes(tmp_path):
+    a = assembly(*sized_copy(tmp_path, "fd_stk2_t", wn=NMOS_BAND))
+    assert a.wn == NMOS_BAND
+
+
+def test_nmos_w_just_past_the_band_fails(tmp_path):
+    cell, spice, toml = sized_copy(tmp_path, "fd_stk2_t", wn=0.745)
+    with pytest.raises(FinedelayError, match="nmos W 0.745 um exceeds the NMOS band"):
+        assemble.build_layout(cell, spice, toml)
+
+
+def test_pmos_w_of_the_band_passes(tmp_path):
+    a = assembly(*sized_copy(tmp_path, "fd_stk2_t", wp=PMOS_BAND))
+    assert a.wp == PMOS_BAND
+
+
+def test_pmos_w_just_past_the_band_fails(tmp_path):
+    cell, spice, toml = sized_copy(tmp_path, "fd_stk2_t", wp=1.125)
+    with pytest.raises(FinedelayError, match="pmos W 1.125 um exceeds the PMOS band"):
+        assemble.build_layout(cell, spice, toml)
+
+
+# The two contact levels between the bands, from Assembly.levels: the low contact sits
+# M1.b above the NMOS strip (which ends M1.c1 - Cnt.c = -0.02 um past the Activ) or
+# Cnt.e above the Activ; the high contact Cnt.a + M1.b above it; the PMOS Activ must then
+# be Cnt.a + Cnt.e above the high contact, and its strip (again -0.02 um past the Activ)
+# Cnt.a + M1.b above it.
+def level_limit():
+    """Greatest W n + W p (um) for which both contact levels fit, from the rules."""
+    t = row_template.load()
+    value = rules.value
+    overhang = value("M1_c1") - value("Cnt_c")
+    low = rules.snap_up(max(value("Cnt_e"), overhang + value("M1_b")))
+    high = low + value("Cnt_a") + value("M1_b")
+    above = max(value("Cnt_a") + value("Cnt_e"), value("Cnt_a") + value("M1_b") + overhang)
+    return round(t.bands.pmos_y[1] - t.bands.nmos_y[0] - high - above, 3)
+
+
+def test_level_limit_with_the_kits_rules():
+    # 3.195 - 0.59 - (0.16 + 0.34) - 0.32 um
+    assert level_limit() == 1.785
+
+
+# Both splits of the sum, the larger W on either side; each W stays inside its band.
+SPLITS = [(0.7, None), (None, 1.12)]
+
+
+def split(total, fixed):
+    wn, wp = fixed
+    return (round(total - wp, 3), wp) if wn is None else (wn, round(total - wn, 3))
+
+
+@pytest.mark.parametrize("fixed", SPLITS)
+def test_w_sum_just_inside_the_level_limit_passes(tmp_path, fixed):
+    wn, wp = split(level_limit(), fixed)
+    a = assembly(*sized_copy(tmp_path, "fd_stk2_t", wn=wn, wp=wp))
+    assert a.high > a.low
+
+
+@pytest.mark.parametrize("fixed", SPLITS)
+def test_w_sum_just_past_the_level_limit_fails(tmp_path, fixed):
+    wn, wp = split(round(level_limit() + 0.005, 3), fixed)
+    cell, spice, toml = sized_copy(tmp_path, "fd_stk2_t", wn=wn, wp=wp)
+    with pytest.raises(FinedelayError, match="no room for two contact levels"):
+        assemble.build_layout(cell, spice, toml)
+
+
+@pytest.fixture
+def larger_cnt_e(monkeypatch):
+    """Cnt.e raised to 0.25 um, so the Cnt.e terms, not the M1.b terms, set both levels."""
+    kit_value = rules.value
+    monkeypatch.setattr(rules, "value", lambda name: 0.25 if name == "Cnt_e" else kit_value(name))
+
+
+def test_level_limit_when_cnt_e_sets_it(larger_cnt_e):
+    # 3.195 - 0.59 - (0.25 + 0.34) - 0.41 um
+    assert level_limit() == 1.605
+
+
+@pytest.mark.parametrize("fixed", SPLITS)
+def test_w_sum_at_the_limit_set_by_cnt_e_passes(tmp_path, larger_cnt_e, fixed):
+    wn, wp = split(level_limit(), fixed)
+    a = assembly(*sized_copy(tmp_path, "fd_stk2_t", wn=wn, wp=wp))
+    assert round(a.pmos_y1 - a.wp - (a.high + 0.16 + 0.25), 3) >= 0
+
+
+@pytest.mark.parametrize("fixed", SPLITS)
+def test_w_sum_past_the_limit_set_by_cnt_e_fails(tmp_path, larger_cnt_e, fixed):
+    wn, wp = split(round(level_limit() + 0.005, 3), fixed)
+    with pytest.raises(FinedelayError, match="no room for two contact levels"):
+        assembly(*sized_copy(tmp_path, "fd_stk2_t", wn=wn, wp=wp))
+
+
+# ---------------------------------------------------------------- what the assembler cannot draw
+
+def test_two_high_stack_inverter_builds():
+    layout, info = assemble.build_layout(*case("fd_stk2_t"))
+    assert layout.cell("fd_stk2_t") is not None and info["sites"] >= 1
+
+
+def test_w_too_narrow_for_a_contact_fails_with_one_line(tmp_path):
+    cell, spice, toml = sized_copy(tmp_path, "fd_dly2_1", wn=0.25, source=CELLS)
+    with pytest.raises(FinedelayError, match="0.25"):
+        assemble.build_layout(cell, spice, toml)
+
+
+def test_l_under_gat_a_fails_with_one_line(tmp_path):
+    cell, spice, toml = sized_copy(tmp_path, "fd_dly2_1", l=0.12, source=CELLS)
+    with pytest.raises(FinedelayError, match="0.12"):
+        assemble.build_layout(cell, spice, toml)

@@ -1,0 +1,205 @@
+"""The primitives of finedelay architecture §7: MOS string, contact row, rail, and the
+KLayout PCell library 'finedelay' that gives the same geometry. Lengths are um; shapes
+are read back from the drawn layout, not from the draw functions' return values."""
+import klayout.db as db
+import pytest
+
+from finedelay import layers, rules
+from finedelay import template as row_template
+from finedelay.errors import FinedelayError
+from finedelay.pcells import library
+from finedelay.pcells.contact_row import contact_count, draw_contact_row
+from finedelay.pcells.mos_string import draw_mos_string, string_length
+from finedelay.pcells.rail import draw_rail
+from finedelay.pcells.shapes import Shapes
+
+DBU = 0.001
+L = 0.13
+
+
+def new_cell(name="t"):
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout, layout.create_cell(name)
+
+
+def region(layout, cell, name):
+    """Every shape of a kit layer in cell and below it, as one Region (dbu)."""
+    index = layout.find_layer(*layers.gds(name))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def boxes_um(layout, cell, name):
+    """Boxes of a kit layer in um, left to right; every shape must be a box."""
+    out = []
+    for polygon in region(layout, cell, name).each():
+        assert polygon.is_box(), f"{name} shape {polygon} is not a box"
+        box = polygon.bbox()
+        out.append((box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU))
+    return sorted(out)
+
+
+def drawn_string(w, gates, joints):
+    layout, cell = new_cell()
+    draw_mos_string(Shapes(layout, cell), 0, 0, w, gates, joints)
+    return layout, cell
+
+
+def gate_centres(layout, cell):
+    return [round((x0 + x1) / 2, 4) for x0, _, x1, _ in boxes_um(layout, cell, "GatPoly")]
+
+
+def cont_columns(layout, cell):
+    """x centres of the contact columns, left to right."""
+    return sorted({round((x0 + x1) / 2, 4) for x0, _, x1, _ in boxes_um(layout, cell, "Cont")})
+
+
+# ---------------------------------------------------------------- MOS string pitch
+
+def test_contacted_joint_gives_the_kits_051_um_pitch():
+    layout, cell = drawn_string(0.42, [L, L], "c")
+    left, right = gate_centres(layout, cell)
+    assert right - left == pytest.approx(0.51, abs=1e-6)
+    # the same pitch from the rules it is made of: L + 2 Cnt.f + Cnt.a
+    assert right - left == pytest.approx(
+        L + 2 * rules.value("Cnt_f") + rules.value("Cnt_a"), abs=1e-6)
+
+
+def test_uncontacted_joint_gives_l_plus_gat_b():
+    layout, cell = drawn_string(0.42, [L, L], "u")
+    left, right = gate_centres(layout, cell)
+    assert right - left == pytest.approx(0.31, abs=1e-6)
+    assert right - left == pytest.approx(L + rules.value("Gat_b"), abs=1e-6)
+
+
+def test_w_joint_is_as_wide_as_c_but_has_no_contact():
+    c_layout, c_cell = drawn_string(0.42, [L, L], "c")
+    w_layout, w_cell = drawn_string(0.42, [L, L], "w")
+    assert gate_centres(w_layout, w_cell) == gate_centres(c_layout, c_cell)
+    assert boxes_um(w_layout, w_cell, "Activ") == boxes_um(c_layout, c_cell, "Activ")
+    # 'c': end, joint, end; 'w': the two ends only, none between the gates
+    assert len(cont_columns(c_layout, c_cell)) == 3
+    columns = cont_columns(w_layout, w_cell)
+    assert len(columns) == 2
+    left, right = gate_centres(w_layout, w_cell)
+    assert not any(left < x < right for x in columns)
+    metal = [(x0 + x1) / 2 for x0, _, x1, _ in boxes_um(w_layout, w_cell, "Metal1")]
+    assert not any(left < x < right for x in metal)
+
+
+@pytest.mark.parametrize("joints", ["", "u", "c", "w", "uu", "cuw", "wcu", "uuccww"])
+def test_string_length_is_the_drawn_activ_length(joints):
+    gates = [L] * (len(joints) + 1)
+    layout, cell = drawn_string(0.42, gates, joints)
+    (x0, _, x1, _), = boxes_um(layout, cell, "Activ")
+    assert string_length(gates, joints) == pytest.approx(x1 - x0, abs=1e-6)
+
+
+def test_string_length_with_unequal_gate_lengths():
+    gates = [0.13, 0.2, 0.15]
+    layout, cell = drawn_string(0.42, gates, "cu")
+    (x0, _, x1, _), = boxes_um(layout, cell, "Activ")
+    assert string_length(gates, "cu") == pytest.approx(x1 - x0, abs=1e-6)
+    widths = [round(b[2] - b[0], 4) for b in boxes_um(layout, cell, "GatPoly")]
+    assert widths == gates
+
+
+def test_string_with_w_too_narrow_for_a_contact_fails():
+    # Cnt.a + 2 Cnt.c = 0.30 um draws; 0.295 um does not
+    layout, cell = new_cell()
+    draw_mos_string(Shapes(layout, cell), 0, 0, 0.30, [L], "")
+    with pytest.raises((ValueError, FinedelayError), match="too narrow"):
+        draw_mos_string(Shapes(layout, cell), 0, 1, 0.295, [L], "")
+
+
+@pytest.mark.parametrize("gates, joints", [([L, L], ""), ([L], "c"), ([L, L], "x"), ([], "")])
+def test_joints_that_do_not_fit_the_gates_fail(gates, joints):
+    layout, cell = new_cell()
+    with pytest.raises((ValueError, FinedelayError)):
+        draw_mos_string(Shapes(layout, cell), 0, 0, 0.42, gates, joints)
+    assert cell.is_empty()
+
+
+# ---------------------------------------------------------------- contact row
+
+@pytest.mark.parametrize("span, count", [
+    (0.155, 0),           # just under Cnt.a
+    (0.16, 1),            # exactly Cnt.a
+    (0.30 - 2 * 0.07, 1),  # W 0.30 um less both Cnt.c enclosures, with float noise
+    (0.495, 1),           # just under 2 Cnt.a + Cnt.b
+    (0.50, 2),            # exactly 2 Cnt.a + Cnt.b
+])
+def test_contact_count_at_and_below_one_and_two_contacts(span, count):
+    assert contact_count(span) == count
+
+
+def test_contact_row_draws_as_many_as_fit_centred():
+    layout, cell = new_cell()
+    strip = draw_contact_row(Shapes(layout, cell), 0.5, 0.0, 0.52)
+    conts = boxes_um(layout, cell, "Cont")
+    assert len(conts) == 2
+    assert all(round(x1 - x0, 4) == 0.16 and round(y1 - y0, 4) == 0.16 for x0, y0, x1, y1 in conts)
+    assert conts[1][1] - conts[0][3] == pytest.approx(rules.value("Cnt_b"), abs=1e-6)
+    # centred on the span: 0.01 um left over on each side
+    assert conts[0][1] == pytest.approx(0.01, abs=1e-6)
+    assert strip.bottom == pytest.approx(conts[0][1] - rules.value("M1_c1"), abs=1e-6)
+    assert strip.top == pytest.approx(conts[1][3] + rules.value("M1_c1"), abs=1e-6)
+
+
+def test_contact_row_raises_when_no_contact_fits():
+    layout, cell = new_cell()
+    with pytest.raises((ValueError, FinedelayError), match="no contact fits"):
+        draw_contact_row(Shapes(layout, cell), 0.5, 0.0, 0.155)
+    assert cell.is_empty()
+
+
+# ---------------------------------------------------------------- rail
+
+def test_rail_with_a_wrong_name_fails():
+    layout, cell = new_cell()
+    with pytest.raises((ValueError, FinedelayError), match="VSS or VDD"):
+        draw_rail(Shapes(layout, cell), row_template.load(), 1.44, "VCC")
+    assert cell.is_empty()
+
+
+# ---------------------------------------------------------------- the PCell library
+
+def test_library_registers_once():
+    lib = library.register()
+    assert db.Library.library_by_name(library.LIBRARY_NAME) is not None
+    assert library.register() is lib
+
+
+@pytest.mark.parametrize("w, joints", [(0.42, "cuw"), (0.3, "uc"), (0.74, "")])
+def test_mos_string_pcell_matches_draw_mos_string(w, joints):
+    library.register()
+    layout = db.Layout()
+    layout.dbu = DBU
+    variant = layout.create_cell("mos_string", library.LIBRARY_NAME,
+                                 {"w": w, "l": L, "joints": joints})
+    assert variant is not None
+    drawn = layout.create_cell("drawn")
+    draw_mos_string(Shapes(layout, drawn), 0, 0, w, [L] * (len(joints) + 1), joints)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+        ours, theirs = region(layout, variant, name), region(layout, drawn, name)
+        assert not ours.is_empty(), f"PCell drew no {name}"
+        assert (ours ^ theirs).is_empty(), f"{name} differs between PCell and draw_mos_string"
+
+
+@pytest.mark.parametrize("which", ["VSS", "VDD"])
+@pytest.mark.parametrize("sites", [1, 4])
+def test_rail_pcell_tie_contacts_on_the_048_um_raster(which, sites):
+    library.register()
+    t = row_template.load()
+    layout = db.Layout()
+    layout.dbu = DBU
+    rail = layout.create_cell("rail", library.LIBRARY_NAME, {"which": which, "sites": sites})
+    conts = boxes_um(layout, rail, "Cont")
+    centres = [round((x0 + x1) / 2, 4) for x0, _, x1, _ in conts]
+    assert centres == [round(0.24 + 0.48 * k, 4) for k in range(sites)]
+    rail_y = t.rails.vss_y if which == "VSS" else t.rails.vdd_y
+    assert all(round((y0 + y1) / 2, 4) == rail_y for _, y0, _, y1 in conts)
+    (m0, _, m1, _), = boxes_um(layout, rail, "Metal1")
+    assert (m0, m1) == (0, pytest.approx(sites * 0.48, abs=1e-6))
