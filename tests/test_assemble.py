@@ -136,7 +136,7 @@ def test_dly2_pins_are_on_four_separate_pieces_of_metal(dly2):
     assert len(set(pieces.values())) == 4, f"pins share metal (a short): {pieces}"
 
 
-def test_dly2_has_twelve_gates_of_the_schematics_l_and_w(dly2):
+def test_dly2_gates_have_the_schematics_l_and_w(dly2):
     layout, cell, _ = dly2
     t = row_template.load()
     devices = netlist.read(CELLS / "fd_dly2_1.spice").devices
@@ -149,7 +149,7 @@ def test_dly2_has_twelve_gates_of_the_schematics_l_and_w(dly2):
         found.append((band, um(box.width()), um(box.height())))
     wanted = [("n" if d.model == "sg13_lv_nmos" else "p", round(d.l, 3), round(d.w, 3))
               for d in devices]
-    assert len(found) == 12
+    assert len(found) == len(devices)
     assert sorted(found) == sorted(wanted)
 
 

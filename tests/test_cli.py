@@ -79,8 +79,8 @@ def test_wrong_kit(capsys, tmp_path):
 
 
 def test_garbled_spice_names_the_line_and_writes_nothing(capsys, tmp_path, project):
-    number = spoil_line(project, "XP1B p1a A p1b VDD sg13_lv_pmos w=0.42u",
-                        "XP1B p1a A p1b VDD sg13_lv_pmos w=0.4#2u")
+    number = spoil_line(project, "XP1B p1a A p1b VDD sg13_lv_pmos w=0.6u",
+                        "XP1B p1a A p1b VDD sg13_lv_pmos w=0.#6u")
     out = tmp_path / "out"
     line = refuse(capsys, out, CELL, "--root", str(project))
     assert f"{CELL}.spice:{number}:" in line

@@ -28,7 +28,7 @@ Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means 
 
 | cell | function | width | state |
 |---|---|---|---|
-| fd_dly2_1 | X = A, two stacked-device inverters | see `lef/fd_dly2_1.lef` | drawn; Liberty and Verilog not built yet |
+| fd_dly2_1 | X = A, two stacked-device inverters, four devices in series per side | 8 sites (3.84 um) | drawn, drawn checks pass in `signoff run`; Liberty and Verilog not built yet |
 
 Sizing of fd_dly2_1: `reports/sizing.md`.
 
