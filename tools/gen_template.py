@@ -5,12 +5,10 @@ The template is frozen after that; tests/test_template.py reads the kit again an
 The file is written to a temporary name and renamed, so a failed run leaves no partial file.
 """
 import argparse
-import os
 import sys
-import tempfile
-from pathlib import Path
 
 from finedelay import template
+from finedelay.atomic import write_text_atomic
 from finedelay.errors import FinedelayError
 
 HEADER = ("# Generated once by: python tools/gen_template.py "
@@ -48,18 +46,6 @@ def render(values):
     return "\n".join(lines) + "\n"
 
 
-def write_atomic(path, text):
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--output", default=str(template.TEMPLATE_PATH))
@@ -67,7 +53,7 @@ def main(argv=None):
     try:
         text = render(template.read_from_kit())
         template.load_text(text, "generated template")  # the output must load before it is written
-        write_atomic(args.output, text)
+        write_text_atomic(args.output, text)
     except FinedelayError as error:
         print(f"gen_template: {error}", file=sys.stderr)
         return 1

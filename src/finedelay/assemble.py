@@ -153,25 +153,22 @@ class _Dry:
         return db.DBox(args[1], args[2], args[3], args[4])
 
 
-def _grid_xs(lo, hi, t):
-    """Grid x points in [lo, hi]."""
-    step, x0 = t.pins.grid_x, t.pins.grid_x0
-    k = -(-(lo - x0 - 1e-9) // step)
+def _on_grid(lo, hi, step, origin):
+    """Points origin + k * step in [lo, hi], um."""
+    k = -(-(lo - origin - 1e-9) // step)
     out = []
-    while x0 + k * step <= hi + 1e-9:
-        out.append(rules.snap(x0 + k * step))
+    while origin + k * step <= hi + 1e-9:
+        out.append(rules.snap(origin + k * step))
         k += 1
     return out
+
+
+def _grid_xs(lo, hi, t):
+    return _on_grid(lo, hi, t.pins.grid_x, t.pins.grid_x0)
 
 
 def _grid_ys(lo, hi, t):
-    step, y0 = t.pins.grid_y, t.pins.grid_y0
-    k = -(-(lo - y0 - 1e-9) // step)
-    out = []
-    while y0 + k * step <= hi + 1e-9:
-        out.append(rules.snap(y0 + k * step))
-        k += 1
-    return out
+    return _on_grid(lo, hi, t.pins.grid_y, t.pins.grid_y0)
 
 
 def plan(a, x0):

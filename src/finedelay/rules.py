@@ -217,14 +217,7 @@ def read_comment_deck(text, source):
                 break
             words.append(more.lstrip("#"))
         description = " ".join(words)
-        if name in found:
-            raise FinedelayError(f"{source}:{number + 1}: rule {name} described twice")
-        try:
-            role_text, stated = split_description(description)
-        except FinedelayError:
-            # Rules with no number (e.g. "Seal.l: No structures outside ...") carry no value.
-            role_text, stated = " ".join(description.split()), None
-        found[name] = DeckRule(name, role_text, stated, _unit(description), source)
+        _add_deck_rule(found, name, description, source, number)
     return found
 
 
@@ -238,14 +231,19 @@ def read_output_deck(text, source):
         if not match:
             raise FinedelayError(f"{source}:{number + 1}: unparsed .output line")
         name, description = match.groups()
-        if name in found:
-            raise FinedelayError(f"{source}:{number + 1}: rule {name} described twice")
-        try:
-            role_text, stated = split_description(description)
-        except FinedelayError:
-            role_text, stated = " ".join(description.split()), None
-        found[name] = DeckRule(name, role_text, stated, _unit(description), source)
+        _add_deck_rule(found, name, description, source, number)
     return found
+
+
+def _add_deck_rule(found, name, description, source, number):
+    if name in found:
+        raise FinedelayError(f"{source}:{number + 1}: rule {name} described twice")
+    try:
+        role_text, stated = split_description(description)
+    except FinedelayError:
+        # Rules with no number (e.g. "Seal.l: No structures outside ...") carry no value.
+        role_text, stated = " ".join(description.split()), None
+    found[name] = DeckRule(name, role_text, stated, _unit(description), source)
 
 
 def read_grid(text, source):
