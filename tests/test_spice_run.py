@@ -278,3 +278,60 @@ def test_stacked_stage_netlist_line_by_line():
     assert "ad=1.0200e-13" in n2 and "pd=1.2800e-06" in n2
     # source on the contact shared with stage 2: half of 0.3 um x 0.38 um
     assert "as=5.7000e-14" in n1
+
+
+# --cell-netlist: the drawn cell on the sizing bench. Every bad file fails with one line
+# before any ngspice run.
+GOOD_CELL = """* two devices are enough for the header checks
+.subckt fd_dly2_1 A X
++ VDD VSS
+XN1 X A VSS VSS sg13_lv_nmos w=0.3u l=0.18u
+.ends fd_dly2_1
+"""
+
+
+def cell_netlist_error(tmp_path, capsys, path):
+    """Run the option on path; return its one line of error output."""
+    assert sweep.main(["--out", str(tmp_path / "out"), "--cell-netlist", str(path)]) == 1
+    message = capsys.readouterr().err.strip()
+    assert "\n" not in message, message
+    assert not (tmp_path / "out").exists()   # failed before any run folder was made
+    return message
+
+
+def test_cell_netlist_header_with_a_continuation_line_is_read(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(GOOD_CELL)
+    assert sweep.read_cell_netlist(path) == GOOD_CELL
+
+
+def test_missing_cell_netlist_fails_in_one_line(tmp_path, capsys):
+    missing = tmp_path / "no_such.spice"
+    message = cell_netlist_error(tmp_path, capsys, missing)
+    assert "missing cell netlist" in message and str(missing) in message
+
+
+def test_cell_netlist_with_another_subckt_name_fails_in_one_line(tmp_path, capsys):
+    path = tmp_path / "other.spice"
+    path.write_text(GOOD_CELL.replace("fd_dly2_1", "fd_dly4_1"))
+    message = cell_netlist_error(tmp_path, capsys, path)
+    assert "no fd_dly2_1 subckt" in message and "fd_dly4_1" in message
+
+
+def test_cell_netlist_with_other_ports_fails_in_one_line(tmp_path, capsys):
+    path = tmp_path / "swapped.spice"
+    path.write_text(GOOD_CELL.replace("A X", "X A"))   # the sweep's order, not the cell's
+    message = cell_netlist_error(tmp_path, capsys, path)
+    assert "ports are 'X A VDD VSS', not 'A X VDD VSS'" in message
+
+
+@pytest.mark.parametrize("text, word", [
+    (GOOD_CELL.replace(".ends fd_dly2_1\n", ""), "no .ends"),
+    (GOOD_CELL + GOOD_CELL, "2 fd_dly2_1 subckts"),
+])
+def test_cell_netlist_unclosed_or_twice_fails(tmp_path, text, word):
+    path = tmp_path / "bad.spice"
+    path.write_text(text)
+    with pytest.raises(FinedelayError) as error:
+        sweep.read_cell_netlist(path)
+    assert word in str(error.value) and "\n" not in str(error.value)

@@ -8,6 +8,12 @@ devices only; diffusion areas follow the planned string, no wiring is extracted.
 
 Run:  .venv/bin/python benches/sizing/sweep.py
 Out:  build/sizing/results.csv, build/sizing/tables.md, one run folder per worker.
+
+The drawn cell on the same bench, instead of the sweep:
+      .venv/bin/python benches/sizing/sweep.py --cell-netlist cells/fd_dly2_1.spice \
+          --cell-netlist build/extracted/fd_dly2_1.spice
+Each file must hold one fd_dly2_1 subckt with the ports A X VDD VSS. One line per file;
+runs in build/sizing/netlists/.
 """
 import argparse
 import csv
@@ -17,13 +23,14 @@ import json
 import math
 import os
 import queue
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from finedelay import kit, spice_run
+from finedelay import kit, netlist, spice_run
 from finedelay.errors import FinedelayError
 
 HERE = Path(__file__).resolve().parent
@@ -455,16 +462,136 @@ def write_tables(path, rows, kit_rows, checks, jobs):
     spice_run.write_text_atomic(path, "\n".join(text))
 
 
+# The drawn cell (--cell-netlist): its subckt name and ports, in the schematic's order.
+CELL_NAME = "fd_dly2_1"
+CELL_PORTS = ("A", "X", "VDD", "VSS")
+# The bench instantiates X A VDD VSS; this maps that order onto the cell's by name.
+CELL_WRAPPER = (f".subckt {CELL_NAME}_bench X A VDD VSS\n"
+                f"XCELL {' '.join(CELL_PORTS)} {CELL_NAME}\n"
+                f".ends {CELL_NAME}_bench")
+
+
+def spice_cards(text):
+    """(line number, words) of each card of a SPICE text, `+` lines joined, comments out."""
+    cards = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and cards:
+            cards[-1][1].extend(raw.strip()[1:].split())
+        else:
+            cards.append((number, words))
+    return cards
+
+
+def read_cell_netlist(path):
+    """The text of a SPICE file that holds one closed fd_dly2_1 subckt, ports A X VDD VSS.
+
+    Names are compared as ngspice compares them, without case.
+    """
+    path = Path(path)
+    text = netlist.source_text(path, "cell netlist")
+    names, found, closed = [], [], False
+    for number, words in spice_cards(text):
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            names.append(words[1])
+            if words[1].lower() == CELL_NAME:
+                found.append((number, words[2:]))
+                closed = False
+        elif keyword == ".ends" and found:
+            closed = True
+    if not found:
+        raise FinedelayError(f"{path}: no {CELL_NAME} subckt "
+                             f"(subckts: {', '.join(names) or 'none'})")
+    if len(found) > 1:
+        raise FinedelayError(f"{path}: {len(found)} {CELL_NAME} subckts, one wanted")
+    number, ports = found[0]
+    if tuple(port.upper() for port in ports) != CELL_PORTS:
+        raise FinedelayError(f"{path}:{number}: {CELL_NAME} ports are '{' '.join(ports)}', "
+                             f"not '{' '.join(CELL_PORTS)}'")
+    if not closed:
+        raise FinedelayError(f"{path}:{number}: {CELL_NAME} subckt has no .ends")
+    return text
+
+
+def netlist_deck_name(path):
+    """A deck name from the file's path: cells/fd_dly2_1.spice -> cell_cells_fd_dly2_1."""
+    return "cell_" + re.sub(r"[^A-Za-z0-9]+", "_", str(Path(path).with_suffix(""))).strip("_")
+
+
+def run_cell_netlists(pool, texts):
+    """The bench on each given netlist: {path: figures}, in the order given."""
+    def measured_with_deck(deck):
+        return dict(measured(deck), deck=str(deck))
+
+    # The template's header speaks of the sweep's schematic devices; say what this deck holds.
+    jobs = [(netlist_deck_name(path),
+             deck_text(f"{CELL_NAME} from {path}", f"{CELL_NAME}_bench",
+                       cell=f"* Cell under test: {path} as given, with whatever devices and "
+                            f"parasitics it holds.\n{text}\n{CELL_WRAPPER}"),
+             measured_with_deck)
+            for path, text in texts.items()]
+    return dict(zip(texts, pool.map(jobs)))
+
+
+def netlist_line(path, row, first=None):
+    """One line of figures for one netlist; after the first, its change against the first."""
+    line = (f"{path}: rise {row['tpd_rise_ps']:.1f} ps, fall {row['tpd_fall_ps']:.1f} ps, "
+            f"hold {hold_ps(row):.1f} ps, transitions {row['tr_rise_ps']:.1f}/"
+            f"{row['tr_fall_ps']:.1f} ps, C_A {row['cin_ff']:.2f} fF, "
+            f"E {row['energy_fj']:.2f} fJ")
+    if first is not None:
+        path0, row0 = first
+
+        def change(now, then):
+            return f"{(now / then - 1) * 100:+.1f} %"
+        line += (f"; against {path0}: hold {change(hold_ps(row), hold_ps(row0))}, "
+                 f"rise {change(row['tpd_rise_ps'], row0['tpd_rise_ps'])}, "
+                 f"fall {change(row['tpd_fall_ps'], row0['tpd_fall_ps'])}, "
+                 f"C_A {change(row['cin_ff'], row0['cin_ff'])}")
+    return f"{line} (deck {row['deck']})"
+
+
+def main_cell_netlists(paths, out, jobs):
+    """--cell-netlist: every file is read and checked before any run."""
+    texts = {}
+    for path in paths:
+        if str(path) in texts:
+            raise FinedelayError(f"cell netlist {path} given twice")
+        texts[str(path)] = read_cell_netlist(path)
+    names = [netlist_deck_name(path) for path in texts]
+    if len(set(names)) != len(names):
+        raise FinedelayError(f"two cell netlists make the same deck name: {', '.join(names)}")
+    out.mkdir(parents=True, exist_ok=True)
+    results = run_cell_netlists(Pool(out, min(jobs, len(texts))), texts)
+    first = None
+    lines = []
+    for path, row in results.items():
+        lines.append(netlist_line(path, row, first))
+        first = first or (path, row)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=Path("build/sizing"),
                         help="folder for run folders and results (default build/sizing)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                         help="workers, one ngspice thread each (default: nproc)")
+    parser.add_argument("--cell-netlist", type=Path, action="append", metavar="SPICE",
+                        help=f"run the bench on the {CELL_NAME} subckt of this file instead "
+                             f"of the sweep (ports {' '.join(CELL_PORTS)}); repeatable; "
+                             f"runs go to OUT/netlists")
     args = parser.parse_args(argv)
     try:
         if args.jobs < 1:
             raise FinedelayError("--jobs must be 1 or more")
+        if args.cell_netlist:
+            for line in main_cell_netlists(args.cell_netlist, args.out / "netlists", args.jobs):
+                print(line)
+            return 0
         rule = rules()
         args.out.mkdir(parents=True, exist_ok=True)
         pool = Pool(args.out, args.jobs)

@@ -258,18 +258,22 @@ def read_text(text, origin="<text>"):
     return subckt
 
 
-def read(path):
-    """Read cells/NAME.spice; a missing or unreadable file fails."""
+def source_text(path, what="SPICE file"):
+    """The UTF-8 text of a SPICE file; a missing or unreadable file fails with one line."""
     path = Path(path)
     try:
-        text = path.read_text(encoding="utf-8")
+        return path.read_text(encoding="utf-8")
     except FileNotFoundError:
-        raise FinedelayError(f"missing SPICE file {path}") from None
+        raise FinedelayError(f"missing {what} {path}") from None
     except UnicodeDecodeError as error:
         raise FinedelayError(f"{path}: not UTF-8 text ({error.reason})") from None
     except OSError as error:
-        raise FinedelayError(f"cannot read SPICE file {path}: {error.strerror}") from None
-    return read_text(text, str(path))
+        raise FinedelayError(f"cannot read {what} {path}: {error.strerror}") from None
+
+
+def read(path):
+    """Read cells/NAME.spice; a missing or unreadable file fails."""
+    return read_text(source_text(path), str(path))
 
 
 def expect_cell(path, name):

@@ -2,8 +2,9 @@
 
 The stack depth, W and L of fd_dly2_1, chosen for the most hold delay per area
 (finedelay architecture §7, §11). Every figure here is from the schematic (no extraction,
-no wiring parasitics) at the typical corner only. The slow and fast corners, other loads
-and input slews, and the extracted layout were not run.
+no wiring parasitics) at the typical corner only, except in "The drawn cell", which puts the
+extraction of the drawn cell on the same bench. The slow and fast corners, other loads
+and input slews were not run.
 
 All figures come from one command, run from the repository root with `PDK_ROOT` set to
 the folder holding ihp-sg13g2:
@@ -96,8 +97,8 @@ What to weigh:
 - As a bound on C_A: the models' oxide thickness (TOXO 2.2404 nm NMOS, 1.9704 nm PMOS, in
   `sg13g2_moslv_parm.lib`) bounds the gate capacitance of stage 1 from above; at the best
   point (L = 0.35 um) Cox x sum(W L) = 26.5 fF against a measured 16.42 fF (62 %).
-- All figures are from the schematic at the typical corner; the extracted cell was not put
-  on this bench in this step.
+- All figures above are from the schematic at the typical corner; the extracted cell is in
+  "The drawn cell" below.
 
 Columns: delays and transitions in ps, C_A in fF, E in fJ per transition.
 
@@ -194,3 +195,62 @@ The same command runs three more decks at the chosen point, and stops if a check
 
 `tests/test_spice_run.py` checks the runner on an RC step (1 kOhm, 1 pF) against
 ln 2 RC = 0.693 ns, both by `.meas` and from the raw waveform.
+
+## The drawn cell
+
+The committed schematic `cells/fd_dly2_1.spice` and Magic's extraction of the drawn cell,
+`build/extracted/fd_dly2_1.spice`, on the sweep's bench. Run from the repository root:
+
+    .venv/bin/finedelay build
+    signoff extract signoff/finedelay.toml
+    .venv/bin/python benches/sizing/sweep.py --cell-netlist cells/fd_dly2_1.spice \
+        --cell-netlist build/extracted/fd_dly2_1.spice
+
+The last command takes about 2 s. It prints one line per netlist; the runs are in
+`build/sizing/netlists/worker00` and `worker01`. `--cell-netlist` puts the file's
+`fd_dly2_1` subckt (ports A X VDD VSS) on the bench in place of the sweep. It stops with one
+line if the file is missing, holds no `fd_dly2_1` subckt or two, or has other ports.
+
+| netlist | rise ps | fall ps | hold ps | tr rise ps | tr fall ps | C_A fF | E fJ |
+|---|---|---|---|---|---|---|---|
+| schematic, `cells/fd_dly2_1.spice` | 695.0 | 743.0 | 695.0 | 282.8 | 215.8 | 7.21 | 13.38 |
+| extracted, `build/extracted/fd_dly2_1.spice` | 657.0 | 708.0 | 657.0 | 277.4 | 212.1 | 6.60 | 12.56 |
+
+Extracted against schematic, as the command prints it: hold delay -5.5 % (rise -5.5 %,
+fall -4.7 %), C_A -8.5 %.
+
+This is Magic's C-only extraction: 31 wire capacitances, no wire resistance. It was run at
+the typical corner only (mos_tt, 1.2 V, 25 C, 5 fF load, 96.6 ps input). The slow corner,
+other loads and slews, and an extraction with wire resistance were not run.
+
+The schematic row is not the sweep's 705.7 ps. The committed schematic gives no ad, as, pd
+or ps, so the model takes them as 0 (no junction capacitance); the sweep's netlist carried
+the planned diffusion areas.
+
+The extracted cell is faster than its schematic because Magic writes `pre_layout=0` on
+every device. In the kit's lv model parameters (`sg13g2_moslv_parm.lib`) this shortens the
+overlap length `lov` and `dlq`: it removes device capacitance that the schematic's default,
+`pre_layout=1`, carries as an estimate of the layout. One more run splits the change:
+
+    sed 's/ m=1$/ m=1 pre_layout=0/' cells/fd_dly2_1.spice \
+        > build/sizing/diag/schematic_pre0.spice
+    grep -v '^Cw' build/extracted/fd_dly2_1.spice \
+        > build/sizing/diag/extracted_no_wire_c.spice
+    .venv/bin/python benches/sizing/sweep.py --out build/sizing/diag \
+        --cell-netlist cells/fd_dly2_1.spice \
+        --cell-netlist build/sizing/diag/schematic_pre0.spice \
+        --cell-netlist build/sizing/diag/extracted_no_wire_c.spice \
+        --cell-netlist build/extracted/fd_dly2_1.spice
+
+(`mkdir -p build/sizing/diag` first.)
+
+| netlist | hold ps | C_A fF |
+|---|---|---|
+| committed schematic (`pre_layout=1`, no diffusion areas) | 695.0 | 7.21 |
+| schematic with `pre_layout=0` | 577.5 | 5.44 |
+| extraction without its wire capacitances (`pre_layout=0`, Magic's diffusion areas) | 588.6 | 5.46 |
+| extraction | 657.0 | 6.60 |
+
+The model switch alone takes 16.9 % off the hold delay and 24.6 % off C_A. Magic's wire
+capacitance puts back 68.4 ps (+11.6 %) and 1.14 fF. Whether the C-only extraction holds all
+the capacitance that `pre_layout=0` leaves to it was not checked.
