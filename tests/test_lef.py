@@ -1,6 +1,7 @@
 """The LEF writer: small layouts drawn here with klayout.db, the LEF read back and compared
 with the drawn metal; each refused layout fails with one line."""
 import re
+from pathlib import Path
 from decimal import Decimal
 
 import klayout.db as db
@@ -86,6 +87,11 @@ def read_lef(text):
             section = "pin"
         elif key in ("DIRECTION", "USE", "SHAPE") and section == "pin":
             pin[key.lower()] = " ".join(words[1:-1])
+        elif key in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and section == "pin":
+            assert words[2:] == ["LAYER", "Metal1", ";"], line
+            pin[key.lower()] = float(words[1])
+        elif key == "ANTENNAMODEL" and section == "pin":
+            assert words[1:] == ["OXIDE1", ";"], line
         elif key == "PORT" or (key == "END" and len(words) == 1 and section == "port"):
             section = "port" if key == "PORT" else "pin"
         elif key == "OBS":
@@ -408,3 +414,42 @@ def test_coordinate_off_the_printed_grid_fails():
     drawing.top.shapes(drawing.layout.layer(*layers.gds("Metal1"))).insert(
         db.Box(2301, 2000, 2400, 3000))             # x = 1.1505 um, clear of other metal
     refused(drawing, "1.1505 um is off the 0.001 um grid")
+
+
+def antenna_of(text, pin, word):
+    body = re.search(rf"PIN {pin}\n(.*?)END {pin}", text, re.S).group(1)
+    match = re.search(rf"{word} ([\d.]+) LAYER Metal1", body)
+    return float(match.group(1)) if match else None
+
+
+def test_antenna_areas_of_the_kit_inverter_equal_the_kit_lef():
+    # Second source: the kit's own LEF states A's gate area and Y's diffusion area.
+    layout = db.Layout()
+    layout.read(str(kit.path(kit.STDCELL_GDS)))
+    pins = {"VDD": ("INOUT", "POWER"), "Y": ("OUTPUT", "SIGNAL"), "A": ("INPUT", "SIGNAL"),
+            "VSS": ("INOUT", "GROUND")}
+    ours = lef.render(layout, "sg13g2_inv_1", pins, "pytest tests/test_lef.py")
+    text = kit.path(kit.STDCELL_LEF).read_text()
+    block = re.search(r"^MACRO sg13g2_inv_1$.*?^END sg13g2_inv_1$", text, re.S | re.M).group(0)
+    for pin, word in (("A", "ANTENNAGATEAREA"), ("Y", "ANTENNADIFFAREA")):
+        assert antenna_of(ours, pin, word) == pytest.approx(antenna_of(block, pin, word), abs=1e-4)
+    assert antenna_of(ours, "A", "ANTENNADIFFAREA") is None
+    assert antenna_of(ours, "Y", "ANTENNAGATEAREA") is None
+
+
+def test_antenna_areas_of_fd_dly2_1_against_a_hand_calculation(tmp_path):
+    # A's gates: the sum of W L of the devices whose gate is A. X's diffusion: the end
+    # terminal of each string, Cnt.c + Cnt.a + Cnt.f long, times W n + W p.
+    from finedelay import assemble, netlist, recipe, rules
+    cells = Path(__file__).resolve().parents[1] / "cells"
+    layout, _ = assemble.build_layout("fd_dly2_1", cells / "fd_dly2_1.spice",
+                                      cells / "fd_dly2_1.toml")
+    pins = recipe.read(cells / "fd_dly2_1.toml").lef_pins()
+    text = lef.render(layout, "fd_dly2_1", pins, COMMAND)
+    devices = netlist.read(cells / "fd_dly2_1.spice").devices
+    gate = sum(d.w * d.l for d in devices if d.gate == "A")
+    end = rules.value("Cnt_c") + rules.value("Cnt_a") + rules.value("Cnt_f")
+    widths = {d.model: d.w for d in devices}
+    diff = end * (widths["sg13_lv_nmos"] + widths["sg13_lv_pmos"])
+    assert antenna_of(text, "A", "ANTENNAGATEAREA") == pytest.approx(gate, abs=1e-4)
+    assert antenna_of(text, "X", "ANTENNADIFFAREA") == pytest.approx(diff, abs=1e-4)

@@ -1,7 +1,9 @@
 """LEF abstract of one row cell, taken from its drawn layout (finedelay architecture §3, §4).
 
 Nothing is typed in twice: SIZE is the prBoundary box, each PIN is the merged Metal1 that
-carries a Metal1.text label of its name, and all other Metal1, Via1 and Metal2 is OBS. The
+carries a Metal1.text label of its name, and all other Metal1, Via1 and Metal2 is OBS. A
+signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA are the gate and diffusion areas that its
+Metal1 reaches through Cont, counted as the kit's LEF counts them. The
 macro is written in the style of the kit's own LEF (`MACRO sg13g2_inv_1`): CLASS CORE,
 ORIGIN 0 0, SYMMETRY X Y, SITE CoreSite, SHAPE ABUTMENT on the rails.
 
@@ -236,6 +238,29 @@ def _rect_lines(boxes, units, indent):
             f"{units.text(b.right)} {units.text(b.top)} ;" for b in boxes]
 
 
+def antenna_areas(layout, cell, pin_polygons):
+    """(gate area, diffusion area) in um^2 reached from a pin's Metal1 through its Cont.
+
+    Gate area is the GatPoly-over-Activ of the poly that the pin's contacts land on (as the
+    kit's LEF counts it: sg13g2_inv_1's A gives 0.13 um x (0.74 + 1.12) um = 0.2418 um^2);
+    diffusion area is the Activ, outside the gates, of the islands its contacts land on.
+    """
+    dbu2 = layout.dbu ** 2
+    metal = db.Region()
+    for polygon in pin_polygons:
+        metal.insert(polygon)
+    conts = _region(layout, cell, "Cont").interacting(metal)
+    activ = _region(layout, cell, "Activ")
+    poly = _region(layout, cell, "GatPoly")
+    gates = (poly.interacting(conts.not_interacting(activ)) & activ).merged()
+    islands = (activ - poly).merged().interacting(conts)
+    return gates.area() * dbu2, islands.area() * dbu2
+
+
+def _area_text(area):
+    return f"{area:.4f}".rstrip("0").rstrip(".")
+
+
 def render(layout, cell_name, pins, command):
     """The LEF text of cell_name; see the module's doc for what fails."""
     if not command or "\n" in command:
@@ -274,6 +299,13 @@ def render(layout, cell_name, pins, command):
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use in RAIL_USES:
             lines.append("    SHAPE ABUTMENT ;")
+        else:
+            gate, diff = antenna_areas(layout, cell, shapes[name])
+            if diff > 0:
+                lines.append(f"    ANTENNADIFFAREA {_area_text(diff)} LAYER {PIN_LAYER[0]} ;")
+            if gate > 0:
+                lines += ["    ANTENNAMODEL OXIDE1 ;",
+                          f"      ANTENNAGATEAREA {_area_text(gate)} LAYER {PIN_LAYER[0]} ;"]
         lines += ["    PORT", f"      LAYER {PIN_LAYER[0]} ;"]
         lines += _rect_lines(_all_rectangles(shapes[name], f"Metal1 of pin {name}"), units,
                              "        ")
