@@ -229,25 +229,17 @@ def test_band_heights_are_the_templates():
     assert round(t.bands.pmos_y[1] - t.bands.pmos_y[0], 3) == PMOS_BAND
 
 
-def test_nmos_w_of_the_band_passes(tmp_path):
-    a = assembly(*sized_copy(tmp_path, "fd_stk2_t", wn=NMOS_BAND))
-    assert a.wn == NMOS_BAND
-
-
-def test_nmos_w_just_past_the_band_fails(tmp_path):
-    cell, spice, toml = sized_copy(tmp_path, "fd_stk2_t", wn=0.745)
-    with pytest.raises(FinedelayError, match="nmos W 0.745 um exceeds the NMOS band"):
-        assemble.build_layout(cell, spice, toml)
-
-
-def test_pmos_w_of_the_band_passes(tmp_path):
-    a = assembly(*sized_copy(tmp_path, "fd_stk2_t", wp=PMOS_BAND))
-    assert a.wp == PMOS_BAND
-
-
-def test_pmos_w_just_past_the_band_fails(tmp_path):
-    cell, spice, toml = sized_copy(tmp_path, "fd_stk2_t", wp=1.125)
-    with pytest.raises(FinedelayError, match="pmos W 1.125 um exceeds the PMOS band"):
+@pytest.mark.parametrize("kind, band, past", [("nmos", NMOS_BAND, 0.745),
+                                               ("pmos", PMOS_BAND, 1.125)])
+def test_w_of_the_band_passes_and_just_past_it_fails(tmp_path, kind, band, past):
+    key = "wn" if kind == "nmos" else "wp"
+    (tmp_path / "at").mkdir()
+    (tmp_path / "past").mkdir()
+    a = assembly(*sized_copy(tmp_path / "at", "fd_stk2_t", **{key: band}))
+    assert getattr(a, key) == band
+    cell, spice, toml = sized_copy(tmp_path / "past", "fd_stk2_t", **{key: past})
+    with pytest.raises(FinedelayError,
+                       match=f"{kind} W {past} um exceeds the {kind.upper()} band"):
         assemble.build_layout(cell, spice, toml)
 
 
