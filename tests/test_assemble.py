@@ -331,3 +331,28 @@ def test_l_under_gat_a_fails_with_one_line(tmp_path):
     cell, spice, toml = sized_copy(tmp_path, "fd_dly2_1", l=0.12, source=CELLS)
     with pytest.raises(FinedelayError, match="0.12"):
         assemble.build_layout(cell, spice, toml)
+
+
+def test_each_signal_pin_takes_a_via1_centred_on_a_grid_point(dly2):
+    # V1.a / 2 + V1.c across a pin shape, V1.a / 2 + V1.c1 along it: 0.105 and 0.145 um.
+    layout, cell, info = dly2
+    t = row_template.load()
+    across, along = assemble.via_reach()
+    assert (round(across, 3), round(along, 3)) == (0.105, 0.145)
+    metal = region(layout, cell, "Metal1")
+    pins = region(layout, cell, "Metal1.pin")
+    for name in ("A", "X"):
+        label = next(s.text for s in cell.each_shape(layout.find_layer(*layers.gds("Metal1.text")))
+                     if s.is_text() and s.text.string == name)
+        piece = metal.interacting(db.Region(db.Box(label.x - 1, label.y - 1,
+                                                   label.x + 1, label.y + 1)))
+        fits = []
+        for polygon in (pins & piece).each():
+            box = polygon.bbox()
+            for x, y in row_template.pin_grid_points((um(box.left), um(box.bottom),
+                                                      um(box.right), um(box.top)), t):
+                via = db.Box(round((x - across) / DBU), round((y - along) / DBU),
+                             round((x + across) / DBU), round((y + along) / DBU))
+                if (db.Region(via) - piece).is_empty():
+                    fits.append((x, y))
+        assert fits, f"pin {name}: no grid point takes a centred Via1"

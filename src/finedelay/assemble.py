@@ -22,7 +22,17 @@ from .pcells.shapes import Shapes
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 PAD_HALF = 0.13   # half width of a poly contact's Metal1 pad: Cnt.a / 2 + M1.c1
-STUB_HALF = 0.1   # a pin reaches this far past its grid point, for a Via1 (V1.a / 2 + V1.c)
+MAX_EXTRA_SITES = 2
+
+
+def via_reach():
+    """How far a pin's Metal1 reaches past its grid point, across and along (um).
+
+    A Via1 centred on the grid point then lands on the pin: V1.a / 2 + V1.c across the
+    shape, and V1.a / 2 + V1.c1 (the endcap) along it, which runs vertically.
+    """
+    half = rules.value("V1_a") / 2
+    return half + rules.value("V1_c"), half + rules.value("V1_c1")
 
 
 @dataclass
@@ -115,9 +125,13 @@ class Assembly:
         if self.pmos_y1 - self.wp < t.bands.pmos_y[0] - 1e-9:
             raise FinedelayError(f"{rec.cell}: pmos W {self.wp} um exceeds the PMOS band")
         self.levels()
+        self.widen(0)
+
+    def widen(self, extra_sites):
+        """The least whole-site width around the strings, plus extra_sites."""
         margin = rules.snap_up(rules.value("Act_b") / 2)
-        site = t.row.site
-        self.sites = int(-(-(self.length + 2 * margin - 1e-9) // site))
+        site = self.t.row.site
+        self.sites = int(-(-(self.length + 2 * margin - 1e-9) // site)) + extra_sites
         self.width = rules.snap(self.sites * site)
         self.x0_range = (margin, rules.snap(self.width - margin - self.length))
 
@@ -199,11 +213,10 @@ def plan(a, x0):
         if net in (a.vss, a.vdd):
             continue
         count = sum(s.net == net for s in straps)
-        uses = sum((d.drain == net) + (d.source == net) for d in a.subckt.devices)
-        if count > 1 or (count == 0 and (net in a.ports or any(d.gate == net for d in a.subckt.devices))):
+        used_elsewhere = net in a.ports or any(d.gate == net for d in a.subckt.devices)
+        if count > 1 or (count == 0 and used_elsewhere):
             raise FinedelayError(f"{a.rec.cell}: net {net} needs Metal1 tracks; "
                                  "the z3 placer is not built yet")
-        del uses
 
     groups = []
     i = 0
@@ -233,7 +246,7 @@ def plan(a, x0):
                 lo, hi = cx - PAD_HALF, cx + PAD_HALF
                 if not clear_of_straps(lo, hi, net):
                     continue
-                on_grid = _grid_xs(lo + 0.08, hi - 0.08, t)
+                on_grid = _grid_xs(lo + via_reach()[0], hi - via_reach()[0], t)
                 score = (bool(on_grid), -abs(cx - (c_lo + c_hi) / 2))
                 if best is None or score > best[0]:
                     best = (score, cx)
@@ -268,8 +281,9 @@ def plan(a, x0):
         if s.net not in a.ports or _grid_xs(s.x0, s.x1, t):
             continue
         options = []
-        for g in _grid_xs(edge + STUB_HALF, a.width - edge - STUB_HALF, t):
-            lo, hi = min(g - STUB_HALF, s.x0), max(g + STUB_HALF, s.x1)
+        across = via_reach()[0]
+        for g in _grid_xs(edge + across, a.width - edge - across, t):
+            lo, hi = min(g - across, s.x0), max(g + across, s.x1)
             clear = clear_of_straps(lo, hi, s.net) and all(
                 net == s.net or x1 + space <= lo + 1e-9 or hi + space <= x0 + 1e-9
                 for net, x0, x1 in high_pads)
@@ -318,7 +332,12 @@ def build_layout(cell_name, schematic, recipe_path):
     t = row_template.load()
     try:
         a = Assembly(rec, subckt, t)
-        x0, p, misses = choose_x0(a)
+        # A pin that reaches no grid point with room for a Via1 costs a site, at most two.
+        for extra in range(MAX_EXTRA_SITES + 1):
+            a.widen(extra)
+            x0, p, misses = choose_x0(a)
+            if not misses:
+                break
         if misses:
             raise FinedelayError(f"{cell_name}: pins {sorted(set(misses))} cover no template "
                                  "grid point")
@@ -334,8 +353,9 @@ def build_layout(cell_name, schematic, recipe_path):
 
 def _pin_top(bottom, top, ceiling, t):
     """Top of a pin shape grown upwards to cover a grid y, staying under the ceiling."""
-    ys = _grid_ys(bottom + STUB_HALF, ceiling - STUB_HALF, t)
-    return max(top, ys[0] + STUB_HALF) if ys else top
+    along = via_reach()[1]
+    ys = _grid_ys(bottom + along, ceiling - along, t)
+    return max(top, ys[0] + along) if ys else top
 
 
 def draw(a, x0, p, shapes):
