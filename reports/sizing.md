@@ -214,10 +214,10 @@ line if the file is missing, holds no `fd_dly2_1` subckt or two, or has other po
 | netlist | rise ps | fall ps | hold ps | tr rise ps | tr fall ps | C_A fF | E fJ |
 |---|---|---|---|---|---|---|---|
 | schematic, `cells/fd_dly2_1.spice` | 695.0 | 743.0 | 695.0 | 282.8 | 215.8 | 7.21 | 13.38 |
-| extracted, `build/extracted/fd_dly2_1.spice` | 657.0 | 708.0 | 657.0 | 277.4 | 212.1 | 6.60 | 12.56 |
+| extracted, `build/extracted/fd_dly2_1.spice` | 657.3 | 708.4 | 657.3 | 277.5 | 212.2 | 6.60 | 12.56 |
 
-Extracted against schematic, as the command prints it: hold delay -5.5 % (rise -5.5 %,
-fall -4.7 %), C_A -8.5 %.
+Extracted against schematic, as the command prints it: hold delay -5.4 % (rise -5.4 %,
+fall -4.7 %), C_A -8.4 %.
 
 This is Magic's C-only extraction: 31 wire capacitances, no wire resistance. It was run at
 the typical corner only (mos_tt, 1.2 V, 25 C, 5 fF load, 96.6 ps input). The slow corner,
@@ -249,8 +249,8 @@ overlap length `lov` and `dlq`: it removes device capacitance that the schematic
 | committed schematic (`pre_layout=1`, no diffusion areas) | 695.0 | 7.21 |
 | schematic with `pre_layout=0` | 577.5 | 5.44 |
 | extraction without its wire capacitances (`pre_layout=0`, Magic's diffusion areas) | 588.6 | 5.46 |
-| extraction | 657.0 | 6.60 |
+| extraction | 657.3 | 6.60 |
 
 The model switch alone takes 16.9 % off the hold delay and 24.6 % off C_A. Magic's wire
-capacitance puts back 68.4 ps (+11.6 %) and 1.14 fF. Whether the C-only extraction holds all
+capacitance puts back 68.7 ps (+11.7 %) and 1.14 fF. Whether the C-only extraction holds all
 the capacitance that `pre_layout=0` leaves to it was not checked.
