@@ -10,7 +10,7 @@ row in `signoff/pending`, which CI prints.
 | F1 | ORFS removes X = A cells and load inverters from the routed checker | the checker block (dont-touch hook, master-count test) | not built yet (`finedelay:routed`) |
 | F2 | fd_pgen_1 has no static function | fd_pgen_1 with its pulse bench | not built yet (`brief:cell:fd_pgen_1`) |
 | F3 | the routed checker fails LVS against a schematic from the layout | the checker block, schematic written from the RTL | not built yet (`finedelay:routed`) |
-| F4 | CI's characterisation stage overruns on two cores | `make test` prints each stage's time (`tools/stage`); one `.ci/run` under `taskset -c 0,1` per issue that adds a flow. Run of 2026-12-19 on a clean clone, `taskset -c 0,1 bash .ci/run`: install 27 s, pytest 5 s, build 1 s, extraction 2 s, sign-off 33 s | built for the stages that exist; the characterisation and block stages are not built yet |
+| F4 | CI's characterisation stage overruns on two cores | `make test` prints each stage's time (`tools/stage`); one `.ci/run` under `taskset -c 0,1` per issue that adds a flow. Run of 2026-12-19 on a clean clone, `taskset -c 0,1 bash .ci/run`: install 29 s, pytest 6 s, build 1 s, extraction 2 s, sign-off 34 s | built for the stages that exist; the characterisation and block stages are not built yet |
 | F5 | contacted gate pitch spaced with Cnt.e instead of Cnt.f | `tests/test_rules.py` (each rule's role against the kit's deck; Cnt.f is Cont on Activ to GatPoly, 0.11 um; the kit's two-finger pitch of 0.51 um read from `sg13g2_inv_2`); `tests/test_pcells.py` (a drawn contacted joint at L = 0.13 um gives 0.51 um) | covered |
 | F6 | the checker's flag is never armed | the checker block with ARM and the locked `armed` rows | not built yet (`finedelay:spec:checker_armed`) |
 | F7 | an S0/S1 swap in fd_pdly2b_1 passes arcs | fd_pdly2b_1, its code grid and the swap fault | not built yet (`brief:fault:pdly2b_s0_s1_swapped`) |
