@@ -155,38 +155,18 @@ def test_dly2_gates_have_the_schematics_l_and_w(dly2):
 
 # ---------------------------------------------------------------- order and columns
 
-def test_order_that_needs_a_diffusion_break_fails():
-    message = refusal("fd_break_t")
-    assert "diffusion break" in message and "XN1C" in message
-
-
-def test_device_missing_from_the_order_fails():
-    message = refusal("fd_missing_t")
-    assert "XN1C" in message and "XP1C" in message
-
-
-def test_device_listed_twice_in_the_order_fails():
-    refusal("fd_twice_t")
-
-
-def test_device_listed_twice_is_named():
-    message = refusal("fd_twice_t")
-    assert "XN1C" in message
-
-
-def test_device_not_in_the_schematic_fails():
-    message = refusal("fd_unknown_t")
-    assert "XN1D" in message
-
-
-def test_column_whose_gates_differ_fails():
-    message = refusal("fd_gates_t")
-    assert "XN1/XP2" in message and "gate" in message
-
-
-def test_column_whose_lengths_differ_fails():
-    message = refusal("fd_lengths_t")
-    assert "XN1/XP1" in message and "L" in message
+@pytest.mark.parametrize("case, words", [
+    ("fd_break_t", ["diffusion break", "XN1C"]),     # an order that needs a break
+    ("fd_missing_t", ["XN1C", "XP1C"]),              # devices missing from the order
+    ("fd_twice_t", ["twice", "XN1C"]),               # a device listed twice, named
+    ("fd_unknown_t", ["XN1D"]),                      # a device not in the schematic
+    ("fd_gates_t", ["XN1/XP2", "gate"]),             # a column whose gates differ
+    ("fd_lengths_t", ["XN1/XP1", "L"]),              # a column whose lengths differ
+])
+def test_order_that_the_assembler_cannot_draw_fails_naming_the_devices(case, words):
+    message = refusal(case)
+    for word in words:
+        assert word in message
 
 
 # ---------------------------------------------------------------- recipe against schematic
