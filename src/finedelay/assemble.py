@@ -348,7 +348,7 @@ def build_layout(cell_name, schematic, recipe_path):
     except ValueError as error:
         # A primitive refused its parameters (W under a contact, L under Gat.a, ...).
         raise FinedelayError(f"{cell_name}: {error}") from None
-    return layout, {"width": a.width, "sites": a.sites, "x0": x0}
+    return layout, {"width": a.width, "sites": a.sites, "x0": x0, "recipe": rec}
 
 
 def _pin_top(bottom, top, ceiling, t):

@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import assemble, kit, lef, recipe
+from . import assemble, kit, lef
 from .atomic import write_text_atomic
 from .errors import FinedelayError
 
@@ -61,7 +61,7 @@ def build(cells, root, out, kit_name):
         if not schematic.is_file():
             raise FinedelayError(f"missing schematic {schematic}")
         layout, info = assemble.build_layout(cell, schematic, recipe_path)
-        rec = recipe.read(recipe_path)
+        rec = info["recipe"]
         # The LEF is made before either view is written, so a cell whose LEF cannot be made
         # leaves no GDS either.
         lef_text = lef.render(layout, cell, rec.lef_pins(), f"finedelay build {cell}")
