@@ -1,6 +1,4 @@
-"""`finedelay build` (finedelay architecture §15): run in-process through cli.main, and once
-through the installed console script. Every refusal is exit 1 with one stderr line
-`finedelay: error: ...`, and leaves no view and no temporary file behind."""
+"""`finedelay build` through cli.main and the installed console script."""
 import shutil
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""Tests of finedelay.kit (kit paths) and finedelay.layers (kit layer names -> GDS numbers)."""
+"""Kit paths and kit layer names."""
 import pytest
 
 from finedelay import kit, layers

@@ -1,5 +1,4 @@
-"""The LEF writer: small layouts drawn here with klayout.db, the LEF read back and compared
-with the drawn metal; each refused layout fails with one line."""
+"""The LEF writer on small layouts drawn here."""
 import re
 from pathlib import Path
 from decimal import Decimal

@@ -1,4 +1,4 @@
-"""The Makefile's tool check: a missing sign-off tool stops `make test` with one line."""
+"""The Makefile's tool check."""
 import shutil
 import subprocess
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""The SPICE reader for cells/NAME.spice: exact values, and each bad line failing with its number."""
+"""The SPICE reader for cells/NAME.spice."""
 import re
 from pathlib import Path
 

@@ -1,5 +1,4 @@
-"""The rule table against the kit: every value against the kit's rule-value JSON, every role
-against the rule's description in the kit's DRC deck (finedelay architecture §6, review F5)."""
+"""The rule table against the kit's rule values and DRC deck."""
 import json
 import re
 import shutil

@@ -1,4 +1,4 @@
-"""R4: the frozen row template against the kit's sg13g2_inv_1 LEF and GDS, and its helpers."""
+"""The frozen row template against the kit's sg13g2_inv_1 LEF and GDS."""
 import subprocess
 import sys
 from pathlib import Path

@@ -1,12 +1,4 @@
-"""Write src/finedelay/rules.toml from the kit's rule values and DRC deck.
-
-Run from the repository: .venv/bin/python tools/gen_rules.py
-Values come from the kit's sg13g2_tech_default.json ("drc_rules"); each rule's role is the
-description the kit's KLayout deck gives it ('# Rule' comments in feol/ and beol/, .output
-texts in sg13g2_maximal.drc for rules only there). Any rule of finedelay.rules.USED that the
-JSON lacks, that the deck does not describe, or whose description states another value,
-stops the run with one line and leaves the old table in place.
-"""
+"""Write src/finedelay/rules.toml from the kit's rule values and DRC deck."""
 import argparse
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
-"""Write src/finedelay/template.toml from the kit's sg13g2_inv_1 (R4, finedelay architecture §5).
-
-Run once: python tools/gen_template.py [--output PATH]
-The template is frozen after that; tests/test_template.py reads the kit again and compares.
-The file is written to a temporary name and renamed, so a failed run leaves no partial file.
-"""
+"""Write src/finedelay/template.toml from the kit's sg13g2_inv_1."""
 import argparse
 import sys
 

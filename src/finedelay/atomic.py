@@ -1,8 +1,4 @@
-"""Write a view whole or not at all: a temporary file in the target's folder, then a rename.
-
-The rename is atomic on one file system, so a failed or interrupted run leaves either the
-old file or none, never half of a new one (finedelay architecture §15).
-"""
+"""Write a view whole or not at all."""
 import os
 import tempfile
 from pathlib import Path

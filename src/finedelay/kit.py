@@ -1,8 +1,4 @@
-"""Paths into the process kit. The only kit accepted is ihp-sg13g2 under $PDK_ROOT.
-
-$PDK on this machine may name another kit (sky130A); it is not read here, because
-the cells are drawn for ihp-sg13g2 alone.
-"""
+"""Paths into the ihp-sg13g2 kit under $PDK_ROOT."""
 import os
 from pathlib import Path
 
@@ -21,6 +17,7 @@ NGSPICE_MODELS = "libs.tech/ngspice/models"
 NGSPICE_INIT = "libs.tech/ngspice/.spiceinit"
 
 
+# $PDK is never read: on this machine it names another kit.
 def root(kit=KIT_NAME):
     """The kit's folder; fails for any kit other than ihp-sg13g2 or a missing $PDK_ROOT."""
     if kit != KIT_NAME:

@@ -1,7 +1,4 @@
-"""Kit layer names -> GDS (layer, datatype), read from the kit's KLayout layer properties.
-
-Names are the kit's: 'Activ' means Activ.drawing, 'Metal1.pin' the pin purpose, and so on.
-"""
+"""Kit layer names to GDS layer and datatype."""
 import re
 from functools import lru_cache
 

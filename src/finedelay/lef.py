@@ -1,18 +1,4 @@
-"""LEF abstract of one row cell, taken from its drawn layout (finedelay architecture §3, §4).
-
-Nothing is typed in twice: SIZE is the prBoundary box, each PIN is the merged Metal1 that
-carries a Metal1.text label of its name, and all other Metal1, Via1 and Metal2 is OBS. A
-signal pin's ANTENNAGATEAREA and ANTENNADIFFAREA are the gate and diffusion areas that its
-Metal1 reaches through Cont, counted as the kit's LEF counts them. The
-macro is written in the style of the kit's own LEF (`MACRO sg13g2_inv_1`): CLASS CORE,
-ORIGIN 0 0, SYMMETRY X Y, SITE CoreSite, SHAPE ABUTMENT on the rails.
-
-The writer refuses a layout whose abstract would be wrong rather than write it: a pin
-without a label, a label of no pin, a label off Metal1, two names on one piece of metal
-(a short), a boundary that is missing, not at 0,0 or not whole sites, a rail that does
-not reach both sides, a wire other than a rail ending on a side (it would touch the
-neighbouring cell), and metal above Metal2, which the abstract does not cover.
-"""
+"""LEF abstract of one row cell, taken from its drawn layout."""
 import re
 from decimal import Decimal
 from functools import lru_cache

@@ -1,14 +1,4 @@
-"""Reader for a cell's schematic, cells/NAME.spice (finedelay architecture §3, §15).
-
-The file holds one `.subckt NAME port ...` ... `.ends`, written like the kit's own SPICE:
-
-    XN1 d g s b sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-
-X is the usual prefix, because the kit's MOS models are subcircuits; M is read too. Only
-`sg13_lv_nmos` and `sg13_lv_pmos` are accepted. Every line is either understood or fails
-with `path:LINE: message`: this file is the LVS reference, so a line skipped here would be
-a device missing from every view made from it.
-"""
+"""Reader for a cell's schematic, cells/NAME.spice."""
 import re
 from dataclasses import dataclass, field
 from decimal import Decimal, InvalidOperation
@@ -206,6 +196,8 @@ def _device(card, origin):
 
 def read_text(text, origin="<text>"):
     """Read the one subckt of a SPICE text; origin names the text in errors."""
+    # Every line is understood or fails with its number: this file is the LVS reference, so a
+    # skipped line would be a device missing from every view made from it.
     subckt = None
     closed = False
     names = set()

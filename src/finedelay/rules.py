@@ -1,13 +1,4 @@
-"""The kit's design rules that the cells use, by the kit's rule names (finedelay architecture §6).
-
-The table is rules.toml, written by tools/gen_rules.py from the kit's rule-value file
-(sg13g2_tech_default.json, key "drc_rules") and the kit's KLayout DRC deck. Each rule keeps
-its role in the deck's words, so that a rule is not used for the wrong space: Cnt_f is
-Cont on Activ to GatPoly (0.11 um, sets the contacted gate pitch), Cnt_e is Cont on GatPoly
-to Activ (0.14 um).
-
-The deck readers below are used by the generator and again by the rules test.
-"""
+"""The kit's design rules that the cells use, by the kit's rule names."""
 import json
 import math
 import numbers
@@ -26,6 +17,8 @@ GRID = 0.005
 TABLE_PATH = Path(__file__).with_name("rules.toml")
 
 # The rules the PCells and the z3 placer may use, by the JSON's names. Order is the table's.
+# Each keeps its role in the deck's words, so that Cnt_f (Cont on Activ to GatPoly, which sets
+# the contacted gate pitch) is not taken for Cnt_e (Cont on GatPoly to Activ).
 # Not listed: Mn_c1 (Metal2 endcap enclosure of Via1): sg13g2_maximal.drc checks it as M2.c1
 # at 0.05 um, but sg13g2_tech_default.json has no value for it, and values come from the JSON.
 USED = (

@@ -1,10 +1,4 @@
-"""The frozen row template (R4, finedelay architecture §5).
-
-Every value is read from the kit's sg13g2_inv_1: its LEF macro, the CoreSite SITE, the tech
-LEF's routing layers and its GDS shapes. tools/gen_template.py wrote template.toml once from
-read_from_kit(); tests/test_template.py reads the kit again and compares every value.
-All lengths are um. Inside this module shapes are kept in database units (0.001 um).
-"""
+"""The frozen row template, read once from the kit's sg13g2_inv_1."""
 import math
 import re
 import tomllib
