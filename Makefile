@@ -1,15 +1,19 @@
 # finedelay: `make library` builds every cell's views; `make test` is what CI runs.
 # Both set up their own Python environment in .venv on first use.
 
-PYTHON   ?= python3
-VENV     := .venv
-PY       := $(VENV)/bin/python
+PYTHON    ?= python3
+VENV      := .venv
+PY        := $(VENV)/bin/python
 FINEDELAY := $(VENV)/bin/finedelay
-CONFIG   := signoff/finedelay.toml
-TOOLS    := signoff magic netgen ngspice klayout
-STAGE    := tools/stage
+CONFIG    := signoff/finedelay.toml
+TOOLS     := signoff magic netgen ngspice klayout
+STAGE     := tools/stage
+CORNERS   := typ_1p20V_25C slow_1p08V_125C
+# Kit cells that the area report measures beside ours
+KIT_CELLS := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16 \
+             sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 
-.PHONY: library test pytest gds extract signoff tools clean
+.PHONY: library test pytest gds extract char views report commit-views signoff tools clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,11 +21,15 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-# The main job: GDS and LEF of every cell under build/.
-library: $(VENV)/.installed
+# The main job: GDS, LEF, extraction, Liberty at both corners and Verilog under build/
+library: tools $(VENV)/.installed
 	$(FINEDELAY) build
+	signoff extract $(CONFIG)
+	$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true
+	$(FINEDELAY) views
 
-gds: library
+gds: $(VENV)/.installed
+	$(FINEDELAY) build
 
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
@@ -29,8 +37,25 @@ tools:
 pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
 
-extract: tools library
+extract: tools gds
 	signoff extract $(CONFIG)
+
+char: extract
+	$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true
+
+views: $(VENV)/.installed
+	$(FINEDELAY) views
+
+# The area report beside the kit's cells, from the committed Liberty
+report: extract
+	signoff extract $(CONFIG) $(KIT_CELLS)
+	$(FINEDELAY) report
+
+# Copy the rebuilt views over the committed ones, which [[rebuilt]] holds equal
+commit-views:
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 signoff: tools
 	signoff run $(CONFIG)
@@ -40,9 +65,17 @@ test: $(VENV)/.installed tools
 	$(STAGE) pytest $(PY) -m pytest -q
 	$(STAGE) build $(FINEDELAY) build
 	$(STAGE) extract signoff extract $(CONFIG)
+	$(STAGE) char sh -c '$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true'
+	$(STAGE) views $(FINEDELAY) views
+	$(STAGE) report sh -c 'signoff extract $(CONFIG) $(KIT_CELLS) && $(FINEDELAY) report --out build/reports/area.md'
 	$(STAGE) signoff signoff run $(CONFIG)
 	@echo "== open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
+
+# Hold-repair study in OpenROAD, from the committed lef/ and lib/; not part of test
+.PHONY: hold-repair
+hold-repair: $(VENV)/.installed
+	HOLD_PYTHON=$(PY) study/hold_repair/run.sh
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import assemble, kit, lef
+from . import assemble, char, kit, lef, report, verilog
 from .atomic import write_text_atomic
 from .errors import FinedelayError
 
@@ -79,10 +79,46 @@ def main(argv=None):
     p_build.add_argument("--root", default=".", help="project folder holding cells/")
     p_build.add_argument("--out", default="build", help="folder for the views")
     p_build.add_argument("--kit", default=kit.KIT_NAME, help="process kit (only ihp-sg13g2)")
+    p_char = sub.add_parser("char", help="write build/lib/finedelay_CORNER.lib")
+    p_char.add_argument("cells", nargs="*", help="cells to characterise (default: every recipe)")
+    p_char.add_argument("--corner", required=True, help="typ_1p20V_25C or slow_1p08V_125C")
+    p_char.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once (default: every core)")
+    p_char.add_argument("--root", default=".", help="project folder holding cells/")
+    p_char.add_argument("--out", default="build", help="folder for run folders and the Liberty")
+    p_char.add_argument("--extracted", help="folder of CELL.spice (default: OUT/extracted)")
+    p_char.add_argument("--max-step-ps", type=float, default=char.spice.MAX_STEP_PS,
+                        help="largest ngspice time step in ps")
+    p_char.add_argument("--bends", action="store_true",
+                        help="also simulate midpoints and print where interpolation misses")
+    p_views = sub.add_parser("views", help="write build/verilog/CELL.v from the typical Liberty")
+    p_views.add_argument("cells", nargs="*", help="cells (default: every recipe)")
+    p_views.add_argument("--root", default=".", help="project folder holding cells/")
+    p_views.add_argument("--out", default="build", help="folder for the views")
+    p_views.add_argument("--lib",
+                         help="Liberty to read (default: OUT/lib/finedelay_typ_1p20V_25C.lib)")
+    p_report = sub.add_parser("report", help="write reports/area.md: our cells beside the kit's")
+    p_report.add_argument("--root", default=".", help="project folder holding cells/ and lib/")
+    p_report.add_argument("--out", help="report to write (default: ROOT/reports/area.md)")
+    p_report.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                          help="ngspice runs at once (default: every core)")
+    p_report.add_argument("--lib", help="typical Liberty to hold the bench against "
+                                        "(default: ROOT/lib/finedelay_typ_1p20V_25C.lib)")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
             build(args.cells, args.root, args.out, args.kit)
+        elif args.command == "char":
+            char.characterise(args.cells, args.corner, args.root, args.out, args.extracted,
+                              args.jobs, max_step_ps=args.max_step_ps, bends=args.bends)
+        elif args.command == "views":
+            verilog.views(args.cells, args.root, args.out, args.lib)
+        elif args.command == "report":
+            for row in report.run(args.root, args.out, args.jobs, args.lib):
+                print(f"{row.name}: {row.sites} sites, hold {row.hold_ps:.1f} ps, "
+                      f"{row.area_per_ps:.5f} um^2/ps beside {row.nearest.name}'s "
+                      f"{row.nearest.area_per_ps:.5f}, C_A {row.figures['cin_ff']:.2f} fF, "
+                      f"{len(row.misses)} misses")
     except FinedelayError as error:
         print(f"finedelay: error: {error}", file=sys.stderr)
         return 1

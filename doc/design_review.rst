@@ -1,0 +1,147 @@
+Design review cases
+===================
+
+Every case of "finedelay — design review" (F1 to F14, D1 to D4) and of the second review of the
+plan (C1 to C5), with the fix and the test or run that covers it. A part that is not built yet
+keeps its row in ``signoff/pending``, which CI prints.
+
+Severity: *high* means a signed-off library or block would be wrong or unusable, *medium* means a
+figure or a budget would be wrong, *low* means a cost in area or time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - ORFS removes every X = A cell and the FO2 load inverters from the routed checker
+     - high
+     - ``set_dont_touch`` on every instance and net before floorplan, master counts compared
+       with the RTL
+     - not built yet (``finedelay:routed``)
+   * - F2
+     - ``fd_pgen_1`` has no static function, so a Liberty function and a Verilog model made from
+       it give no pulse
+     - high
+     - pulse bench in place of logic and arcs, Verilog pulse width from the bench, generated
+       clock on P
+     - not built yet (``brief:cell:fd_pgen_1``)
+   * - F3
+     - the routed checker fails LVS against a schematic written from the layout
+     - high
+     - frozen structural netlist, schematic written from the RTL
+     - not built yet (``finedelay:routed``)
+   * - F4
+     - characterisation overruns CI's hour on two cores
+     - medium
+     - budgets in CPU-minutes, stage times printed by ``tools/stage``, one
+       ``taskset -c 0,1`` CI run per issue that adds a flow
+     - ``make test`` stage lines; the two-core run of each issue is in its closing note
+   * - F5
+     - contacted gate pitch spaced with Cnt.e instead of Cnt.f
+     - medium
+     - Cnt.f in the MOS string, each rule's role checked against the deck
+     - ``tests/test_rules.py``, ``tests/test_pcells.py`` (0.51 um pitch at L = 0.13 um)
+   * - F6
+     - the checker's flag is never armed
+     - high
+     - ARM input, PRBS held at its seed, ``armed`` figures locked
+     - not built yet (``finedelay:spec:checker_armed``)
+   * - F7
+     - an S0/S1 swap in ``fd_pdly2b_1`` passes arcs
+     - high
+     - one code step at least twice the arcs tolerance, loads fitted to a hold-fix cell,
+       fault build remakes only the layout
+     - not built yet (``brief:fault:pdly2b_s0_s1_swapped``)
+   * - F8
+     - the minimum T_DQ search stops at a non-capture
+     - medium
+     - non-capture is T_CQ = infinity, last-crossing measures
+     - not built yet (``brief:proof:setup_at_min_dq``)
+   * - F9
+     - a dropped z3 spacing constraint shorts nets or changes nothing
+     - medium
+     - non-overlap as its own constraint, tracks at least span, fault on a tight cell
+     - not built yet (``brief:fault:z3_spacing_dropped``)
+   * - F10
+     - a pulse shorter than ``sg13g2_dlhq_1``'s slow-corner minimum pulse width
+     - high
+     - locked minimum of 120 ps
+     - not built yet (``finedelay:spec:pgen_1_pulse_width``)
+   * - F11
+     - the post-route checker simulation exceeds the sign-off budget
+     - medium
+     - two pairs of four stages, timed slice before routing
+     - not built yet (``finedelay:routed``)
+   * - F12
+     - sequential characterisation runs too long, and ngspice starts two threads
+     - medium
+     - ``set num_threads=1`` in every run folder's ``.spiceinit``, a pool of single-thread
+       workers, short searches on a 3 x 3 template
+     - ``tests/test_spice_run.py``; ``finedelay char`` runs through the same run folders; the
+       sequential searches are not built yet
+   * - F13
+     - the first step was several sessions of work
+     - low
+     - the order of work split it, ``fd_dly2_1`` in a fixed order first
+     - followed
+   * - F14
+     - brute force over orders and flips takes hours
+     - low
+     - orders only, an exact pass per row
+     - not built yet (``brief:proof:cpsat_equals_brute_force``)
+   * - C1
+     - Liberty setup at minimum D-to-Q hides the clock-to-Q push-out
+     - high
+     - setup in Liberty is T_DC at minimum T_DQ plus the push-out, four flip-flops in series at
+       zero slack must pass
+     - not built yet (``brief:proof:setup_at_min_dq``)
+   * - C2
+     - keepers sized at ss only stall the writer at a skewed corner
+     - high
+     - writers win at ``mos_sf`` and ``mos_fs`` too, at 1.08 V, -40 C and 125 C
+     - not built yet (``brief:cell:fd_pdly2b_1``, ``brief:cell:fd_dfftgk_1``)
+   * - C3
+     - an unregistered XOR glitch clears the checker's flag
+     - high
+     - XOR outputs registered, held reset while ARM is low
+     - not built yet (``finedelay:spec:checker_*``)
+   * - C4
+     - ``fd_pgen_1``'s pulse width is proven at no stated load
+     - medium
+     - ``max_capacitance`` on P and P_N, bench at that load and a light one
+     - not built yet (``finedelay:spec:pgen_1_*``)
+   * - C5
+     - breaks counted per row let CP-SAT and brute force agree on a wider cell
+     - medium
+     - one break per column boundary where either row's facing nets differ
+     - the fixed-order assembler draws one break for both rows (``tests/test_assemble.py``);
+       CP-SAT is not built yet (``brief:proof:cpsat_equals_brute_force``)
+   * - D1
+     - OpenROAD refuses insertions of a cell with a large input capacitance
+     - high
+     - Liberty capacitance on A at most 3.0 fF for every X = A cell
+     - sizing study (``reports/sizing.md``), the misses list of ``reports/area.md``
+       (``tests/test_report.py`` holds the bound), ``make hold-repair``
+   * - D2
+     - the hold study repairs a block with no hold need, twice in one process, at unread corners
+     - medium
+     - stated hold need per endpoint, placed database written once, each repair in its own
+       OpenROAD process, typical corner only
+     - ``make hold-repair`` (``reports/hold_repair.md``)
+   * - D3
+     - the checker's short paths have no real hold need, and the nominal period is taken from
+       the deep path alone
+     - high
+     - a stated clock-tree delay before each capture flip-flop, period from the whole block at
+       slow, a planted fault that swaps a hold cell for a kit buffer
+     - not built yet (``finedelay:spec:checker_flag_holds``)
+   * - D4
+     - OpenROAD resizes a delay cell away on a net of 8 D pins
+     - medium
+     - ``max_capacitance`` and the load grid's end at least 22 fF for every X = A cell
+     - ``tests/test_char*.py`` (the floor), the fanout case of ``make hold-repair``
