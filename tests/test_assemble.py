@@ -1,6 +1,5 @@
-"""The assembler (finedelay architecture §7, §16 step 1): fd_dly2_1 drawn from its recipe and
-schematic, read back from the layout; and the refusals, each one FinedelayError line, on the
-small cells in tests/cases/assemble/. Lengths are um."""
+"""The assembler, read back from drawn layouts; lengths are um."""
+import functools
 import re
 import shutil
 from pathlib import Path
@@ -47,6 +46,12 @@ def sized_copy(tmp_path, name, wn=None, wp=None, l=None, source=None):
     (tmp_path / f"{name}.spice").write_text("\n".join(lines) + "\n")
     shutil.copy((source or CASES) / f"{name}.toml", tmp_path / f"{name}.toml")
     return name, tmp_path / f"{name}.spice", tmp_path / f"{name}.toml"
+
+
+@functools.lru_cache(maxsize=None)
+def drawn_case(name):
+    """A case built once for every test that reads it back."""
+    return assemble.build_layout(*case(name))
 
 
 def assembly(cell, spice, toml):
@@ -156,7 +161,7 @@ def test_dly2_gates_have_the_schematics_l_and_w(dly2):
 # ---------------------------------------------------------------- order and columns
 
 @pytest.mark.parametrize("case, words", [
-    ("fd_break_t", ["diffusion break", "XN1C"]),     # an order that needs a break
+    ("fd_break_t", ["s1a", "tracks"]),               # a break leaves s1a on both sides
     ("fd_missing_t", ["XN1C", "XP1C"]),              # devices missing from the order
     ("fd_twice_t", ["twice", "XN1C"]),               # a device listed twice, named
     ("fd_unknown_t", ["XN1D"]),                      # a device not in the schematic
@@ -216,7 +221,7 @@ def test_w_of_the_band_passes_and_just_past_it_fails(tmp_path, kind, band, past)
     (tmp_path / "at").mkdir()
     (tmp_path / "past").mkdir()
     a = assembly(*sized_copy(tmp_path / "at", "fd_stk2_t", **{key: band}))
-    assert getattr(a, key) == band
+    assert set(a.widths[kind[0]]) == {band}
     cell, spice, toml = sized_copy(tmp_path / "past", "fd_stk2_t", **{key: past})
     with pytest.raises(FinedelayError,
                        match=f"{kind} W {past} um exceeds the {kind.upper()} band"):
@@ -284,7 +289,7 @@ def test_level_limit_when_cnt_e_sets_it(larger_cnt_e):
 def test_w_sum_at_the_limit_set_by_cnt_e_passes(tmp_path, larger_cnt_e, fixed):
     wn, wp = split(level_limit(), fixed)
     a = assembly(*sized_copy(tmp_path, "fd_stk2_t", wn=wn, wp=wp))
-    assert round(a.pmos_y1 - a.wp - (a.high + 0.16 + 0.25), 3) >= 0
+    assert round(a.pmos_bottom - (a.high + 0.16 + 0.25), 3) >= 0
 
 
 @pytest.mark.parametrize("fixed", SPLITS)
@@ -301,9 +306,9 @@ def test_two_high_stack_inverter_builds():
     assert layout.cell("fd_stk2_t") is not None and info["sites"] >= 1
 
 
-def test_w_too_narrow_for_a_contact_fails_with_one_line(tmp_path):
-    cell, spice, toml = sized_copy(tmp_path, "fd_dly2_1", wn=0.25, source=CELLS)
-    with pytest.raises(FinedelayError, match="0.25"):
+def test_w_under_act_a_fails_with_one_line(tmp_path):
+    cell, spice, toml = sized_copy(tmp_path, "fd_dly2_1", wn=0.145, source=CELLS)
+    with pytest.raises(FinedelayError, match="0.145"):
         assemble.build_layout(cell, spice, toml)
 
 
@@ -313,15 +318,30 @@ def test_l_under_gat_a_fails_with_one_line(tmp_path):
         assemble.build_layout(cell, spice, toml)
 
 
-def test_each_signal_pin_takes_a_via1_centred_on_a_grid_point(dly2):
+BUILT = ["fd_chain4_t", "fd_sizes_t", "fd_narrow_t", "fd_bridge_t", "fd_lone_t"]
+
+
+@pytest.fixture(scope="module", params=["fd_dly2_1"] + BUILT)
+def built(request):
+    name = request.param
+    if name == "fd_dly2_1":
+        layout, info = assemble.build_layout(name, CELLS / f"{name}.spice", CELLS / f"{name}.toml")
+    else:
+        layout, info = drawn_case(name)
+    return layout, layout.cell(name), info
+
+
+def test_each_signal_pin_takes_a_via1_centred_on_a_grid_point(built):
     # V1.a / 2 + V1.c across a pin shape, V1.a / 2 + V1.c1 along it: 0.105 and 0.145 um.
-    layout, cell, info = dly2
+    layout, cell, info = built
     t = row_template.load()
     across, along = assemble.via_reach()
     assert (round(across, 3), round(along, 3)) == (0.105, 0.145)
     metal = region(layout, cell, "Metal1")
     pins = region(layout, cell, "Metal1.pin")
-    for name in ("A", "X"):
+    signals = [name for name in labels(layout, cell) if name not in ("VDD", "VSS")]
+    assert signals
+    for name in signals:
         label = next(s.text for s in cell.each_shape(layout.find_layer(*layers.gds("Metal1.text")))
                      if s.is_text() and s.text.string == name)
         piece = metal.interacting(db.Region(db.Box(label.x - 1, label.y - 1,
@@ -336,3 +356,197 @@ def test_each_signal_pin_takes_a_via1_centred_on_a_grid_point(dly2):
                 if (db.Region(via) - piece).is_empty():
                     fits.append((x, y))
         assert fits, f"pin {name}: no grid point takes a centred Via1"
+
+
+def test_built_cells_keep_their_pins_on_separate_metal(built):
+    layout, cell, _ = built
+    metal = list(region(layout, cell, "Metal1").merged().each())
+    pieces = set()
+    for net, (x, y) in labels(layout, cell).items():
+        under = [i for i, polygon in enumerate(metal) if polygon.inside(db.Point(x, y))]
+        assert len(under) == 1, f"label {net} is on {len(under)} pieces of Metal1"
+        pieces.add(under[0])
+    assert len(pieces) == len(labels(layout, cell))
+
+
+def test_built_cells_have_each_devices_l_and_w(built):
+    layout, cell, _ = built
+    t = row_template.load()
+    name = cell.name
+    spice = CELLS / f"{name}.spice" if name == "fd_dly2_1" else case(name)[1]
+    gates = (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")).merged()
+    found = sorted(("n" if b.bbox().top * DBU <= t.bands.nmos_y[1] + 1e-9 else "p",
+                    um(b.bbox().width()), um(b.bbox().height())) for b in gates.each())
+    wanted = sorted(("n" if d.model == "sg13_lv_nmos" else "p", round(d.l, 3), round(d.w, 3))
+                    for d in netlist.read(spice).devices)
+    assert found == wanted
+
+
+# ---------------------------------------------------------------- breaks
+
+def activ_spans(layout, cell, band):
+    """x spans of the Activ pieces inside a device band, left to right."""
+    y0, y1 = (round(v / DBU) for v in band)
+    window = db.Region(db.Box(-10**6, y0, 10**6, y1))
+    return sorted((um(p.bbox().left), um(p.bbox().right))
+                  for p in (region(layout, cell, "Activ") & window).merged().each())
+
+
+def test_chain4_breaks_once_at_the_same_boundary_in_both_rows():
+    a = assembly(*case("fd_chain4_t"))
+    assert a.breaks == [False] * 4 + [True] + [False] * 4
+    assert a.joints["n"].count("b") == a.joints["p"].count("b") == 1
+    layout, _ = drawn_case("fd_chain4_t")
+    cell = layout.cell("fd_chain4_t")
+    t = row_template.load()
+    nmos = activ_spans(layout, cell, t.bands.nmos_y)
+    pmos = activ_spans(layout, cell, t.bands.pmos_y)
+    assert len(nmos) == len(pmos) == 2
+    assert nmos == pmos
+    assert nmos[1][0] - nmos[0][1] == pytest.approx(rules.value("Act_b"), abs=1e-6)
+
+
+def test_a_break_is_counted_once_in_the_cell_width():
+    # 2 (Cnt.c + Cnt.a + Cnt.f) + 10 L + 6 Gat.b + 2 (Cnt.a + 2 Cnt.f) + one break of
+    # 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b: 0.68 + 1.80 + 1.08 + 0.76 + 0.89 = 5.21 um
+    a = assembly(*case("fd_chain4_t"))
+    assert a.length == pytest.approx(5.21, abs=1e-6)
+    value = rules.value
+    joints = a.joints["n"]
+    expected = (2 * (value("Cnt_c") + value("Cnt_a") + value("Cnt_f")) + sum(a.lengths)
+                + joints.count("u") * value("Gat_b")
+                + joints.count("c") * (value("Cnt_a") + 2 * value("Cnt_f"))
+                + 2 * (value("Cnt_f") + value("Cnt_a") + value("Cnt_c")) + value("Act_b"))
+    assert a.length == pytest.approx(expected, abs=1e-6)
+    # with Act.b / 2 on each side, 5.42 um: 12 sites of 0.48 um
+    assert assemble.width_sites(*case("fd_chain4_t")[1:]) == 12
+
+
+def test_a_break_needed_in_one_row_is_drawn_in_both():
+    a = assembly(*case("fd_onerow_t"))
+
+    def shareable(one, two):
+        return bool({one.source, one.drain} & {two.source, two.drain})
+
+    # XNA and XNI share no net in any flip; XPA and XPI could share VDD
+    assert not shareable(a.nmos[1], a.nmos[2]) and shareable(a.pmos[1], a.pmos[2])
+    assert a.breaks == [False, True]
+    assert a.joints["n"][1] == a.joints["p"][1] == "b"
+    assert a.frames["n"].gates == a.frames["p"].gates
+    both = [(n[0], p[0]) for n, p in zip(a.frames["n"].terminals, a.frames["p"].terminals)
+            if n[1] and p[1]]
+    assert len(both) == 4 and all(x == y for x, y in both)
+
+
+def test_one_row_break_case_stops_at_the_net_that_needs_tracks():
+    message = refusal("fd_onerow_t")
+    assert "net y" in message and "tracks between columns" in message
+
+
+def test_net_on_both_sides_of_a_break_in_one_row_is_bridged():
+    # PMOS D | P1 | c || c | P2 | Y: the two c contacts share one piece of Metal1
+    placed, p = placed_by_net("fd_bridge_t")
+    assert p["bridges"] == [("p", 1, 2)]
+    layout, _ = drawn_case("fd_bridge_t")
+    cell = layout.cell("fd_bridge_t")
+    t = row_template.load()
+    y = round((t.bands.pmos_y[1] - 0.2) / DBU)
+    xs = [round(p["terminals"]["p"][i] / DBU) for i in (1, 2)]
+    metal = list(region(layout, cell, "Metal1").merged().each())
+    under = [{i for i, polygon in enumerate(metal) if polygon.inside(db.Point(x, y))} for x in xs]
+    assert under[0] and under[0] == under[1]
+
+
+# ---------------------------------------------------------------- two contact levels
+
+def placed_by_net(name):
+    rec = recipe.read(CASES / f"{name}.toml")
+    _, _, p = assemble.prepare(rec, netlist.read(CASES / f"{name}.spice"))
+    return {c.task.net: c for c in p["placed"] if c.task.kind != "stub"}, p
+
+
+def test_chain4_tracks_that_cross_a_contact_take_the_other_level():
+    placed, _ = placed_by_net("fd_chain4_t")
+    # n1's track passes over stage 1, whose input pad is A's
+    assert placed["n1"].level != placed["A"].level
+    # n3's track starts beside n2's contact at the break
+    assert placed["n3"].level != placed["n2"].level
+
+
+def test_chain4_n2_reaches_stage_3_under_the_n3_strap():
+    placed, p = placed_by_net("fd_chain4_t")
+    gates = p["gates"]
+    n3 = next(s for s in p["straps"] if s.net == "n3")
+    assert gates[4][1] < placed["n2"].x < n3.x0
+    (bar,) = placed["n2"].poly
+    assert bar.x0 < n3.x0 and bar.x1 >= gates[5][1]
+
+
+def test_lone_gate_beside_a_strap_takes_its_pad_from_l_015_um(tmp_path):
+    # the pad's Metal1 M1.b from the n1 strap and its poly Gat.b from stage 2's first gate
+    layout, info = drawn_case("fd_lone_t")
+    assert info["sites"] >= 1
+    spice = (CASES / "fd_lone_t.spice").read_text().replace("l=0.15u", "l=0.145u")
+    (tmp_path / "fd_lone_t.spice").write_text(spice)
+    message = refusal("fd_lone_t", spice=tmp_path / "fd_lone_t.spice")
+    assert "input A" in message
+
+
+def test_net_that_cannot_be_placed_fails_with_its_name():
+    message = refusal("fd_cross_t")
+    assert "net n1" in message and "contact level" in message
+
+
+# ---------------------------------------------------------------- sizes per stage
+
+def resized(tmp_path, name, devices, w):
+    """A copy of a case with the W of the named devices replaced."""
+    spice = CASES / f"{name}.spice"
+    lines = []
+    for line in spice.read_text().splitlines():
+        if line.split()[:1] and line.split()[0] in devices:
+            line = re.sub(r"\bw=\S+", f"w={w}u", line)
+        lines.append(line)
+    (tmp_path / f"{name}.spice").write_text("\n".join(lines) + "\n")
+    shutil.copy(CASES / f"{name}.toml", tmp_path / f"{name}.toml")
+    return name, tmp_path / f"{name}.spice", tmp_path / f"{name}.toml"
+
+
+def test_each_stage_keeps_its_own_w_and_l():
+    a = assembly(*case("fd_sizes_t"))
+    assert a.widths["n"] == [0.3] * 3 + [0.5] * 2
+    assert a.widths["p"] == [0.42] * 3 + [0.8] * 2
+    assert a.lengths == [0.13] * 3 + [0.18] * 2
+
+
+@pytest.mark.parametrize("devices", [["XN2A"], ["XN1B"]])
+def test_over_wide_device_of_one_stage_fails_naming_it(tmp_path, devices):
+    message = refusal("fd_sizes_t", *resized(tmp_path, "fd_sizes_t", devices, 0.745)[1:])
+    assert devices[0] in message and "0.745" in message and "NMOS band" in message
+
+
+def test_w_step_inside_a_stack_fails(tmp_path):
+    # XN1B and XN1C share an uncontacted joint
+    message = refusal("fd_sizes_t", *resized(tmp_path, "fd_sizes_t", ["XN1C"], 0.4)[1:])
+    assert "uncontacted joint" in message
+
+
+# ---------------------------------------------------------------- cell width without drawing
+
+@pytest.mark.parametrize("name", BUILT)
+def test_width_sites_is_the_drawn_width(name):
+    layout, info = drawn_case(name)
+    assert assemble.width_sites(*case(name)[1:]) == info["sites"]
+    box = layout.cell(name).bbox_per_layer(layout.find_layer(*layers.gds("prBoundary")))
+    assert um(box.width()) == pytest.approx(info["sites"] * 0.48, abs=1e-6)
+
+
+def test_width_sites_of_fd_dly2_1_is_the_drawn_width(dly2):
+    _, _, info = dly2
+    assert assemble.width_sites(CELLS / "fd_dly2_1.spice", CELLS / "fd_dly2_1.toml") == \
+        info["sites"]
+
+
+def test_width_sites_fails_on_a_missing_recipe(tmp_path):
+    with pytest.raises(FinedelayError, match="missing recipe"):
+        assemble.width_sites(CASES / "fd_stk2_t.spice", tmp_path / "fd_stk2_t.toml")

@@ -77,8 +77,7 @@ def test_wrong_kit(capsys, tmp_path):
 
 
 def test_garbled_spice_names_the_line_and_writes_nothing(capsys, tmp_path, project):
-    number = spoil_line(project, "XP1B p1a A p1b VDD sg13_lv_pmos w=0.6u",
-                        "XP1B p1a A p1b VDD sg13_lv_pmos w=0.#6u")
+    number = spoil_line(project, " sg13_lv_pmos w=", " sg13_lv_pmos w=0.#")
     out = tmp_path / "out"
     line = refuse(capsys, out, CELL, "--root", str(project))
     assert f"{CELL}.spice:{number}:" in line
@@ -87,8 +86,7 @@ def test_garbled_spice_names_the_line_and_writes_nothing(capsys, tmp_path, proje
 
 
 def test_device_other_than_lv_mos(capsys, tmp_path, project):
-    number = spoil_line(project, "XN1A n1 A s1a VSS sg13_lv_nmos",
-                        "XN1A n1 A s1a VSS sg13_hv_nmos")
+    number = spoil_line(project, " sg13_lv_nmos ", " sg13_hv_nmos ")
     line = refuse(capsys, tmp_path / "out", CELL, "--root", str(project))
     assert "sg13_hv_nmos" in line and f":{number}:" in line
 

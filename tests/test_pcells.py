@@ -1,6 +1,4 @@
-"""The primitives of finedelay architecture §7: MOS string, contact row, rail, and the
-KLayout PCell library 'finedelay' that gives the same geometry. Lengths are um; shapes
-are read back from the drawn layout, not from the draw functions' return values."""
+"""The primitives and their PCells, read back from drawn layouts; lengths are um."""
 import klayout.db as db
 import pytest
 
@@ -106,12 +104,97 @@ def test_string_length_with_unequal_gate_lengths():
     assert widths == gates
 
 
-def test_string_with_w_too_narrow_for_a_contact_fails():
-    # Cnt.a + 2 Cnt.c = 0.30 um draws; 0.295 um does not
+def test_string_with_w_under_act_a_fails():
+    # Act.a = 0.15 um draws; 0.145 um does not
     layout, cell = new_cell()
-    draw_mos_string(Shapes(layout, cell), 0, 0, 0.30, [L], "")
-    with pytest.raises((ValueError, FinedelayError), match="too narrow"):
-        draw_mos_string(Shapes(layout, cell), 0, 1, 0.295, [L], "")
+    draw_mos_string(Shapes(layout, cell), 0, 0, 0.15, [L], "")
+    with pytest.raises((ValueError, FinedelayError), match="under Act.a"):
+        draw_mos_string(Shapes(layout, cell), 0, 1, 0.145, [L], "")
+
+
+# ---------------------------------------------------------------- breaks
+
+def activ_pieces(layout, cell):
+    return sorted((p.bbox().left * DBU, p.bbox().right * DBU)
+                  for p in region(layout, cell, "Activ").merged().each())
+
+
+def test_break_ends_and_restarts_the_activ_act_b_apart():
+    layout, cell = drawn_string(0.42, [L, L], "b")
+    (a0, a1), (b0, b1) = activ_pieces(layout, cell)
+    assert b0 - a1 == pytest.approx(rules.value("Act_b"), abs=1e-6)
+    # a contact on each side, Cnt.c inside each Activ end and Cnt.f from its gate
+    columns = cont_columns(layout, cell)
+    assert len(columns) == 4
+    half = rules.value("Cnt_a") / 2
+    assert a1 - (columns[1] + half) == pytest.approx(rules.value("Cnt_c"), abs=1e-6)
+    assert (columns[2] - half) - b0 == pytest.approx(rules.value("Cnt_c"), abs=1e-6)
+    left, right = boxes_um(layout, cell, "GatPoly")
+    assert (columns[1] - half) - left[2] == pytest.approx(rules.value("Cnt_f"), abs=1e-6)
+    assert right[0] - (columns[2] + half) == pytest.approx(rules.value("Cnt_f"), abs=1e-6)
+
+
+def test_gate_pitch_across_a_break():
+    # L + 2 (Cnt.f + Cnt.a + Cnt.c) + Act.b = 0.13 + 0.68 + 0.21 um
+    layout, cell = drawn_string(0.42, [L, L], "b")
+    left, right = gate_centres(layout, cell)
+    assert right - left == pytest.approx(1.02, abs=1e-6)
+    size, enc, to_gate = (rules.value(n) for n in ("Cnt_a", "Cnt_c", "Cnt_f"))
+    assert right - left == pytest.approx(L + 2 * (to_gate + size + enc) + rules.value("Act_b"),
+                                         abs=1e-6)
+
+
+def test_break_length_is_counted_in_string_length():
+    gates = [L] * 3
+    layout, cell = drawn_string(0.42, gates, "bu")
+    pieces = activ_pieces(layout, cell)
+    assert len(pieces) == 2
+    assert string_length(gates, "bu") == pytest.approx(pieces[1][1] - pieces[0][0], abs=1e-6)
+
+
+# ---------------------------------------------------------------- W per gate
+
+def test_w_steps_act_c_past_the_wider_gate():
+    layout, cell = drawn_string([0.6, 0.3], [L, L], "c")
+    gates = boxes_um(layout, cell, "GatPoly")
+    activ = region(layout, cell, "Activ").merged()
+    (polygon,) = list(activ.each())
+    # the Activ is 0.6 um high from the string's start to Act.c past the wide gate, 0.3 after
+    wide_edge = gates[0][2]
+    probe = db.Region(db.Box(round((wide_edge + rules.value("Act_c") - 0.005) / DBU), 400,
+                             round((wide_edge + rules.value("Act_c")) / DBU), 500))
+    assert (probe - activ).is_empty()
+    probe = db.Region(db.Box(round((wide_edge + rules.value("Act_c")) / DBU), 400,
+                             round((wide_edge + rules.value("Act_c") + 0.005) / DBU), 500))
+    assert (probe & activ).is_empty()
+    # each gate keeps its own W
+    heights = sorted(round(b.bbox().height() * DBU, 3) for b in
+                     (region(layout, cell, "GatPoly") & activ).each())
+    assert heights == [0.3, 0.6]
+
+
+@pytest.mark.parametrize("order", [[0.6, 0.3], [0.3, 0.6]])
+def test_w_step_at_an_uncontacted_joint_fails(order):
+    layout, cell = new_cell()
+    with pytest.raises(ValueError, match="uncontacted"):
+        draw_mos_string(Shapes(layout, cell), 0, 0, order, [L, L], "u")
+
+
+def test_narrow_gate_widens_its_contacts_gat_d_away():
+    # W 0.15 um: each contact sits in a Cnt.a + 2 Cnt.c high Activ pad, Gat.d + Cnt.c from the gate
+    layout, cell = drawn_string(0.15, [L, L, L], "cu")
+    activ = region(layout, cell, "Activ").merged()
+    gates = region(layout, cell, "GatPoly")
+    channels = sorted(round(b.bbox().height() * DBU, 3) for b in (gates & activ).each())
+    assert channels == [0.15, 0.15, 0.15]
+    assert activ.bbox().height() * DBU == pytest.approx(0.30, abs=1e-6)
+    pads = activ & db.Region(db.Box(-1000, 150, 10000, 1000))
+    assert len(list(pads.each())) == 3
+    assert pads.separation_check(gates, round(rules.value("Gat_d") / DBU)).is_empty()
+    conts = boxes_um(layout, cell, "Cont")
+    gate_boxes = boxes_um(layout, cell, "GatPoly")
+    assert conts[1][0] - gate_boxes[0][2] == pytest.approx(
+        rules.value("Gat_d") + rules.value("Cnt_c"), abs=1e-6)
 
 
 @pytest.mark.parametrize("gates, joints", [([L, L], ""), ([L], "c"), ([L, L], "x"), ([], "")])
@@ -172,16 +255,33 @@ def test_library_registers_once():
     assert library.register() is lib
 
 
-@pytest.mark.parametrize("w, joints", [(0.42, "cuw"), (0.3, "uc"), (0.74, "")])
-def test_mos_string_pcell_matches_draw_mos_string(w, joints):
+@pytest.mark.parametrize("widths", [[0.15, 0.3], [0.3, 0.15], [0.15, 0.6], [0.6, 0.15]])
+def test_narrow_gate_beside_a_wider_one_keeps_gat_d_at_the_contact(widths):
+    layout, cell = drawn_string(widths, [L, L], "c")
+    activ = region(layout, cell, "Activ").merged()
+    narrow = widths.index(0.15)
+    gx0, _, gx1, _ = boxes_um(layout, cell, "GatPoly")[narrow]
+    reach = rules.value("Gat_d") - 0.001
+    # no Activ above the narrow channel within Gat.d of the narrow gate's poly
+    zone = db.Region(db.Box(round((gx0 - reach) / DBU), round(0.15 / DBU) + 1,
+                            round((gx1 + reach) / DBU), 10**4))
+    assert (activ & zone).is_empty()
+
+
+@pytest.mark.parametrize("w, joints, widths", [
+    (0.42, "cuw", ""), (0.3, "uc", ""), (0.74, "", ""), (0.42, "cbu", ""),
+    (0.3, "cbc", "0.3,0.6,0.6,0.15"),
+])
+def test_mos_string_pcell_matches_draw_mos_string(w, joints, widths):
     library.register()
     layout = db.Layout()
     layout.dbu = DBU
     variant = layout.create_cell("mos_string", library.LIBRARY_NAME,
-                                 {"w": w, "l": L, "joints": joints})
+                                 {"w": w, "l": L, "joints": joints, "widths": widths})
     assert variant is not None
     drawn = layout.create_cell("drawn")
-    draw_mos_string(Shapes(layout, drawn), 0, 0, w, [L] * (len(joints) + 1), joints)
+    ws = [float(v) for v in widths.split(",")] if widths else w
+    draw_mos_string(Shapes(layout, drawn), 0, 0, ws, [L] * (len(joints) + 1), joints)
     for name in ("Activ", "GatPoly", "Cont", "Metal1"):
         ours, theirs = region(layout, variant, name), region(layout, drawn, name)
         assert not ours.is_empty(), f"PCell drew no {name}"

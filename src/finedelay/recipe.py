@@ -1,7 +1,4 @@
-"""A cell's recipe, cells/NAME.toml: function, pins and the device order (architecture §3).
-
-In this release the column order is fixed in the recipe; CP-SAT will choose it later.
-"""
+"""A cell's recipe, cells/NAME.toml: function, pins and the device order."""
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,8 +1,4 @@
-"""The KLayout PCell library 'finedelay': the primitives of finedelay architecture §7.
-
-The assembler calls the draw_* functions directly; these declarations give the same
-geometry to KLayout users (register() then Layout.create_cell(name, 'finedelay', params)).
-"""
+"""The KLayout PCell library 'finedelay', with the geometry of the draw functions."""
 import klayout.db as db
 
 from .. import template as row_template
@@ -15,20 +11,24 @@ LIBRARY_NAME = "finedelay"
 
 
 class MosString(db.PCellDeclarationHelper):
-    """Shared-diffusion string: gates and contacted ('c') or uncontacted ('u') joints."""
+    """Shared-diffusion string: gates and contacted, uncontacted, wide or broken joints."""
 
     def __init__(self):
         super().__init__()
         self.param("w", self.TypeDouble, "W (um)", default=0.42)
         self.param("l", self.TypeDouble, "L of each gate (um)", default=0.13)
-        self.param("joints", self.TypeString, "joints, one letter per joint", default="u")
+        self.param("joints", self.TypeString, "joints, one letter per joint (u, c, w, b)",
+                   default="u")
+        self.param("widths", self.TypeString, "W per gate, comma separated (um; empty: W)",
+                   default="")
 
     def display_text_impl(self):
-        return f"mos_string(w={self.w}, l={self.l}, joints={self.joints})"
+        return f"mos_string(w={self.w}, l={self.l}, joints={self.joints}, widths={self.widths})"
 
     def produce_impl(self):
         gates = [self.l] * (len(self.joints) + 1)
-        draw_mos_string(Shapes(self.layout, self.cell), 0, 0, self.w, gates, self.joints)
+        widths = [float(v) for v in self.widths.split(",")] if self.widths.strip() else self.w
+        draw_mos_string(Shapes(self.layout, self.cell), 0, 0, widths, gates, self.joints)
 
 
 class ContactRow(db.PCellDeclarationHelper):
@@ -66,7 +66,10 @@ class Rail(db.PCellDeclarationHelper):
 
 
 def register():
-    """Registers the library with KLayout (once) and returns it."""
+    """Registers the library with KLayout (once) and returns it.
+
+    Then Layout.create_cell(name, 'finedelay', params) gives a primitive to KLayout users.
+    """
     existing = db.Library.library_by_name(LIBRARY_NAME)
     if existing is not None:
         return existing

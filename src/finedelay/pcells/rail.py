@@ -1,14 +1,14 @@
-"""Supply rail: a Metal1 rail on the row edge with its tie strip under it.
-
-VSS (bottom) ties the substrate through a ptap1 strip under pSD; VDD (top) ties the NWell
-through an ntap1 strip (the NWell itself is the row's, drawn by the assembler). The tie
-contacts sit on the template's 0.48 um raster, so that abutted cells' contacts line up.
-"""
+"""Supply rail: a Metal1 rail on the row edge with its tie strip under it."""
 from .. import rules
 
 
 def draw_rail(shapes, template, width, which):
-    """which is 'VSS' or 'VDD'; width is the cell width in um."""
+    """which is 'VSS' or 'VDD'; width is the cell width in um.
+
+    VSS ties the substrate through a ptap1 strip under pSD, VDD the row's NWell through an
+    ntap1 strip. Tie contacts sit on the template's 0.48 um raster, so that abutted cells'
+    contacts line up.
+    """
     t = template
     if which == "VSS":
         yc, tie_y = t.rails.vss_y, t.ties.ptap_activ_y

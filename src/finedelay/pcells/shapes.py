@@ -27,5 +27,18 @@ class Shapes:
         self.cell.shapes(self.layer(name)).insert(box)
         return box
 
+    def merged(self, name, boxes):
+        """Puts the union of (x0, y0, x1, y1) boxes on one layer; returns its polygons."""
+        dbu = self.layout.dbu
+        region = db.Region()
+        for x0, y0, x1, y1 in boxes:
+            region.insert(db.DBox(rules.snap(x0), rules.snap(y0),
+                                  rules.snap(x1), rules.snap(y1)).to_itype(dbu))
+        polygons = list(region.merged().each())
+        shapes = self.cell.shapes(self.layer(name))
+        for polygon in polygons:
+            shapes.insert(polygon.bbox() if polygon.is_box() else polygon)
+        return polygons
+
     def label(self, name, text, x, y):
         self.cell.shapes(self.layer(name)).insert(db.DText(text, rules.snap(x), rules.snap(y)))

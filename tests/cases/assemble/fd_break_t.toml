@@ -1,4 +1,5 @@
-# Order XN1A XN1C XN1B: XN1A and XN1C share no diffusion net, so a break would be needed.
+# Order XN1A XN1C XN1B: a break after XN1A leaves s1a at both ends of the NMOS row, which
+# would need a track along the row.
 cell = "fd_break_t"
 function = "!A"
 
