@@ -199,7 +199,7 @@ def test_output_that_never_settles_fails(tmp_path, monkeypatch):
     # 0.05 ns doubled four times is 0.8 ns, short of 2.0 ns
     monkeypatch.setattr(spice, "SETTLE_NS", 0.05)
     with pytest.raises(FinedelayError, match="not 1.2 V, 0.8 ns after A rises "
-                                             r"\(slew 0.0966 ns, load 0.022 pF\)"):
+                                             r"\(slew 0.0186 ns, load 0.022 pF\)"):
         char.characterise(["fd_rc_t"], TYPICAL, CASES, tmp_path, CASES / "extracted", jobs=2,
                           slews=SLEWS, loads=LOADS, report=lambda line: None)
     assert not (tmp_path / "lib").exists()

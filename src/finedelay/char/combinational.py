@@ -259,22 +259,25 @@ def _unsettled(bench, arc, settle, slew, load, rising, result):
                           f"{'rises' if rising else 'falls'} (slew {slew:g} ns, load {load:g} pF)")
 
 
-def settling_time(bench, arc, slew, load, pool):
+def settling_time(bench, arc, slews, load, pool):
     """The settling time, doubled from SETTLE_NS as often as needed, after which the output
-    has settled on both edges at the given point (the grid's slowest)."""
+    has settled on both edges at the given load and at each given slew."""
+    # Probe the fastest slew too: a run ends a fixed time after the ramp, so a fast ramp
+    # leaves a slow output less time from the input's midpoint than a slow ramp does.
     settle = spice.SETTLE_NS
     for _ in range(SETTLE_ATTEMPTS):
         decks, edges = {}, {}
-        for rising in (True, False):
-            name, text, _ = _deck(bench, arc, slew, load, rising, settle, probe=True)
-            decks[name] = (text, ["settled"])
-            edges[name] = rising
+        for slew in slews:
+            for rising in (True, False):
+                name, text, _ = _deck(bench, arc, slew, load, rising, settle, probe=True)
+                decks[name] = (text, ["settled"])
+                edges[name] = (slew, rising)
         late = [(edges[name], result) for name, result in pool.measure(decks).items()
-                if not _settled(bench, arc, edges[name], result)]
+                if not _settled(bench, arc, edges[name][1], result)]
         if not late:
             return settle
         settle *= 2
-    rising, result = late[0]
+    (slew, rising), result = late[0]
     raise _unsettled(bench, arc, settle / 2, slew, load, rising, result)
 
 
@@ -311,7 +314,7 @@ class ArcTables:
 
 
 def characterise_arc(bench, arc, slews, loads, leakages, pool):
-    settle = settling_time(bench, arc, slews[-1], loads[-1], pool)
+    settle = settling_time(bench, arc, (slews[0], slews[-1]), loads[-1], pool)
     results = sweep(bench, arc, [(slew, load) for slew in slews for load in loads], pool, settle)
     vdd = bench.corner.vdd
     side = dict(arc.side)
@@ -436,7 +439,7 @@ def midpoint_misses(bench, arc, slews, loads, grid_tables, pool):
     for (a, b), (c, d) in itertools.product(zip(slews, slews[1:]), zip(loads, loads[1:])):
         points.append(((a + b) / 2, (c + d) / 2,
                        f"centre of slews {a:g} to {b:g} and loads {c:g} to {d:g}"))
-    settle = settling_time(bench, arc, slews[-1], loads[-1], pool)
+    settle = settling_time(bench, arc, (slews[0], slews[-1]), loads[-1], pool)
     results = sweep(bench, arc, [(slew, load) for slew, load, _ in points], pool, settle)
     misses = []
     for slew, load, where in points:
