@@ -1,220 +1,350 @@
-"""Sizing sweep of fd_dly2_1: stack depth, W and L for the most hold delay per area.
-
-fd_dly2_1 is two stacked-device inverters, X = A. Stage i has k_i PMOS in series from VDD
-to its output and k_i NMOS in series from its output to VSS, all gates on the stage input.
-Each point is simulated on the area-per-ps bench (finedelay architecture section 11):
-typical corner, A a straight ramp of 96.6 ps (20-80 %), X loaded by 5 fF. Schematic
-devices only; diffusion areas follow the planned string, no wiring is extracted.
-
-Run:  .venv/bin/python benches/sizing/sweep.py
-Out:  build/sizing/results.csv, build/sizing/tables.md, one run folder per worker.
-
-The drawn cell on the same bench, instead of the sweep:
-      .venv/bin/python benches/sizing/sweep.py --cell-netlist cells/fd_dly2_1.spice \
-          --cell-netlist build/extracted/fd_dly2_1.spice
-Each file must hold one fd_dly2_1 subckt with the ports A X VDD VSS. One line per file;
-runs in build/sizing/netlists/.
-"""
+"""Sizing sweep of fd_dly2_1 and fd_dly4_1 for the most hold delay per area."""
 import argparse
 import csv
+import hashlib
 import io
 import itertools
 import json
 import math
-import os
-import queue
 import re
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
-from string import Template
 
-from finedelay import kit, netlist, spice_run
+from finedelay import assemble, holdbench, lef, netlist, rules
+from finedelay import template as row_template
+from finedelay.atomic import write_text_atomic
 from finedelay.errors import FinedelayError
 
-HERE = Path(__file__).resolve().parent
-DECK_TEMPLATE = HERE / "dly2.sp.in"
-MEASURES_TEMPLATE = HERE / "measures.sp.in"
-STDCELL_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-# Bench (finedelay architecture section 11).
-VDD = 1.2
-SLEW_20_80_PS = 96.6                 # kit transition index 0.0966 ns
-RAMP_PS = SLEW_20_80_PS / 0.6        # 0-100 % of a straight ramp
-LOAD_FF = 5.0
-MAX_STEP_PS = 10.0
-T_START, T_RISE, T_FALL, T_END = 0.5, 1.0, 11.0, 21.0   # ns
-SETTLED = 0.01                       # X within 1 % of a rail at the end of each half
-
-# Choice.
+# CHOICE
+CIN_BOUND_FF = 3.0                   # Liberty capacitance on A, every X = A cell
 TRANSITION_LIMIT_PS = 329.4          # kit transition index 0.3294 ns
+# Held back on the schematic for the extraction, which added 0.61 and 0.79 fF on A and
+# up to 4.9 % on the X transitions of the first drawn pair of cells.
+CIN_MARGIN_FF = 1.0
+TRANSITION_MARGIN = 0.06
 DELAY_RATIO_LIMIT = 2.0
-MERIT_BAND = 0.06                     # points within 6 % of the best ps/um^2 count as equal
+MERIT_BAND = 0.06                    # points within 6 % of the best ps/um^2 count as equal
+REPAIR_HOLD_PS = 250.0               # one cell per endpoint needing 150 to 250 ps
+WIDE_LOAD_FF = 22.0                  # end of an X = A cell's load grid
 
-# Row: site and height of the kit's core row; device bands of sg13g2_inv_1.
+# ROW
 SITE_UM, ROW_HEIGHT_UM = 0.48, 3.78
-EDGE_MARGIN_UM = 0.24                # 0.12 um from Activ to each cell edge
 BAND_N_UM, BAND_P_UM = 0.74, 1.12
 
-# Sweep.
-STACKS = sorted({(k, k) for k in range(1, 5)} | {(k1, k2) for k1 in range(1, 5) for k2 in (1, 2)})
-WN_UM = (0.15, 0.30, 0.50, 0.74)
-P_TO_N = (1.0, 1.5, 2.0)
-L_UM = (0.13, 0.18, 0.25, 0.35)
-
-# Kit cells run on the same bench for context: their LEF width gives their area.
-KIT_CELLS = ("sg13g2_dlygate4sd1_1", "sg13g2_buf_1")
-
-MEASURES = ("tpd_rise", "tpd_fall", "tr_rise", "tr_fall", "tr_a",
-            "q_a_rise", "q_a_fall", "i_vdd_avg", "v_x_high", "v_x_low")
+# KIT CELLS ON THE SAME BENCH
+KIT_CELLS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1",
+             "sg13g2_buf_1", "sg13g2_buf_2")
+EXTRACTED = Path("build/extracted")
 
 
-def rules():
-    """The kit's rule values used by the area formula, by rule name."""
-    path = kit.path(kit.RULE_VALUES)
-    try:
-        table = json.loads(path.read_text())["drc_rules"]
-        return {name: float(table[name]) for name in
-                ("Act_a", "Gat_a", "Gat_b", "Cnt_a", "Cnt_c", "Cnt_f")}
-    except (ValueError, KeyError, TypeError) as fault:
-        raise FinedelayError(f"{path}: no rule value {fault}")
+def cin_limit_ff():
+    return CIN_BOUND_FF - CIN_MARGIN_FF
+
+
+def transition_limit_ps():
+    return TRANSITION_LIMIT_PS / (1 + TRANSITION_MARGIN)
+
+
+# SIZING POINTS
+
+@dataclass(frozen=True)
+class Stage:
+    """k devices in series per side; tied: only the rail-end pair takes the stage input."""
+    k: int
+    wn: float
+    wp: float
+    l: float
+    tied: bool = False
+
+    @property
+    def code(self):
+        return (f"k{self.k}{'t' if self.tied else ''}n{self.wn * 1000:.0f}"
+                f"p{self.wp * 1000:.0f}l{self.l * 1000:.0f}")
+
+
+STAGE_CODE = re.compile(r"k(\d+)(t?)n(\d+)p(\d+)l(\d+)")
 
 
 @dataclass(frozen=True)
 class Point:
-    """One sizing: stack depths, widths and length (um), the same W and L in both stages."""
-    k1: int
-    k2: int
-    wn: float
-    wp: float
-    l: float
+    stages: tuple
+
+    @property
+    def family(self):
+        return f"dly{len(self.stages)}"
 
     @property
     def name(self):
-        return (f"fd_dly2_k{self.k1}{self.k2}_n{self.wn * 1000:.0f}"
-                f"_p{self.wp * 1000:.0f}_l{self.l * 1000:.0f}")
+        return f"fd_{self.family}_" + "_".join(stage.code for stage in self.stages)
 
 
-def check_point(point, rule):
-    """Fail on a sizing outside the kit's minima or the row's device bands."""
-    if point.k1 < 1 or point.k2 < 1:
-        raise FinedelayError(f"{point.name}: stack depth must be 1 or more")
-    if point.l < rule["Gat_a"] - 1e-9:
-        raise FinedelayError(f"{point.name}: L {point.l} um is below Gat.a {rule['Gat_a']} um")
-    for device, width, band in (("NMOS", point.wn, BAND_N_UM), ("PMOS", point.wp, BAND_P_UM)):
+def check_stage(stage, rule, name):
+    """Fail on a stage outside the kit's minima or the row's device bands."""
+    if stage.k < 1:
+        raise FinedelayError(f"{name}: stack depth must be 1 or more")
+    if stage.tied and stage.k < 2:
+        raise FinedelayError(f"{name}: a tied-on stack needs at least two devices per side")
+    if stage.l < rule["Gat_a"] - 1e-9:
+        raise FinedelayError(f"{name}: L {stage.l} um is below Gat.a {rule['Gat_a']} um")
+    for device, width, band in (("NMOS", stage.wn, BAND_N_UM), ("PMOS", stage.wp, BAND_P_UM)):
         if width < rule["Act_a"] - 1e-9:
-            raise FinedelayError(f"{point.name}: {device} W {width} um is below Act.a "
+            raise FinedelayError(f"{name}: {device} W {width} um is below Act.a "
                                  f"{rule['Act_a']} um")
         if width > band + 1e-9:
-            raise FinedelayError(f"{point.name}: {device} W {width} um is past the row's "
+            raise FinedelayError(f"{name}: {device} W {width} um is past the row's "
                                  f"{band} um band")
 
 
-def activ_length(k1, k2, l, rule):
-    """Length of the string [out1 contact] k1 gates [supply contact] k2 gates [X contact]."""
-    return (2 * rule["Cnt_c"] + 3 * rule["Cnt_a"] + 4 * rule["Cnt_f"]
-            + (k1 + k2) * l + (k1 - 1 + k2 - 1) * rule["Gat_b"])
+def rule_values():
+    """The kit's rule values used here, by rule name."""
+    return {name: rules.value(name) for name in
+            ("Act_a", "Act_b", "Gat_a", "Gat_b", "Cnt_a", "Cnt_c", "Cnt_f")}
 
 
-def width_sites(k1, k2, l, rule):
-    # round first so that an exact multiple of the site is not pushed up by float error
-    return math.ceil(round((activ_length(k1, k2, l, rule) + EDGE_MARGIN_UM) / SITE_UM, 6))
+# AREA
+
+def string_length(stages, rule):
+    """Activ of [out] gates [supply contact] gates [out] for one or two stages."""
+    joints = sum(stage.k - 1 for stage in stages)
+    supplies = len(stages) - 1
+    return (2 * (rule["Cnt_c"] + rule["Cnt_a"] + rule["Cnt_f"])
+            + sum(stage.k * stage.l for stage in stages) + joints * rule["Gat_b"]
+            + supplies * (rule["Cnt_a"] + 2 * rule["Cnt_f"]))
+
+
+def formula_sites(point, rule):
+    """Least whole sites around the strings: two stages a string, Act.b between strings."""
+    strings = [point.stages[i:i + 2] for i in range(0, len(point.stages), 2)]
+    length = sum(string_length(part, rule) for part in strings)
+    length += (len(strings) - 1) * rule["Act_b"]
+    margin = math.ceil(rule["Act_b"] / 2 / rules.GRID - 1e-9) * rules.GRID
+    return math.ceil(round((length + 2 * margin) / SITE_UM, 6))
 
 
 def area_um2(sites):
     return sites * SITE_UM * ROW_HEIGHT_UM
 
 
-def sweep_points():
-    points = []
-    for (k1, k2), wn, ratio, l in itertools.product(STACKS, WN_UM, P_TO_N, L_UM):
-        wp = round(wn * ratio / 0.005) * 0.005   # on the 0.005 um grid
-        if wp <= BAND_P_UM + 1e-9:
-            points.append(Point(k1, k2, wn, round(wp, 3), l))
-    return points
-
+# NETLIST
 
 def diffusion(width, length, shared):
-    """Area (m^2) and perimeter (m) of a device's source or drain, as the kit counts them.
-
-    A region shared by two devices is split in half between them (the kit's ng=2 rule).
-    """
+    """Area (m^2) and perimeter (m) of a source or drain, a shared one split in half."""
     if shared:
         return width * length / 2 * 1e-12, (width + length) * 1e-6
     return width * length * 1e-12, 2 * (width + length) * 1e-6
 
 
-def stage_lines(stage, k, gate, out, point, rule):
-    """k PMOS in series VDD->out and k NMOS in series out->VSS, gates on `gate`."""
-    end = rule["Cnt_c"] + rule["Cnt_a"] + rule["Cnt_f"]        # contacted string end
-    supply = rule["Cnt_f"] + rule["Cnt_a"] + rule["Cnt_f"]     # shared with the other stage
-    joint = rule["Gat_b"]                                       # uncontacted, between gates
-    lines = []
-    for model, rail, width, tag in (("sg13_lv_pmos", "VDD", point.wp, "P"),
-                                    ("sg13_lv_nmos", "VSS", point.wn, "N")):
-        nodes = [rail] + [f"s{stage}{tag.lower()}{j}" for j in range(1, k)] + [out]
-        for j in range(1, k + 1):
-            source, drain = nodes[j - 1], nodes[j]
-            a_s, p_s = diffusion(width, supply if j == 1 else joint, True)
-            a_d, p_d = (diffusion(width, end, False) if j == k
-                        else diffusion(width, joint, True))
-            lines.append(f"XM{tag}{stage}{j} {drain} {gate} {source} {rail} {model} "
-                         f"w={width:.3f}u l={point.l:.3f}u ng=1 m=1 "
-                         f"ad={a_d:.4e} as={a_s:.4e} pd={p_d:.4e} ps={p_s:.4e}")
-    return lines
+def stage_devices(index, stage, gate, out, rule):
+    """(name, drain, gate, source, bulk, model, w, l, diffusion) of one stage, P then N.
+
+    Letters run from the output end (A) to the rail end; a tied-on stack gives the stage
+    input to the rail-end pair and holds the others on.
+    """
+    end = rule["Cnt_c"] + rule["Cnt_a"] + rule["Cnt_f"]
+    supply = rule["Cnt_f"] + rule["Cnt_a"] + rule["Cnt_f"]
+    joint = rule["Gat_b"]
+    devices = []
+    for model, rail, on, width, tag, inner in (("sg13_lv_pmos", "VDD", "VSS", stage.wp, "P", "p"),
+                                               ("sg13_lv_nmos", "VSS", "VDD", stage.wn, "N", "s")):
+        letters = [chr(ord("A") + j) for j in range(stage.k)]
+        nodes = [out] + [f"{inner}{index}{letter.lower()}" for letter in letters[:-1]] + [rail]
+        for j, letter in enumerate(letters):
+            drain, source = nodes[j], nodes[j + 1]
+            last = j == stage.k - 1
+            a_d, p_d = diffusion(width, end, False) if j == 0 else diffusion(width, joint, True)
+            a_s, p_s = diffusion(width, supply if last else joint, True)
+            devices.append((f"X{tag}{index}{letter}", drain,
+                            gate if (last or not stage.tied) else on, source, rail, model,
+                            width, stage.l, (a_d, a_s, p_d, p_s)))
+    return devices
 
 
-def cell_netlist(point, rule):
-    check_point(point, rule)
-    return "\n".join([f".subckt {point.name} X A VDD VSS",
-                      *stage_lines(1, point.k1, "A", "inner", point, rule),
-                      *stage_lines(2, point.k2, "inner", "X", point, rule),
-                      ".ends"])
+def point_devices(point, rule):
+    outputs = [f"n{i}" for i in range(1, len(point.stages))] + ["X"]
+    inputs = ["A"] + outputs[:-1]
+    devices = []
+    for index, (stage, gate, out) in enumerate(zip(point.stages, inputs, outputs), start=1):
+        check_stage(stage, rule, point.name)
+        devices.extend(stage_devices(index, stage, gate, out, rule))
+    return devices
 
 
-def read_template(path):
-    if not path.is_file():
-        raise FinedelayError(f"missing bench template {path}")
-    return Template(path.read_text())
+def device_line(device, with_diffusion):
+    name, drain, gate, source, bulk, model, width, length, (a_d, a_s, p_d, p_s) = device
+    line = f"{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng=1 m=1"
+    if with_diffusion:
+        line += f" ad={a_d:.4e} as={a_s:.4e} pd={p_d:.4e} ps={p_s:.4e}"
+    return line
 
 
-def deck_text(title, subckt, cell="", include="", extra="", load_ff=LOAD_FF,
-              max_step_ps=MAX_STEP_PS, with_measures=True):
-    times = dict(t_start=f"{T_START:g}", t_rise=f"{T_RISE:g}",
-                 t_rise_end=f"{T_RISE + RAMP_PS / 1000:.4f}", t_fall=f"{T_FALL:g}",
-                 t_fall_end=f"{T_FALL + RAMP_PS / 1000:.4f}", t_end=f"{T_END:g}")
+def bench_netlist(point, rule):
+    """The point as a subckt with the planned diffusion areas, for the bench."""
+    return "\n".join([f".subckt {point.name} A X VDD VSS",
+                      *(device_line(d, True) for d in point_devices(point, rule)),
+                      f".ends {point.name}"])
+
+
+def column_order(point, rule, tag):
+    """Device names left to right: stage pairs back to back on their shared supply contact."""
+    names = {}
+    for device in point_devices(point, rule):
+        names.setdefault((device[0][1], device[0][2]), []).append(device[0])
+    order = []
+    for index in range(1, len(point.stages) + 1):
+        stage = names[(tag, str(index))]
+        order.extend(stage if index % 2 else reversed(stage))
+    return order
+
+
+def point_from_stages(codes):
+    """The point named by its stage codes, as in k2n300p300l130_k4n300p300l350."""
+    stages = []
+    for code in codes.split("_"):
+        match = STAGE_CODE.fullmatch(code)
+        if not match:
+            raise FinedelayError(f"stage code '{code}' is not k<depth>[t]n<nm>p<nm>l<nm>")
+        k, tied, wn, wp, l = match.groups()
+        stages.append(Stage(int(k), int(wn) / 1000, int(wp) / 1000, int(l) / 1000, tied == "t"))
+    if len(stages) not in (2, 4):
+        raise FinedelayError(f"'{codes}' gives {len(stages)} stages; a cell has 2 or 4")
+    return Point(tuple(stages))
+
+
+def generated_by(point, cell):
+    codes = "_".join(stage.code for stage in point.stages)
+    return (f"Generated by .venv/bin/python benches/sizing/sweep.py --write-cell {cell} "
+            f"--stages {codes}")
+
+
+def schematic_text(point, cell, rule):
+    """cells/CELL.spice: the LVS reference, no diffusion areas."""
+    lines = [f"* {generated_by(point, cell)}", f".subckt {cell} A X VDD VSS"]
+    for index in range(1, len(point.stages) + 1):
+        source = "A" if index == 1 else f"n{index - 1}"
+        target = "X" if index == len(point.stages) else f"n{index}"
+        lines.append(f"* stage {index}: {source} -> {target}")
+        lines.extend(device_line(d, False) for d in point_devices(point, rule)
+                     if d[0][2] == str(index))
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def recipe_text(point, cell, rule):
+    nmos = ", ".join(f'"{name}"' for name in column_order(point, rule, "N"))
+    pmos = ", ".join(f'"{name}"' for name in column_order(point, rule, "P"))
+    return "\n".join([
+        f"# {generated_by(point, cell)}",
+        f'cell = "{cell}"', 'function = "A"', f'footprint = "DLY{len(point.stages)}"', "",
+        "[pins]", 'A = "input"', 'X = "output"', 'VDD = "power"', 'VSS = "ground"', "",
+        "[order]",
+        "# Stage pairs back to back on their shared supply contact"
+        + (", a diffusion break between the pairs" if len(point.stages) > 2 else ""),
+        f"nmos = [{nmos}]", f"pmos = [{pmos}]", ""])
+
+
+def write_cell(cell, codes, root):
+    """cells/CELL.spice and cells/CELL.toml for the point."""
+    rule = rule_values()
+    point = point_from_stages(codes)
+    if cell != f"fd_{point.family}_1":
+        raise FinedelayError(f"{codes} is a {point.family} point, not {cell}")
+    for stage in point.stages:
+        check_stage(stage, rule, cell)
+    write_text_atomic(root / "cells" / f"{cell}.spice", schematic_text(point, cell, rule))
+    write_text_atomic(root / "cells" / f"{cell}.toml", recipe_text(point, cell, rule))
+    return [f"{cell}: wrote cells/{cell}.spice and cells/{cell}.toml ({point.name})"]
+
+
+def drawn(point, rule, folder, exact):
+    """(sites, '') from the assembler, or (None, its reason) when it cannot draw the point.
+
+    Without exact, the sites are the assembler's strings before pin access, which may add
+    up to two; placing the pins takes seconds for a four-stage cell, so it is done only
+    for the points that a choice depends on.
+    """
+    cell = "fd_sizing_t"
+    schematic = folder / f"{cell}.spice"
+    recipe = folder / f"{cell}.toml"
+    write_text_atomic(schematic, schematic_text(point, cell, rule))
+    write_text_atomic(recipe, recipe_text(point, cell, rule))
     try:
-        measures = read_template(MEASURES_TEMPLATE).substitute(times) if with_measures else ""
-        return read_template(DECK_TEMPLATE).substitute(
-            times, title=title, models=kit.path(kit.NGSPICE_MODELS), include=include,
-            cell=cell, subckt=subckt, extra=extra, load_ff=f"{load_ff:g}",
-            ramp_ps=f"{RAMP_PS:.1f}", t_stop=f"{T_END:g}", max_step_ps=f"{max_step_ps:g}",
-            measures=measures)
-    except (KeyError, ValueError) as fault:
-        raise FinedelayError(f"bench template has an unknown or bad placeholder {fault}")
+        if exact:
+            return assemble.width_sites(schematic, recipe), ""
+        parsed, subckt = assemble.read(cell, schematic, recipe)
+        return assemble.Assembly(parsed, subckt, row_template.load()).sites, ""
+    except (FinedelayError, ValueError) as error:
+        return None, str(error).removeprefix(f"{cell}: ")
+    except Exception as error:
+        # Keep a crash of the assembler as the point's reason, not as a width.
+        return None, f"assembler crashed: {type(error).__name__}: {error}"
 
 
-def figures(values, deck):
-    """Reported figures from one run's measures (ps, fF, fJ)."""
-    if values["v_x_high"] < (1 - SETTLED) * VDD or values["v_x_low"] > SETTLED * VDD:
-        raise FinedelayError(f"deck {deck}: X did not settle within a half period "
-                             f"({values['v_x_high']:.3f} V, {values['v_x_low']:.3f} V)")
-    if abs(values["tr_a"] * 1e12 - SLEW_20_80_PS) > 0.5:
-        raise FinedelayError(f"deck {deck}: input transition {values['tr_a'] * 1e12:.1f} ps, "
-                             f"not {SLEW_20_80_PS} ps")
-    cin_rise = -values["q_a_rise"] / VDD * 1e15
-    cin_fall = values["q_a_fall"] / VDD * 1e15
-    # energy from VDD over one rise and one fall, halved: per transition
-    energy = -values["i_vdd_avg"] * (T_END - T_START) * 1e-9 * VDD / 2 * 1e15
-    return dict(tpd_rise_ps=values["tpd_rise"] * 1e12, tpd_fall_ps=values["tpd_fall"] * 1e12,
-                tr_rise_ps=values["tr_rise"] * 1e12, tr_fall_ps=values["tr_fall"] * 1e12,
-                cin_rise_ff=cin_rise, cin_fall_ff=cin_fall, cin_ff=(cin_rise + cin_fall) / 2,
-                energy_fj=energy)
+def assembler_key():
+    """A hash of the assembler's sources, so that a changed assembler draws every point again."""
+    package = Path(assemble.__file__).parent
+    digest = hashlib.sha1()
+    for path in sorted([package / "assemble.py", package / "template.toml", package / "rules.toml",
+                        *(package / "pcells").glob("*.py")]):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
 
+
+def drc_verdicts(points, rule, folder):
+    """'' for each point whose drawing passes the kit's DRC in signoff, else the rules it breaks."""
+    cells, refused = [], {}
+    for index, point in enumerate(points):
+        cell = f"fd_drc{index}_t"
+        write_text_atomic(folder / "cells" / f"{cell}.spice", schematic_text(point, cell, rule))
+        write_text_atomic(folder / "cells" / f"{cell}.toml", recipe_text(point, cell, rule))
+        try:
+            layout, info = assemble.build_layout(cell, folder / "cells" / f"{cell}.spice",
+                                                 folder / "cells" / f"{cell}.toml")
+            text = lef.render(layout, cell, info["recipe"].lef_pins(), "sizing DRC trial")
+        except FinedelayError as error:
+            refused[index] = f"not built: {error}"
+            continue
+        layout.write(str(folder / f"{cell}.gds"))
+        write_text_atomic(folder / f"{cell}.lef", text)
+        cells.append(cell)
+    if not cells:
+        return [refused[index] for index in range(len(points))]
+    config = folder / "sizing_drc.toml"
+    write_text_atomic(config, "\n".join([
+        'include = "signoff/finedelay.limits.toml"', "", "[library]",
+        f"cells = [{', '.join(repr(cell) for cell in cells)}]".replace("'", '"'),
+        f'layout = "{folder}/{{cell}}.gds"', f'schematic = "{folder}/cells/{{cell}}.spice"',
+        f'lef = ["{folder}/{{cell}}.lef"]', 'verilog = "verilog/{cell}.v"', ""]))
+    subprocess.run(["signoff", "run", str(config), "--only", "drc"], capture_output=True,
+                   text=True, stdin=subprocess.DEVNULL)
+    report = Path("build/signoff/sizing_drc/report.json")
+    try:
+        items = json.loads(report.read_text())["checks"]["drc"]["items"]
+    except (OSError, ValueError, KeyError, TypeError) as fault:
+        raise FinedelayError(f"no DRC verdict in {report} ({fault})")
+    verdicts = []
+    for index in range(len(points)):
+        if index in refused:
+            verdicts.append(refused[index])
+            continue
+        cell = f"fd_drc{index}_t"
+        mine = [item for item in items if item["name"].split("/")[0] == cell]
+        if not mine:
+            raise FinedelayError(f"{report}: no DRC item for {cell}")
+        for item in mine:
+            if item["status"] not in ("pass", "fail") or (item["status"] == "fail"
+                                                          and "/" not in item["name"]):
+                raise FinedelayError(f"{report}: DRC of {cell} did not run: {item['text']}")
+        verdicts.append(", ".join(sorted(item["name"].split("/", 1)[1] for item in mine
+                                         if item["status"] == "fail")))
+    return verdicts
+
+
+# FIGURES
 
 def hold_ps(row):
-    return min(row["tpd_rise_ps"], row["tpd_fall_ps"])
+    return holdbench.hold_ps(row)
 
 
 def merit(row):
@@ -223,354 +353,558 @@ def merit(row):
 
 
 def rejection(row):
-    """Why a row fails the constraints, or '' when it passes."""
+    """Why a row fails the choice's limits, or '' when it passes."""
     try:
         delays = (row["tpd_rise_ps"], row["tpd_fall_ps"])
         transitions = (row["tr_rise_ps"], row["tr_fall_ps"])
         area = row["area_um2"]
+        cin = row["cin_ff"]
     except KeyError as fault:
         raise FinedelayError(f"row {row.get('name', '?')}: no figure {fault}")
-    if min(delays) <= 0 or min(transitions) <= 0 or area <= 0:
-        raise FinedelayError(f"row {row.get('name', '?')}: a delay, transition or area "
-                             f"is not positive")
+    if min(delays) <= 0 or min(transitions) <= 0 or area <= 0 or cin <= 0:
+        raise FinedelayError(f"row {row.get('name', '?')}: a delay, transition, area or "
+                             f"C_A is not positive")
     reasons = []
-    if max(transitions) > TRANSITION_LIMIT_PS:
-        reasons.append(f"transition {max(transitions):.1f} ps > {TRANSITION_LIMIT_PS}")
+    if row.get("not_drawable"):
+        reasons.append("not drawable")
+    if cin > cin_limit_ff() + 1e-9:
+        reasons.append(f"C_A {cin:.2f} fF > {cin_limit_ff():.2f}")
+    if max(transitions) > transition_limit_ps() + 1e-9:
+        reasons.append(f"transition {max(transitions):.1f} ps > {transition_limit_ps():.1f}")
     if max(delays) > DELAY_RATIO_LIMIT * min(delays):
         reasons.append(f"rise/fall {max(delays) / min(delays):.2f} > {DELAY_RATIO_LIMIT:g}")
     return "; ".join(reasons)
 
 
-def ranked(rows):
+def electrical_rejection(row):
+    """The limits without drawability, to rank the points the assembler cannot draw yet."""
+    return rejection(dict(row, not_drawable=""))
+
+
+def ranked(rows, test=rejection):
     """Rows that pass, best first: most ps per um^2, then least area, then name."""
-    passing = [row for row in rows if not rejection(row)]
+    passing = [row for row in rows if not test(row)]
     return sorted(passing, key=lambda row: (-merit(row), row["area_um2"], row["name"]))
 
 
-def choose(rows):
-    """The least input capacitance among the passing rows within MERIT_BAND of the best.
-
-    Points that close in ps per um^2 are not told apart by the schematic (extraction moves
-    them by more), while the input capacitance is a load on the driver of every net that
-    the cell is put on.
-    """
-    best = ranked(rows)
+def choose(rows, test=rejection):
+    """The least C_A among the passing rows within MERIT_BAND of the best ps per um^2."""
+    best = ranked(rows, test)
     if not best:
-        raise FinedelayError("no sizing meets the transition and rise/fall limits")
+        raise FinedelayError("no sizing meets the drawability, C_A, transition and "
+                             "rise/fall limits")
     floor = (1 - MERIT_BAND) * merit(best[0])
-    for row in best:
-        if "cin_ff" not in row or row["cin_ff"] <= 0:
-            raise FinedelayError(f"row {row.get('name', '?')}: no positive input capacitance")
     near = [row for row in best if merit(row) >= floor]
     return min(near, key=lambda row: (row["cin_ff"], -merit(row), row["name"]))
 
 
-def best_per(rows, key):
+def choose_for_repair(rows, test=rejection):
+    """The smallest passing cell whose hold delay reaches REPAIR_HOLD_PS, then least C_A."""
+    reach = [row for row in rows if not test(row) and hold_ps(row) >= REPAIR_HOLD_PS]
+    if not reach:
+        raise FinedelayError(f"no passing sizing reaches {REPAIR_HOLD_PS:g} ps of hold delay")
+    return min(reach, key=lambda row: (row["area_um2"], row["cin_ff"], -hold_ps(row),
+                                       row["name"]))
+
+
+def best_per(rows, key, test=rejection):
     """The best passing row for each value of key(row), in order of that value."""
     best = {}
-    for row in ranked(rows):
+    for row in ranked(rows, test):
         best.setdefault(key(row), row)
     return [best[value] for value in sorted(best)]
 
 
-class Pool:
-    """A pool of workers, each with its own run folder; one ngspice (one thread) each."""
+# SWEEP SPACE
 
-    def __init__(self, out, jobs):
-        self.jobs = jobs
-        self.folders = queue.Queue()
-        for number in range(jobs):
-            self.folders.put(spice_run.prepare_folder(out / f"worker{number:02d}"))
+L_FIRST = (0.13, 0.18, 0.25, 0.35)
+W_SHARED = ((0.30, 0.30), (0.30, 0.45), (0.30, 0.60), (0.40, 0.60))
+W_NARROW = ((0.15, 0.15), (0.15, 0.30))
+K_SECOND, L_SECOND = (2, 3, 4), (0.13, 0.25, 0.50)
+W_SECOND = ((0.30, 0.30), (0.30, 0.60))
+K_MIDDLE, L_MIDDLE = (2, 4), (0.13, 0.25)
+K_LAST, L_LAST = (2, 3, 4), (0.13, 0.25)
+DLY4_FIRSTS = 12
+# Deeper stacks and longer L keep raising ps/um^2, and one cell's delay with them.
+K_MAX, L_RANGE = 4, (0.13, 0.50)
+REFINE_ROUNDS = 4
+DRC_BATCH = 8
 
-    def _run(self, job):
-        name, text, action = job
-        folder = self.folders.get()
+
+def first_stages():
+    """Stage 1 candidates: all gates on A, tied-on stacks, W under a contact's 0.30 um."""
+    stages = [Stage(k, wn, wp, l) for k, l, (wn, wp)
+              in itertools.product((1, 2, 3), L_FIRST, W_SHARED)]
+    stages += [Stage(k, wn, wp, l, tied=True) for k, l, (wn, wp)
+               in itertools.product((2, 3, 4), L_FIRST, W_SECOND)]
+    stages += [Stage(k, wn, wp, l) for k, l, (wn, wp)
+               in itertools.product((1, 2, 3), L_FIRST, W_NARROW)]
+    return stages
+
+
+def screen_point(first):
+    """Stage 1 before a fixed stage 2, for its C_A alone."""
+    return Point((first, Stage(3, 0.30, 0.60, 0.25)))
+
+
+def shares_width(first):
+    return first.wn >= 0.3 and not first.tied
+
+
+def dly2_points(firsts):
+    """A stage 1 that the assembler can draw keeps its W in stage 2; the others try two."""
+    points = []
+    for first in firsts:
+        widths = [(first.wn, first.wp)] if shares_width(first) else W_SECOND
+        for k, l, (wn, wp) in itertools.product(K_SECOND, L_SECOND, widths):
+            points.append(Point((first, Stage(k, wn, wp, l))))
+    return points
+
+
+def dly4_firsts(dly2_rows):
+    """The stage 1 of the best dly2 points, drawable and not."""
+    firsts = []
+    for test in (rejection, electrical_rejection):
+        count = 0
+        for row in ranked(dly2_rows, test):
+            first = row["point"].stages[0]
+            if first not in firsts:
+                firsts.append(first)
+                count += 1
+            if count == DLY4_FIRSTS:
+                break
+    return firsts
+
+
+def dly4_points(firsts):
+    """Stages 2 and 3 alike; the last stage drives X; one W for the cell."""
+    points = []
+    for first in firsts:
+        wn, wp = (first.wn, first.wp) if shares_width(first) else (0.30, 0.30)
+        for km, lm, kl, ll in itertools.product(K_MIDDLE, L_MIDDLE, K_LAST, L_LAST):
+            middle = Stage(km, wn, wp, lm)
+            points.append(Point((first, middle, middle, Stage(kl, wn, wp, ll))))
+    return points
+
+
+def neighbours(point, rule):
+    """Points one step away in one stage's k or L, for refining near the best."""
+    out = []
+    for index, stage in enumerate(point.stages):
+        for change in (dict(k=stage.k - 1), dict(k=stage.k + 1),
+                       dict(l=round(stage.l - 0.02, 3)), dict(l=round(stage.l + 0.02, 3)),
+                       dict(l=round(stage.l - 0.05, 3)), dict(l=round(stage.l + 0.05, 3))):
+            moved = replace(stage, **change)
+            stages = list(point.stages)
+            stages[index] = moved
+            if len(stages) == 4 and index in (1, 2):
+                stages[1] = stages[2] = moved
+            candidate = Point(tuple(stages))
+            if moved.k > K_MAX or not L_RANGE[0] <= moved.l <= L_RANGE[1]:
+                continue
+            try:
+                for each in candidate.stages:
+                    check_stage(each, rule, candidate.name)
+            except FinedelayError:
+                continue
+            out.append(candidate)
+    return out
+
+
+# RUNS
+
+def noting_failure(job):
+    """The job with its ngspice failure kept as a figure, so one bad point ends no sweep.
+
+    Such a point is listed with its reason and never chosen.
+    """
+    name, text, action = job
+
+    def action_or_failure(deck):
         try:
-            deck = folder / f"{name}.sp"
-            spice_run.write_text_atomic(deck, text)
             return action(deck)
-        finally:
-            self.folders.put(folder)
-
-    def map(self, jobs):
-        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
-            return list(executor.map(self._run, jobs))
+        except FinedelayError as error:
+            return {"failed": str(error)}
+    return name, text, action_or_failure
 
 
-def measured(deck):
-    return figures(spice_run.measure(deck, MEASURES), deck.name)
+class Sweep:
+    def __init__(self, out, jobs):
+        self.rule = rule_values()
+        self.out = out
+        self.pool = holdbench.Pool(out, jobs)
+        self.draw_folder = out / "drawn"
+        self.draw_folder.mkdir(parents=True, exist_ok=True)
+        self.runs = 0
+        self.cached = 0
+        self.done = {}
+        self.failed = {}
+        self.cache_path = out / "figures.json"
+        self.cache = json.loads(self.cache_path.read_text()) if self.cache_path.is_file() else {}
+        self.assembler = assembler_key()
+        self.drawings_path = out / "drawings.json"
+        saved = (json.loads(self.drawings_path.read_text()) if self.drawings_path.is_file()
+                 else {})
+        self.drawings = ({key: tuple(value) if isinstance(value, list) else value
+                          for key, value in saved["points"].items()}
+                         if saved.get("assembler") == self.assembler else {})
+        self.confirmed = 0
+        self.drc_runs = 0
 
+    def run(self, points):
+        """Rows of figures for the points, each simulated once; a failed run is no row.
 
-def kit_cell_width(cell):
-    """Width and height (um) of a kit cell from the kit's LEF."""
-    path = kit.path(kit.STDCELL_LEF)
-    inside = False
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and fields[:1] == ["SIZE"] and len(fields) >= 4:
-            return float(fields[1]), float(fields[3])
-        elif inside and fields[:2] == ["END", cell]:
-            break
-    raise FinedelayError(f"{path}: no SIZE for MACRO {cell}")
+        Figures are kept in OUT/figures.json by the deck's hash, so a second sweep only
+        simulates decks it has not seen and draws every point again.
+        """
+        fresh = [p for p in dict.fromkeys(points)
+                 if p.name not in self.done and p.name not in self.failed]
+        jobs = [noting_failure(holdbench.job(bench_netlist(p, self.rule), p.name, p.name,
+                                             origin=p.name)) for p in fresh]
+        keys = [hashlib.sha1(job[1].encode()).hexdigest() for job in jobs]
+        missing = [job for job, key in zip(jobs, keys) if key not in self.cache]
+        for job, figures in zip(missing, self.pool.map(missing)):
+            self.cache[hashlib.sha1(job[1].encode()).hexdigest()] = figures
+        self.runs += len(missing)
+        self.cached += len(jobs) - len(missing)
+        write_text_atomic(self.cache_path, json.dumps(self.cache))
+        for point, key in zip(fresh, keys):
+            figures = self.cache[key]
+            if "failed" in figures:
+                self.failed[point.name] = figures["failed"]
+            else:
+                self.done[point.name] = self.row(point, figures)
+        return [self.done[p.name] for p in dict.fromkeys(points) if p.name in self.done]
+
+    def row(self, point, figures):
+        sites_formula = formula_sites(point, self.rule)
+        sites, reason = self.drawn(point, exact=False)
+        row = dict(name=point.name, family=point.family, point=point,
+                   stages=" / ".join(s.code for s in point.stages),
+                   sites_formula=sites_formula, sites_drawn="", exact=False,
+                   sites=sites or sites_formula, not_drawable=reason, **figures)
+        row["area_um2"] = area_um2(row["sites"])
+        return row
+
+    def drawn(self, point, exact):
+        key = f"{point.name} {'exact' if exact else 'strings'}"
+        if key not in self.drawings:
+            self.drawings[key] = drawn(point, self.rule, self.draw_folder, exact)
+        return self.drawings[key]
+
+    def confirm(self, rows):
+        """Each row with the assembler's whole width and the kit's DRC on its drawing.
+
+        A point that the assembler refuses, or draws with a DRC error, is not drawable.
+        """
+        for row in rows:
+            if not row["exact"]:
+                sites, reason = self.drawn(row["point"], exact=True)
+                self.confirmed += 1
+                row.update(exact=True, sites_drawn=sites or "", not_drawable=reason,
+                           sites=sites or row["sites"])
+                row["area_um2"] = area_um2(row["sites"])
+        unchecked = [row for row in rows if not row["not_drawable"]
+                     and f"{row['name']} drc" not in self.drawings]
+        if unchecked:
+            verdicts = drc_verdicts([row["point"] for row in unchecked], self.rule,
+                                    self.out / "drc")
+            self.drc_runs += 1
+            for row, verdict in zip(unchecked, verdicts):
+                self.drawings[f"{row['name']} drc"] = verdict
+            self.save_drawings()
+        for row in rows:
+            verdict = self.drawings.get(f"{row['name']} drc")
+            if verdict is not None:
+                row["checked"] = True
+                if verdict:
+                    row["not_drawable"] = f"kit DRC: {verdict}"
+            elif row["not_drawable"]:
+                row["checked"] = True
+
+    def save_drawings(self):
+        write_text_atomic(self.drawings_path,
+                          json.dumps({"assembler": self.assembler, "points": self.drawings}))
+
+    def settle_choice(self, rows):
+        """Draws and checks every passing point that could still be chosen.
+
+        A full drawing only adds sites, so merit at the strings' width is an upper bound.
+        """
+        while True:
+            passing = ranked(rows)
+            checked = [row for row in passing if row.get("checked")]
+            floor = (1 - MERIT_BAND) * merit(checked[0]) if checked else 0.0
+            todo = [row for row in passing if not row.get("checked") and merit(row) >= floor]
+            if not todo:
+                return
+            self.confirm(todo[:DRC_BATCH])
+
+    def settle_repair(self, rows):
+        while True:
+            reach = sorted((row for row in rows
+                            if not rejection(row) and hold_ps(row) >= REPAIR_HOLD_PS),
+                           key=lambda row: (row["area_um2"], row["cin_ff"], row["name"]))
+            todo = [row for row in reach[:DRC_BATCH] if not row.get("checked")]
+            if not reach or reach[0].get("checked"):
+                return
+            self.confirm(todo)
+
+    def settle_widths(self, rows):
+        while True:
+            todo = [row for row in best_per(rows, lambda r: r["sites"])
+                    if not row.get("checked")]
+            if not todo:
+                return
+            self.confirm(todo)
+
+    def extra_runs(self, row, corner_name="typ_1p20V_25C", load_ff=holdbench.LOAD_FF,
+                   suffix=""):
+        point = row["point"]
+        name = f"{point.name}{suffix}"
+        [figures] = self.pool.map([holdbench.job(bench_netlist(point, self.rule), point.name,
+                                                 name, load_ff=load_ff,
+                                                 corner_name=corner_name, origin=name)])
+        self.runs += 1
+        return figures
 
 
 def run_kit_cells(pool):
-    include = f".include {kit.path(STDCELL_SPICE)}"
-    jobs = [(cell, deck_text(f"{cell}, kit schematic", cell, include=include), measured)
-            for cell in KIT_CELLS]
+    """The kit's cells from its schematic and, where present, from build/extracted."""
+    text = holdbench.kit_netlist_text()
+    jobs, names = [], []
+    for cell in KIT_CELLS:
+        jobs.append(holdbench.job(text, cell, cell, origin="kit schematic"))
+        names.append((cell, "kit schematic"))
+        extracted = EXTRACTED / f"{cell}.spice"
+        if extracted.is_file():
+            jobs.append(holdbench.job(extracted.read_text(), cell, f"{cell}_extracted",
+                                      origin=str(extracted)))
+            names.append((cell, str(extracted)))
     rows = []
-    for cell, result in zip(KIT_CELLS, pool.map(jobs)):
-        width, height = kit_cell_width(cell)
-        rows.append(dict(name=cell, sites=round(width / SITE_UM), area_um2=width * height,
-                         **result))
+    for (cell, source), figures in zip(names, pool.map(jobs)):
+        width, height = holdbench.kit_cell_size(cell)
+        rows.append(dict(name=cell, source=source, sites=round(width / SITE_UM),
+                         area_um2=width * height, **figures))
     return rows
 
 
-def run_sweep(pool, rule):
-    points = sweep_points()
-    jobs = [(p.name, deck_text(p.name, p.name, cell=cell_netlist(p, rule)), measured)
-            for p in points]
-    rows = []
-    for point, result in zip(points, pool.map(jobs)):
-        sites = width_sites(point.k1, point.k2, point.l, rule)
-        rows.append(dict(name=point.name, k1=point.k1, k2=point.k2, wn=point.wn, wp=point.wp,
-                         l=point.l, sites=sites, area_um2=area_um2(sites), **result))
-    return rows
+def study(sweep, log):
+    """Screen stage 1, sweep both cells coarsely, refine near the best for up to four rounds."""
+    firsts = first_stages()
+    screen = sweep.run([screen_point(first) for first in firsts])
+    log(f"screen: {len(screen)} stage-1 candidates")
+    cin = {row["name"]: row["cin_ff"] for row in screen}
+    kept = [first for first in firsts
+            if cin.get(screen_point(first).name, math.inf) <= cin_limit_ff() * 1.05]
+    log(f"screen: {len(kept)} keep C_A within 5 % of {cin_limit_ff():.2f} fF")
+    rows = {"dly2": sweep.run(dly2_points(kept))}
+    log(f"dly2 coarse: {len(rows['dly2'])} points, {sweep.runs} runs so far")
+    rows["dly4"] = sweep.run(dly4_points(dly4_firsts(rows["dly2"])))
+    log(f"dly4 coarse: {len(rows['dly4'])} points, {sweep.runs} runs so far")
+    for _ in range(REFINE_ROUNDS):
+        before = sweep.runs + sweep.cached
+        for family in rows:
+            seeds = []
+            for test in (rejection, electrical_rejection):
+                seeds += ranked(rows[family], test)[:6]
+            seeds += [choose_for_repair(rows[family], electrical_rejection)]
+            for seed in list(dict.fromkeys(r["name"] for r in seeds)):
+                point = sweep.done[seed]["point"]
+                rows[family] += sweep.run(neighbours(point, sweep.rule))
+            rows[family] = list({r["name"]: r for r in rows[family]}.values())
+        log(f"refined: {sweep.runs} runs so far")
+        if sweep.runs + sweep.cached == before:
+            break
+    return screen, rows
 
 
-def cross_checks(pool, best, rule):
-    """Each kind of figure of the chosen point against a second simulation.
+# OUTPUT
 
-    - delays, transitions, input capacitance and energy: a run at 1 ps maximum step,
-      measured here from its raw waveform (crossings and trapezoid integrals), not by .meas;
-    - input capacitance: a run with 10 fF more on A must read 10 fF more;
-    - energy: a run with 10 fF more on X must read about 0.5 * 10 fF * (1.2 V)^2 = 7.2 fJ
-      more per transition (the load's share of C V^2 per rise-and-fall pair). The slower
-      X edge also lengthens stage 2's crowbar current, so this one is held to 25 %: enough
-      to catch a factor of 2 or a sign.
-    """
-    point = Point(best["k1"], best["k2"], best["wn"], best["wp"], best["l"])
-    cell = cell_netlist(point, rule)
-
-    def from_waveform(deck):
-        wave = spice_run.waveforms(deck, ["v(a)", "v(x)", "i(vin)", "i(vdd)"])
-        t, a, x = wave["time"], wave["v(a)"], wave["v(x)"]
-        cross, integral = spice_run.crossing, spice_run.integral
-        a_rise, a_fall = cross(t, a, VDD / 2, "rise"), cross(t, a, VDD / 2, "fall")
-        x_fall = cross(t, x, 0.8 * VDD, "fall")
-        q_rise = integral(t, wave["i(vin)"], T_START * 1e-9, T_FALL * 1e-9)
-        q_fall = integral(t, wave["i(vin)"], T_FALL * 1e-9, T_END * 1e-9)
-        q_vdd = integral(t, wave["i(vdd)"], T_START * 1e-9, T_END * 1e-9)
-        return dict(
-            tpd_rise_ps=(cross(t, x, VDD / 2, "rise", a_rise) - a_rise) * 1e12,
-            tpd_fall_ps=(cross(t, x, VDD / 2, "fall", a_fall) - a_fall) * 1e12,
-            tr_rise_ps=(cross(t, x, 0.8 * VDD, "rise") - cross(t, x, 0.2 * VDD, "rise")) * 1e12,
-            tr_fall_ps=(cross(t, x, 0.2 * VDD, "fall", x_fall) - x_fall) * 1e12,
-            cin_ff=(q_fall - q_rise) / 2 / VDD * 1e15,
-            energy_fj=-q_vdd * VDD / 2 * 1e15)
-
-    jobs = [(f"{point.name}_wave", deck_text(f"{point.name}, 1 ps step, raw waveform",
-                                             point.name, cell=cell, max_step_ps=1,
-                                             with_measures=False), from_waveform),
-            (f"{point.name}_cin10", deck_text(f"{point.name}, 10 fF more on A", point.name,
-                                              cell=cell, extra="CEXTRA a 0 10f"), measured),
-            (f"{point.name}_load15", deck_text(f"{point.name}, 15 fF on X", point.name,
-                                               cell=cell, load_ff=LOAD_FF + 10), measured)]
-    wave, more_cin, more_load = pool.map(jobs)
-    checks = []
-    for key in ("tpd_rise_ps", "tpd_fall_ps", "tr_rise_ps", "tr_fall_ps"):
-        checks.append((key, best[key], wave[key], max(1.0, 0.02 * best[key]),
-                       f"{point.name}_wave: 1 ps step, crossings from the raw waveform"))
-    for key in ("cin_ff", "energy_fj"):
-        checks.append((key, best[key], wave[key], 0.02 * best[key],
-                       f"{point.name}_wave: 1 ps step, integrals of the raw waveform"))
-    checks.append(("cin_ff + 10 fF", best["cin_ff"] + 10, more_cin["cin_ff"], 0.2,
-                   f"{point.name}_cin10: 10 fF added on A"))
-    load_share = 0.5 * 10 * VDD ** 2
-    checks.append((f"energy_fj + {load_share:.1f} fJ", best["energy_fj"] + load_share,
-                   more_load["energy_fj"], 0.25 * load_share,
-                   f"{point.name}_load15: 15 fF on X"))
-    for key, expected, got, tolerance, deck in checks:
-        if abs(got - expected) > tolerance:
-            raise FinedelayError(f"cross-check {key} failed: {got:.2f} against {expected:.2f} "
-                                 f"(tolerance {tolerance:.2f}) in {deck}")
-    return checks
+COLUMNS = ("name", "family", "stages", "sites", "sites_formula", "sites_drawn", "exact",
+           "area_um2",
+           "tpd_rise_ps", "tpd_fall_ps", "tr_rise_ps", "tr_fall_ps", "cin_rise_ff",
+           "cin_fall_ff", "cin_ff", "energy_fj", "not_drawable")
 
 
-COLUMNS = ("name", "k1", "k2", "wn", "wp", "l", "sites", "area_um2", "tpd_rise_ps",
-           "tpd_fall_ps", "tr_rise_ps", "tr_fall_ps", "cin_rise_ff", "cin_fall_ff", "cin_ff",
-           "energy_fj")
-
-
-def write_csv(path, rows):
+def write_csv(path, rows, columns=COLUMNS, judged=True):
     stream = io.StringIO()
     writer = csv.writer(stream, lineterminator="\n")
-    writer.writerow(COLUMNS + ("hold_ps", "ps_per_um2", "rejected"))
+    writer.writerow(columns + ("hold_ps", "ps_per_um2") + (("rejected",) if judged else ()))
     for row in rows:
-        writer.writerow([row.get(key, "") if not isinstance(row.get(key), float)
-                         else f"{row[key]:.4g}" for key in COLUMNS]
-                        + [f"{hold_ps(row):.4g}", f"{merit(row):.4g}", rejection(row)])
-    spice_run.write_text_atomic(path, stream.getvalue())
+        values = [f"{row[key]:.4g}" if isinstance(row.get(key), float) else row.get(key, "")
+                  for key in columns]
+        values += [f"{hold_ps(row):.4g}", f"{merit(row):.4g}"]
+        writer.writerow(values + ([rejection(row)] if judged else []))
+    write_text_atomic(path, stream.getvalue())
 
 
 def table(rows):
-    head = ("| cell | k1 | k2 | W_n um | W_p um | L um | sites | area um^2 | rise ps | fall ps "
-            "| tr rise ps | tr fall ps | C_A fF | E fJ | hold ps | ps/um^2 |")
-    lines = [head, "|" + "---|" * 16]
+    head = ("| point | sites | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ "
+            "| hold ps | ps/um^2 | drawable |")
+    lines = [head, "|" + "---|" * 11]
     for row in rows:
-        size = " | ".join(str(row[key]) if key in row else "-"
-                          for key in ("k1", "k2", "wn", "wp", "l"))
-        lines.append(f"| {row['name']} | {size} | {row['sites']} | {row['area_um2']:.2f} "
+        lines.append(f"| {row.get('stages', row['name'])} | {row['sites']} "
                      f"| {row['tpd_rise_ps']:.1f} | {row['tpd_fall_ps']:.1f} "
                      f"| {row['tr_rise_ps']:.1f} | {row['tr_fall_ps']:.1f} "
                      f"| {row['cin_ff']:.2f} | {row['energy_fj']:.2f} "
-                     f"| {hold_ps(row):.1f} | {merit(row):.2f} |")
+                     f"| {hold_ps(row):.1f} | {merit(row):.2f} "
+                     f"| {drawability(row)} |")
     return "\n".join(lines)
 
 
-def write_tables(path, rows, kit_rows, checks, jobs):
-    best = choose(rows)
-    passing = ranked(rows)
-    rejected = [row for row in rows if rejection(row)]
-    by_transition = sum("transition" in rejection(row) for row in rejected)
-    by_ratio = sum("rise/fall" in rejection(row) for row in rejected)
-    text = [
-        "# fd_dly2_1 sizing sweep: tables",
-        "",
-        f"Made by `.venv/bin/python benches/sizing/sweep.py` ({len(rows)} sizings, "
-        f"{jobs} workers, one ngspice thread each). Schematic, typical corner only.",
-        f"{len(passing)} pass; {len(rejected)} rejected ({by_transition} on transition, "
-        f"{by_ratio} on rise/fall ratio; a row may fail both).",
-        "",
-        "## Chosen", "", table([best]), "",
-        "## Top 10", "", table(passing[:10]), "",
-        "## Best per width in sites", "", table(best_per(rows, lambda r: r["sites"])), "",
-        f"## Top 5 with C_A at most the {LOAD_FF:g} fF load (context: the driver's load)", "",
-        table([row for row in passing if row["cin_ff"] <= LOAD_FF][:5]), "",
-        "## Best per stack depth (k1, k2)", "",
-        table(best_per(rows, lambda r: (r["k1"], r["k2"]))), "",
-        "## Kit cells on the same bench (kit schematic, no parasitics; width from the kit LEF)",
-        "", table(kit_rows), "",
-        "## Cross-checks at the chosen point", "",
-        "| figure | sweep | second simulation | tolerance | run |", "|---|---|---|---|---|",
-        *[f"| {key} | {expected:.2f} | {got:.2f} | {tolerance:.2f} | {deck} |"
-          for key, expected, got, tolerance, deck in checks],
-        "",
-    ]
-    spice_run.write_text_atomic(path, "\n".join(text))
+def drawability(row):
+    if row.get("not_drawable"):
+        return "no"
+    return "yes" if row.get("checked", True) else "not drawn in full"
 
 
-# The drawn cell (--cell-netlist): its subckt name and ports, in the schematic's order.
-CELL_NAME = "fd_dly2_1"
-CELL_PORTS = ("A", "X", "VDD", "VSS")
-# The bench instantiates X A VDD VSS; this maps that order onto the cell's by name.
-CELL_WRAPPER = (f".subckt {CELL_NAME}_bench X A VDD VSS\n"
-                f"XCELL {' '.join(CELL_PORTS)} {CELL_NAME}\n"
-                f".ends {CELL_NAME}_bench")
+def family_tables(family, rows, chosen, repair):
+    by_reason = {}
+    for row in rows:
+        for reason in rejection(row).split("; "):
+            if reason:
+                word = reason.split(" ")[0] if not reason.startswith("not") else "not drawable"
+                by_reason[word] = by_reason.get(word, 0) + 1
+    reasons = {}
+    for row in rows:
+        if row["not_drawable"]:
+            reasons[row["not_drawable"]] = reasons.get(row["not_drawable"], 0) + 1
+    return [
+        f"## {family}", "",
+        f"{len(rows)} points; {len(ranked(rows))} pass every limit; misses by limit: "
+        + ", ".join(f"{word} {count}" for word, count in sorted(by_reason.items())), "",
+        "Assembler refusals:", "",
+        *[f"- {count} points: {reason}" for reason, count in sorted(reasons.items(),
+                                                                     key=lambda x: -x[1])],
+        "", "### Chosen", "", table([chosen]), "",
+        f"### Smallest passing cell with hold at least {REPAIR_HOLD_PS:g} ps", "",
+        table([repair]), "",
+        "### Top 8 drawable", "", table(ranked(rows)[:8]), "",
+        "### Best drawable per width in sites", "",
+        table(best_per(rows, lambda r: r["sites"])), "",
+        "### Top 8 by the electrical limits alone (drawable or not)", "",
+        table(ranked(rows, electrical_rejection)[:8]), "",
+        "### Best per width in sites by the electrical limits alone", "",
+        table(best_per(rows, lambda r: r["sites"], electrical_rejection)), ""]
 
 
-def spice_cards(text):
-    """(line number, words) of each card of a SPICE text, `+` lines joined, comments out."""
-    cards = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+") and cards:
-            cards[-1][1].extend(raw.strip()[1:].split())
-        else:
-            cards.append((number, words))
-    return cards
+def main_sweep(out, jobs):
+    out.mkdir(parents=True, exist_ok=True)
+    sweep = Sweep(out, jobs)
+    kit_rows = run_kit_cells(sweep.pool)
+    sweep.runs += len(kit_rows)
+    lines = []
+    screen, rows = study(sweep, print)
+    text = [f"# Sizing sweep: tables", "",
+            f"Made by `.venv/bin/python benches/sizing/sweep.py --jobs {jobs}`. Schematic "
+            f"with planned diffusion areas, typical corner unless named.", ""]
+    for family, family_rows in rows.items():
+        sweep.settle_choice(family_rows)
+        sweep.settle_repair(family_rows)
+        sweep.settle_widths(family_rows)
+        sweep.save_drawings()
+        drawn_rows = [row for row in family_rows if row.get("checked")]
+        chosen = choose(drawn_rows) if ranked(drawn_rows) else None
+        repair = choose_for_repair(drawn_rows) if chosen else None
+        if chosen is None:
+            chosen = choose(family_rows, electrical_rejection)
+            repair = choose_for_repair(family_rows, electrical_rejection)
+            lines.append(f"error: {family}: no drawable point passes; best by the "
+                         f"electrical limits alone is {chosen['name']}")
+        extra = {}
+        for label, row in (("chosen", chosen), ("repair", repair)):
+            extra[label] = dict(
+                wide=sweep.extra_runs(row, load_ff=WIDE_LOAD_FF, suffix="_load22"),
+                slow=sweep.extra_runs(row, corner_name="slow_1p08V_125C", suffix="_slow"))
+        checks = holdbench.cross_checks(sweep.pool, bench_netlist(chosen["point"], sweep.rule),
+                                        chosen["name"], chosen["name"], chosen,
+                                        origin=chosen["name"])
+        sweep.runs += 3
+        write_csv(out / f"results_{family}.csv", family_rows)
+        text += family_tables(family, family_rows, chosen, repair)
+        text += ["### Chosen and repair points at 22 fF and at the slow corner", "",
+                 "| point | run | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ |",
+                 "|---|---|---|---|---|---|---|---|"]
+        for label, row in (("chosen", chosen), ("repair", repair)):
+            for run, figures in (("typ, 5 fF", row), ("typ, 22 fF", extra[label]["wide"]),
+                                 ("slow, 5 fF", extra[label]["slow"])):
+                text.append(f"| {label} {row['stages']} | {run} | {figures['tpd_rise_ps']:.1f} "
+                            f"| {figures['tpd_fall_ps']:.1f} | {figures['tr_rise_ps']:.1f} "
+                            f"| {figures['tr_fall_ps']:.1f} | {figures['cin_ff']:.2f} "
+                            f"| {figures['energy_fj']:.2f} |")
+        text += ["", "### Cross-checks at the chosen point", "",
+                 "| figure | bench | second simulation | tolerance | run |",
+                 "|---|---|---|---|---|",
+                 *[f"| {key} | {expected:.2f} | {got:.2f} | {tolerance:.2f} | {run} |"
+                   for key, expected, got, tolerance, run in checks], ""]
+        lines.append(f"{family}: chosen {chosen['name']} ({chosen['sites']} sites, hold "
+                     f"{hold_ps(chosen):.1f} ps, C_A {chosen['cin_ff']:.2f} fF, "
+                     f"{merit(chosen):.2f} ps/um^2); repair {repair['name']} "
+                     f"({repair['sites']} sites, hold {hold_ps(repair):.1f} ps, "
+                     f"C_A {repair['cin_ff']:.2f} fF)")
+    write_csv(out / "screen.csv", screen)
+    write_csv(out / "kit_cells.csv", kit_rows, ("name", "source", "sites", "area_um2",
+                                                 "tpd_rise_ps", "tpd_fall_ps", "tr_rise_ps",
+                                                 "tr_fall_ps", "cin_ff", "energy_fj"),
+              judged=False)
+    text += ["## Kit cells on the same bench", "",
+             "| cell | netlist | sites | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF "
+             "| E fJ | hold ps | ps/um^2 |", "|" + "---|" * 11,
+             *[f"| {r['name']} | {r['source']} | {r['sites']} | {r['tpd_rise_ps']:.1f} "
+               f"| {r['tpd_fall_ps']:.1f} | {r['tr_rise_ps']:.1f} | {r['tr_fall_ps']:.1f} "
+               f"| {r['cin_ff']:.2f} | {r['energy_fj']:.2f} | {hold_ps(r):.1f} "
+               f"| {merit(r):.2f} |" for r in kit_rows], "",
+             f"{sweep.confirmed} points drawn in full by the assembler for their width, "
+             f"checked by the kit's DRC in {sweep.drc_runs} signoff runs.", "",
+             f"{sweep.runs} ngspice runs in all ({sweep.cached} sweep points taken from "
+             f"earlier runs of the same deck); {len(sweep.failed)} sweep points failed "
+             "in ngspice and were left out:", "",
+             *[f"- {name}: {reason}" for name, reason in sorted(sweep.failed.items())], ""]
+    write_text_atomic(out / "tables.md", "\n".join(text))
+    return lines + [f"{sweep.runs} runs, {len(sweep.failed)} failed in ngspice; "
+                    f"tables: {out / 'tables.md'}"]
 
 
-def read_cell_netlist(path):
-    """The text of a SPICE file that holds one closed fd_dly2_1 subckt, ports A X VDD VSS.
-
-    Names are compared as ngspice compares them, without case.
-    """
-    path = Path(path)
-    text = netlist.source_text(path, "cell netlist")
-    names, found, closed = [], [], False
-    for number, words in spice_cards(text):
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1:
-            names.append(words[1])
-            if words[1].lower() == CELL_NAME:
-                found.append((number, words[2:]))
-                closed = False
-        elif keyword == ".ends" and found:
-            closed = True
-    if not found:
-        raise FinedelayError(f"{path}: no {CELL_NAME} subckt "
-                             f"(subckts: {', '.join(names) or 'none'})")
-    if len(found) > 1:
-        raise FinedelayError(f"{path}: {len(found)} {CELL_NAME} subckts, one wanted")
-    number, ports = found[0]
-    if tuple(port.upper() for port in ports) != CELL_PORTS:
-        raise FinedelayError(f"{path}:{number}: {CELL_NAME} ports are '{' '.join(ports)}', "
-                             f"not '{' '.join(CELL_PORTS)}'")
-    if not closed:
-        raise FinedelayError(f"{path}:{number}: {CELL_NAME} subckt has no .ends")
-    return text
-
+# NETLISTS GIVEN ON THE COMMAND LINE
 
 def netlist_deck_name(path):
     """A deck name from the file's path: cells/fd_dly2_1.spice -> cell_cells_fd_dly2_1."""
     return "cell_" + re.sub(r"[^A-Za-z0-9]+", "_", str(Path(path).with_suffix(""))).strip("_")
 
 
-def run_cell_netlists(pool, texts):
-    """The bench on each given netlist: {path: figures}, in the order given."""
-    def measured_with_deck(deck):
-        return dict(measured(deck), deck=str(deck))
-
-    # The template's header speaks of the sweep's schematic devices; say what this deck holds.
-    jobs = [(netlist_deck_name(path),
-             deck_text(f"{CELL_NAME} from {path}", f"{CELL_NAME}_bench",
-                       cell=f"* Cell under test: {path} as given, with whatever devices and "
-                            f"parasitics it holds.\n{text}\n{CELL_WRAPPER}"),
-             measured_with_deck)
-            for path, text in texts.items()]
-    return dict(zip(texts, pool.map(jobs)))
-
-
-def netlist_line(path, row, first=None):
-    """One line of figures for one netlist; after the first, its change against the first."""
-    line = (f"{path}: rise {row['tpd_rise_ps']:.1f} ps, fall {row['tpd_fall_ps']:.1f} ps, "
-            f"hold {hold_ps(row):.1f} ps, transitions {row['tr_rise_ps']:.1f}/"
-            f"{row['tr_fall_ps']:.1f} ps, C_A {row['cin_ff']:.2f} fF, "
-            f"E {row['energy_fj']:.2f} fJ")
-    if first is not None:
-        path0, row0 = first
-
-        def change(now, then):
-            return f"{(now / then - 1) * 100:+.1f} %"
-        line += (f"; against {path0}: hold {change(hold_ps(row), hold_ps(row0))}, "
-                 f"rise {change(row['tpd_rise_ps'], row0['tpd_rise_ps'])}, "
-                 f"fall {change(row['tpd_fall_ps'], row0['tpd_fall_ps'])}, "
-                 f"C_A {change(row['cin_ff'], row0['cin_ff'])}")
-    return f"{line} (deck {row['deck']})"
-
-
-def main_cell_netlists(paths, out, jobs):
-    """--cell-netlist: every file is read and checked before any run."""
-    texts = {}
+def main_cell_netlists(paths, subckt, out, jobs, corner_name, load_ff, cross_check=False):
+    """Every file is read and checked before any run; one line per file."""
+    jobs_list, texts = [], []
     for path in paths:
-        if str(path) in texts:
-            raise FinedelayError(f"cell netlist {path} given twice")
-        texts[str(path)] = read_cell_netlist(path)
-    names = [netlist_deck_name(path) for path in texts]
+        text = netlist.source_text(Path(path), "cell netlist")
+        name = subckt or Path(path).stem
+        texts.append((text, name))
+        jobs_list.append(holdbench.job(text, name, netlist_deck_name(path), load_ff=load_ff,
+                                       corner_name=corner_name, origin=str(path)))
+    names = [job[0] for job in jobs_list]
     if len(set(names)) != len(names):
         raise FinedelayError(f"two cell netlists make the same deck name: {', '.join(names)}")
     out.mkdir(parents=True, exist_ok=True)
-    results = run_cell_netlists(Pool(out, min(jobs, len(texts))), texts)
-    first = None
-    lines = []
-    for path, row in results.items():
-        lines.append(netlist_line(path, row, first))
+    pool = holdbench.Pool(out, min(jobs, len(jobs_list)))
+    lines, first = [], None
+    for path, (text, name), row in zip(paths, texts, pool.map(jobs_list)):
+        line = (f"{path}: rise {row['tpd_rise_ps']:.1f} ps, fall {row['tpd_fall_ps']:.1f} ps, "
+                f"hold {hold_ps(row):.1f} ps, transitions {row['tr_rise_ps']:.1f}/"
+                f"{row['tr_fall_ps']:.1f} ps, C_A {row['cin_ff']:.2f} fF "
+                f"(rise {row['cin_rise_ff']:.2f}, fall {row['cin_fall_ff']:.2f}), "
+                f"E {row['energy_fj']:.2f} fJ")
+        if first is not None:
+            line += (f"; against {first[0]}: hold {(hold_ps(row) / hold_ps(first[1]) - 1):+.1%}"
+                     f", C_A {(row['cin_ff'] / first[1]['cin_ff'] - 1):+.1%}")
         first = first or (path, row)
+        lines.append(f"{line} (deck {row['deck']})")
+        if cross_check:
+            checks = holdbench.cross_checks(pool, text, name, netlist_deck_name(path), row,
+                                            corner_name, str(path))
+            lines += [f"  cross-check {key}: {got:.2f} against {expected:.2f} "
+                      f"(tolerance {tolerance:.2f}) in {run}"
+                      for key, expected, got, tolerance, run in checks]
     return lines
 
 
@@ -578,40 +912,40 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, default=Path("build/sizing"),
                         help="folder for run folders and results (default build/sizing)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
-                        help="workers, one ngspice thread each (default: nproc)")
+    parser.add_argument("--jobs", type=int, default=3,
+                        help="workers, one ngspice thread each (default 3)")
     parser.add_argument("--cell-netlist", type=Path, action="append", metavar="SPICE",
-                        help=f"run the bench on the {CELL_NAME} subckt of this file instead "
-                             f"of the sweep (ports {' '.join(CELL_PORTS)}); repeatable; "
-                             f"runs go to OUT/netlists")
+                        help="run the bench on this file's cell instead of the sweep; "
+                             "repeatable; runs go to OUT/netlists")
+    parser.add_argument("--subckt", help="subckt to bench in every --cell-netlist "
+                                         "(default: the file's name)")
+    parser.add_argument("--write-cell", metavar="CELL",
+                        help="write cells/CELL.spice and cells/CELL.toml for --stages")
+    parser.add_argument("--stages", help="stage codes of the point to write, as in the tables")
+    parser.add_argument("--corner", default="typ_1p20V_25C", choices=holdbench.CORNERS)
+    parser.add_argument("--load-ff", type=float, default=holdbench.LOAD_FF)
+    parser.add_argument("--cross-check", action="store_true",
+                        help="run the bench's cross-checks on each --cell-netlist too")
     args = parser.parse_args(argv)
     try:
         if args.jobs < 1:
             raise FinedelayError("--jobs must be 1 or more")
-        if args.cell_netlist:
-            for line in main_cell_netlists(args.cell_netlist, args.out / "netlists", args.jobs):
-                print(line)
-            return 0
-        rule = rules()
-        args.out.mkdir(parents=True, exist_ok=True)
-        pool = Pool(args.out, args.jobs)
-        kit_rows = run_kit_cells(pool)
-        rows = run_sweep(pool, rule)
-        best = choose(rows)
-        checks = cross_checks(pool, best, rule)
-        write_csv(args.out / "results.csv", rows)
-        write_csv(args.out / "kit_cells.csv", kit_rows)
-        write_tables(args.out / "tables.md", rows, kit_rows, checks, args.jobs)
+        if args.write_cell:
+            if not args.stages:
+                raise FinedelayError("--write-cell needs --stages")
+            lines = write_cell(args.write_cell, args.stages, Path("."))
+        elif args.cell_netlist:
+            lines = main_cell_netlists(args.cell_netlist, args.subckt, args.out / "netlists",
+                                       args.jobs, args.corner, args.load_ff, args.cross_check)
+        else:
+            lines = main_sweep(args.out, args.jobs)
     except FinedelayError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"chosen {best['name']}: k1={best['k1']} k2={best['k2']} W_n={best['wn']} um "
-          f"W_p={best['wp']} um L={best['l']} um, rise {best['tpd_rise_ps']:.1f} ps, "
-          f"fall {best['tpd_fall_ps']:.1f} ps, transitions {best['tr_rise_ps']:.1f}/"
-          f"{best['tr_fall_ps']:.1f} ps, C_A {best['cin_ff']:.2f} fF, "
-          f"{best['sites']} sites, {best['area_um2']:.2f} um^2, {merit(best):.2f} ps/um^2")
-    print(f"tables: {args.out / 'tables.md'}")
-    return 0
+    for line in lines:
+        print(line)
+    # The tables are written even when a family has no drawable choice, which still fails.
+    return 1 if any(line.startswith("error:") for line in lines) else 0
 
 
 if __name__ == "__main__":

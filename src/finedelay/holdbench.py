@@ -170,7 +170,7 @@ def figures(values, deck, corner_name="typ_1p20V_25C", slew_ps=SLEW_PS):
     cin_rise = -values["q_a_rise"] / vdd * 1e15
     cin_fall = values["q_a_fall"] / vdd * 1e15
     supply = -values["i_vdd_avg"] * (T_END - T_START) * 1e-9 * vdd * 1e15
-    # The driver pays for A's charge on the rise; on the fall it only returns it to ground.
+    # The driver pays for A's charge on the rise and only returns it to ground on the fall.
     return dict(tpd_rise_ps=values["tpd_rise"] * 1e12, tpd_fall_ps=values["tpd_fall"] * 1e12,
                 tr_rise_ps=values["tr_rise"] * 1e12, tr_fall_ps=values["tr_fall"] * 1e12,
                 cin_rise_ff=cin_rise, cin_fall_ff=cin_fall, cin_ff=(cin_rise + cin_fall) / 2,

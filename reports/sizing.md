@@ -1,256 +1,294 @@
-# fd_dly2_1 sizing study
+# Sizing of fd_dly2_1 and fd_dly4_1
 
-The stack depth, W and L of fd_dly2_1, chosen for the most hold delay per area
-(finedelay architecture §7, §11). Every figure here is from the schematic (no extraction,
-no wiring parasitics) at the typical corner only, except in "The drawn cell", which puts the
-extraction of the drawn cell on the same bench. The slow and fast corners, other loads
-and input slews were not run.
-
-All figures come from one command, run from the repository root with `PDK_ROOT` set to
-the folder holding ihp-sg13g2:
-
-    .venv/bin/python benches/sizing/sweep.py
-
-It takes about a minute on 8 workers (one ngspice 45 thread each). It writes `build/sizing/results.csv`
-(every point), `build/sizing/kit_cells.csv` and `build/sizing/tables.md`. Each point's deck
-and log are in `build/sizing/worker*/NAME.sp` and `NAME.log`, where NAME is the name in the
-tables. A second run gave the same `results.csv`, byte for byte.
+We size the two X = A delay cells for the most hold delay per area while keeping A a light
+load. OpenROAD's hold repair refuses a cell whose input capacitance slows its driver too much
+("finedelay — design review", D1), so the Liberty capacitance on A of every cell it may insert
+is held to at most 3.0 fF, twice the 1.5 fF of `sg13g2_dlygate4sd3_1` in the kit's Liberty.
+The first drawn `fd_dly2_1` (two four-high stacks, every gate on the stage input, 8 sites)
+loaded A with 6.60 fF on its extraction and is replaced by the cells below.
 
 ## Circuit
 
-Two stacked-device inverters in series, X = A. Stage 1 (A to the inner net) has k1 PMOS in
-series from VDD and k1 NMOS in series to VSS. Stage 2 (inner net to X) has k2 of each. Every
-gate of a stage is on that stage's input. Devices are the kit's `sg13_lv_pmos` and
-`sg13_lv_nmos` with w, l, ng=1, m=1, as the kit's stdcell netlist uses them. W and L are the
-same in both stages. Drain and source areas follow the planned string (below): 0.34 um at a
-string end, half of 0.38 um on the supply contact shared by the stages, half of 0.18 um on an
-uncontacted joint. They are split between two devices as the kit splits a shared diffusion.
+Each cell is a chain of stacked-device inverters, X = A: two stages in `fd_dly2_1`, four in
+`fd_dly4_1`. A stage has k `sg13_lv_pmos` in series from VDD to its output and k
+`sg13_lv_nmos` in series to VSS, all with one W per side and one L. We write a stage as
+k × W n / W p × L in um, for example 2 × 0.15/0.15 × 0.25.
+
+- Every gate of a stage is on the stage input. A tied-on stack, where only the rail-end pair
+  takes the input and the other gates are held on (NMOS on VDD, PMOS on VSS), was swept too.
+- The first stage is the light one. It sets C_A, so it may be shorter, narrower and less deep
+  than the rest. W under 0.30 um is drawn with Activ widened around each contact.
+- Layout is one string per device type. Two stages sit back to back on a shared supply
+  contact, with uncontacted joints inside a stack. `fd_dly4_1` is two such pairs with a
+  diffusion break between them.
+
+The schematic and recipe of each cell are written by the sweep script (their first line
+names the command) and hold w, l, ng=1 and m=1 only, as an LVS reference.
 
 ## Bench
 
-`benches/sizing/dly2.sp.in` with `benches/sizing/measures.sp.in`:
+`finedelay.holdbench` is the single-point bench that the sizing study and the area report
+share. It wires the cell by port name (A, X, VDD, VSS in any order) and runs one ngspice
+thread per worker through `finedelay.spice_run`.
 
-- models `cornerMOSlv.lib` section `mos_tt`, VDD = 1.2 V, `.temp 25`;
-- A a straight ramp, 20-80 % in 96.6 ps (0-100 % in 161 ps); rise at 1 ns, fall at 11 ns;
-  every deck also measures the ramp and stops if it does not read 96.6 ps;
-- X loaded by 5 fF; `.tran 1p 21n 0 10p` (10 ps maximum step);
-- delays A to X at 50 %, both edges; "rise" is X rising. Hold delay = the lesser of the two;
-- X transition 20-80 %, both edges;
-- C_A = charge into A over swing, the mean of the rising half (0.5 to 11 ns) and the
-  falling half (11 to 21 ns);
-- E = energy from VDD per transition = 1.2 V x (average VDD current from 0.5 to 21 ns)
-  x 20.5 ns / 2. It includes the 5 fF load's share, 0.5 x 5 fF x (1.2 V)^2 = 3.6 fJ;
-- every deck stops if X is not within 1 % of its rail at the end of each half.
-
-Runs go through `finedelay.spice_run`: a run folder per worker with the kit's `.spiceinit`
-plus `set num_threads=1`, `PDK=ihp-sg13g2`, `ngspice -b`. Any ngspice error line, a
-non-zero exit, or a missing or unparsed measure stops the sweep with the deck's name.
+- The typical corner `typ_1p20V_25C` uses `cornerMOSlv.lib` section `mos_tt`, 1.2 V and
+  25 C. Runs at `slow_1p08V_125C` (`mos_ss`, 1.08 V, 125 C) are named as such.
+- A is a straight ramp with 96.6 ps from 20 % to 80 %, rising at 1 ns and falling at 11 ns.
+- X drives 5 fF. `.tran` has a 10 ps maximum step.
+- Delays are from A to X at half swing for both edges. "Rise" is X rising, and the hold delay
+  is the lesser of rise and fall.
+- Transitions of X are 20 % to 80 %.
+- C_A is the charge into A over the swing, the mean of the rising half (0.5 ns to 11 ns) and
+  the falling half (11 ns to 21 ns).
+- E is the energy of one rise and one fall of A together. It is the energy from VDD over both
+  halves plus the charge drawn from the driver into A on its rise times VDD. The 5 fF load
+  accounts for C V² = 7.2 fJ of it. Leakage over the 20.5 ns window is included.
+- A deck fails if the measured input ramp is not 96.6 ps or X is not within 1 % of a rail at
+  the end of each half.
 
 ## Area
 
-The cell is one shared-diffusion string per device type:
-[out1 contact] k1 gates [supply contact] k2 gates [X contact], with uncontacted joints
-between stacked gates. The rule values are read from the kit's rule-value file.
+A point's width is what the assembler draws (`finedelay.assemble`), in sites of 0.48 um, and
+its area is width times the 3.78 um row. The assembler at the time of the sweep draws
+diffusion breaks, a W per device, and W down to Act.a with widened contacts. It does not draw
+a column whose NMOS and PMOS gates sit on different nets, so every tied-on point is not
+drawable. Its reason is kept in the tables.
 
-    Activ length = 2 Cnt.c + 3 Cnt.a + 4 Cnt.f + (k1 + k2) L + (k1 - 1 + k2 - 1) Gat.b
-                 = 2 x 0.07 + 3 x 0.16 + 4 x 0.11 + (k1 + k2) L + (k1 + k2 - 2) x 0.18  um
-    width (sites) = ceil((Activ length + 0.24) / 0.48)
-    area = sites x 0.48 x 3.78  um^2
+- For every point, the assembler's strings give the least width before pin access, which may
+  add up to two sites. This bounds the point's ps/um² from above.
+- Full pin placement takes seconds for a four-stage cell, so the sweep draws in full only
+  the points that a choice or a table depends on. It draws them with `assemble.width_sites`
+  and runs signoff's `drc` on the drawings. A point the assembler refuses, or draws with a
+  DRC error, is not drawable.
+- For a point the assembler refuses, width comes from a formula. The Activ length is
+  2 (Cnt.c + Cnt.a + Cnt.f) + Σ k L + Σ (k − 1) Gat.b, plus Cnt.a + 2 Cnt.f for each shared
+  supply contact and Act.b for each break. Act.b / 2 on each side is added and the sum is
+  rounded up to whole sites.
 
-Cnt.c is the Activ enclosure of Cont, Cnt.a the Cont width, Cnt.f the space from Cont on
-Activ to GatPoly, Gat.b the GatPoly space. The 0.24 um is a margin of 0.12 um from the Activ
-to each cell edge. 0.48 um is the kit's site; 3.78 um the row height.
-Limits: W >= 0.15 um (Act.a; the kit's models also carry wmin = 0.15 um), L >= 0.13 um
-(Gat.a), NMOS W <= 0.74 um and PMOS W <= 1.12 um (the row's device bands). The kit's lv
-models state no other W or L limit. Example: k1 = k2 = 1, L = 0.13 um gives 1.32 um of
-Activ and 4 sites, the width of sg13g2_buf_1.
+## Sweep
 
-## Sweep and choice
+    .venv/bin/python benches/sizing/sweep.py --jobs 3
 
-440 points: (k1, k2) in {(1,1), (2,2), (3,3), (4,4)} and k1 = 1..4 with k2 = 1 or 2;
-W_n in {0.15, 0.30, 0.50, 0.74} um; W_p/W_n in {1, 1.5, 2} with W_p <= 1.12 um;
-L in {0.13, 0.18, 0.25, 0.35} um.
-Figure of merit: hold delay / area (ps per um^2), larger is better.
-Constraints: both X transitions at most 329.4 ps (the kit's transition index 0.3294 ns) and
-rise and fall delays at most a factor of 2 apart. 370 points pass. 69 fail on transition and
-1 on the ratio (fd_dly2_k41_n740_p740_l350, 2.05).
-Choice: among the passing points within 6 % of the best figure of merit, the one with the
-least input capacitance on A (`choose` in `benches/sizing/sweep.py`). The schematic does not
-tell such points apart (extraction moves them by more), while C_A loads the driver of every
-net the cell is put on.
+The sweep writes `build/sizing/tables.md`, `results_dly2.csv`, `results_dly4.csv`,
+`screen.csv` and `kit_cells.csv`. It keeps figures by deck hash in `figures.json` and
+drawings by assembler hash in `drawings.json`, so a second run simulates and draws only what
+changed. It works in four steps.
 
-## Chosen point
+1. Screen. We try 96 first stages in front of a fixed second stage (3 × 0.30/0.60 × 0.25) and
+   keep the 36 whose C_A is within 5 % of the schematic limit below. The candidates are k 1
+   to 3, L 0.13 to 0.35 um, and W n / W p from 0.30/0.30 to 0.40/0.60. Tied-on stacks with
+   k 2 to 4 and narrow 0.15/0.15 and 0.15/0.30 stages are also in.
+2. `fd_dly2_1` coarse grid. Each kept first stage is followed by k2 in {2, 3, 4} and L2 in
+   {0.13, 0.25, 0.50}. W2 is the first stage's W where that is 0.30 or more, else 0.30/0.30
+   and 0.30/0.60.
+3. `fd_dly4_1` coarse grid. The first stages of the 12 best drawable and the 12 best
+   electrical `fd_dly2_1` points are followed by stages 2 and 3 alike with k in {2, 4} and L
+   in {0.13, 0.25}, then a last stage with k in {2, 3, 4} and L in {0.13, 0.25}. One W is used
+   for stages 2 to 4.
+4. Refinement. We take up to four rounds around the best six drawable points, the best six
+   by the electrical limits alone, and the repair point. Each round tries k ± 1 and L ± 0.02
+   um and ± 0.05 um in each stage. Stack depth stays at most 4 and L within 0.13 to 0.50 um,
+   the kit delay cells' longest L.
 
-**k1 = k2 = 4, W_n = 0.30 um, W_p = 0.60 um, L = 0.18 um** (fd_dly2_k44_n300_p600_l180):
-rise 705.7 ps, fall 760.9 ps, hold 705.7 ps, transitions 279.0 ps (rise) and 212.3 ps (fall),
-C_A 7.23 fF, E 13.51 fJ per transition, 8 sites (3.84 um), 14.52 um^2, 48.62 ps/um^2.
+A run into an empty folder (`--out build/sizing/clean`) made 1,884 ngspice runs, drew 101
+points in full and checked them in 27 signoff DRC runs. It took 9 min 27 s on 3 workers,
+more than the few minutes we aimed at. A second run with the kept figures and drawings takes
+18 s and gives the same tables. A point that fails
+in ngspice is listed in the tables and never chosen. None failed in this space, but an
+earlier, wider space lost one k = 6 point to a singular matrix inside gmin stepping, which
+`finedelay.spice_run` stops on even though source stepping then converged.
 
-The best figure of merit, fd_dly2_k33_n500_p1000_l350 (9 sites, 51.58 ps/um^2), has 16.42 fF
-on A and 24.56 fJ per transition. The chosen point gives up 6 % of the figure for 44 % of that
-input capacitance and 55 % of that energy, and is one site narrower.
+## Choice rule
 
-What to weigh:
+The rule is the same for both cells.
 
-- L = 0.35 um is the longest L swept. Longer L was not run.
-- C_A is 7.23 fF, 1.4 times the 5 fF load and about 4 times the kit's dlygate4sd1_1. The bench
-  drives A from an ideal ramp, so a real driver's slower edge into it is not counted.
-- As a bound on C_A: the models' oxide thickness (TOXO 2.2404 nm NMOS, 1.9704 nm PMOS, in
-  `sg13g2_moslv_parm.lib`) bounds the gate capacitance of stage 1 from above; at the best
-  point (L = 0.35 um) Cox x sum(W L) = 26.5 fF against a measured 16.42 fF (62 %).
-- All figures above are from the schematic at the typical corner; the extracted cell is in
-  "The drawn cell" below.
+- The point must be drawable as above.
+- C_A on the schematic must be at most 2.0 fF. The first pair we drew in this study (6 and
+  19 sites, chosen with 10 % held back) gained 0.61 fF and 0.79 fF on A in extraction, on the
+  bench commands of "Chosen cells" below. That is the wire on A and its coupling to the first
+  stage's output. The 19-site cell read 3.06 fF and missed the bound, so we hold back 1.0 fF
+  of the 3.0 fF. The first `fd_dly2_1` read 8 % under its schematic instead, because its
+  eight gates on A lose more overlap capacitance to the extraction's `pre_layout=0` than its
+  wiring adds. A light first stage has too few gates on A for that.
+- Both X transitions at 5 fF must be at most 310.8 ps on the schematic, which is the kit's
+  0.3294 ns transition index less 6 %. Extraction added up to 4.9 % on the same pair, and
+  the 19-site cell's rise reached 333.7 ps.
+- Rise and fall delay must be within a factor of 2.
+- Among the passing points we take the most hold delay per area. Among the points within 6 %
+  of that figure we take the least C_A (`choose` in the sweep).
 
-Columns: delays and transitions in ps, C_A in fF, E in fJ per transition.
+## Chosen cells
 
-### Top 10 (ps/um^2)
+    .venv/bin/python benches/sizing/sweep.py --write-cell fd_dly2_1 --stages k2n150p150l250_k3n300p600l270
+    .venv/bin/python benches/sizing/sweep.py --write-cell fd_dly4_1 --stages k2n150p150l250_k4n300p300l380_k4n300p300l380_k3n300p300l130
+    .venv/bin/finedelay build fd_dly2_1 fd_dly4_1
+    signoff run build/sizing/sizing.toml --only drc,abutment,lvs,pex,lef,original
+    signoff extract build/sizing/sizing.toml fd_dly2_1 fd_dly4_1
+    .venv/bin/python benches/sizing/sweep.py --cell-netlist cells/fd_dly2_1.spice --cell-netlist build/extracted/fd_dly2_1.spice
+    .venv/bin/python benches/sizing/sweep.py --cell-netlist cells/fd_dly4_1.spice --cell-netlist build/extracted/fd_dly4_1.spice
 
-| cell | k1 | k2 | W_n um | W_p um | L um | sites | area um^2 | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ | hold ps | ps/um^2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fd_dly2_k33_n500_p1000_l350 | 3 | 3 | 0.5 | 1.0 | 0.35 | 9 | 16.33 | 842.3 | 1054.6 | 292.9 | 209.3 | 16.42 | 24.56 | 842.3 | 51.58 |
-| fd_dly2_k42_n300_p600_l350 | 4 | 2 | 0.3 | 0.6 | 0.35 | 9 | 16.33 | 820.8 | 1121.4 | 271.4 | 226.6 | 12.92 | 14.30 | 820.8 | 50.27 |
-| fd_dly2_k44_n500_p1000_l250 | 4 | 4 | 0.5 | 1.0 | 0.25 | 10 | 18.14 | 899.9 | 1083.4 | 291.4 | 216.1 | 16.00 | 24.25 | 899.9 | 49.59 |
-| fd_dly2_k42_n300_p450_l350 | 4 | 2 | 0.3 | 0.45 | 0.35 | 9 | 16.33 | 798.9 | 1161.4 | 311.9 | 234.6 | 10.82 | 12.59 | 798.9 | 48.92 |
-| fd_dly2_k44_n300_p600_l180 | 4 | 4 | 0.3 | 0.6 | 0.18 | 8 | 14.52 | 705.7 | 760.9 | 279.0 | 212.3 | 7.23 | 13.51 | 705.7 | 48.62 |
-| fd_dly2_k33_n740_p1110_l350 | 3 | 3 | 0.74 | 1.11 | 0.35 | 9 | 16.33 | 773.5 | 1058.8 | 276.8 | 187.5 | 20.36 | 29.27 | 773.5 | 47.37 |
-| fd_dly2_k44_n500_p500_l180 | 4 | 4 | 0.5 | 0.5 | 0.18 | 8 | 14.52 | 677.2 | 793.5 | 319.4 | 175.6 | 8.23 | 14.62 | 677.2 | 46.65 |
-| fd_dly2_k42_n500_p1000_l350 | 4 | 2 | 0.5 | 1.0 | 0.35 | 9 | 16.33 | 755.8 | 1099.5 | 210.5 | 186.5 | 21.53 | 21.16 | 755.8 | 46.28 |
-| fd_dly2_k44_n740_p1110_l250 | 4 | 4 | 0.74 | 1.11 | 0.25 | 10 | 18.14 | 822.2 | 1086.5 | 274.8 | 190.9 | 19.87 | 28.89 | 822.2 | 45.32 |
-| fd_dly2_k32_n300_p450_l350 | 3 | 2 | 0.3 | 0.45 | 0.35 | 8 | 14.52 | 648.5 | 845.4 | 296.7 | 196.9 | 8.25 | 11.87 | 648.5 | 44.68 |
+`build/sizing/sizing.toml` is a trial configuration. It includes the locked limits and has
+`[library]` as in `signoff/finedelay.toml` with both cells, reading the GDS from a copy in
+`build/sizing/gds`. drc, abutment, lvs, pex, lef and original all passed. The LEFs in `lef/`
+are the builds' LEFs. The footprints are `DLY2` and `DLY4`.
 
-### Best per width in sites
+| cell | stages | sites | area um² |
+|---|---|---|---|
+| fd_dly2_1 | 2 × 0.15/0.15 × 0.25, 3 × 0.30/0.60 × 0.27 | 7 | 12.70 |
+| fd_dly4_1 | 2 × 0.15/0.15 × 0.25, 4 × 0.30/0.30 × 0.38, 4 × 0.30/0.30 × 0.38, 3 × 0.30/0.30 × 0.13 | 17 | 30.84 |
 
-| cell | k1 | k2 | W_n um | W_p um | L um | sites | area um^2 | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ | hold ps | ps/um^2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fd_dly2_k11_n150_p225_l250 | 1 | 1 | 0.15 | 0.225 | 0.25 | 4 | 7.26 | 206.1 | 175.7 | 175.2 | 88.3 | 1.17 | 5.34 | 175.7 | 24.21 |
-| fd_dly2_k22_n300_p300_l180 | 2 | 2 | 0.3 | 0.3 | 0.18 | 5 | 9.07 | 320.7 | 294.0 | 221.8 | 102.0 | 2.66 | 7.41 | 294.0 | 32.40 |
-| fd_dly2_k22_n300_p300_l250 | 2 | 2 | 0.3 | 0.3 | 0.25 | 6 | 10.89 | 424.0 | 403.5 | 289.5 | 127.0 | 3.44 | 8.36 | 403.5 | 37.06 |
-| fd_dly2_k22_n300_p450_l350 | 2 | 2 | 0.3 | 0.45 | 0.35 | 7 | 12.70 | 523.0 | 573.2 | 287.0 | 161.2 | 5.66 | 11.19 | 523.0 | 41.18 |
-| fd_dly2_k44_n300_p600_l180 | 4 | 4 | 0.3 | 0.6 | 0.18 | 8 | 14.52 | 705.7 | 760.9 | 279.0 | 212.3 | 7.23 | 13.51 | 705.7 | 48.62 |
-| fd_dly2_k33_n500_p1000_l350 | 3 | 3 | 0.5 | 1.0 | 0.35 | 9 | 16.33 | 842.3 | 1054.6 | 292.9 | 209.3 | 16.42 | 24.56 | 842.3 | 51.58 |
-| fd_dly2_k44_n500_p1000_l250 | 4 | 4 | 0.5 | 1.0 | 0.25 | 10 | 18.14 | 899.9 | 1083.4 | 291.4 | 216.1 | 16.00 | 24.25 | 899.9 | 49.59 |
+Typical corner, 5 fF. The schematic rows are `cells/CELL.spice`, without diffusion areas:
 
-### Best per stack depth (k1, k2)
+| cell | netlist | rise ps | fall ps | hold ps | tr rise ps | tr fall ps | C_A fF | E fJ | ps/um² |
+|---|---|---|---|---|---|---|---|---|---|
+| fd_dly2_1 | schematic | 610.4 | 956.3 | 610.4 | 295.0 | 244.5 | 1.71 | 26.37 | 48.06 |
+| fd_dly2_1 | extracted | 610.7 | 973.1 | 610.7 | 294.3 | 249.6 | 2.36 | 27.24 | 48.08 |
+| fd_dly4_1 | schematic | 2769.6 | 2588.0 | 2588.0 | 299.2 | 259.4 | 1.71 | 52.82 | 83.90 |
+| fd_dly4_1 | extracted | 2938.8 | 2832.6 | 2832.6 | 313.6 | 274.6 | 2.37 | 56.90 | 91.83 |
 
-| cell | k1 | k2 | W_n um | W_p um | L um | sites | area um^2 | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ | hold ps | ps/um^2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fd_dly2_k11_n150_p150_l350 | 1 | 1 | 0.15 | 0.15 | 0.35 | 5 | 9.07 | 322.3 | 234.5 | 301.7 | 113.2 | 1.22 | 5.34 | 234.5 | 25.85 |
-| fd_dly2_k12_n300_p600_l350 | 1 | 2 | 0.3 | 0.6 | 0.35 | 6 | 10.89 | 383.7 | 347.4 | 229.7 | 131.1 | 3.63 | 11.89 | 347.4 | 31.91 |
-| fd_dly2_k21_n150_p150_l350 | 2 | 1 | 0.15 | 0.15 | 0.35 | 6 | 10.89 | 384.5 | 380.4 | 304.2 | 137.2 | 2.27 | 5.60 | 380.4 | 34.94 |
-| fd_dly2_k22_n300_p450_l350 | 2 | 2 | 0.3 | 0.45 | 0.35 | 7 | 12.70 | 523.0 | 573.2 | 287.0 | 161.2 | 5.66 | 11.19 | 523.0 | 41.18 |
-| fd_dly2_k31_n150_p150_l350 | 3 | 1 | 0.15 | 0.15 | 0.35 | 7 | 12.70 | 461.2 | 568.2 | 308.6 | 164.6 | 3.31 | 5.88 | 461.2 | 36.31 |
-| fd_dly2_k32_n300_p450_l350 | 3 | 2 | 0.3 | 0.45 | 0.35 | 8 | 14.52 | 648.5 | 845.4 | 296.7 | 196.9 | 8.25 | 11.87 | 648.5 | 44.68 |
-| fd_dly2_k33_n500_p1000_l350 | 3 | 3 | 0.5 | 1.0 | 0.35 | 9 | 16.33 | 842.3 | 1054.6 | 292.9 | 209.3 | 16.42 | 24.56 | 842.3 | 51.58 |
-| fd_dly2_k41_n150_p300_l350 | 4 | 1 | 0.15 | 0.3 | 0.35 | 8 | 14.52 | 555.7 | 768.3 | 216.1 | 185.8 | 6.46 | 7.43 | 555.7 | 38.28 |
-| fd_dly2_k42_n300_p600_l350 | 4 | 2 | 0.3 | 0.6 | 0.35 | 9 | 16.33 | 820.8 | 1121.4 | 271.4 | 226.6 | 12.92 | 14.30 | 820.8 | 50.27 |
-| fd_dly2_k44_n500_p1000_l250 | 4 | 4 | 0.5 | 1.0 | 0.25 | 10 | 18.14 | 899.9 | 1083.4 | 291.4 | 216.1 | 16.00 | 24.25 | 899.9 | 49.59 |
+Both extractions meet the bound (2.36 fF and 2.37 fF against 3.0 fF) and the 329.4 ps
+transition limit. Extraction added 0.65 fF and 0.66 fF on A. It left the hold delay of
+`fd_dly2_1` unchanged and raised that of `fd_dly4_1` by 9.4 %.
 
-### Top 5 with C_A at most the 5 fF load
+At the end of the load grid and at the slow corner, on the extractions:
 
-| cell | k1 | k2 | W_n um | W_p um | L um | sites | area um^2 | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ | hold ps | ps/um^2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| fd_dly2_k42_n150_p300_l250 | 4 | 2 | 0.15 | 0.3 | 0.25 | 8 | 14.52 | 588.9 | 715.2 | 296.2 | 207.8 | 4.79 | 7.80 | 588.9 | 40.57 |
-| fd_dly2_k32_n150_p300_l250 | 3 | 2 | 0.15 | 0.3 | 0.25 | 7 | 12.70 | 495.7 | 546.2 | 288.8 | 185.2 | 3.67 | 7.49 | 495.7 | 39.03 |
-| fd_dly2_k33_n150_p300_l180 | 3 | 3 | 0.15 | 0.3 | 0.18 | 7 | 12.70 | 508.5 | 492.5 | 329.2 | 192.4 | 2.78 | 7.58 | 492.5 | 38.78 |
-| fd_dly2_k32_n300_p300_l250 | 3 | 2 | 0.3 | 0.3 | 0.25 | 7 | 12.70 | 492.1 | 579.6 | 292.6 | 151.8 | 4.97 | 8.76 | 492.1 | 38.74 |
-| fd_dly2_k41_n150_p150_l350 | 4 | 1 | 0.15 | 0.15 | 0.35 | 8 | 14.52 | 555.2 | 786.9 | 316.7 | 193.1 | 4.35 | 6.13 | 555.2 | 38.25 |
+    .venv/bin/python benches/sizing/sweep.py --load-ff 22 --cell-netlist cells/CELL.spice --cell-netlist build/extracted/CELL.spice
+    .venv/bin/python benches/sizing/sweep.py --corner slow_1p08V_125C --cell-netlist cells/CELL.spice --cell-netlist build/extracted/CELL.spice
+
+| cell | run | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ |
+|---|---|---|---|---|---|---|---|
+| fd_dly2_1 | typ, 22 fF | 1160.6 | 1356.1 | 1008.2 | 633.4 | 2.36 | 52.77 |
+| fd_dly2_1 | slow, 5 fF | 969.5 | 1661.9 | 451.2 | 438.4 | 2.26 | 21.45 |
+| fd_dly4_1 | typ, 22 fF | 3525.4 | 3232.6 | 1020.4 | 620.3 | 2.37 | 81.80 |
+| fd_dly4_1 | slow, 5 fF | 4751.4 | 4752.6 | 519.5 | 450.4 | 2.27 | 44.29 |
+
+## Cell for the hold-repair case
+
+When OpenROAD pays one cell per endpoint needing 150 ps to 250 ps, the smallest cell whose
+hold delay reaches 250 ps at typ saves the most area. We pick it with the same limits (least
+area, then least C_A, `choose_for_repair`). We wrote both with the sweep's schematic and
+recipe writer under other names, built them with `finedelay build --root build/sizing/variants`
+and checked them with a trial configuration (drc, lvs and pex passed). They were extracted with
+`signoff extract build/sizing/variants.toml fd_rep2_t fd_rep4_t` and run on the bench as the
+chosen cells are:
+
+| family | stages | sites | area um² | netlist | rise ps | fall ps | hold ps | C_A fF | E fJ |
+|---|---|---|---|---|---|---|---|---|---|
+| dly2 | 1 × 0.15/0.15 × 0.13, 2 × 0.30/0.60 × 0.25 | 5 | 9.07 | schematic | 267.8 | 258.8 | 258.8 | 0.61 | 19.55 |
+| dly2 | same | 5 | 9.07 | extracted | 272.2 | 268.4 | 268.4 | 1.20 | 20.80 |
+| dly4 | 1 × 0.15/0.15 × 0.13, 3 stages 2 × 0.30/0.30 × 0.13 | 9 | 16.33 | schematic | 383.3 | 337.6 | 337.6 | 0.61 | 22.77 |
+| dly4 | same | 9 | 16.33 | extracted | 434.8 | 397.8 | 397.8 | 1.22 | 26.77 |
+
+The 5-site dly2 point gives 268 ps in 9.07 um², where `sg13g2_dlygate4sd3_1` gives 398 ps in
+16.33 um². The hold-repair study decides between it and the chosen cells.
+
+## Best drawable points per width
+
+From `build/sizing/tables.md` (schematic with the planned diffusion areas, typ, 5 fF):
+
+| family | sites | stages | hold ps | C_A fF | ps/um² |
+|---|---|---|---|---|---|
+| dly2 | 5 | 1 × 0.15/0.15 × 0.25, 2 × 0.30/0.30 × 0.25 | 304.5 | 0.94 | 33.57 |
+| dly2 | 6 | 1 × 0.15/0.30 × 0.33, 3 × 0.30/0.60 × 0.25 | 495.9 | 1.73 | 45.56 |
+| dly2 | 7 | 2 × 0.15/0.15 × 0.30, 3 × 0.30/0.60 × 0.27 | 651.0 | 1.99 | 51.26 |
+| dly2 | 8 | 3 × 0.15/0.15 × 0.18, 3 × 0.30/0.60 × 0.27 | 656.3 | 1.89 | 45.22 |
+| dly4 | 9 | 1 × 0.15/0.15 × 0.25, then 2 × 0.30/0.30 × 0.13 three times | 400.3 | 0.94 | 24.52 |
+| dly4 | 11 | 2 × 0.15/0.15 × 0.18, 2 × 0.30/0.30 × 0.25 twice, 3 × 0.30/0.30 × 0.13 | 759.3 | 1.33 | 38.05 |
+| dly4 | 13 | 2 × 0.15/0.15 × 0.18, 3 × 0.30/0.30 × 0.25 twice, 3 × 0.30/0.30 × 0.13 | 1154.0 | 1.33 | 48.93 |
+| dly4 | 15 | 2 × 0.15/0.15 × 0.25, 3 × 0.30/0.30 × 0.40 twice, 3 × 0.30/0.30 × 0.13 | 1935.5 | 1.71 | 71.12 |
+| dly4 | 18 | 2 × 0.15/0.15 × 0.30, 4 × 0.30/0.30 × 0.40 twice, 3 × 0.30/0.30 × 0.13 | 2923.0 | 1.99 | 89.50 |
+
+The table in `build/sizing/tables.md` lists every width from 9 to 18 sites for dly4. No
+tied-on point is among the best eight of either cell by the electrical limits alone, so the
+assembler's refusal of them costs nothing at this C_A limit.
 
 ## Kit cells on the same bench
 
-Run in the same command, from the kit's stdcell SPICE netlist (the schematic, without
-parasitics). Width is from the kit's LEF. The kit's Liberty (typ_1p20V_25C) lists A at
-2.26 fF for sg13g2_buf_1 and 1.49 fF for sg13g2_dlygate4sd1_1. Its characterisation method
-is not stated in the kit, so these are context, not a check.
-On this bench the chosen point gives 4.7 times the ps/um^2 of sg13g2_dlygate4sd1_1
-(48.62 against 10.36).
+Run by the sweep in the same command, from the kit's schematic and from
+`signoff extract build/sizing/sizing.toml sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_buf_1 sg13g2_buf_2`.
+Width is from the kit's LEF.
 
-| cell | k1 | k2 | W_n um | W_p um | L um | sites | area um^2 | rise ps | fall ps | tr rise ps | tr fall ps | C_A fF | E fJ | hold ps | ps/um^2 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dlygate4sd1_1 | - | - | - | - | - | 8 | 14.52 | 150.4 | 169.7 | 31.5 | 25.3 | 1.72 | 15.19 | 150.4 | 10.36 |
-| sg13g2_buf_1 | - | - | - | - | - | 4 | 7.26 | 90.4 | 92.7 | 30.6 | 26.5 | 2.81 | 9.03 | 90.4 | 12.45 |
+| cell | netlist | sites | rise ps | fall ps | hold ps | tr rise ps | tr fall ps | C_A fF | E fJ | ps/um² |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dlygate4sd1_1 | schematic | 8 | 150.4 | 169.7 | 150.4 | 31.5 | 25.3 | 1.72 | 32.86 | 10.36 |
+| sg13g2_dlygate4sd1_1 | extracted | 8 | 159.6 | 180.8 | 159.6 | 33.0 | 26.4 | 2.19 | 35.40 | 11.00 |
+| sg13g2_dlygate4sd2_1 | schematic | 8 | 202.6 | 225.9 | 202.6 | 33.2 | 31.7 | 1.72 | 37.47 | 13.95 |
+| sg13g2_dlygate4sd2_1 | extracted | 8 | 212.5 | 237.7 | 212.5 | 34.5 | 32.9 | 2.20 | 40.08 | 14.64 |
+| sg13g2_dlygate4sd3_1 | schematic | 9 | 383.7 | 398.5 | 383.7 | 42.4 | 44.9 | 1.72 | 50.18 | 23.50 |
+| sg13g2_dlygate4sd3_1 | extracted | 9 | 398.1 | 414.8 | 398.1 | 44.2 | 46.3 | 2.24 | 53.11 | 24.38 |
+| sg13g2_buf_1 | schematic | 4 | 90.4 | 92.7 | 90.4 | 30.6 | 26.5 | 2.81 | 22.11 | 12.45 |
+| sg13g2_buf_1 | extracted | 4 | 90.7 | 92.3 | 90.7 | 31.8 | 27.6 | 2.65 | 22.17 | 12.50 |
+| sg13g2_buf_2 | schematic | 5 | 90.0 | 94.5 | 90.0 | 22.4 | 21.0 | 3.30 | 28.98 | 9.93 |
+| sg13g2_buf_2 | extracted | 5 | 93.1 | 97.0 | 93.1 | 23.0 | 23.5 | 3.03 | 30.20 | 10.26 |
 
-## Cross-checks at the chosen point
+The bench reads 2.24 fF on the extracted `sg13g2_dlygate4sd3_1`, where the kit's Liberty
+lists 1.5 fF. The kit does not state how it characterised A, so the kit's Liberty figure is
+context, not a check of our bench.
 
-The same command runs three more decks at the chosen point, and stops if a check fails:
+## Cross-checks
 
-- `_wave`: the same bench at a 1 ps maximum step, with no `.meas`. Delays and transitions
-  are taken from crossings in the raw waveform. C_A and E come from trapezoid integrals of
-  i(vin) and i(vdd) (`finedelay.spice_run.crossing` and `integral`). Tolerance: the larger
-  of 1 ps and 2 % for times, 2 % for C_A and E.
-- `_cin10`: 10 fF added from A to ground. C_A must rise by 10 fF, within 0.2 fF.
-- `_load15`: 15 fF on X instead of 5 fF. E must rise by 0.5 x 10 fF x (1.2 V)^2 = 7.2 fJ,
-  within 25 %. It rose by 7.7 fJ (13.51 to 21.19; 20.71 expected): the slower X edge
-  lengthens stage 2's crowbar current.
-  A factor of 2 or a wrong sign would still fail.
+    .venv/bin/python benches/sizing/sweep.py --cell-netlist build/extracted/fd_dly2_1.spice --cell-netlist build/extracted/fd_dly4_1.spice --cross-check
 
-| figure | sweep | second simulation | tolerance | run |
+`holdbench.cross_checks` runs three more decks for each netlist and fails on any miss. The
+sweep also runs them at both chosen schematic points (`build/sizing/tables.md`).
+
+- `_wave` is the same bench at a 1 ps maximum step, read from the raw waveform (crossings and
+  trapezoid integrals, no `.meas`). Times must agree within the larger of 1 ps and 2 %, and
+  C_A and E within 2 %.
+- `_cin10` adds 10 fF from A to ground. C_A must rise by 10 fF within 0.2 fF, and E by
+  10 fF × (1.2 V)² = 14.4 fJ within 2 %, which checks the driver's share of E.
+- `_load15` puts 15 fF on X. E must rise by 14.4 fJ within 25 %, since the slower X edge also
+  lengthens the last stage's crowbar current.
+
+| netlist | figure | bench | second run | tolerance |
 |---|---|---|---|---|
-| tpd_rise_ps | 705.73 | 705.05 | 14.11 | fd_dly2_k44_n300_p600_l180_wave: 1 ps step, crossings from the raw waveform |
-| tpd_fall_ps | 760.90 | 760.65 | 15.22 | fd_dly2_k44_n300_p600_l180_wave: 1 ps step, crossings from the raw waveform |
-| tr_rise_ps | 279.05 | 279.03 | 5.58 | fd_dly2_k44_n300_p600_l180_wave: 1 ps step, crossings from the raw waveform |
-| tr_fall_ps | 212.31 | 212.16 | 4.25 | fd_dly2_k44_n300_p600_l180_wave: 1 ps step, crossings from the raw waveform |
-| cin_ff | 7.23 | 7.23 | 0.14 | fd_dly2_k44_n300_p600_l180_wave: 1 ps step, integrals of the raw waveform |
-| energy_fj | 13.51 | 13.49 | 0.27 | fd_dly2_k44_n300_p600_l180_wave: 1 ps step, integrals of the raw waveform |
-| cin_ff + 10 fF | 17.23 | 17.23 | 0.20 | fd_dly2_k44_n300_p600_l180_cin10: 10 fF added on A |
-| energy_fj + 7.2 fJ | 20.71 | 21.19 | 1.80 | fd_dly2_k44_n300_p600_l180_load15: 15 fF on X |
+| fd_dly2_1 extracted | tpd_rise_ps, _wave | 610.68 | 610.65 | 12.21 |
+| fd_dly2_1 extracted | tpd_fall_ps, _wave | 973.14 | 973.13 | 19.46 |
+| fd_dly2_1 extracted | tr_rise_ps, _wave | 294.31 | 294.23 | 5.89 |
+| fd_dly2_1 extracted | tr_fall_ps, _wave | 249.62 | 249.51 | 4.99 |
+| fd_dly2_1 extracted | cin_ff, _wave | 2.36 | 2.36 | 0.05 |
+| fd_dly2_1 extracted | energy_fj, _wave | 27.24 | 27.24 | 0.54 |
+| fd_dly2_1 extracted | cin_ff + 10 fF, _cin10 | 12.36 | 12.36 | 0.20 |
+| fd_dly2_1 extracted | energy_fj + 14.4 fJ, _cin10 | 41.64 | 41.64 | 0.29 |
+| fd_dly2_1 extracted | energy_fj + 14.4 fJ, _load15 | 41.64 | 42.46 | 3.60 |
+| fd_dly4_1 extracted | tpd_rise_ps, _wave | 2938.82 | 2937.98 | 58.78 |
+| fd_dly4_1 extracted | tpd_fall_ps, _wave | 2832.57 | 2831.92 | 56.65 |
+| fd_dly4_1 extracted | tr_rise_ps, _wave | 313.62 | 313.51 | 6.27 |
+| fd_dly4_1 extracted | tr_fall_ps, _wave | 274.60 | 274.49 | 5.49 |
+| fd_dly4_1 extracted | cin_ff, _wave | 2.37 | 2.37 | 0.05 |
+| fd_dly4_1 extracted | energy_fj, _wave | 56.90 | 56.88 | 1.14 |
+| fd_dly4_1 extracted | cin_ff + 10 fF, _cin10 | 12.37 | 12.37 | 0.20 |
+| fd_dly4_1 extracted | energy_fj + 14.4 fJ, _cin10 | 71.30 | 71.30 | 0.29 |
+| fd_dly4_1 extracted | energy_fj + 14.4 fJ, _load15 | 71.30 | 71.61 | 3.60 |
 
-`tests/test_spice_run.py` checks the runner on an RC step (1 kOhm, 1 pF) against
-ln 2 RC = 0.693 ns, both by `.meas` and from the raw waveform.
+`tests/test_holdbench.py` holds C_A and E to a hand calculation on an ideal cell (2 fF on A,
+1 MOhm across the supply) and checks that the kit's and our port orders give the same figures.
 
-## The drawn cell
+## What to weigh
 
-The committed schematic `cells/fd_dly2_1.spice` and Magic's extraction of the drawn cell,
-`build/extracted/fd_dly2_1.spice`, on the sweep's bench. Run from the repository root:
+- For `fd_dly4_1` the figure keeps rising with stack depth and L up to the edge of the swept
+  space, and the chosen 17-site cell delays 2.8 ns at typ and 4.8 ns at slow. Ranked by
+  delay into its own input capacitance per area, OpenROAD would put it first and insert it
+  at every endpoint, even one that needs 150 ps. Its footprint contains `DLY` as asked. The
+  hold-repair study should run with and without it.
+- At 22 fF both cells' X rise transition is about 1.0 ns, three times the kit's 0.3294 ns
+  index but within the kit Liberty's 2.5074 ns `default_max_transition`. The choice rule
+  looks at 5 fF only.
+- The rise and fall delays of `fd_dly2_1` differ by 1.6 times, inside the factor of 2. Its
+  first stage pulls the inner node up through two 0.15 um PMOS in series, so X falls late.
+- The schematic limit on C_A holds back 1.0 fF for wiring. It comes from the first drawn
+  pair and held for the chosen cells (0.65 fF and 0.66 fF) and the repair points (0.59 fF and
+  0.61 fF).
 
-    .venv/bin/finedelay build
-    signoff extract signoff/finedelay.toml
-    .venv/bin/python benches/sizing/sweep.py --cell-netlist cells/fd_dly2_1.spice \
-        --cell-netlist build/extracted/fd_dly2_1.spice
+## Not run
 
-The last command takes about 2 s. It prints one line per netlist; the runs are in
-`build/sizing/netlists/worker00` and `worker01`. `--cell-netlist` puts the file's
-`fd_dly2_1` subckt (ports A X VDD VSS) on the bench in place of the sweep. It stops with one
-line if the file is missing, holds no `fd_dly2_1` subckt or two, or has other ports.
-
-| netlist | rise ps | fall ps | hold ps | tr rise ps | tr fall ps | C_A fF | E fJ |
-|---|---|---|---|---|---|---|---|
-| schematic, `cells/fd_dly2_1.spice` | 695.0 | 743.0 | 695.0 | 282.8 | 215.8 | 7.21 | 13.38 |
-| extracted, `build/extracted/fd_dly2_1.spice` | 657.3 | 708.4 | 657.3 | 277.5 | 212.2 | 6.60 | 12.56 |
-
-Extracted against schematic, as the command prints it: hold delay -5.4 % (rise -5.4 %,
-fall -4.7 %), C_A -8.4 %.
-
-This is Magic's C-only extraction: 31 wire capacitances, no wire resistance. It was run at
-the typical corner only (mos_tt, 1.2 V, 25 C, 5 fF load, 96.6 ps input). The slow corner,
-other loads and slews, and an extraction with wire resistance were not run.
-
-The schematic row is not the sweep's 705.7 ps. The committed schematic gives no ad, as, pd
-or ps, so the model takes them as 0 (no junction capacitance); the sweep's netlist carried
-the planned diffusion areas.
-
-The extracted cell is faster than its schematic because Magic writes `pre_layout=0` on
-every device. In the kit's lv model parameters (`sg13g2_moslv_parm.lib`) this shortens the
-overlap length `lov` and `dlq`: it removes device capacitance that the schematic's default,
-`pre_layout=1`, carries as an estimate of the layout. One more run splits the change:
-
-    sed 's/ m=1$/ m=1 pre_layout=0/' cells/fd_dly2_1.spice \
-        > build/sizing/diag/schematic_pre0.spice
-    grep -v '^Cw' build/extracted/fd_dly2_1.spice \
-        > build/sizing/diag/extracted_no_wire_c.spice
-    .venv/bin/python benches/sizing/sweep.py --out build/sizing/diag \
-        --cell-netlist cells/fd_dly2_1.spice \
-        --cell-netlist build/sizing/diag/schematic_pre0.spice \
-        --cell-netlist build/sizing/diag/extracted_no_wire_c.spice \
-        --cell-netlist build/extracted/fd_dly2_1.spice
-
-(`mkdir -p build/sizing/diag` first.)
-
-| netlist | hold ps | C_A fF |
-|---|---|---|
-| committed schematic (`pre_layout=1`, no diffusion areas) | 695.0 | 7.21 |
-| schematic with `pre_layout=0` | 577.5 | 5.44 |
-| extraction without its wire capacitances (`pre_layout=0`, Magic's diffusion areas) | 588.6 | 5.46 |
-| extraction | 657.3 | 6.60 |
-
-The model switch alone takes 16.9 % off the hold delay and 24.6 % off C_A. Magic's wire
-capacitance puts back 68.7 ps (+11.7 %) and 1.14 fF. Whether the C-only extraction holds all
-the capacitance that `pre_layout=0` leaves to it was not checked.
+- The fast corner, other input slews and loads than those named, and an extraction with wire
+  resistance (`parasitics = "rc"`).
+- Tied-on stacks cannot be drawn yet, so none was chosen. A W per device inside a stack
+  was not swept.
+- Stacks deeper than 4 and L over 0.50 um were not swept. First-stage W runs from 0.15 um
+  (Act.a) to 0.40/0.60 um, and later stages use 0.30/0.30, 0.30/0.60 or the first stage's W.
+- Sizes between the coarse grid and the refinement steps (L ± 0.02 um) may hold slightly
+  better points.
+- The Liberty of the new cells, and OpenROAD with them, are for the characteriser and the
+  hold-repair study.
