@@ -9,7 +9,7 @@ module fd_dly2_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.657283, 0.72923);
+    (A => X) = (0.610679, 0.98362);
   endspecify
 endmodule
 `endcelldefine
