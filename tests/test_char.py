@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from finedelay import char, cli, spice_run
+from finedelay import char, spice_run
 from finedelay.char import combinational, liberty, spice
 from finedelay.errors import FinedelayError
+
+from cli_runner import run
 
 CASES = Path(__file__).parent / "cases" / "char"
 TYPICAL = "typ_1p20V_25C"
@@ -14,15 +16,6 @@ TYPICAL = "typ_1p20V_25C"
 # fd_rc_t: an ideal buffer into 20 kOhm, 2 fF on A
 R_OHM, C_IN_F = 20e3, 2e-15
 SLEWS, LOADS = (0.0186, 0.0966), (0.005, 0.022)
-
-
-def run(capsys, *argv):
-    try:
-        code = cli.main(list(argv))
-    except SystemExit as stop:
-        code = stop.code
-    out, err = capsys.readouterr()
-    return code, out, err
 
 
 def refuse(capsys, out, *argv):

@@ -7,21 +7,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from finedelay import cli
+
+from cli_runner import run
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "cli"
 CELL = "fd_dly2_1"
-
-
-def run(capsys, *argv):
-    """(exit status, stdout, stderr) of cli.main; argparse's own exit counts as a status."""
-    try:
-        code = cli.main(list(argv))
-    except SystemExit as stop:
-        code = stop.code
-    out, err = capsys.readouterr()
-    return code, out, err
 
 
 def one_error_line(err):

@@ -155,29 +155,27 @@ def test_missing_lef_fails(tmp_path):
         report.macro_size(tmp_path / "fd_t.lef", "fd_t")
 
 
-def test_missing_extraction_fails_on_the_command_line(tmp_path, capsys):
+def report_refused(tmp_path, capsys, liberty_text):
+    """A report over a project whose one cell has no extraction; returns its one error line."""
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "fd_dly2_1.toml").write_text(
         'cell = "fd_dly2_1"\nfunction = "A"\n[pins]\nA = "input"\nX = "output"\n'
         'VDD = "power"\nVSS = "ground"\n[order]\nnmos = []\npmos = []\n')
     (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / "finedelay_typ_1p20V_25C.lib").write_text(
-        "library (t) {\n  cell (fd_dly2_1) {\n    area : 14.5152;\n  }\n}\n")
+    (tmp_path / "lib" / "finedelay_typ_1p20V_25C.lib").write_text(liberty_text)
     status = cli.main(["report", "--root", str(tmp_path), "--jobs", "1"])
     err = capsys.readouterr().err.strip().splitlines()
-    assert status == 1
-    assert len(err) == 1 and "missing extraction" in err[0]
+    assert status == 1 and len(err) == 1
     assert not (tmp_path / "reports" / "area.md").exists()
+    return err[0]
+
+
+def test_missing_extraction_fails_on_the_command_line(tmp_path, capsys):
+    line = report_refused(tmp_path, capsys,
+                          "library (t) {\n  cell (fd_dly2_1) {\n    area : 14.5152;\n  }\n}\n")
+    assert "missing extraction" in line
 
 
 def test_a_cell_missing_from_the_liberty_fails(tmp_path, capsys):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "fd_dly2_1.toml").write_text(
-        'cell = "fd_dly2_1"\nfunction = "A"\n[pins]\nA = "input"\nX = "output"\n'
-        'VDD = "power"\nVSS = "ground"\n[order]\nnmos = []\npmos = []\n')
-    (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / "finedelay_typ_1p20V_25C.lib").write_text("library (t) {\n}\n")
-    status = cli.main(["report", "--root", str(tmp_path), "--jobs", "1"])
-    err = capsys.readouterr().err.strip().splitlines()
-    assert status == 1
-    assert len(err) == 1 and "no cell fd_dly2_1" in err[0]
+    line = report_refused(tmp_path, capsys, "library (t) {\n}\n")
+    assert "no cell fd_dly2_1" in line

@@ -2,12 +2,13 @@
 
 Hold-fix, delay and clocking cells for IHP SG13G2 (the ihp-sg13g2 kit under `$PDK_ROOT`),
 generated with KLayout's Python module `klayout.db`. The cells abut `sg13g2_stdcell` rows
-(3.78 um high, 0.48 um sites) and carry their own well ties.
+(3.78 um high, 0.48 um sites), carry their own well ties, and come with the views a flow needs:
+GDS, LEF, Liberty at two corners, Verilog and a SPICE schematic.
 
 ## Two commands
 
-    make library    # the main job: builds every cell's GDS and LEF under build/
-    make test       # what CI runs: tests, build, extraction, sign-off
+    make library    # the main job: every cell's GDS, LEF, extraction, Liberty and Verilog under build/
+    make test       # what CI runs: tests, build, extraction, characterisation, report, sign-off
 
 Both set up their own Python environment (`.venv`, from `pyproject.toml`) on first use.
 `.ci/run` also installs the system packages they need, then runs `make test`.
@@ -19,6 +20,8 @@ Both set up their own Python environment (`.venv`, from `pyproject.toml`) on fir
 - `signoff`, the sign-off tool. It runs the kit's KLayout DRC, Magic and Netgen for LVS and
   extraction, and ngspice. `make test` stops with `missing tool: NAME` if one of
   signoff, magic, netgen, ngspice or klayout is not on `PATH`.
+- For `make hold-repair` only: OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2
+  platform.
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
@@ -26,24 +29,53 @@ Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means 
 
 ## Cells
 
-| cell | function | width | state |
-|---|---|---|---|
-| fd_dly2_1 | X = A, two stacked-device inverters, four devices in series per side | 8 sites (3.84 um) | drawn, drawn checks pass in `signoff run`; Liberty and Verilog not built yet |
+| cell | function | stages, k x W n / W p x L (um) | width | hold delay, typ |
+|---|---|---|---|---|
+| fd_dly2_1 | X = A | 2 x 0.15/0.15 x 0.25, 3 x 0.30/0.60 x 0.27 | 7 sites (3.36 um) | 610.7 ps |
+| fd_dly4_1 | X = A | 2 x 0.15/0.15 x 0.25, 4 x 0.30/0.30 x 0.38 twice, 3 x 0.30/0.30 x 0.13 | 17 sites (8.16 um) | 2832.6 ps |
 
-Sizing of fd_dly2_1: `reports/sizing.md`.
+A stage of k devices in series per side, all gates on the stage input. Hold delay is the lesser
+of rise and fall at 96.6 ps input and 5 fF, on the extracted cell (`make report`,
+`reports/area.md`). Both pass signoff's drawn checks and its logic, liberty and arcs checks at
+`typ_1p20V_25C` and `slow_1p08V_125C`. Both carry a `cell_footprint` holding `DLY`, so that
+OpenROAD's hold repair may pick them.
+
+## Reports
+
+- `reports/sizing.md`: how the cells were sized under the 3.0 fF bound on A.
+- `reports/area.md`: width, area per ps of hold delay, C_A and energy beside the nearest kit
+  cell, with the list of misses (`make report`).
+- `reports/hold_repair.md`: what OpenROAD's `repair_timing -hold` does with our cells beside
+  the kit's, on a placed block of our own (`make hold-repair`, a few minutes, not part of CI).
+
+## Commands
+
+| command | writes |
+|---|---|
+| `finedelay build [CELL ...]` | `build/gds/CELL.gds`, `build/lef/CELL.lef` |
+| `signoff extract signoff/finedelay.toml` | `build/extracted/CELL.spice`, the netlist every simulation uses |
+| `finedelay char --corner C [CELL ...]` | `build/lib/finedelay_C.lib` |
+| `finedelay views [CELL ...]` | `build/verilog/CELL.v`, with delays from the typical Liberty |
+| `finedelay report` | `reports/area.md` |
+| `make commit-views` | copies the built LEF, Liberty and Verilog over `lef/`, `lib/`, `verilog/` |
+
+Every command fails with one line and a non-zero exit on bad input, and writes each view
+through a temporary file, so a failed run leaves no half-written view. signoff's `rebuilt`
+check holds the committed views equal to the ones CI builds.
 
 ## Layout of the sources
 
-    cells/NAME.spice   schematic, the LVS reference (a source, never derived from the layout)
-    cells/NAME.toml    recipe: function, pins, device order
-    src/finedelay/     kit access, layers, row template, rule table, SPICE reader,
-                       PCells (library 'finedelay'), assembler, LEF writer, CLI
-    lef/               committed LEF views; signoff holds them equal to the rebuilt ones
-    signoff/           sign-off configuration; finedelay.limits.toml is the locked specification
-    tools/             generators of the rule table and the row template
-    benches/           ngspice benches
-    reports/           short study reports
-    docs/review.md     design-review findings and where each is covered
+    cells/NAME.spice    schematic, the LVS reference (written by the sizing sweep, never from the layout)
+    cells/NAME.toml     recipe: function, pins, footprint, device order
+    src/finedelay/      kit access, layers, row template, rule table, SPICE reader, PCells
+                        (library 'finedelay'), assembler, LEF writer, hold bench, report, CLI
+    src/finedelay/char/ characteriser, corners, Liberty writer and reader
+    lef/ lib/ verilog/  committed views, each with a first line naming the command that wrote it
+    signoff/            sign-off configuration; finedelay.limits.toml is the locked specification
+    benches/sizing/     the sizing sweep
+    study/hold_repair/  the hold-repair block, its ORFS set-up and OpenROAD scripts
+    tools/              generators of the rule table and the row template
+    reports/            short study reports
+    doc/                design-review cases and where each is covered
 
-`finedelay build [CELL ...]` writes `build/gds/CELL.gds` and `build/lef/CELL.lef`.
 Nothing under `build/` is committed.
