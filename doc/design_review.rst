@@ -40,7 +40,9 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - medium
      - budgets in CPU-minutes, stage times printed by ``tools/stage``, one
        ``taskset -c 0,1`` CI run per issue that adds a flow
-     - ``make test`` stage lines; the two-core run of each issue is in its closing note
+     - ``make test`` stage lines. Two-core run on a clean clone of the commit that added
+       characterisation (``taskset -c 0,1 bash .ci/run``): install 14 s, pytest 11 s, build 0 s,
+       extraction 1 s, characterisation 72 s, Verilog 0 s, report 4 s, sign-off 16 s
    * - F5
      - contacted gate pitch spaced with Cnt.e instead of Cnt.f
      - medium
@@ -119,14 +121,17 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - breaks counted per row let CP-SAT and brute force agree on a wider cell
      - medium
      - one break per column boundary where either row's facing nets differ
-     - the fixed-order assembler draws one break for both rows (``tests/test_assemble.py``);
+     - the fixed-order assembler draws one break for both rows
+       (``test_a_break_needed_in_one_row_is_drawn_in_both`` and
+       ``test_a_break_is_counted_once_in_the_cell_width`` in ``tests/test_assemble.py``);
        CP-SAT is not built yet (``brief:proof:cpsat_equals_brute_force``)
    * - D1
      - OpenROAD refuses insertions of a cell with a large input capacitance
      - high
      - Liberty capacitance on A at most 3.0 fF for every X = A cell
-     - sizing study (``reports/sizing.md``), the misses list of ``reports/area.md``
-       (``tests/test_report.py`` holds the bound), ``make hold-repair``
+     - the sizing study (``reports/sizing.md``); the misses list of ``reports/area.md``, whose
+       bound ``test_input_capacitance_bound`` in ``tests/test_report.py`` holds at and just past
+       3.0 fF; ``make hold-repair`` (``reports/hold_repair.md``)
    * - D2
      - the hold study repairs a block with no hold need, twice in one process, at unread corners
      - medium
@@ -144,4 +149,6 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - OpenROAD resizes a delay cell away on a net of 8 D pins
      - medium
      - ``max_capacitance`` and the load grid's end at least 22 fF for every X = A cell
-     - ``tests/test_char*.py`` (the floor), the fanout case of ``make hold-repair``
+     - ``test_buffer_grid_ending_just_under_22_ff_fails`` in ``tests/test_char.py`` and
+       ``test_max_capacitance_floor`` in ``tests/test_report.py``; the fanout case of
+       ``make hold-repair``

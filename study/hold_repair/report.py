@@ -1,0 +1,1075 @@
+"""Report writer of the hold-repair study."""
+import argparse
+import functools
+import hashlib
+import math
+import os
+import re
+import sys
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TARGET = "make hold-repair"
+NEED_LOW_PS = 150.0
+NEED_HIGH_PS = 250.0
+BIN_PS = 10
+CHOICE_MARGIN = 0.95
+SLEW_LIMIT = 1.2
+CA_BOUND_FF = 3.0
+RUNS = ("kit", "finedelay")
+STATES = ("placed", "repaired", "resized")
+STATE_NAMES = {"placed": "placed", "repaired": "after hold repair", "resized": "after resizing"}
+GROUPS = {"direct": "Q to D", "xor": "Q through XOR to D", "fanout": "fanout source to sinks"}
+STUDY = Path(__file__).resolve().parent
+
+
+class StudyError(Exception):
+    pass
+
+
+def read_lines(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise StudyError(f"cannot read {path}: {error.strerror}") from None
+    lines = text.splitlines()
+    if not lines:
+        raise StudyError(f"{path} is empty")
+    return lines
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise StudyError(f"{where}: not a number: {text}") from None
+    if math.isnan(value):
+        raise StudyError(f"{where}: not a number: {text}")
+    return value
+
+
+def split_lines(path, width):
+    """Lines of a run file, each split into exactly width fields."""
+    rows = []
+    for index, line in enumerate(read_lines(path), 1):
+        fields = line.split()
+        if len(fields) != width:
+            raise StudyError(f"{path}:{index}: unparsed line: {line}")
+        rows.append((f"{path}:{index}", fields))
+    return rows
+
+
+# RUN FILES
+
+@dataclass
+class Landing:
+    pin: str
+    x: float
+    y: float
+
+
+@dataclass
+class Summary:
+    path: str
+    values: dict = field(default_factory=dict)
+    master_areas: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    landings: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+
+    def value(self, key):
+        if key not in self.values:
+            raise StudyError(f"{self.path}: no {key}")
+        return self.values[key]
+
+
+def parse_summary(path):
+    summary = Summary(str(path))
+    for index, line in enumerate(read_lines(path), 1):
+        where = f"{path}:{index}"
+        fields = line.split()
+        key = fields[0] if fields else ""
+        if key == "master" and len(fields) == 4:
+            summary.master_areas[fields[1]] = number(fields[2], where) * number(fields[3], where)
+        elif key == "tracks" and len(fields) == 5:
+            summary.tracks[fields[1]] = (number(fields[3], where), number(fields[4], where))
+        elif key == "landing" and len(fields) == 4:
+            summary.landings.append(Landing(fields[1], number(fields[2], where),
+                                            number(fields[3], where)))
+        elif key == "pin" and len(fields) == 6:
+            summary.pins[fields[1]] = (int(number(fields[3], where)), number(fields[4], where),
+                                       number(fields[5], where))
+        elif len(fields) == 2:
+            summary.values[key] = number(fields[1], where)
+        else:
+            raise StudyError(f"{where}: unparsed line: {line}")
+    return summary
+
+
+def parse_slacks(path):
+    """Hold and setup slack in ps of every register input, inf where untimed."""
+    return {fields[0]: (number(fields[1], where) * 1000.0, number(fields[2], where) * 1000.0)
+            for where, fields in split_lines(path, 3)}
+
+
+def parse_instances(path):
+    return {fields[0]: fields[1] for _, fields in split_lines(path, 2)}
+
+
+def parse_buffers(path):
+    """Pins driven by each one-input, one-output cell; the file is empty when there are none."""
+    if Path(path).is_file() and not Path(path).read_text().strip():
+        return {}
+    return {fields[0]: int(number(fields[2], where)) for where, fields in split_lines(path, 3)}
+
+
+def parse_fanout(path):
+    """Cells between the fanout source and each sink, as (instance, master)."""
+    chains = {}
+    for index, line in enumerate(read_lines(path), 1):
+        fields = line.split()
+        if len(fields) < 2 or fields[-1] != "source":
+            raise StudyError(f"{path}:{index}: sink not traced to fanout_source: {line}")
+        chain = []
+        for item in fields[1:-1]:
+            name, _, master = item.rpartition(":")
+            if not name:
+                raise StudyError(f"{path}:{index}: unparsed chain item: {item}")
+            chain.append((name, master))
+        chains[fields[0]] = chain
+    return chains
+
+
+@dataclass
+class Probe:
+    group: str
+    driver: str
+    cell: str
+    loads: list
+    before: float
+    after: float
+
+    @property
+    def factor(self):
+        return self.after / self.before
+
+
+def parse_probes(path):
+    """Driver slew in ps before and after one trial insertion of a cell."""
+    probes = []
+    for where, fields in split_lines(path, 7):
+        if fields[0] != "probe" or fields[1] not in GROUPS:
+            raise StudyError(f"{where}: unparsed line: {' '.join(fields)}")
+        before, after = (number(text, where) * 1000.0 for text in fields[5:7])
+        if before <= 0:
+            raise StudyError(f"{where}: driver slew before insertion is not positive")
+        probes.append(Probe(fields[1], fields[2], fields[3], fields[4].split(","), before, after))
+    return probes
+
+
+@dataclass
+class RepairLog:
+    chosen: str
+    candidates: list
+    tried: list
+    undone: int
+    violating: int
+    warnings: list
+
+
+def check_errors(path, lines):
+    for line in lines:
+        if line.startswith("[ERROR") or line.startswith("Error:"):
+            raise StudyError(f"{path}: {line}")
+
+
+def parse_repair_log(path):
+    lines = read_lines(path)
+    check_errors(path, lines)
+    try:
+        begin = lines.index("HOLD REPAIR BEGINS")
+        end = lines.index("HOLD REPAIR ENDS")
+    except ValueError:
+        raise StudyError(f"{path}: hold repair did not run to its end") from None
+
+    # Choice, printed before the repair
+    chosen = [m.group(1) for line in lines[:begin]
+              if (m := re.match(r"(\S+) is the buffer chosen for hold fixing$", line))]
+    if len(chosen) != 1:
+        raise StudyError(f"{path}: no single hold buffer choice")
+
+    # Repair messages
+    candidates, tried, warnings = [], [], []
+    undone = 0
+    violating = None
+    for line in lines[begin + 1:end]:
+        if m := re.match(r"\[DEBUG RSZ-resizer\] (\S+) added to hold buffer$", line):
+            candidates.append(m.group(1))
+        elif m := re.match(r"\[DEBUG RSZ-repair_hold\]\s+insert (\S+)$", line):
+            tried.append(m.group(1))
+        elif line.startswith("[DEBUG RSZ-journal] journal restore starts"):
+            undone += 1
+        elif m := re.match(r"\[INFO RSZ-0046\] Found (\d+) endpoints with hold", line):
+            violating = int(m.group(1))
+        elif line.startswith("[INFO RSZ-0033] No hold violations found."):
+            violating = 0
+        elif line.startswith("[WARNING RSZ"):
+            warnings.append(line)
+    if violating is None:
+        raise StudyError(f"{path}: no count of hold violations (RSZ-0046 or RSZ-0033)")
+    if violating and not candidates:
+        raise StudyError(f"{path}: no hold-buffer candidates listed")
+    return RepairLog(chosen[0], candidates, tried, undone, violating, warnings)
+
+
+def parse_route_log(path):
+    lines = read_lines(path)
+    check_errors(path, lines)
+    counts = [int(m.group(1)) for line in lines
+              if (m := re.search(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", line))]
+    if not counts:
+        raise StudyError(f"{path}: no violation count from the detailed router")
+    warnings = Counter(m.group(1) for line in lines
+                       if (m := re.match(r"\[WARNING (DRT-\d+)\]", line)))
+    return counts[-1], warnings
+
+
+def parse_times(path):
+    return {fields[0]: int(number(fields[1], where)) for where, fields in split_lines(path, 2)}
+
+
+# LIBERTY
+
+GROUP = re.compile(r"\s*([A-Za-z_][\w.]*)\s*\(([^)]*)\)\s*\{")
+SIMPLE = re.compile(r"\s*([A-Za-z_][\w.]*)\s*:\s*(\"[^\"]*\"|[^;\s][^;\n]*?)\s*;")
+COMPLEX = re.compile(r"\s*([A-Za-z_][\w.]*)\s*\(([^)]*)\)\s*;")
+CLOSE = re.compile(r"\s*\}")
+
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [group for group in self.groups
+                if group.kind == kind and (name is None or group.name == name)]
+
+
+@functools.cache
+def parse_liberty(path):
+    text = "\n".join(read_lines(path))
+    # Blank out comments and line continuations but keep their newlines, for error lines
+    text = re.sub(r"/\*.*?\*/", lambda m: " " + "\n" * m.group(0).count("\n"), text, flags=re.S)
+    text = re.sub(r"\\(\s*\n)", r" \1", text)
+    match = GROUP.match(text)
+    if not match or match.group(1) != "library":
+        raise StudyError(f"{path}: no library group")
+    root = Group("library", match.group(2).strip().strip('"'))
+    stack = [root]
+    position = match.end()
+    while stack:
+        if m := CLOSE.match(text, position):
+            stack.pop()
+        elif m := GROUP.match(text, position):
+            group = Group(m.group(1), m.group(2).strip().strip('"'))
+            stack[-1].groups.append(group)
+            stack.append(group)
+        elif m := SIMPLE.match(text, position):
+            stack[-1].attributes[m.group(1)] = m.group(2).strip().strip('"')
+        elif m := COMPLEX.match(text, position):
+            stack[-1].attributes[m.group(1)] = m.group(2)
+        else:
+            start = len(text) - len(text[position:].lstrip())
+            line = text.count("\n", 0, start) + 1
+            raise StudyError(f"{path}: unparsed Liberty text near line {line}")
+        position = m.end()
+    if text[position:].strip():
+        raise StudyError(f"{path}: text after the library group")
+    return root
+
+
+def unit_scale(library, attribute, default, units, path):
+    """Factor from the library's unit (1ns, (1,pf) and the like) to the wanted unit."""
+    text = library.attributes.get(attribute, default)
+    m = re.fullmatch(r"\s*\"?(\d+(?:\.\d+)?)\s*,?\s*([a-zA-Z]+)\"?\s*", text)
+    if not m or m.group(2).lower() not in units:
+        raise StudyError(f"{path}: unknown {attribute} {text}")
+    return float(m.group(1)) * units[m.group(2).lower()]
+
+
+def time_ps(library, path):
+    return unit_scale(library, "time_unit", "1ns", {"ns": 1000.0, "ps": 1.0}, path)
+
+
+def cap_ff(library, path):
+    return unit_scale(library, "capacitive_load_unit", "1,pf", {"pf": 1000.0, "ff": 1.0}, path)
+
+
+def numbers(text):
+    return [float(value) for value in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", text)]
+
+
+def interpolate(xs, ys, values, x, y):
+    """Bilinear lookup that extrapolates past the grid, as the timer does."""
+    def segment(axis, point):
+        if len(axis) == 1:
+            return 0, 0, 0.0
+        index = max(0, min(len(axis) - 2, sum(1 for a in axis if a <= point) - 1))
+        return index, index + 1, (point - axis[index]) / (axis[index + 1] - axis[index])
+
+    i0, i1, u = segment(xs, x)
+    j0, j1, v = segment(ys, y)
+    return ((1 - u) * (1 - v) * values[i0][j0] + u * (1 - v) * values[i1][j0]
+            + (1 - u) * v * values[i0][j1] + u * v * values[i1][j1])
+
+
+def table_lookup(library, table, slew, load, where):
+    templates = {group.name: group for group in library.find("lu_table_template")}
+    if table.name not in templates:
+        raise StudyError(f"{where}: no template {table.name}")
+    template = templates[table.name]
+    point = {"input_net_transition": slew, "total_output_net_capacitance": load}
+    axes, coordinates = [], []
+    for k in (1, 2):
+        variable = template.attributes.get(f"variable_{k}")
+        if variable is None:
+            continue
+        if variable not in point:
+            raise StudyError(f"{where}: unsupported table variable {variable}")
+        source = table.attributes.get(f"index_{k}") or template.attributes.get(f"index_{k}")
+        if not source:
+            raise StudyError(f"{where}: no index_{k}")
+        axes.append(numbers(source))
+        coordinates.append(point[variable])
+    if len(axes) == 1:
+        axes.append([0.0])
+        coordinates.append(0.0)
+    flat = numbers(table.attributes.get("values", ""))
+    if len(flat) != len(axes[0]) * len(axes[1]):
+        raise StudyError(f"{where}: table size differs from its indices")
+    grid = [flat[row * len(axes[1]):(row + 1) * len(axes[1])] for row in range(len(axes[0]))]
+    return interpolate(axes[0], axes[1], grid, *coordinates)
+
+
+@dataclass
+class DelayCell:
+    name: str
+    area: float
+    footprint: str
+    input_ff: float
+    delay_ps: dict
+
+    @property
+    def figure(self):
+        """Least delay into the cell's own input capacitance, per um^2."""
+        return min(self.delay_ps.values()) / self.area
+
+
+def delay_cells(path, names, slew_ps):
+    """Area, footprint, input capacitance and delay into that capacitance of buffers."""
+    library = parse_liberty(path)
+    time_scale = time_ps(library, path)
+    cap_scale = cap_ff(library, path)
+    found = {}
+    for cell in library.find("cell"):
+        if cell.name not in names:
+            continue
+        where = f"{path}: cell {cell.name}"
+        pins = cell.find("pin")
+        inputs = [pin for pin in pins if pin.attributes.get("direction") == "input"]
+        outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+        if len(inputs) != 1 or len(outputs) != 1:
+            raise StudyError(f"{where}: not a one-input, one-output cell")
+        input_ff = number(inputs[0].attributes.get("capacitance", "nan"), where) * cap_scale
+        timings = outputs[0].find("timing")
+        if not timings:
+            raise StudyError(f"{where}: no timing arc")
+        delay = {}
+        for edge in ("rise", "fall"):
+            tables = timings[0].find(f"cell_{edge}")
+            if not tables:
+                raise StudyError(f"{where}: no cell_{edge}")
+            delay[edge] = table_lookup(library, tables[0], slew_ps[edge] / time_scale,
+                                       input_ff / cap_scale, where) * time_scale
+        found[cell.name] = DelayCell(cell.name, number(cell.attributes.get("area", "nan"), where),
+                                     cell.attributes.get("cell_footprint", ""), input_ff, delay)
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise StudyError(f"{path}: no cell {', '.join(missing)}")
+    return found
+
+
+def footprints_of(path, names):
+    """Footprint of the named cells, or of every cell when names is None."""
+    return {cell.name: cell.attributes.get("cell_footprint", "")
+            for cell in parse_liberty(path).find("cell") if names is None or cell.name in names}
+
+
+def pin_capacitance_ff(path, cell_name, pin_name):
+    library = parse_liberty(path)
+    for cell in library.find("cell", cell_name):
+        for pin in cell.find("pin", pin_name):
+            where = f"{path}: {cell_name}/{pin_name}"
+            return number(pin.attributes.get("capacitance", "nan"), where) * cap_ff(library, path)
+    raise StudyError(f"{path}: no pin {cell_name}/{pin_name}")
+
+
+def pick_hold_buffer(cells):
+    """OpenROAD's choice: the best figure, then the smallest cell within 5 % of it."""
+    if not cells:
+        raise StudyError("no hold-buffer candidates to rank")
+    ranked = sorted(cells, key=lambda cell: cell.figure)
+    best = ranked[-1]
+    top = best.figure
+    for cell in reversed(ranked[:-1]):
+        if cell.figure >= CHOICE_MARGIN * top and cell.area < best.area:
+            best = cell
+    return best
+
+
+# FIGURES
+
+def endpoint_group(name):
+    if name.startswith("fanout_sink"):
+        return "fanout"
+    m = re.match(r"\\?stage\\?\[(\d+)\\?\]", name)
+    if not m:
+        raise StudyError(f"endpoint {name} belongs to no path group")
+    return "direct" if int(m.group(1)) % 2 else "xor"
+
+
+def needs(slacks):
+    """Hold need in ps of every timed register input with negative hold slack."""
+    return {pin: -hold for pin, (hold, _) in slacks.items() if math.isfinite(hold) and hold < 0}
+
+
+def histogram(values, width=BIN_PS):
+    return sorted(Counter(math.floor(value / width) * width for value in values).items())
+
+
+def outside_need(values):
+    return [value for value in values if value < NEED_LOW_PS or value > NEED_HIGH_PS]
+
+
+def inserted(placed, later):
+    return {name: master for name, master in later.items() if name not in placed}
+
+
+def by_master(instances):
+    return Counter(instances.values())
+
+
+def format_masters(counts):
+    if not counts:
+        return "none"
+    return ", ".join(f"{count} `{master}`" for master, count in sorted(counts.items()))
+
+
+def area_of(counts, areas):
+    missing = sorted(master for master in counts if master not in areas)
+    if missing:
+        raise StudyError(f"no LEF size of master {', '.join(missing)}")
+    return sum(count * areas[master] for master, count in counts.items())
+
+
+def on_grid(value, origin, step):
+    offset = (value - origin) / step
+    return abs(offset - round(offset)) < 1e-6
+
+
+def track_within(low, high, origin, step):
+    """Whether a track of the grid lies in the span from low to high."""
+    return math.floor((high - origin) / step + 1e-6) * step + origin >= low - 1e-6
+
+
+def fmt(value, digits=0):
+    return f"{value:.{digits}f}"
+
+
+def cells_list(names):
+    return ", ".join(f"`{name}`" for name in names) if names else "none"
+
+
+# STUDY DATA
+
+@dataclass
+class Run:
+    name: str
+    summary: Summary
+    log: RepairLog
+    instances: dict
+    slacks: dict
+    fanout: dict
+    buffers: dict
+
+    def kept(self, state="repaired"):
+        return inserted(self.instances["placed"], self.instances[state])
+
+
+def load_run(work, name):
+    folder = Path(work) / name
+    return Run(name, parse_summary(folder / "summary.txt"), parse_repair_log(folder / "repair.log"),
+               {state: parse_instances(folder / f"{state}_instances.txt") for state in STATES},
+               {state: parse_slacks(folder / f"{state}_slacks.txt") for state in STATES},
+               {state: parse_fanout(folder / f"{state}_fanout.txt") for state in STATES},
+               {state: parse_buffers(folder / f"{state}_buffers.txt") for state in STATES})
+
+
+@dataclass
+class View:
+    kind: str
+    original: str
+    copy: Path
+    first_line: str
+    digest: str
+
+
+def read_views(work):
+    views = []
+    for where, fields in split_lines(Path(work) / "views" / "list.txt", 3):
+        if fields[0] not in ("lib", "lef", "kit_lib"):
+            raise StudyError(f"{where}: unknown view kind {fields[0]}")
+        copy = Path(fields[2])
+        if not copy.is_file():
+            raise StudyError(f"{where}: missing view copy {copy}")
+        data = copy.read_bytes()
+        first = data.decode(errors="replace").splitlines()[0].strip() if data else ""
+        views.append(View(fields[0], fields[1], copy, first, hashlib.sha256(data).hexdigest()[:12]))
+    return views
+
+
+def lef_macro_sizes(path):
+    """Width and height in um of every macro of a LEF file."""
+    sizes = {}
+    macro = None
+    for index, line in enumerate(read_lines(path), 1):
+        fields = line.split()
+        if fields[:1] == ["MACRO"] and len(fields) == 2:
+            macro = fields[1]
+        elif fields[:1] == ["SIZE"]:
+            if macro is None or len(fields) != 5 or fields[2] != "BY":
+                raise StudyError(f"{path}:{index}: unparsed SIZE line: {line}")
+            sizes[macro] = (number(fields[1], f"{path}:{index}"),
+                            number(fields[3], f"{path}:{index}"))
+    if not sizes:
+        raise StudyError(f"{path}: no macro with a SIZE")
+    return sizes
+
+
+def liberty_areas(path, names):
+    return {cell.name: number(cell.attributes.get("area", "nan"), f"{path}: {cell.name}")
+            for cell in parse_liberty(path).find("cell") if cell.name in names}
+
+
+def design_setting(file_name, pattern, what):
+    for line in read_lines(STUDY / file_name):
+        if m := re.search(pattern, line):
+            return m.group(1)
+    raise StudyError(f"{file_name}: no {what}")
+
+
+@dataclass
+class Study:
+    views: list
+    runs: dict
+    need: dict
+    probes: dict
+    times: dict
+    route: Summary
+    violations: int
+    router_warnings: Counter
+    kit_library: Path
+    our_library: Path
+    our_cells: list
+    lef_sizes: dict
+
+
+def load_study(work):
+    work = Path(work)
+    views = read_views(work)
+    kit_libraries = [view.copy for view in views if view.kind == "kit_lib"]
+    our_libraries = [view.copy for view in views if view.kind == "lib"]
+    lefs = [view.copy for view in views if view.kind == "lef"]
+    if len(kit_libraries) != 1 or len(our_libraries) != 1 or not lefs:
+        raise StudyError("views list needs one kit Liberty, one finedelay Liberty and a LEF")
+    runs = {name: load_run(work, name) for name in RUNS}
+    if runs["kit"].instances["placed"] != runs["finedelay"].instances["placed"]:
+        raise StudyError("the two runs did not start from the same placed database")
+    need = needs(runs["kit"].slacks["placed"])
+    if not need:
+        raise StudyError("the placed block has no hold need")
+    if need != needs(runs["finedelay"].slacks["placed"]):
+        raise StudyError("the two runs read different hold needs from one database")
+    violations, warnings = parse_route_log(work / "route" / "route.log")
+    lef_sizes = {}
+    for lef in lefs:
+        lef_sizes.update(lef_macro_sizes(lef))
+    our_cells = sorted(cell.name for cell in parse_liberty(our_libraries[0]).find("cell"))
+    return Study(views, runs, need, parse_probes(work / "probe" / "probes.txt"),
+                 parse_times(work / "times.txt"), parse_summary(work / "route" / "summary.txt"),
+                 violations, warnings, kit_libraries[0], our_libraries[0], our_cells, lef_sizes)
+
+
+# REPORT SECTIONS
+
+def section_design(study):
+    lanes = design_setting("holdpipe.v", r"parameter LANES\s*=\s*(\d+)", "LANES")
+    stages = int(design_setting("holdpipe.v", r"parameter STAGES\s*=\s*(\d+)", "STAGES"))
+    period = design_setting("holdpipe.sdc", r"set clock_period ([\d.]+)", "clock period")
+    uncertainty = design_setting("holdpipe.sdc", r"set_clock_uncertainty -hold ([\d.]+)",
+                                 "hold uncertainty")
+    placed = by_master(study.runs["kit"].instances["placed"])
+    return [
+        "# Hold repair in OpenROAD with finedelay cells", "",
+        "## Design", "",
+        "We ask how OpenROAD's `repair_timing -hold` uses finedelay's delay cells beside the "
+        "kit's cells, and how much area it spends. The block `holdpipe` "
+        f"(`study/hold_repair/holdpipe.v`) has {lanes} lanes of {stages + 1} kit flip-flops. "
+        "Odd stages take Q straight to D. Even stages pass it through one `sg13g2_xor2_1` "
+        "that also reads the next lane. One more flip-flop, `fanout_source`, drives the D "
+        "pins of 8 flip-flops `fanout_sink[0..7]`.", "",
+        "ORFS (platform ihp-sg13g2, make target `place`) takes the block through synthesis, "
+        "floorplan and placement and writes `3_place.odb` once. The placed database holds "
+        f"{format_masters(placed)}. Up to placement ORFS repairs setup only "
+        "(`repair_timing -setup` in the floorplan stage) and runs `repair_design`. It "
+        "repairs hold in its CTS and global-route stages, which we do not run.", "",
+        f"The clock has a period of {period} ns and stays ideal. A hold uncertainty of "
+        f"{uncertainty} ns in the SDC makes the hold need. Hold is judged at the typical "
+        "corner only, the one Liberty corner the platform reads.", "",
+    ]
+
+
+def section_views(study):
+    names = {"kit_lib": "kit Liberty", "lib": "finedelay Liberty", "lef": "finedelay LEF"}
+    out = ["## Views read", "",
+           "`make hold-repair` copies the views into `build/hold_repair/views/` when it starts, "
+           "so both runs read the same files. The kit's LEF comes with the placed database.", "",
+           "| view | file | first line | sha256, first 12 |", "|---|---|---|---|"]
+    for view in study.views:
+        out.append(f"| {names[view.kind]} | `{view.original}` | `{view.first_line}` | "
+                   f"`{view.digest}` |")
+    out.append("")
+    out.append("We read no GDS of our cells, since nothing here streams out a layout. The "
+               "table holds each finedelay cell's size from the two views.")
+    out += ["", "| cell | LEF size, um | LEF area, um^2 | Liberty area, um^2 |",
+            "|---|---|---|---|"]
+    areas = liberty_areas(study.our_library, study.our_cells)
+    differ = []
+    for cell in sorted(set(study.lef_sizes) | set(areas)):
+        size = study.lef_sizes.get(cell)
+        lef_area = size[0] * size[1] if size else None
+        out.append(f"| `{cell}` | {f'{size[0]:.3f} x {size[1]:.3f}' if size else 'no LEF'} | "
+                   f"{fmt(lef_area, 2) if size else 'no LEF'} | "
+                   f"{fmt(areas[cell], 2) if cell in areas else 'no Liberty'} |")
+        if size and cell in areas and abs(lef_area - areas[cell]) > 0.005:
+            differ.append(cell)
+    out.append("")
+    notes = []
+    no_lef = [cell for cell in study.our_cells if cell not in study.lef_sizes]
+    if no_lef:
+        notes.append(f"OpenROAD marks {cells_list(no_lef)} dont-use (ORD-2056), because no "
+                     "LEF gives its master.")
+    no_liberty = [cell for cell in study.lef_sizes if cell not in study.our_cells]
+    if no_liberty:
+        notes.append(f"No Liberty times {cells_list(no_liberty)}, so the repair cannot use it.")
+    if differ:
+        notes.append(f"The LEF and the Liberty of {cells_list(differ)} disagree on the area, so "
+                     "they describe different drawings. OpenROAD ranks the cells by the "
+                     "Liberty area and places them by the LEF size, and the areas in this "
+                     "report are LEF sizes.")
+    return out + ([" ".join(notes), ""] if notes else [])
+
+
+def section_need(study):
+    out = ["## Hold need before repair", "",
+           f"{len(study.need)} register inputs have a hold need, that is a negative hold slack "
+           "in the placed database (read in run **kit**). The inputs fed from ports and the "
+           "reset pins are false paths.", "",
+           "| path | endpoints | least need, ps | greatest need, ps |", "|---|---|---|---|"]
+    groups = {}
+    for pin, value in study.need.items():
+        groups.setdefault(endpoint_group(pin), []).append(value)
+    for group in GROUPS:
+        values = groups.get(group, [])
+        if values:
+            out.append(f"| {GROUPS[group]} | {len(values)} | {fmt(min(values))} | "
+                       f"{fmt(max(values))} |")
+    out += ["", "| need, ps | endpoints |", "|---|---|"]
+    for low, count in histogram(study.need.values()):
+        out.append(f"| {low} to {low + BIN_PS} | {count} |")
+    out.append("")
+    stray = outside_need(study.need.values())
+    if stray:
+        out.append(f"{len(stray)} endpoints lie outside the intended {fmt(NEED_LOW_PS)} to "
+                   f"{fmt(NEED_HIGH_PS)} ps.")
+    else:
+        out.append(f"Every need lies within the intended {fmt(NEED_LOW_PS)} to "
+                   f"{fmt(NEED_HIGH_PS)} ps.")
+    return out + [""]
+
+
+def section_runs():
+    return [
+        "## Runs", "",
+        "Each run is one OpenROAD process running `study/hold_repair/repair.tcl` on the "
+        "placed database, because one process cannot load a second database (ORD-0047).", "",
+        "- Run **kit** reads the kit's Liberty only (log `build/hold_repair/kit/repair.log`).",
+        "- Run **finedelay** reads the kit's Liberty, finedelay's LEF and finedelay's Liberty "
+        "(log `build/hold_repair/finedelay/repair.log`).", "",
+        "Both runs give the same commands in this order.", "",
+        "1. `repair_timing -hold -setup_margin 0 -hold_margin 0 -max_buffer_percent 100 "
+        "-match_cell_footprint -verbose`, and no setup repair. The default buffer cap would "
+        "stop the repair at 100 buffers in this block.",
+        "2. `detailed_placement`. We call this state *after hold repair*.",
+        "3. `repair_design -match_cell_footprint`, the resizing step that ORFS runs after "
+        "global routing, then `detailed_placement` and `check_placement`. We call this state "
+        "*after resizing*.", "",
+        "We count insertions from OpenROAD's debug messages. At level 3, `RSZ repair_hold` "
+        "prints one `insert` line for each buffer tried, and `RSZ journal` prints one "
+        "`journal restore` for each buffer undone. A buffer is kept when its instance is in "
+        "the database after the repair, and tried equals kept plus undone in both runs. We "
+        "do not use RSZ-0032 (Inserted N hold buffers), because OpenROAD resets that count "
+        "to zero at every undo.", "",
+    ]
+
+
+def section_results(study):
+    rows = {}
+    for name, run in study.runs.items():
+        kept = run.kept()
+        tried = len(run.log.tried)
+        if tried != len(kept) + run.log.undone:
+            raise StudyError(f"run {name}: {tried} tried is not {len(kept)} kept plus "
+                             f"{run.log.undone} undone")
+        failing = [pin for pin, (hold, _) in run.slacks["repaired"].items() if hold < 0]
+        counts = by_master(kept)
+        rows[name] = [
+            f"`{run.log.chosen}`",
+            format_masters(counts),
+            fmt(area_of(counts, run.summary.master_areas), 1),
+            str(tried), str(len(kept)), str(run.log.undone),
+            str(len(failing)),
+            fmt(run.summary.value("repaired_worst_hold_ps")),
+            fmt(run.summary.value("repaired_worst_setup_ps")),
+        ]
+    rows["kit"].append("not run")
+    rows["finedelay"].append(str(study.violations))
+    labels = ["hold buffer OpenROAD chose", "cells inserted, by master",
+              "area of the inserted cells, um^2", "insertions tried", "insertions kept",
+              "insertions undone", "endpoints still failing hold", "worst hold slack, ps",
+              "worst setup slack, ps", "detailed-router violations"]
+    out = ["## Results", "",
+           "The figures are after hold repair in runs **kit** and **finedelay**. Areas are LEF "
+           "sizes, and the router count comes from the routing run of run **finedelay**.", "",
+           "| | kit alone | kit + finedelay |", "|---|---|---|"]
+    for index, label in enumerate(labels):
+        out.append(f"| {label} | {rows['kit'][index]} | {rows['finedelay'][index]} |")
+    out.append("")
+    kit_area, our_area = (float(rows[name][2]) for name in RUNS)
+    kit_failing, our_failing = (int(rows[name][6]) for name in RUNS)
+    verdict = "more" if our_area > kit_area else "less"
+    tail = (" and leaves endpoints failing that the kit's cell repairs"
+            if our_failing > kit_failing else "")
+    out += [f"With finedelay's cells the repair spends {verdict} area than with the kit alone"
+            f"{tail}.", ""]
+
+    # By path group
+    out += ["Endpoints still failing hold after repair, by path.", "",
+            "| path | endpoints with a need | failing after run kit "
+            "| failing after run finedelay |",
+            "|---|---|---|---|"]
+    for group in GROUPS:
+        pins = [pin for pin in study.need if endpoint_group(pin) == group]
+        if not pins:
+            continue
+        failing = [sum(1 for pin in pins if study.runs[name].slacks["repaired"][pin][0] < 0)
+                   for name in RUNS]
+        out.append(f"| {GROUPS[group]} | {len(pins)} | {failing[0]} | {failing[1]} |")
+    out.append("")
+
+    # Pins per inserted cell
+    for name, run in study.runs.items():
+        missing = [instance for instance in run.kept() if instance not in run.buffers["repaired"]]
+        if missing:
+            raise StudyError(f"run {name}: inserted cell {missing[0]} has no load count")
+    loads = {name: Counter(run.buffers["repaired"][instance] for instance in run.kept())
+             for name, run in study.runs.items()}
+    out += ["OpenROAD puts one cell before the failing loads of a driver. A Q pin of an odd "
+            "stage drives two XOR inputs, so one cell can serve two endpoints, and the fanout "
+            "source's cell serves eight. The table counts the inserted cells by the pins they "
+            "drive.", "",
+            "| pins driven | cells in run kit | cells in run finedelay |", "|---|---|---|"]
+    for count in sorted(set(loads["kit"]) | set(loads["finedelay"])):
+        out.append(f"| {count} | {loads['kit'][count]} | {loads['finedelay'][count]} |")
+    out.append("")
+    for name, run in study.runs.items():
+        if run.log.warnings:
+            out.append(f"Run **{name}** warned {cells_list(run.log.warnings)}.")
+            out.append("")
+    return out
+
+
+def section_choice(study):
+    run = study.runs["finedelay"]
+    slew = {"rise": run.summary.value("target_slew_rise_ps"),
+            "fall": run.summary.value("target_slew_fall_ps")}
+    kit_slew = {edge: study.runs["kit"].summary.value(f"target_slew_{edge}_ps")
+                for edge in ("rise", "fall")}
+    ours = [cell for cell in run.log.candidates if cell in study.our_cells]
+    kit = [cell for cell in run.log.candidates if cell not in study.our_cells]
+    cells = delay_cells(study.kit_library, kit, slew) if kit else {}
+    if ours:
+        cells.update(delay_cells(study.our_library, ours, slew))
+    pick = pick_hold_buffer(list(cells.values()))
+    out = ["## Why OpenROAD chose its cell", "",
+           "Once the library has any delay-cell footprint (holding DEL, DLY or dlygate), "
+           "OpenROAD keeps to those cells. It ranks them by the least delay into the cell's "
+           "own input capacitance per area, takes the smallest cell within 5 % of the best, "
+           f"and inserts that one cell everywhere. Run **finedelay** listed {len(cells)} "
+           "candidates. We recomputed the ranking from the Liberty tables at OpenROAD's "
+           f"target input transitions of {fmt(slew['rise'], 1)} ps rising and "
+           f"{fmt(slew['fall'], 1)} ps falling, which the run printed. Run **kit**, "
+           f"without our cells, printed {fmt(kit_slew['rise'], 1)} ps and "
+           f"{fmt(kit_slew['fall'], 1)} ps.", "",
+           "| cell | footprint | area, um^2 | C_A, fF | delay into C_A, rise / fall, ps "
+           "| ps per um^2 | chosen by OpenROAD |", "|---|---|---|---|---|---|---|"]
+    for cell in sorted(cells.values(), key=lambda c: -c.figure):
+        mark = "yes" if cell.name == run.log.chosen else ""
+        out.append(f"| `{cell.name}` | {cell.footprint} | {fmt(cell.area, 2)} | "
+                   f"{fmt(cell.input_ff, 2)} | {fmt(cell.delay_ps['rise'])} / "
+                   f"{fmt(cell.delay_ps['fall'])} | {fmt(cell.figure, 1)} | {mark} |")
+    out.append("")
+    if pick.name == run.log.chosen:
+        out.append(f"Our recomputed ranking also picks `{pick.name}`.")
+    else:
+        out.append(f"Our recomputed ranking picks `{pick.name}` where OpenROAD chose "
+                   f"`{run.log.chosen}`, so these figures miss part of its calculation.")
+    out.append("")
+
+    # Slew probe
+    probe_cells = sorted({probe.cell for probe in study.probes})
+    out += ["OpenROAD undoes an insertion when the driver's slew grows by more than "
+            f"{SLEW_LIMIT} times, or when the worst setup slack falls below the setup margin. "
+            "To see the slew test at work, `study/hold_repair/slew_probe.tcl` takes the placed "
+            "block and puts each chosen cell, and each finedelay cell that was a candidate, on "
+            "every Q pin that drives a load failing hold, one at a time, where the repair would "
+            "put it. It reads the Q pin's slew before and after, and the factor is their ratio "
+            "(log `build/hold_repair/probe/probe.log`).", "",
+            "| path | Q pins | " + " | ".join(
+                f"`{cell}` factor, least to greatest | Q pins above {SLEW_LIMIT}"
+                for cell in probe_cells) + " |",
+            "|---|---|" + "---|---|" * len(probe_cells)]
+    for group in GROUPS:
+        row = f"| {GROUPS[group]} |"
+        for index, cell in enumerate(probe_cells):
+            factors = [probe.factor for probe in study.probes
+                       if probe.group == group and probe.cell == cell]
+            if not factors:
+                raise StudyError(f"slew probe: no figure for {cell} on path {group}")
+            if index == 0:
+                row += f" {len(factors)} |"
+            above = sum(1 for factor in factors if factor > SLEW_LIMIT)
+            row += f" {fmt(min(factors), 2)} to {fmt(max(factors), 2)} | {above} |"
+        out.append(row)
+    out.append("")
+
+    chosen_ours = run.log.chosen in study.our_cells
+    kept, tried = len(run.kept()), len(run.log.tried)
+    if not ours:
+        footprints = footprints_of(study.our_library, study.our_cells)
+        out.append("No finedelay cell was a candidate. OpenROAD takes only buffers with a LEF "
+                   "master and a delay-cell footprint, and our cells carry the footprints "
+                   + ", ".join(f"`{cell}` {footprints[cell] or 'none'}" for cell in footprints)
+                   + ".")
+        out.append("")
+    elif not chosen_ours:
+        out.append("OpenROAD picked no finedelay cell, because a kit cell ranks first in the "
+                   "table above, and it never falls back to a second cell.")
+        out.append("")
+    elif kept < tried:
+        chosen = cells[run.log.chosen]
+        d_pin = pin_capacitance_ff(study.kit_library, "sg13g2_dfrbpq_1", "D")
+        setup = run.summary.value("repaired_worst_setup_ps")
+        out.append(f"OpenROAD kept {kept} of {tried} insertions of `{chosen.name}`. The worst "
+                   f"setup slack stayed at {fmt(setup)} ps, above the margin of 0, so "
+                   "every undo was the slew test. The cell puts "
+                   f"{fmt(chosen.input_ff, 2)} fF on the driver in place of the pins it takes "
+                   f"over, where a flip-flop D pin has {fmt(d_pin, 2)} fF.")
+        failing = {pin for pin, (hold, _) in run.slacks["repaired"].items() if hold < 0}
+        probes = [probe for probe in study.probes if probe.cell == chosen.name]
+        left = [probe.factor for probe in probes if failing & set(probe.loads)]
+        fixed = [probe.factor for probe in probes
+                 if set(probe.loads) & set(study.need) and not failing & set(probe.loads)]
+        if left and fixed:
+            out.append(f"With `{chosen.name}`, the Q pins whose loads still fail hold have "
+                       f"probe factors from {fmt(min(left), 3)} to {fmt(max(left), 3)}, and "
+                       f"those whose loads were repaired from {fmt(min(fixed), 3)} to "
+                       f"{fmt(max(fixed), 3)}.")
+            if max(fixed) <= SLEW_LIMIT < min(left):
+                out.append("The slew test alone decides which endpoints stay failing.")
+            else:
+                out.append("The two ranges overlap near the limit, so the probe does not tell "
+                           "the outcome of every Q pin there.")
+        elif left:
+            out.append(f"With `{chosen.name}`, every Q pin whose loads the probe could read "
+                       f"still fails, with factors from {fmt(min(left), 3)} to "
+                       f"{fmt(max(left), 3)}.")
+        out.append("")
+    if chosen_ours and cells[run.log.chosen].input_ff > CA_BOUND_FF:
+        out.append(f"The C_A of `{run.log.chosen}` is above the {fmt(CA_BOUND_FF, 1)} fF that "
+                   "\"finedelay — architecture\", §11 (Input capacitance and energy) sets for "
+                   "every cell OpenROAD may insert.")
+        out.append("")
+    return out
+
+
+def section_fanout(study):
+    run = study.runs["finedelay"]
+    out = ["## Fanout case", "",
+           "We count the cells between `fanout_source` and its 8 sinks, and the finedelay "
+           "cells in the whole block, in each state of run **finedelay**.", "",
+           "| state | cells between source and sinks | finedelay cells in the block |",
+           "|---|---|---|"]
+    for state in STATES:
+        between = {name: master for links in run.fanout[state].values() for name, master in links}
+        ours = sum(1 for master in run.instances[state].values() if master in study.our_cells)
+        out.append(f"| {STATE_NAMES[state]} | {format_masters(by_master(between))} | {ours} |")
+    out.append("")
+    kept = run.kept()
+    in_repair = [name for name, master in kept.items() if master != run.log.chosen]
+    resized = [name for name, master in kept.items()
+               if run.instances["resized"].get(name) != master]
+    if run.log.chosen not in study.our_cells or not kept:
+        out.append("Run **finedelay** kept no finedelay cell, so this case cannot show "
+                   "whether our cell survives resizing.")
+    elif not in_repair and not resized:
+        out.append(f"No finedelay cell was resized away. Every kept insertion is still "
+                   f"`{run.log.chosen}` after the repair's own resizing and after "
+                   "`repair_design`.")
+    else:
+        out.append(f"Finedelay cells were resized away, {len(in_repair)} within the hold "
+                   f"repair and {len(resized)} by `repair_design` or removed.")
+    ours = footprints_of(study.our_library, study.our_cells)
+    kit = footprints_of(study.kit_library, None)
+    shared = [f"`{cell}` shares {footprint} with "
+              + cells_list(sorted(name for name, other in kit.items() if other == footprint))
+              for cell, footprint in sorted(ours.items())
+              if footprint and footprint in kit.values()]
+    if shared:
+        out.append("")
+        out.append("A resize with `-match_cell_footprint` may swap a cell only for one of the "
+                   "same footprint. " + ", and ".join(shared) + ", so such a resize could put "
+                   "a kit cell in place of ours.")
+    return out + [""]
+
+
+def section_routing(study):
+    route = study.route
+    metal1, metal2 = route.tracks.get("Metal1"), route.tracks.get("Metal2")
+    if not metal1 or not metal2:
+        raise StudyError(f"{route.path}: no Metal1 or Metal2 track grid")
+    routed = "was fully routed" if route.value("routed") == 1 else "was not fully routed"
+    out = ["## Routing of run finedelay", "",
+           "`study/hold_repair/route.tcl` reads the database of run **finedelay** after "
+           "resizing and runs `pin_access`, `global_route` and `detailed_route` with a fixed "
+           f"seed (log `build/hold_repair/route/route.log`). The block {routed}, and the "
+           f"detailed router ended with {study.violations} violations.", ""]
+    if study.router_warnings:
+        out += ["Router warnings by message are " + ", ".join(
+            f"{code} ({count})" for code, count in sorted(study.router_warnings.items())) + ".",
+            ""]
+    out += [f"ORFS's tracks put Metal2 at x = {metal2[0]} + {metal2[1]} k um and Metal1 at "
+            f"y = {metal1[0]} + {metal1[1]} k um. Our pins follow the kit's tech LEF instead, "
+            "with Metal1 at a pitch of 0.42 um in y and Metal2 at 0.48 um in x, so whether a "
+            "Metal2 track crosses a pin depends on where the cell is placed. The table counts "
+            "the Via1 cuts that the router put inside the pins of our cells.", "",
+            "| pin | pins | pins crossed by a Metal2 track | pins with a Via1 | Via1 on a "
+            "Metal2 track | Via1 between Metal2 tracks | of those, in a pin that a track "
+            "crosses | Via1 on a Metal1 track |", "|---|---|---|---|---|---|---|---|"]
+    crossed = {pin for pin, (_, low, high) in route.pins.items()
+               if track_within(low, high, *metal2)}
+    for pin_name in sorted({pin.split("/")[-1] for pin in route.pins}):
+        pins = {pin: figures for pin, figures in route.pins.items()
+                if pin.endswith("/" + pin_name)}
+        landed = [landing for landing in route.landings if landing.pin in pins]
+        off = [landing for landing in landed if not on_grid(landing.x, *metal2)]
+        off_crossed = sum(1 for landing in off if landing.pin in crossed)
+        on_y = sum(1 for landing in landed if on_grid(landing.y, *metal1))
+        reached = sum(1 for count, _, _ in pins.values() if count > 0)
+        out.append(f"| {pin_name} | {len(pins)} | {sum(1 for pin in pins if pin in crossed)} | "
+                   f"{reached} | {len(landed) - len(off)} | {len(off)} | {off_crossed} | {on_y} |")
+    out.append("")
+    if not route.pins:
+        out.append("The routed block holds no finedelay cell, so pin access to our cells was "
+                   "not tried.")
+    elif all(count > 0 for count, _, _ in route.pins.values()):
+        out.append("Pin access worked on every pin of our cells, each reached by a Via1 inside "
+                   "it. Where the Via1 sits between Metal2 tracks, the router steps off the "
+                   "track grid to reach the pin.")
+    else:
+        unreached = sorted(pin for pin, (count, _, _) in route.pins.items() if count == 0)
+        out.append(f"{len(unreached)} pins of our cells have no Via1 inside them, "
+                   f"`{unreached[0]}` first. Such a pin may still be reached on Metal1 alone.")
+    return out + [""]
+
+
+def section_not_run():
+    return ["## Not run", "",
+            "- Clock-tree synthesis. The clock stays ideal and the need comes from the SDC.",
+            "- Hold at the slow or fast corner, since the platform reads the typical Liberty "
+            "only.",
+            "- Routing of run **kit**, and the kit's DRC and LVS of the routed block.",
+            "- Setup repair in either run.", ""]
+
+
+def section_time(study, threads):
+    out = ["## Run time", "",
+           f"Wall time of each step of this `{TARGET}`, with {threads} threads for ORFS and "
+           f"OpenROAD and {len(os.sched_getaffinity(0))} cores in its CPU affinity.", "",
+           "| step | s |", "|---|---|"]
+    for step, seconds in study.times.items():
+        out.append(f"| {step.replace('_', ' ')} | {seconds} |")
+    out.append(f"| all steps above | {sum(study.times.values())} |")
+    return out + [""]
+
+
+def write_report(work, output, threads):
+    study = load_study(work)
+    lines = [f"<!-- Generated by `{TARGET}` (study/hold_repair/report.py); do not edit. -->", ""]
+    lines += section_design(study)
+    lines += section_views(study)
+    lines += section_need(study)
+    lines += section_runs()
+    lines += section_results(study)
+    lines += section_choice(study)
+    lines += section_fanout(study)
+    lines += section_routing(study)
+    lines += section_not_run()
+    lines += section_time(study, threads)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = output.with_name(output.name + ".tmp")
+    temporary.write_text("\n".join(lines))
+    temporary.replace(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="report.py")
+    parser.add_argument("--work", required=True)
+    parser.add_argument("--output", required=True)
+    parser.add_argument("--threads", type=int, required=True)
+    options = parser.parse_args(argv)
+    try:
+        write_report(options.work, options.output, options.threads)
+    except StudyError as error:
+        print(f"hold-repair report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

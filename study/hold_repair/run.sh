@@ -1,0 +1,131 @@
+#!/usr/bin/env bash
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+
+study=study/hold_repair
+work=build/hold_repair
+library=${HOLD_FINEDELAY_LIB:-lib/finedelay_typ_1p20V_25C.lib}
+lef_dir=${HOLD_FINEDELAY_LEF_DIR:-lef}
+report=${HOLD_REPORT:-reports/hold_repair.md}
+cores=${HOLD_CORES:-3}
+python=${HOLD_PYTHON:-.venv/bin/python}
+
+# Fix the detailed router's seed so that two runs agree. ORFS calls
+# improve_placement with its built-in default seed.
+export OR_SEED=42
+
+fail() {
+  echo "hold-repair: $*" >&2
+  exit 1
+}
+
+# TOOLS AND INPUTS
+for tool in openroad yosys make; do
+  command -v "$tool" >/dev/null || fail "missing tool: $tool"
+done
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold ORFS"
+[ -x "$python" ] || fail "missing Python environment: $python"
+[ -f "$library" ] || fail "missing Liberty: $library"
+shopt -s nullglob
+lefs=("$lef_dir"/*.lef)
+shopt -u nullglob
+[ ${#lefs[@]} -gt 0 ] || fail "no LEF in $lef_dir"
+
+# CLEAN START
+rm -rf "$work/orfs" "$work/views" "$work/kit" "$work/finedelay" "$work/probe" "$work/route"
+mkdir -p "$work/views/lef" "$work/kit" "$work/finedelay" "$work/route"
+: > "$work/times.txt"
+
+stage_start() {
+  stage_name=$1
+  stage_began=$(date +%s)
+}
+
+stage_end() {
+  echo "$stage_name $(( $(date +%s) - stage_began ))" >> "$work/times.txt"
+}
+
+# VIEW SNAPSHOT
+# Copy the views once, so that a Liberty or LEF rewritten during the run
+# cannot reach one run and not the other.
+cp "$library" "$work/views/"
+cp "${lefs[@]}" "$work/views/lef/"
+{
+  echo "lib $library $work/views/$(basename "$library")"
+  for lef in "${lefs[@]}"; do
+    echo "lef $lef $work/views/lef/$(basename "$lef")"
+  done
+} > "$work/views/list.txt"
+
+# PLACEMENT
+# Run ORFS apart from the calling make, whose flags would reach it through MAKEFLAGS
+orfs=(env -u MAKEFLAGS -u MFLAGS make -s -f "$FLOW_HOME/Makefile"
+  DESIGN_CONFIG="$PWD/$study/config.mk" WORK_HOME="$PWD/$work/orfs" NUM_CORES="$cores")
+stage_start placement
+"${orfs[@]}" place > "$work/orfs.log" 2>&1 || fail "ORFS placement failed, see $work/orfs.log"
+stage_end
+
+orfs_value() {
+  "${orfs[@]}" "print-$1" | sed -n "s/^$1: *//p"
+}
+
+results=$work/orfs/results/ihp-sg13g2/holdpipe/base
+export PLATFORM_DIR=$(orfs_value PLATFORM_DIR)
+export MIN_ROUTING_LAYER=$(orfs_value MIN_ROUTING_LAYER)
+export MAX_ROUTING_LAYER=$(orfs_value MAX_ROUTING_LAYER)
+export HOLD_DONT_USE=$(orfs_value DONT_USE_CELLS)
+kit_libs=$(orfs_value LIB_FILES)
+export HOLD_PLACED_ODB=$results/3_place.odb
+export HOLD_PLACED_SDC=$results/3_place.sdc
+[ -f "$HOLD_PLACED_ODB" ] || fail "ORFS wrote no $HOLD_PLACED_ODB"
+
+[ -n "$PLATFORM_DIR" ] && [ -n "$kit_libs" ] && [ -n "$HOLD_DONT_USE" ] \
+  || fail "ORFS did not print the platform's settings"
+for kit_lib in $kit_libs; do
+  echo "kit_lib $kit_lib $kit_lib" >> "$work/views/list.txt"
+done
+view_lefs=$(ls "$work"/views/lef/*.lef | tr '\n' ' ')
+view_library=$work/views/$(basename "$library")
+our_cells=$(sed -n 's/^ *cell *( *"\{0,1\}\([^)" ]*\)"\{0,1\} *).*/\1/p' "$view_library" \
+  | tr '\n' ' ')
+[ -n "$our_cells" ] || fail "no cell in $library"
+
+# REPAIR RUNS
+repair() {
+  local run=$1
+  stage_start "repair_$run"
+  HOLD_RUN_DIR=$work/$run HOLD_LIBS=$2 HOLD_EXTRA_LEFS=$3 \
+    openroad -no_init -threads "$cores" -exit "$study/repair.tcl" \
+    > "$work/$run/repair.log" 2>&1 || fail "repair run $run failed, see $work/$run/repair.log"
+  stage_end
+}
+
+repair kit "$kit_libs" ""
+repair finedelay "$kit_libs $view_library" "$view_lefs"
+
+# SLEW PROBE
+# Probe both chosen cells and every finedelay cell that was a candidate.
+chosen=$(sed -n 's/^\(\S*\) is the buffer chosen for hold fixing$/\1/p' \
+  "$work/kit/repair.log" "$work/finedelay/repair.log")
+[ -n "$chosen" ] || fail "no hold buffer choice in the repair logs"
+candidates=$(sed -n 's/^\[DEBUG RSZ-resizer\] \(\S*\) added to hold buffer$/\1/p' \
+  "$work/finedelay/repair.log" | grep -Fx -f <(echo "$our_cells" | tr ' ' '\n') || true)
+probe_cells=$(printf '%s\n' $chosen $candidates | sort -u | tr '\n' ' ')
+stage_start slew_probe
+mkdir -p "$work/probe"
+HOLD_RUN_DIR=$work/probe HOLD_LIBS="$kit_libs $view_library" HOLD_EXTRA_LEFS=$view_lefs \
+  HOLD_PROBE_CELLS=$probe_cells \
+  openroad -no_init -threads "$cores" -exit "$study/slew_probe.tcl" \
+  > "$work/probe/probe.log" 2>&1 || fail "slew probe failed, see $work/probe/probe.log"
+stage_end
+
+# ROUTING OF THE FINEDELAY RUN
+stage_start routing
+HOLD_RUN_DIR=$work/route HOLD_LIBS="$kit_libs $view_library" HOLD_OUR_CELLS=$our_cells \
+  HOLD_REPAIRED_ODB=$work/finedelay/repaired.odb \
+  openroad -no_init -threads "$cores" -exit "$study/route.tcl" \
+  > "$work/route/route.log" 2>&1 || fail "routing failed, see $work/route/route.log"
+stage_end
+
+# REPORT
+"$python" "$study/report.py" --work "$work" --output "$report" --threads "$cores"

@@ -1,0 +1,125 @@
+"""Parsing and figures of the hold-repair study's report writer."""
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "hold_repair"
+
+spec = importlib.util.spec_from_file_location("hold_report", ROOT / "study/hold_repair/report.py")
+report = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(report)
+
+SLEW_PS = {"rise": 150.0, "fall": 150.0}
+
+
+def test_insertions_counted_from_debug_lines():
+    log = report.parse_repair_log(CASES / "repair_undone.log")
+    assert log.chosen == "fd_dly2_1"
+    assert log.candidates == ["sg13g2_dlygate4sd3_1", "fd_dly2_1"]
+    assert log.tried == ["hold1", "hold2", "hold3"]
+    assert log.undone == 2
+    assert log.violating == 3
+
+
+@pytest.mark.parametrize("case, message", [
+    ("repair_truncated.log", "did not run to its end"),
+    ("repair_no_choice.log", "no single hold buffer choice"),
+    ("repair_error.log", "RSZ-0060"),
+    ("repair_no_count.log", "no count of hold violations"),
+    ("missing.log", "cannot read"),
+])
+def test_bad_repair_log_fails(case, message):
+    with pytest.raises(report.StudyError, match=message):
+        report.parse_repair_log(CASES / case)
+
+
+def test_slacks_in_ps_and_untimed_inputs_left_out():
+    slacks = report.parse_slacks(CASES / "slacks.txt")
+    assert math.isinf(slacks["stage[0].lane[0].flop/D"][0])
+    assert report.needs(slacks) == {"stage[1].lane[0].flop/D": pytest.approx(244.4)}
+
+
+def test_garbled_slacks_fail_with_line():
+    with pytest.raises(report.StudyError, match=r"slacks_garbled.txt:2: unparsed line"):
+        report.parse_slacks(CASES / "slacks_garbled.txt")
+
+
+def test_router_count_is_the_last_one():
+    assert report.parse_route_log(CASES / "route_counts.log")[0] == 3
+    with pytest.raises(report.StudyError, match="no violation count"):
+        report.parse_route_log(CASES / "route_no_count.log")
+
+
+@pytest.mark.parametrize("library", ["tiny_ns_pf.lib", "tiny_ps_ff.lib"])
+def test_delay_into_own_capacitance(library):
+    cell = report.delay_cells(CASES / library, ["tiny_dly"], SLEW_PS)["tiny_dly"]
+    assert cell.input_ff == pytest.approx(2.0)
+    assert cell.delay_ps == {"rise": pytest.approx(250.0), "fall": pytest.approx(650.0)}
+    assert cell.figure == pytest.approx(25.0)
+
+
+def test_table_extrapolates_past_its_last_slew():
+    cell = report.delay_cells(CASES / "tiny_ns_pf.lib", ["tiny_dly"], {"rise": 300, "fall": 300})
+    assert cell["tiny_dly"].delay_ps["rise"] == pytest.approx(550.0)
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(report.StudyError, match="unparsed Liberty text near line 12"):
+        report.parse_liberty(CASES / "tiny_garbled.lib")
+
+
+def cell(name, delay, area):
+    return report.DelayCell(name, area, "DLY", 1.5, {"rise": delay, "fall": delay + 10})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_buffer_is_the_best_figure(order):
+    cells = [cell("slow", 200.0, 10.0), cell("fast", 300.0, 10.0)][::order]
+    assert report.pick_hold_buffer(cells).name == "fast"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smaller_cell_within_margin_wins(order):
+    # 30 ps/um^2 is best, 28.6 lies inside 95 % of it and 28.4 just outside
+    inside = [cell("large", 600.0, 20.0), cell("small", 286.0, 10.0)][::order]
+    outside = [cell("large", 600.0, 20.0), cell("small", 284.0, 10.0)][::order]
+    assert report.pick_hold_buffer(inside).name == "small"
+    assert report.pick_hold_buffer(outside).name == "large"
+
+
+def test_need_outside_its_band_just_past_each_limit():
+    assert report.outside_need([149.9, 150.0, 250.0, 250.1]) == [149.9, 250.1]
+
+
+def test_track_within_pin_just_past_each_edge():
+    # Metal2 tracks at 0.42 k um miss a pin from 0.845 to 1.255 and meet one 0.005 um wider
+    assert not report.track_within(0.845, 1.255, 0.0, 0.42)
+    assert report.track_within(0.840, 1.255, 0.0, 0.42)
+    assert report.track_within(0.845, 1.260, 0.0, 0.42)
+
+
+def test_missing_run_folder_fails_with_one_line(tmp_path, capsys):
+    code = report.main(["--work", str(tmp_path), "--output", str(tmp_path / "r.md"),
+                        "--threads", "3"])
+    lines = capsys.readouterr().err.splitlines()
+    assert code == 1
+    assert len(lines) == 1 and lines[0].startswith("hold-repair report: cannot read")
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_lef_sizes_of_every_macro():
+    assert report.lef_macro_sizes(CASES / "two_macros.lef") == {
+        "fd_small": (2.88, 3.78), "fd_large": (9.12, 3.78)}
+    with pytest.raises(report.StudyError, match=r"size_garbled.lef:8: unparsed SIZE line"):
+        report.lef_macro_sizes(CASES / "size_garbled.lef")
+
+
+def test_probe_factor_and_loads():
+    direct, xor = report.parse_probes(CASES / "probes.txt")
+    assert direct.factor == pytest.approx(1.180, abs=1e-3)
+    assert xor.loads == ["stage[2].lane[0].mix.gate/A", "stage[2].lane[15].mix.gate/B"]
+    with pytest.raises(report.StudyError, match="probes_garbled.txt:2: unparsed line"):
+        report.parse_probes(CASES / "probes_garbled.txt")
