@@ -231,12 +231,18 @@ def schematic_text(point, cell, rule):
     return "\n".join(lines) + "\n"
 
 
+# OpenROAD's hold repair inserts its one best-ranked delay footprint (DEL, DLY or dlygate)
+# at every endpoint. The four-stage cell ranks first but gives about ten times the 150 to
+# 250 ps a hold fix needs, so it carries a footprint of its own that OpenROAD passes over.
+FOOTPRINTS = {"dly2": "FDDLY2", "dly4": "FDLONG4"}
+
+
 def recipe_text(point, cell, rule):
     nmos = ", ".join(f'"{name}"' for name in column_order(point, rule, "N"))
     pmos = ", ".join(f'"{name}"' for name in column_order(point, rule, "P"))
     return "\n".join([
         f"# {generated_by(point, cell)}",
-        f'cell = "{cell}"', 'function = "A"', f'footprint = "DLY{len(point.stages)}"', "",
+        f'cell = "{cell}"', 'function = "A"', f'footprint = "{FOOTPRINTS[point.family]}"', "",
         "[pins]", 'A = "input"', 'X = "output"', 'VDD = "power"', 'VSS = "ground"', "",
         "[order]",
         "# Stage pairs back to back on their shared supply contact"
