@@ -104,10 +104,14 @@ def test_kit_cell_size_from_the_kit_lef():
     one_line(error, "sg13g2_nocell_1")
 
 
+# Measures of a run that passes every check of the bench
+SETTLED_RUN = dict(v_x_high=1.2, v_x_low=0.0, tr_a=96.6e-12, tpd_rise=1e-10, tpd_fall=1e-10,
+                   tr_rise=1e-10, tr_fall=1e-10, q_a_rise=-1e-15, q_a_fall=1e-15,
+                   i_vdd_avg=-1e-6)
+
+
 def test_input_ramp_that_misses_the_slew_fails():
-    values = dict(v_x_high=1.2, v_x_low=0.0, tr_a=97.2e-12, tpd_rise=1e-10, tpd_fall=1e-10,
-                  tr_rise=1e-10, tr_fall=1e-10, q_a_rise=-1e-15, q_a_fall=1e-15,
-                  i_vdd_avg=-1e-6)
+    values = dict(SETTLED_RUN, tr_a=97.2e-12)
     with pytest.raises(FinedelayError) as error:
         holdbench.figures(values, "ramp.sp")
     one_line(error, "ramp.sp", "input transition")
@@ -115,9 +119,7 @@ def test_input_ramp_that_misses_the_slew_fails():
 
 
 def test_unsettled_output_fails():
-    values = dict(v_x_high=1.18, v_x_low=0.0, tr_a=96.6e-12, tpd_rise=1e-10, tpd_fall=1e-10,
-                  tr_rise=1e-10, tr_fall=1e-10, q_a_rise=-1e-15, q_a_fall=1e-15,
-                  i_vdd_avg=-1e-6)
+    values = dict(SETTLED_RUN, v_x_high=1.18)
     with pytest.raises(FinedelayError) as error:
         holdbench.figures(values, "settle.sp")
     one_line(error, "settle.sp", "settle")

@@ -1,4 +1,4 @@
-/* A two-by-two library for the reader's tests, written by hand. */
+/* A two-by-two library for the reader's tests; its numbers are chosen, not simulated. */
 library (small_typ) {
   delay_model : table_lookup;
   time_unit : "1ns";
