@@ -1,7 +1,7 @@
 """The area report: its figures, its choice of kit cell, its misses and its refusals."""
 import pytest
 
-from finedelay import cli, report
+from finedelay import cli, lef, report
 from finedelay.char import liberty
 from finedelay.errors import FinedelayError
 from finedelay.recipe import Recipe
@@ -133,9 +133,9 @@ def test_cross_check_against_the_liberty(rise_ns, capacitance_pf, power_pj, pass
 # INPUTS
 
 def test_macro_size_read_from_lef(tmp_path):
-    lef = tmp_path / "fd_t.lef"
-    lef.write_text("MACRO fd_t\n  CLASS CORE ;\n  SIZE 3.84 BY 3.78 ;\nEND fd_t\n")
-    assert report.macro_size(lef, "fd_t") == (3.84, 3.78)
+    path = tmp_path / "fd_t.lef"
+    path.write_text("MACRO fd_t\n  CLASS CORE ;\n  SIZE 3.84 BY 3.78 ;\nEND fd_t\n")
+    assert lef.macro_size(path, "fd_t") == (3.84, 3.78)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -144,15 +144,15 @@ def test_macro_size_read_from_lef(tmp_path):
     ("MACRO fd_t\nEND fd_t\n", "no SIZE"),
     ("MACRO fd_u\n  SIZE 3.84 BY 3.78 ;\nEND fd_u\n", "no SIZE")])
 def test_garbled_lef_fails(tmp_path, text, message):
-    lef = tmp_path / "fd_t.lef"
-    lef.write_text(text)
+    path = tmp_path / "fd_t.lef"
+    path.write_text(text)
     with pytest.raises(FinedelayError, match=message):
-        report.macro_size(lef, "fd_t")
+        lef.macro_size(path, "fd_t")
 
 
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(FinedelayError, match="missing LEF"):
-        report.macro_size(tmp_path / "fd_t.lef", "fd_t")
+        lef.macro_size(tmp_path / "fd_t.lef", "fd_t")
 
 
 def report_refused(tmp_path, capsys, liberty_text):

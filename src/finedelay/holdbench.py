@@ -6,6 +6,7 @@ from pathlib import Path
 from string import Template
 
 from . import kit, spice_run
+from .lef import macro_size
 from .errors import FinedelayError
 
 HERE = Path(__file__).resolve().parent
@@ -110,17 +111,7 @@ def kit_netlist_text():
 
 def kit_cell_size(cell):
     """Width and height (um) of a kit cell from the kit's LEF."""
-    path = kit.path(kit.STDCELL_LEF)
-    inside = False
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and fields[:1] == ["SIZE"] and len(fields) >= 4:
-            return float(fields[1]), float(fields[3])
-        elif inside and fields[:2] == ["END", cell]:
-            break
-    raise FinedelayError(f"{path}: no SIZE for MACRO {cell}")
+    return macro_size(kit.path(kit.STDCELL_LEF), cell)
 
 
 # DECK

@@ -46,6 +46,29 @@ def core_site_um():
     return read_core_site(path.read_text(), str(path))
 
 
+def macro_size(lef_path, cell):
+    """Width and height (um) of a MACRO in a LEF file."""
+    path = Path(lef_path)
+    if not path.is_file():
+        raise FinedelayError(f"missing LEF {path}")
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.replace(";", " ").split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            try:
+                if len(words) != 4 or words[2] != "BY":
+                    raise ValueError
+                return float(words[1]), float(words[3])
+            except ValueError:
+                raise FinedelayError(f"{path}: garbled SIZE of MACRO {cell}: "
+                                     f"'{line.strip()}'") from None
+        elif inside and words[:2] == ["END", cell]:
+            break
+    raise FinedelayError(f"{path}: no SIZE for MACRO {cell}")
+
+
 def _load(layout):
     if isinstance(layout, db.Layout):
         return layout

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import holdbench, recipe as recipes
+from .lef import macro_size
 from .atomic import write_text_atomic
 from .char import liberty
 from .char.corners import TYPICAL, corner as find_corner
@@ -122,29 +123,6 @@ def _required(value, what):
 
 
 # INPUTS
-
-def macro_size(lef_path, cell):
-    """Width and height (um) of a MACRO in a LEF file."""
-    path = Path(lef_path)
-    if not path.is_file():
-        raise FinedelayError(f"missing LEF {path}")
-    inside = False
-    for line in path.read_text().splitlines():
-        words = line.replace(";", " ").split()
-        if words[:2] == ["MACRO", cell]:
-            inside = True
-        elif inside and words[:1] == ["SIZE"]:
-            try:
-                if len(words) != 4 or words[2] != "BY":
-                    raise ValueError
-                return float(words[1]), float(words[3])
-            except ValueError:
-                raise FinedelayError(f"{path}: garbled SIZE of MACRO {cell}: "
-                                     f"'{line.strip()}'") from None
-        elif inside and words[:2] == ["END", cell]:
-            break
-    raise FinedelayError(f"{path}: no SIZE for MACRO {cell}")
-
 
 def extraction(root, cell):
     path = Path(root) / "build" / "extracted" / f"{cell}.spice"

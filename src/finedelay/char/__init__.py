@@ -1,15 +1,14 @@
 """Characterisation of finedelay cells into one Liberty file per corner."""
-import re
 import shutil
 import time
 from pathlib import Path
 
 from .. import kit, recipe
+from ..lef import macro_size
 from ..errors import FinedelayError
 from . import combinational, corners, liberty, spice
 
 LIBRARY_PREFIX = "finedelay"
-SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
 
 def library_name(corner_name):
@@ -25,17 +24,8 @@ def lef_area(cell, folders):
     for folder in folders:
         path = Path(folder) / f"{cell}.lef"
         if path.is_file():
-            text = path.read_text()
-            macro = re.search(rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$",
-                              text, re.MULTILINE | re.DOTALL)
-            size = SIZE_LINE.search(macro.group(1)) if macro else None
-            if size is None:
-                raise FinedelayError(f"{path}: no SIZE in MACRO {cell}")
-            try:
-                return round(float(size.group(1)) * float(size.group(2)), 6)
-            except ValueError:
-                raise FinedelayError(f"{path}: garbled SIZE line '{size.group(0).strip()}'") \
-                    from None
+            width, height = macro_size(path, cell)
+            return round(width * height, 6)
     raise FinedelayError(f"no LEF of {cell} in {', '.join(str(f) for f in folders)}")
 
 
