@@ -37,8 +37,10 @@ Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means 
 A stage of k devices in series per side, all gates on the stage input. Hold delay is the lesser
 of rise and fall at 96.6 ps input and 5 fF, on the extracted cell (`make report`,
 `reports/area.md`). Both pass signoff's drawn checks and its logic, liberty and arcs checks at
-`typ_1p20V_25C` and `slow_1p08V_125C`. Both carry a `cell_footprint` holding `DLY`, so that
-OpenROAD's hold repair may pick them.
+`typ_1p20V_25C` and `slow_1p08V_125C`. Only `fd_dly2_1` carries a delay-cell footprint
+(`FDDLY2`), so it is the one that OpenROAD's hold repair inserts. `fd_dly4_1` (`FDLONG4`) gives
+about ten times the delay a hold fix usually needs, and OpenROAD would insert it at every
+endpoint (`reports/hold_repair.md`); it is there for long delays placed in the RTL.
 
 ## Reports
 

@@ -130,7 +130,7 @@ The rule is the same for both cells.
 `build/sizing/sizing.toml` is a trial configuration. It includes the locked limits and has
 `[library]` as in `signoff/finedelay.toml` with both cells, reading the GDS from a copy in
 `build/sizing/gds`. drc, abutment, lvs, pex, lef and original all passed. The LEFs in `lef/`
-are the builds' LEFs. The footprints are `DLY2` and `DLY4`.
+are the builds' LEFs. The footprints are `FDDLY2` and `FDLONG4` (see "What to weigh").
 
 | cell | stages | sites | area um² |
 |---|---|---|---|
@@ -268,9 +268,12 @@ sweep also runs them at both chosen schematic points (`build/sizing/tables.md`).
 
 - For `fd_dly4_1` the figure keeps rising with stack depth and L up to the edge of the swept
   space, and the chosen 17-site cell delays 2.8 ns at typ and 4.8 ns at slow. Ranked by
-  delay into its own input capacitance per area, OpenROAD would put it first and insert it
-  at every endpoint, even one that needs 150 ps. Its footprint contains `DLY` as asked. The
-  hold-repair study should run with and without it.
+  delay into its own input capacitance per area, OpenROAD puts it first and inserts it at
+  every endpoint, even one that needs 150 ps. The hold-repair study (`reports/hold_repair.md`)
+  ran it with a delay-cell footprint and found more area than the kit's cells alone, so it
+  carries `FDLONG4`, which OpenROAD's hold repair passes over, and only `fd_dly2_1` carries a
+  delay-cell footprint (`FDDLY2`, its own, so that a footprint-matched resize never swaps it
+  for a kit cell). `benches/sizing/sweep.py` writes both footprints into the recipes.
 - At 22 fF both cells' X rise transition is about 1.0 ns, three times the kit's 0.3294 ns
   index but within the kit Liberty's 2.5074 ns `default_max_transition`. The choice rule
   looks at 5 fF only.
