@@ -67,6 +67,7 @@ test: $(VENV)/.installed tools
 	$(STAGE) extract signoff extract $(CONFIG)
 	$(STAGE) char sh -c '$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true'
 	$(STAGE) views $(FINEDELAY) views
+	$(STAGE) checker $(MAKE) --no-print-directory checker-icarus
 	$(STAGE) report sh -c 'signoff extract $(CONFIG) $(KIT_CELLS) && $(FINEDELAY) report --out build/reports/area.md'
 	$(STAGE) signoff signoff run $(CONFIG)
 	@echo "== open items (signoff/pending):"
@@ -76,6 +77,12 @@ test: $(VENV)/.installed tools
 .PHONY: hold-repair
 hold-repair: $(VENV)/.installed
 	HOLD_PYTHON=$(PY) study/hold_repair/run.sh
+
+# Checker block: OpenSTA period rules, then Icarus at both periods and corners
+.PHONY: checker-icarus
+checker-icarus: $(VENV)/.installed
+	$(PY) block/checker/run.py timing
+	$(PY) block/checker/run.py icarus
 
 clean:
 	rm -rf build

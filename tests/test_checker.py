@@ -1,0 +1,161 @@
+"""The checker block's netlist, timing rules and Icarus output reader."""
+import importlib.util
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "checker"
+
+spec = importlib.util.spec_from_file_location("checker_run", ROOT / "block/checker/run.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+PASSING = "armed = 1\nchecked_cycles = 80\nflag_falls = 0\nflag_unknown = 0\n"
+
+# Instances per master as reports/checker.md states them
+MASTERS = {
+    "fd_dly2_1": 1,
+    "fd_dly4_1": 1,
+    "sg13g2_buf_4": 1,
+    "sg13g2_buf_8": 1,
+    "sg13g2_dfrbpq_1": 25,
+    "sg13g2_dlygate4sd1_1": 1,
+    "sg13g2_dlygate4sd2_1": 3,
+    "sg13g2_inv_1": 160,
+    "sg13g2_nand2_1": 2,
+    "sg13g2_nor2_1": 1,
+    "sg13g2_tiehi": 1,
+    "sg13g2_xnor2_1": 1,
+    "sg13g2_xor2_1": 2,
+}
+
+
+# NETLIST
+def test_master_counts_match_report():
+    assert flow.master_counts(flow.NETLIST.read_text()) == MASTERS
+
+
+def test_committed_netlist_is_what_the_generator_writes(tmp_path):
+    out = tmp_path / "checker.v"
+    subprocess.run([sys.executable, str(ROOT / "block/checker/write_checker.py"), "--out", str(out)],
+                   check=True)
+    assert out.read_text() == flow.NETLIST.read_text()
+
+
+def test_each_hold_cell_feeds_a_late_capture_flop():
+    text = flow.NETLIST.read_text()
+    clocks = {name: pins["CLK"] for _, name, pins in flow.instances(text) if "CLK" in pins}
+    stages = flow.hold_stages(text)
+    assert sorted(master for _, master, _ in stages) == ["fd_dly2_1", "fd_dly4_1"]
+    assert all(clocks[flop] == "clock_late" for _, _, flop in stages)
+
+
+def test_stripped_netlist_has_no_hold_cell_and_same_instances():
+    text = flow.NETLIST.read_text()
+    stripped = flow.without_hold_cells(text)
+    counts = flow.master_counts(stripped)
+    assert not set(flow.HOLD_CELLS) & set(counts)
+    assert counts["sg13g2_buf_1"] == 2
+    assert sum(counts.values()) == sum(MASTERS.values())
+
+
+def test_netlist_without_hold_cell_fails():
+    with pytest.raises(flow.CheckerError, match="no hold cell"):
+        flow.without_hold_cells("module m ();\n  sg13g2_inv_1 a (.A(x), .Y(y));\nendmodule\n")
+
+
+def test_sdc_without_period_fails():
+    with pytest.raises(flow.CheckerError, match="clock_period"):
+        flow.nominal_period("create_clock -period 5 [get_ports CLK]\n")
+
+
+# OUTPUT READER
+def test_passing_output_is_read():
+    assert flow.parse_figures(PASSING) == {
+        "armed": 1, "checked_cycles": 80, "flag_falls": 0, "flag_unknown": 0}
+
+
+def test_garbled_output_fails_with_one_line():
+    with pytest.raises(flow.CheckerError) as error:
+        flow.parse_figures((CASES / "garbled_output.txt").read_text())
+    assert "checked_cycles" in str(error.value)
+    assert "\n" not in str(error.value)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(flow.CheckerError, match="lacks flag_falls"):
+        flow.parse_figures("armed = 1\nchecked_cycles = 80\nflag_unknown = 0\n")
+
+
+def test_empty_output_fails():
+    with pytest.raises(flow.CheckerError, match="lacks armed"):
+        flow.parse_figures("")
+
+
+def test_bench_error_line_fails():
+    with pytest.raises(flow.CheckerError, match="no \\+period"):
+        flow.parse_figures("error = no +period in ns\n" + PASSING)
+
+
+# EXPECTATIONS
+def figures(**changes):
+    base = {"armed": 1, "checked_cycles": 80, "flag_falls": 0, "flag_unknown": 0}
+    base.update(changes)
+    return base
+
+
+def test_nominal_run_passes():
+    assert flow.judge(figures(), "holds") == []
+
+
+def test_one_fall_at_nominal_fails():
+    assert flow.judge(figures(flag_falls=1), "holds") == ["FLAG fell"]
+
+
+def test_cycles_just_under_minimum_fail():
+    assert flow.judge(figures(checked_cycles=63), "holds") == ["fewer than 64 checked cycles"]
+    assert flow.judge(figures(checked_cycles=64), "holds") == []
+
+
+def test_fast_run_without_fall_fails():
+    assert flow.judge(figures(), "falls") == ["FLAG never fell"]
+    assert flow.judge(figures(flag_falls=1), "falls") == []
+
+
+def test_unarmed_or_unknown_flag_fails_either_run():
+    assert "not armed" in flow.judge(figures(armed=0, flag_falls=1), "falls")
+    assert "FLAG went X or Z after arming" in flow.judge(figures(flag_unknown=1), "holds")
+
+
+# TIMING
+def sta_text(hold_flop2, setup_deep):
+    lines = [
+        f"slack min pair0_short_flop2/D {hold_flop2}",
+        "slack max pair0_short_flop2/D 1.0",
+        "slack min pair0_deep_flop1/D 0.5",
+        f"slack max pair0_deep_flop1/D {setup_deep}",
+        "delay pair0_short_stage2_hold fd_dly2_1 1.2",
+        "delay clock_late_delay1 sg13g2_dlygate4sd2_1 0.2",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def test_sta_lines_are_read():
+    timing = flow.parse_sta(sta_text(0.2, 4.0))
+    assert timing.hold["pair0_short_flop2"] == 0.2
+    assert timing.setup["pair0_deep_flop1"] == 4.0
+    assert timing.masters["pair0_short_stage2_hold"] == "fd_dly2_1"
+    assert not timing.pulse_violations
+
+
+def test_sta_error_fails():
+    with pytest.raises(flow.CheckerError, match="OpenSTA"):
+        flow.parse_sta("Error 2201: timing.tcl line 1, bad\n")
+
+
+def test_sta_without_slacks_fails():
+    with pytest.raises(flow.CheckerError, match="no slacks"):
+        flow.parse_sta("OpenSTA 3.1.0\n")

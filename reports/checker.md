@@ -1,0 +1,146 @@
+# Checker block
+
+## Design
+
+`block/checker/checker.v` (module `checker_block`) is the netlist itself. Every instance is a
+named cell of `sg13g2_stdcell` or of finedelay. `block/checker/write_checker.py` writes the
+file. The module is not called `checker` because that word is a keyword under `iverilog -g2012`.
+
+| port | direction | use |
+|---|---|---|
+| CLK | input | pipeline clock, root of the clock tree in the netlist |
+| ARM | input | low holds the PRBS at its seed, the mismatch flops reset and FLAG set |
+| FLAG | output | 1 while both paths of every pair agree, latched low on any mismatch |
+
+ARM is the only reset. The pipeline flops have RESET_B tied high through one `sg13g2_tiehi`,
+the same way the reset-free `fd_dfftgk_1` will be wired once it replaces them.
+
+- A 7-bit PRBS (x^7 + x^6 + 1, XNOR feedback) in `sg13g2_dfrbpq_1` uses ARM as reset. With
+  XNOR feedback the all-zero reset state is a valid seed.
+- There are two pairs of four-stage pipelines. Pair 0 takes PRBS bit 6 and pair 1 takes bit 3.
+  Each stage ends in an `sg13g2_dfrbpq_1`.
+- Each short path has two FO2 inverters per stage. Each chain inverter drives the next one and
+  a dead-end load inverter. The deep path has 10 FO2 inverters per stage in pair 0 and 6 in
+  pair 1.
+- Hold cells sit on stage 2 of each short path: `fd_dly2_1` on pair 0 and `fd_dly4_1` on pair 1.
+- An `sg13g2_xor2_1` compares the outputs of each pair. An `sg13g2_dfrbpq_1` registers the
+  result and stays reset while ARM is low. An `sg13g2_nor2_1` of the two registered bits drives
+  the reset side of a latch made of two cross-coupled `sg13g2_nand2_1`, and ARM drives its set
+  side.
+
+## Size
+
+`python block/checker/run.py size` counts device lines per cell from the kit's CDL and from
+`cells/*.spice`. A multi-finger device counts once.
+
+| master | instances | transistors |
+|---|---|---|
+| sg13g2_dfrbpq_1 | 25 | 800 |
+| sg13g2_inv_1 | 160 | 320 |
+| fd_dly2_1 | 1 | 10 |
+| fd_dly4_1 | 1 | 26 |
+| sg13g2_buf_4 | 1 | 4 |
+| sg13g2_buf_8 | 1 | 4 |
+| sg13g2_dlygate4sd2_1 | 3 | 24 |
+| sg13g2_dlygate4sd1_1 | 1 | 8 |
+| sg13g2_xnor2_1 | 1 | 10 |
+| sg13g2_xor2_1 | 2 | 20 |
+| sg13g2_nand2_1 | 2 | 8 |
+| sg13g2_nor2_1 | 1 | 4 |
+| sg13g2_tiehi | 1 | 4 |
+| total | 200 | 1,242 |
+
+`tests/test_checker.py` holds these instance counts against the netlist.
+
+## Clock tree and hold need
+
+CLK drives `clock_root` (`sg13g2_buf_4`), which drives `clock_launch_buffer` (`sg13g2_buf_8`)
+for 23 flops. A late branch from the same trunk, made of three `sg13g2_dlygate4sd2_1` and one
+`sg13g2_dlygate4sd1_1`, clocks the stage-2 capture flops of both short paths. This late branch
+is the stated hold need. OpenSTA puts it 0.563 ns behind the launch clock at typ and 0.889 ns
+behind at slow.
+
+We check the hold need with `python block/checker/run.py timing`. This command also times a
+second netlist, `build/checker/checker_without_hold_cells.v`, in which each hold cell is
+replaced by `sg13g2_buf_1`. All timing uses OpenSTA with no wires, the kit's Liberty and ours
+at the same corner, and propagated clocks.
+
+| hold cell | corner | hold slack with it (ns) | with `sg13g2_buf_1` instead (ns) |
+|---|---|---|---|
+| fd_dly2_1 | typ_1p20V_25C | 0.204 | -0.242 |
+| fd_dly2_1 | slow_1p08V_125C | 0.368 | -0.386 |
+| fd_dly4_1 | typ_1p20V_25C | 2.476 | -0.242 |
+| fd_dly4_1 | slow_1p08V_125C | 4.116 | -0.386 |
+
+The worst hold slack in the whole block is 0.195 ns at typ and 0.305 ns at slow.
+
+## Periods
+
+The same `run.py timing` run gives these figures.
+
+| figure | typ_1p20V_25C | slow_1p08V_125C |
+|---|---|---|
+| minimum period of the whole block (ns) | | 4.425 |
+| longest deep stage (ns) | 0.715 | 1.136 |
+| largest delay of a clock-tree cell (ns) | 0.193 | 0.304 |
+| delay of `fd_dly4_1` in place (ns) | 2.763 | 4.611 |
+| nominal period (ns) | 5.10 | 5.10 |
+| fast period (ns) | 0.60 | 0.95 |
+
+- **Nominal period.** We take the whole block's minimum period at slow and add a 15 % margin.
+  That gives 5.089 ns, which we round up to 5.10 ns in `block/checker/checker.sdc`. The stage
+  that sets the period is pair 1's short stage 2 (`fd_dly4_1`), not a deep path.
+- **Pulse rule.** The nominal period must also be longer than every hold cell's delay at each
+  corner. A one-cycle data pulse shorter than a cell's delay disappears in the Verilog models,
+  which use inertial delays.
+- **Fast period.** At each corner the fast period is below the 10-inverter deep stage. Half of
+  it is still longer than the slowest clock-tree cell, so clock pulses reach the late flops.
+- The command fails if any of these rules, the hold rules above or the minimum-pulse-width
+  check is broken.
+
+## Icarus runs
+
+`make checker-icarus` runs `run.py timing` and then `run.py icarus`. The whole target takes
+0.95 s (measured with `/usr/bin/time -f "%e s" make -s checker-icarus`).
+
+Each run is set up as follows:
+
+- OpenSTA writes an SDF for the corner (`write_sdf -include_typ`), and the bench annotates it
+  with `$sdf_annotate`.
+- The bench `block/checker/checker_tb.v` holds ARM low for stages + 2 cycles plus the number of
+  cycles that `fd_dly4_1`'s delay spans (7 at the nominal period, 11 at 0.60 ns, 11 at 0.95 ns).
+- ARM rises on a falling clock edge. The bench then runs 80 rising edges and stops.
+- `block/checker/flag_monitor.v` produces the figures:
+  - `armed` samples FLAG 100 ps after ARM rises.
+  - `checked_cycles` counts rising edges from the first one after ARM.
+  - A FLAG dip after arming counts as a fall once it has lasted 10 ps, the post-route bench's
+    time step.
+  - Any X or Z on FLAG after arming is counted in `flag_unknown`, which fails the run.
+
+| corner | period (ns) | expected | armed | checked_cycles | flag_falls | flag_unknown | result |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 5.10 | no fall | 1 | 80 | 0 | 0 | pass |
+| typ_1p20V_25C | 0.60 | falls | 1 | 80 | 1 | 0 | pass |
+| slow_1p08V_125C | 5.10 | no fall | 1 | 80 | 0 | 0 | pass |
+| slow_1p08V_125C | 0.95 | falls | 1 | 80 | 1 | 0 | pass |
+
+We also swapped each hold cell for `sg13g2_buf_1` in a scratch copy of the netlist (sed, then
+the same SDF and bench at 5.10 ns). The flag fell once at both corners for each of the two
+swaps. This swap is not yet a committed fault or test.
+
+## Icarus workarounds
+
+- Icarus annotates an SDF IOPATH only onto a plain module path, and it refuses `ifnone` on an
+  edge-sensitive path. `run.py` therefore compiles a copy of the kit's models,
+  `build/checker/sg13g2_stdcell_icarus.v`, in which every path is plain and unconditioned.
+  Without this copy every kit cell ran with zero delay.
+- Icarus does not support timing checks. A setup or hold violation shows up only as the data a
+  flop captures, never as X.
+- We remove the VOLTAGE, PROCESS and TEMPERATURE lines from the SDF, because Icarus rejects the
+  empty typical value that OpenSTA writes in those fields.
+
+## Not run
+
+- The routed netlist in Icarus.
+- Post-route ngspice and the timed slow-corner slice.
+- Hold at the fast corner.
