@@ -52,7 +52,9 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - the checker's flag is never armed
      - high
      - ARM input, PRBS held at its seed, ``armed`` figures locked
-     - not built yet (``finedelay:spec:checker_armed``)
+     - ``make checker-icarus`` prints ``armed`` for the RTL at both corners
+       (``tests/test_checker_monitor.py`` holds the counting); the post-route bench is not
+       built yet (``finedelay:spec:checker_armed``)
    * - F7
      - an S0/S1 swap in ``fd_pdly2b_1`` passes arcs
      - high
@@ -111,7 +113,8 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - an unregistered XOR glitch clears the checker's flag
      - high
      - XOR outputs registered, held reset while ARM is low
-     - not built yet (``finedelay:spec:checker_*``)
+     - ``block/checker/checker.v`` registers each XOR; ``make checker-icarus`` at both corners;
+       the post-route benches are not built yet (``finedelay:spec:checker_*``)
    * - C4
      - ``fd_pgen_1``'s pulse width is proven at no stated load
      - medium
@@ -144,7 +147,10 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - a stated clock-tree delay before each capture flip-flop, period from the whole block at
        slow, a planted fault that swaps a hold cell for a kit buffer
-     - not built yet (``finedelay:spec:checker_flag_holds``)
+     - ``make checker-icarus``: OpenSTA hold slack of each short path with and without its hold
+       cell at both corners, then Icarus at the nominal and fast periods; the fault
+       ``checker_hold_cell_to_buffer`` in signoff's ``faults`` check makes the flag fall; the
+       post-route bench is not built yet (``finedelay:spec:checker_flag_holds``)
    * - D4
      - OpenROAD resizes a delay cell away on a net of 8 D pins
      - medium
