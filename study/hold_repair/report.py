@@ -17,7 +17,13 @@ BIN_PS = 10
 CHOICE_MARGIN = 0.95
 SLEW_LIMIT = 1.2
 CA_BOUND_FF = 3.0
-RUNS = ("kit", "finedelay")
+DELAY_MARKS = ("DEL", "DLY", "dlygate")
+RUNS = ("kit", "finedelay", "offered")
+RUN_LABELS = {"kit": "kit alone", "finedelay": "kit + finedelay as shipped",
+              "offered": "kit + finedelay, every X = A cell offered"}
+ROUTED_RUN = "finedelay"
+VIEW_NAMES = {"kit_lib": "kit Liberty", "lib": "finedelay Liberty", "lef": "finedelay LEF",
+              "offered_lib": "finedelay Liberty, every X = A cell offered"}
 STATES = ("placed", "repaired", "resized")
 STATE_NAMES = {"placed": "placed", "repaired": "after hold repair", "resized": "after resizing"}
 GROUPS = {"direct": "Q to D", "xor": "Q through XOR to D", "fanout": "fanout source to sinks"}
@@ -176,6 +182,8 @@ class RepairLog:
     undone: int
     violating: int
     warnings: list
+    undone_drivers: Counter
+    fanouts: dict
 
 
 def check_errors(path, lines):
@@ -202,14 +210,27 @@ def parse_repair_log(path):
     # Repair messages
     candidates, tried, warnings = [], [], []
     undone = 0
-    violating = None
-    for line in lines[begin + 1:end]:
+    undone_drivers, fanouts = Counter(), {}
+    violating = driver = inserted_at = None
+    for index, line in enumerate(lines[begin + 1:end], begin + 2):
         if m := re.match(r"\[DEBUG RSZ-resizer\] (\S+) added to hold buffer$", line):
             candidates.append(m.group(1))
+        elif m := re.match(r"\[DEBUG RSZ-repair_hold\]\s+(\S+) hold_slack=\S+ setup_slack=\S+ "
+                           r"fanouts=(\d+)$", line):
+            driver = m.group(1)
+            fanouts[driver] = int(m.group(2))
         elif m := re.match(r"\[DEBUG RSZ-repair_hold\]\s+insert (\S+)$", line):
+            if driver is None:
+                raise StudyError(f"{path}:{index}: insertion {m.group(1)} with no driver "
+                                 "line before it")
             tried.append(m.group(1))
+            inserted_at = driver
         elif line.startswith("[DEBUG RSZ-journal] journal restore starts"):
+            if inserted_at is None:
+                raise StudyError(f"{path}:{index}: journal restore with no insertion before it")
             undone += 1
+            undone_drivers[inserted_at] += 1
+            inserted_at = None
         elif m := re.match(r"\[INFO RSZ-0046\] Found (\d+) endpoints with hold", line):
             violating = int(m.group(1))
         elif line.startswith("[INFO RSZ-0033] No hold violations found."):
@@ -220,7 +241,8 @@ def parse_repair_log(path):
         raise StudyError(f"{path}: no count of hold violations (RSZ-0046 or RSZ-0033)")
     if violating and not candidates:
         raise StudyError(f"{path}: no hold-buffer candidates listed")
-    return RepairLog(chosen[0], candidates, tried, undone, violating, warnings)
+    return RepairLog(chosen[0], candidates, tried, undone, violating, warnings, undone_drivers,
+                     fanouts)
 
 
 def parse_route_log(path):
@@ -253,17 +275,23 @@ class Group:
     name: str
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
+    spans: dict = field(default_factory=dict)
 
     def find(self, kind, name=None):
         return [group for group in self.groups
                 if group.kind == kind and (name is None or group.name == name)]
 
 
+def liberty_text(path):
+    return "\n".join(read_lines(path)) + "\n"
+
+
 @functools.cache
 def parse_liberty(path):
-    text = "\n".join(read_lines(path))
-    # Blank out comments and line continuations but keep their newlines, for error lines
-    text = re.sub(r"/\*.*?\*/", lambda m: " " + "\n" * m.group(0).count("\n"), text, flags=re.S)
+    # Blank out comments and line continuations character for character, so that line
+    # numbers and attribute spans still point into the file's text
+    text = liberty_text(path)
+    text = re.sub(r"/\*.*?\*/", lambda m: re.sub(r"[^\n]", " ", m.group(0)), text, flags=re.S)
     text = re.sub(r"\\(\s*\n)", r" \1", text)
     match = GROUP.match(text)
     if not match or match.group(1) != "library":
@@ -280,6 +308,7 @@ def parse_liberty(path):
             stack.append(group)
         elif m := SIMPLE.match(text, position):
             stack[-1].attributes[m.group(1)] = m.group(2).strip().strip('"')
+            stack[-1].spans[m.group(1)] = m.span(2)
         elif m := COMPLEX.match(text, position):
             stack[-1].attributes[m.group(1)] = m.group(2)
         else:
@@ -409,6 +438,51 @@ def footprints_of(path, names):
             for cell in parse_liberty(path).find("cell") if names is None or cell.name in names}
 
 
+def is_delay_footprint(footprint):
+    """Whether OpenROAD's hold repair takes a footprint for a delay cell's."""
+    return any(mark in footprint for mark in DELAY_MARKS)
+
+
+def is_plain_buffer(cell):
+    pins = cell.find("pin")
+    inputs = [pin for pin in pins if pin.attributes.get("direction") == "input"]
+    outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+    return (len(inputs) == 1 and len(outputs) == 1
+            and outputs[0].attributes.get("function", "").strip() == inputs[0].name)
+
+
+def offered_footprint(name):
+    stem = re.sub(r"^fd_|_\d+$", "", name).replace("_", "").upper()
+    return f"FD{stem}" if is_delay_footprint(f"FD{stem}") else f"FDDLY{stem}"
+
+
+def offer_library(source, destination):
+    """Copy a Liberty, giving every X = A cell a delay-cell footprint; return the changes."""
+    text = liberty_text(source)
+    changes = []
+    for cell in parse_liberty(source).find("cell"):
+        footprint = cell.attributes.get("cell_footprint", "")
+        if not is_plain_buffer(cell) or is_delay_footprint(footprint):
+            continue
+        if "cell_footprint" not in cell.spans:
+            raise StudyError(f"{source}: cell {cell.name} has no cell_footprint")
+        changes.append((cell.spans["cell_footprint"], cell.name, footprint,
+                        offered_footprint(cell.name)))
+    # With nothing to change the third run would only repeat the shipped one
+    if not changes:
+        raise StudyError(f"{source}: every X = A cell already has a delay-cell footprint")
+
+    for (start, end), _, _, footprint in sorted(changes, reverse=True):
+        text = text[:start] + f'"{footprint}"' + text[end:]
+    summary = ", ".join(f"{name} {old} to {new}" for _, name, old, new in changes)
+    first_line = (f"/* Generated by: study/hold_repair/report.py --offer from "
+                  f"{Path(source).name} ({summary}); study copy, never shipped. */")
+    destination = Path(destination)
+    destination.parent.mkdir(parents=True, exist_ok=True)
+    destination.write_text(first_line + "\n" + text)
+    return [(name, old, new) for _, name, old, new in changes]
+
+
 def pin_capacitance_ff(path, cell_name, pin_name):
     library = parse_liberty(path)
     for cell in library.find("cell", cell_name):
@@ -509,6 +583,12 @@ class Run:
     def kept(self, state="repaired"):
         return inserted(self.instances["placed"], self.instances[state])
 
+    def failing(self, state="repaired"):
+        return sorted(pin for pin, (hold, _) in self.slacks[state].items() if hold < 0)
+
+    def inserted_area(self):
+        return area_of(by_master(self.kept()), self.summary.master_areas)
+
 
 def load_run(work, name):
     folder = Path(work) / name
@@ -531,7 +611,7 @@ class View:
 def read_views(work):
     views = []
     for where, fields in split_lines(Path(work) / "views" / "list.txt", 3):
-        if fields[0] not in ("lib", "lef", "kit_lib"):
+        if fields[0] not in VIEW_NAMES:
             raise StudyError(f"{where}: unknown view kind {fields[0]}")
         copy = Path(fields[2])
         if not copy.is_file():
@@ -584,34 +664,55 @@ class Study:
     router_warnings: Counter
     kit_library: Path
     our_library: Path
+    offered_library: Path
     our_cells: list
     lef_sizes: dict
+
+    def library_of(self, run):
+        return self.offered_library if run == "offered" else self.our_library
+
+    def offered_changes(self):
+        """Our cells whose footprint run offered changes, with both footprints."""
+        shipped = footprints_of(self.our_library, self.our_cells)
+        offered = footprints_of(self.offered_library, self.our_cells)
+        missing = sorted(set(self.our_cells) - set(offered))
+        if missing:
+            raise StudyError(f"{self.offered_library}: no cell {', '.join(missing)}")
+        changes = [(cell, shipped[cell], offered[cell]) for cell in self.our_cells
+                   if offered[cell] != shipped[cell]]
+        if not changes:
+            raise StudyError(f"{self.offered_library}: no footprint differs from the shipped "
+                             "Liberty")
+        return changes
 
 
 def load_study(work):
     work = Path(work)
     views = read_views(work)
-    kit_libraries = [view.copy for view in views if view.kind == "kit_lib"]
-    our_libraries = [view.copy for view in views if view.kind == "lib"]
-    lefs = [view.copy for view in views if view.kind == "lef"]
-    if len(kit_libraries) != 1 or len(our_libraries) != 1 or not lefs:
-        raise StudyError("views list needs one kit Liberty, one finedelay Liberty and a LEF")
+    libraries = {kind: [view.copy for view in views if view.kind == kind] for kind in VIEW_NAMES}
+    if any(len(libraries[kind]) != 1 for kind in ("kit_lib", "lib", "offered_lib")) \
+            or not libraries["lef"]:
+        raise StudyError("views list needs one kit Liberty, one finedelay Liberty, one offered "
+                         "copy and a LEF")
     runs = {name: load_run(work, name) for name in RUNS}
-    if runs["kit"].instances["placed"] != runs["finedelay"].instances["placed"]:
-        raise StudyError("the two runs did not start from the same placed database")
     need = needs(runs["kit"].slacks["placed"])
     if not need:
         raise StudyError("the placed block has no hold need")
-    if need != needs(runs["finedelay"].slacks["placed"]):
-        raise StudyError("the two runs read different hold needs from one database")
+    for name, run in runs.items():
+        if run.instances["placed"] != runs["kit"].instances["placed"]:
+            raise StudyError(f"run {name} did not start from the placed database of run kit")
+        if needs(run.slacks["placed"]) != need:
+            raise StudyError(f"run {name} read another hold need from the same database")
     violations, warnings = parse_route_log(work / "route" / "route.log")
     lef_sizes = {}
-    for lef in lefs:
+    for lef in libraries["lef"]:
         lef_sizes.update(lef_macro_sizes(lef))
-    our_cells = sorted(cell.name for cell in parse_liberty(our_libraries[0]).find("cell"))
+    our_library = libraries["lib"][0]
+    our_cells = sorted(cell.name for cell in parse_liberty(our_library).find("cell"))
     return Study(views, runs, need, parse_probes(work / "probe" / "probes.txt"),
                  parse_times(work / "times.txt"), parse_summary(work / "route" / "summary.txt"),
-                 violations, warnings, kit_libraries[0], our_libraries[0], our_cells, lef_sizes)
+                 violations, warnings, libraries["kit_lib"][0], our_library,
+                 libraries["offered_lib"][0], our_cells, lef_sizes)
 
 
 # REPORT SECTIONS
@@ -644,13 +745,14 @@ def section_design(study):
 
 
 def section_views(study):
-    names = {"kit_lib": "kit Liberty", "lib": "finedelay Liberty", "lef": "finedelay LEF"}
     out = ["## Views read", "",
            "`make hold-repair` copies the views into `build/hold_repair/views/` when it starts, "
-           "so both runs read the same files. The kit's LEF comes with the placed database.", "",
+           "so every run reads the same files, and writes the offered copy of our Liberty there "
+           "(see Runs). The kit's LEF comes with the placed database.", "",
            "| view | file | first line | sha256, first 12 |", "|---|---|---|---|"]
     for view in study.views:
-        out.append(f"| {names[view.kind]} | `{view.original}` | `{view.first_line}` | "
+        shown = view.copy if view.kind == "offered_lib" else view.original
+        out.append(f"| {VIEW_NAMES[view.kind]} | `{shown}` | `{view.first_line}` | "
                    f"`{view.digest}` |")
     out.append("")
     out.append("We read no GDS of our cells, since nothing here streams out a layout. The "
@@ -712,15 +814,24 @@ def section_need(study):
     return out + [""]
 
 
-def section_runs():
+def section_runs(study):
+    changes = ", ".join(f"`{cell}` {offered} in place of {shipped or 'none'}"
+                        for cell, shipped, offered in study.offered_changes())
+    moved = cells_list(cell for cell, _, _ in study.offered_changes())
     return [
         "## Runs", "",
         "Each run is one OpenROAD process running `study/hold_repair/repair.tcl` on the "
         "placed database, because one process cannot load a second database (ORD-0047).", "",
         "- Run **kit** reads the kit's Liberty only (log `build/hold_repair/kit/repair.log`).",
         "- Run **finedelay** reads the kit's Liberty, finedelay's LEF and finedelay's Liberty "
-        "(log `build/hold_repair/finedelay/repair.log`).", "",
-        "Both runs give the same commands in this order.", "",
+        "as shipped (log `build/hold_repair/finedelay/repair.log`).",
+        "- Run **offered** reads the same views as run **finedelay**, except that our Liberty "
+        "is a copy in which every X = A cell carries a delay-cell footprint, "
+        f"{changes} (log `build/hold_repair/offered/repair.log`). `report.py --offer` writes "
+        "the copy under `build/hold_repair/views/`, and it is never committed. This is the "
+        f"run that shows why {moved} carries no delay-cell footprint in the shipped library.",
+        "",
+        "Every run gives the same commands in this order.", "",
         "1. `repair_timing -hold -setup_margin 0 -hold_margin 0 -max_buffer_percent 100 "
         "-match_cell_footprint -verbose`, and no setup repair. The default buffer cap would "
         "stop the repair at 100 buffers in this block.",
@@ -731,7 +842,7 @@ def section_runs():
         "We count insertions from OpenROAD's debug messages. At level 3, `RSZ repair_hold` "
         "prints one `insert` line for each buffer tried, and `RSZ journal` prints one "
         "`journal restore` for each buffer undone. A buffer is kept when its instance is in "
-        "the database after the repair, and tried equals kept plus undone in both runs. We "
+        "the database after the repair, and tried equals kept plus undone in every run. We "
         "do not use RSZ-0032 (Inserted N hold buffers), because OpenROAD resets that count "
         "to zero at every undo.", "",
     ]
@@ -745,50 +856,56 @@ def section_results(study):
         if tried != len(kept) + run.log.undone:
             raise StudyError(f"run {name}: {tried} tried is not {len(kept)} kept plus "
                              f"{run.log.undone} undone")
-        failing = [pin for pin, (hold, _) in run.slacks["repaired"].items() if hold < 0]
         counts = by_master(kept)
         rows[name] = [
             f"`{run.log.chosen}`",
             format_masters(counts),
-            fmt(area_of(counts, run.summary.master_areas), 1),
+            fmt(run.inserted_area(), 1),
             str(tried), str(len(kept)), str(run.log.undone),
-            str(len(failing)),
+            str(len(run.failing())),
             fmt(run.summary.value("repaired_worst_hold_ps")),
             fmt(run.summary.value("repaired_worst_setup_ps")),
+            str(study.violations) if name == ROUTED_RUN else "not routed",
         ]
-    rows["kit"].append("not run")
-    rows["finedelay"].append(str(study.violations))
     labels = ["hold buffer OpenROAD chose", "cells inserted, by master",
               "area of the inserted cells, um^2", "insertions tried", "insertions kept",
               "insertions undone", "endpoints still failing hold", "worst hold slack, ps",
               "worst setup slack, ps", "detailed-router violations"]
     out = ["## Results", "",
-           "The figures are after hold repair in runs **kit** and **finedelay**. Areas are LEF "
-           "sizes, and the router count comes from the routing run of run **finedelay**.", "",
-           "| | kit alone | kit + finedelay |", "|---|---|---|"]
+           "The figures are after hold repair in each run. Areas are LEF sizes, and the router "
+           f"count comes from the routing of run **{ROUTED_RUN}**.", "",
+           "| | " + " | ".join(f"{RUN_LABELS[name]} (**{name}**)" for name in RUNS) + " |",
+           "|---|" + "---|" * len(RUNS)]
     for index, label in enumerate(labels):
-        out.append(f"| {label} | {rows['kit'][index]} | {rows['finedelay'][index]} |")
+        out.append(f"| {label} | " + " | ".join(rows[name][index] for name in RUNS) + " |")
     out.append("")
-    kit_area, our_area = (float(rows[name][2]) for name in RUNS)
-    kit_failing, our_failing = (int(rows[name][6]) for name in RUNS)
-    verdict = "more" if our_area > kit_area else "less"
-    tail = (" and leaves endpoints failing that the kit's cell repairs"
-            if our_failing > kit_failing else "")
-    out += [f"With finedelay's cells the repair spends {verdict} area than with the kit alone"
-            f"{tail}.", ""]
+
+    # Against the kit alone
+    kit = study.runs["kit"]
+    verdicts = []
+    for name in RUNS[1:]:
+        run = study.runs[name]
+        ratio = run.inserted_area() / kit.inserted_area()
+        extra = set(run.failing()) - set(kit.failing())
+        tail = (" and leaves endpoints failing that run **kit** repairs" if extra
+                else " and leaves no endpoint failing that run **kit** repairs")
+        verdicts.append(f"Run **{name}** spends {fmt(ratio, 2)} times the area of run "
+                        f"**kit**{tail}.")
+    out += [" ".join(verdicts), ""]
 
     # By path group
     out += ["Endpoints still failing hold after repair, by path.", "",
-            "| path | endpoints with a need | failing after run kit "
-            "| failing after run finedelay |",
-            "|---|---|---|---|"]
+            "| path | endpoints with a need | "
+            + " | ".join(f"failing after run {name}" for name in RUNS) + " |",
+            "|---|---|" + "---|" * len(RUNS)]
     for group in GROUPS:
         pins = [pin for pin in study.need if endpoint_group(pin) == group]
         if not pins:
             continue
         failing = [sum(1 for pin in pins if study.runs[name].slacks["repaired"][pin][0] < 0)
                    for name in RUNS]
-        out.append(f"| {GROUPS[group]} | {len(pins)} | {failing[0]} | {failing[1]} |")
+        out.append(f"| {GROUPS[group]} | {len(pins)} | "
+                   + " | ".join(str(count) for count in failing) + " |")
     out.append("")
 
     # Pins per inserted cell
@@ -802,9 +919,11 @@ def section_results(study):
             "stage drives two XOR inputs, so one cell can serve two endpoints, and the fanout "
             "source's cell serves eight. The table counts the inserted cells by the pins they "
             "drive.", "",
-            "| pins driven | cells in run kit | cells in run finedelay |", "|---|---|---|"]
-    for count in sorted(set(loads["kit"]) | set(loads["finedelay"])):
-        out.append(f"| {count} | {loads['kit'][count]} | {loads['finedelay'][count]} |")
+            "| pins driven | " + " | ".join(f"cells in run {name}" for name in RUNS) + " |",
+            "|---|" + "---|" * len(RUNS)]
+    for count in sorted(set().union(*loads.values())):
+        out.append(f"| {count} | " + " | ".join(str(loads[name][count]) for name in RUNS)
+                   + " |")
     out.append("")
     for name, run in study.runs.items():
         if run.log.warnings:
@@ -814,41 +933,47 @@ def section_results(study):
 
 
 def section_choice(study):
-    run = study.runs["finedelay"]
-    slew = {"rise": run.summary.value("target_slew_rise_ps"),
-            "fall": run.summary.value("target_slew_fall_ps")}
-    kit_slew = {edge: study.runs["kit"].summary.value(f"target_slew_{edge}_ps")
-                for edge in ("rise", "fall")}
-    ours = [cell for cell in run.log.candidates if cell in study.our_cells]
-    kit = [cell for cell in run.log.candidates if cell not in study.our_cells]
-    cells = delay_cells(study.kit_library, kit, slew) if kit else {}
-    if ours:
-        cells.update(delay_cells(study.our_library, ours, slew))
-    pick = pick_hold_buffer(list(cells.values()))
+    kit_run = study.runs["kit"]
     out = ["## Why OpenROAD chose its cell", "",
-           "Once the library has any delay-cell footprint (holding DEL, DLY or dlygate), "
+           "Once the library has any delay-cell footprint (one holding DEL, DLY or dlygate), "
            "OpenROAD keeps to those cells. It ranks them by the least delay into the cell's "
            "own input capacitance per area, takes the smallest cell within 5 % of the best, "
-           f"and inserts that one cell everywhere. Run **finedelay** listed {len(cells)} "
-           "candidates. We recomputed the ranking from the Liberty tables at OpenROAD's "
-           f"target input transitions of {fmt(slew['rise'], 1)} ps rising and "
-           f"{fmt(slew['fall'], 1)} ps falling, which the run printed. Run **kit**, "
-           f"without our cells, printed {fmt(kit_slew['rise'], 1)} ps and "
-           f"{fmt(kit_slew['fall'], 1)} ps.", "",
-           "| cell | footprint | area, um^2 | C_A, fF | delay into C_A, rise / fall, ps "
-           "| ps per um^2 | chosen by OpenROAD |", "|---|---|---|---|---|---|---|"]
-    for cell in sorted(cells.values(), key=lambda c: -c.figure):
-        mark = "yes" if cell.name == run.log.chosen else ""
-        out.append(f"| `{cell.name}` | {cell.footprint} | {fmt(cell.area, 2)} | "
-                   f"{fmt(cell.input_ff, 2)} | {fmt(cell.delay_ps['rise'])} / "
-                   f"{fmt(cell.delay_ps['fall'])} | {fmt(cell.figure, 1)} | {mark} |")
+           "and inserts that one cell everywhere. We recomputed the ranking from the Liberty "
+           "tables at the target input transitions that each run printed.", "",
+           "| run | target transition rise, ps | target transition fall, ps |", "|---|---|---|"]
+    for name, run in study.runs.items():
+        out.append(f"| {name} | {fmt(run.summary.value('target_slew_rise_ps'), 1)} | "
+                   f"{fmt(run.summary.value('target_slew_fall_ps'), 1)} |")
     out.append("")
-    if pick.name == run.log.chosen:
-        out.append(f"Our recomputed ranking also picks `{pick.name}`.")
-    else:
-        out.append(f"Our recomputed ranking picks `{pick.name}` where OpenROAD chose "
-                   f"`{run.log.chosen}`, so these figures miss part of its calculation.")
-    out.append("")
+
+    # Ranking in each finedelay run
+    ranked = {}
+    for name in RUNS[1:]:
+        run = study.runs[name]
+        cells = run_candidates(study, name)
+        ranked[name] = cells
+        pick = pick_hold_buffer(list(cells.values()))
+        left_out = [cell for cell in study.our_cells if cell not in cells]
+        out += [f"Run **{name}** listed {len(cells)} candidates.", "",
+                "| cell | footprint | area, um^2 | C_A, fF | delay into C_A, rise / fall, ps "
+                "| ps per um^2 | chosen by OpenROAD |", "|---|---|---|---|---|---|---|"]
+        for cell in sorted(cells.values(), key=lambda c: -c.figure):
+            mark = "yes" if cell.name == run.log.chosen else ""
+            out.append(f"| `{cell.name}` | {cell.footprint} | {fmt(cell.area, 2)} | "
+                       f"{fmt(cell.input_ff, 2)} | {fmt(cell.delay_ps['rise'])} / "
+                       f"{fmt(cell.delay_ps['fall'])} | {fmt(cell.figure, 1)} | {mark} |")
+        out.append("")
+        if pick.name == run.log.chosen:
+            note = f"Our recomputed ranking also picks `{pick.name}`."
+        else:
+            note = (f"Our recomputed ranking picks `{pick.name}` where OpenROAD chose "
+                    f"`{run.log.chosen}`, so these figures miss part of its calculation.")
+        if left_out:
+            footprints = footprints_of(study.library_of(name), left_out)
+            note += (f" {cells_list(left_out)} took no part, with "
+                     + ", ".join(f"footprint {footprints[cell] or 'none'}" for cell in left_out)
+                     + ", which names no delay cell.")
+        out += [note, ""]
 
     # Slew probe
     probe_cells = sorted({probe.cell for probe in study.probes})
@@ -877,61 +1002,190 @@ def section_choice(study):
         out.append(row)
     out.append("")
 
-    chosen_ours = run.log.chosen in study.our_cells
-    kept, tried = len(run.kept()), len(run.log.tried)
-    if not ours:
-        footprints = footprints_of(study.our_library, study.our_cells)
-        out.append("No finedelay cell was a candidate. OpenROAD takes only buffers with a LEF "
-                   "master and a delay-cell footprint, and our cells carry the footprints "
-                   + ", ".join(f"`{cell}` {footprints[cell] or 'none'}" for cell in footprints)
-                   + ".")
-        out.append("")
-    elif not chosen_ours:
-        out.append("OpenROAD picked no finedelay cell, because a kit cell ranks first in the "
-                   "table above, and it never falls back to a second cell.")
-        out.append("")
-    elif kept < tried:
-        chosen = cells[run.log.chosen]
-        d_pin = pin_capacitance_ff(study.kit_library, "sg13g2_dfrbpq_1", "D")
-        setup = run.summary.value("repaired_worst_setup_ps")
-        out.append(f"OpenROAD kept {kept} of {tried} insertions of `{chosen.name}`. The worst "
-                   f"setup slack stayed at {fmt(setup)} ps, above the margin of 0, so "
-                   "every undo was the slew test. The cell puts "
-                   f"{fmt(chosen.input_ff, 2)} fF on the driver in place of the pins it takes "
-                   f"over, where a flip-flop D pin has {fmt(d_pin, 2)} fF.")
-        failing = {pin for pin, (hold, _) in run.slacks["repaired"].items() if hold < 0}
-        probes = [probe for probe in study.probes if probe.cell == chosen.name]
-        left = [probe.factor for probe in probes if failing & set(probe.loads)]
-        fixed = [probe.factor for probe in probes
-                 if set(probe.loads) & set(study.need) and not failing & set(probe.loads)]
-        if left and fixed:
-            out.append(f"With `{chosen.name}`, the Q pins whose loads still fail hold have "
-                       f"probe factors from {fmt(min(left), 3)} to {fmt(max(left), 3)}, and "
-                       f"those whose loads were repaired from {fmt(min(fixed), 3)} to "
-                       f"{fmt(max(fixed), 3)}.")
-            if max(fixed) <= SLEW_LIMIT < min(left):
-                out.append("The slew test alone decides which endpoints stay failing.")
-            else:
-                out.append("The two ranges overlap near the limit, so the probe does not tell "
-                           "the outcome of every Q pin there.")
-        elif left:
-            out.append(f"With `{chosen.name}`, every Q pin whose loads the probe could read "
-                       f"still fails, with factors from {fmt(min(left), 3)} to "
-                       f"{fmt(max(left), 3)}.")
-        out.append("")
-    if chosen_ours and cells[run.log.chosen].input_ff > CA_BOUND_FF:
-        out.append(f"The C_A of `{run.log.chosen}` is above the {fmt(CA_BOUND_FF, 1)} fF that "
-                   "\"finedelay — architecture\", §11 (Input capacitance and energy) sets for "
-                   "every cell OpenROAD may insert.")
-        out.append("")
+    # Undone insertions and endpoints left failing
+    d_pin = pin_capacitance_ff(study.kit_library, "sg13g2_dfrbpq_1", "D")
+    for name in RUNS[1:]:
+        run = study.runs[name]
+        if run.log.chosen not in study.our_cells:
+            out += [f"In run **{name}** OpenROAD picked no finedelay cell, because a kit cell "
+                    "ranks first, and it never falls back to a second cell.", ""]
+            continue
+        out += explain_undone(study, name, ranked[name][run.log.chosen], d_pin)
+    for name in RUNS[1:]:
+        chosen = study.runs[name].log.chosen
+        if chosen in study.our_cells and ranked[name][chosen].input_ff > CA_BOUND_FF:
+            out += [f"The C_A of `{chosen}` is above the {fmt(CA_BOUND_FF, 1)} fF that "
+                    "\"finedelay — architecture\", §11 (Input capacitance and energy) sets for "
+                    "every cell OpenROAD may insert.", ""]
     return out
 
 
+def run_candidates(study, name):
+    """Hold-buffer candidates of a run with their figures at the run's target transitions."""
+    run = study.runs[name]
+    slew = {edge: run.summary.value(f"target_slew_{edge}_ps") for edge in ("rise", "fall")}
+    ours = [cell for cell in run.log.candidates if cell in study.our_cells]
+    kit = [cell for cell in run.log.candidates if cell not in study.our_cells]
+    cells = delay_cells(study.kit_library, kit, slew) if kit else {}
+    if ours:
+        cells.update(delay_cells(study.library_of(name), ours, slew))
+    if run.log.chosen not in cells:
+        raise StudyError(f"run {name}: chosen cell {run.log.chosen} is no listed candidate")
+    return cells
+
+
+def explain_undone(study, name, chosen, d_pin):
+    run = study.runs[name]
+    kept, tried = len(run.kept()), len(run.log.tried)
+    failing = set(run.failing())
+    if kept == tried and not failing:
+        return [f"In run **{name}** OpenROAD kept every insertion of `{chosen.name}` and "
+                "left no endpoint failing.", ""]
+    if kept == tried:
+        return [f"In run **{name}** OpenROAD kept every insertion of `{chosen.name}` and "
+                "still left endpoints failing, so the slew test undid nothing there.", ""]
+
+    # Where the undos fell
+    drivers = run.log.undone_drivers
+    repeats = sorted(set(drivers.values()))
+    times = ("twice" if repeats == [2] else "once" if repeats == [1]
+             else f"{repeats[0]} times" if len(repeats) == 1
+             else f"{repeats[0]} to {repeats[-1]} times")
+    fanouts = sorted({run.log.fanouts[driver] for driver in drivers})
+    drives = ("has one failing load" if fanouts == [1]
+              else f"has {fanouts[0]} to {fanouts[-1]} failing loads")
+    loads = {probe.driver: set(probe.loads) for probe in study.probes
+             if probe.cell == chosen.name}
+    undone_loads = set().union(*(loads.get(driver, set()) for driver in drivers))
+    out = [f"In run **{name}** every undone insertion of `{chosen.name}` falls on one of "
+           f"{len(drivers)} Q pins, each undone {times}, and each of these Q pins {drives}."]
+    if undone_loads == failing:
+        out.append("Their loads are exactly the endpoints still failing.")
+    else:
+        out.append(f"Their loads hold {len(undone_loads & failing)} of the {len(failing)} "
+                   "endpoints still failing.")
+    earlier = [other for other in RUNS[1:RUNS.index(name)]
+               if set(study.runs[other].log.undone_drivers) == set(drivers)]
+    if earlier:
+        out.append(f"They are the same Q pins as in run **{earlier[0]}**.")
+    if run.summary.value("repaired_worst_setup_ps") > 0:
+        out.append("The worst setup slack stayed above the margin of 0, so every undo was the "
+                   "slew test.")
+    else:
+        out.append("The worst setup slack fell below the margin of 0, so the setup test may "
+                   "have undone some of them.")
+    out.append(f"The cell puts {fmt(chosen.input_ff, 2)} fF on the driver in place "
+               f"of the pins it takes over, where a flip-flop D pin has {fmt(d_pin, 2)} fF.")
+
+    # Probe factors on those Q pins
+    kit_cell = study.runs["kit"].log.chosen
+    kit_ff = pin_capacitance_ff(study.kit_library, kit_cell, "A")
+    ours = [probe.factor for probe in study.probes
+            if probe.cell == chosen.name and probe.driver in drivers]
+    repaired = [probe.factor for probe in study.probes
+                if probe.cell == chosen.name and probe.driver not in drivers
+                and set(probe.loads) & set(study.need)]
+    kit = [probe.factor for probe in study.probes
+           if probe.cell == kit_cell and probe.driver in drivers]
+    if len(ours) != len(drivers):
+        out.append(f"The probe read {len(ours)} of these {len(drivers)} Q pins.")
+    if ours and repaired:
+        out.append(f"With `{chosen.name}` the probe reads factors from {fmt(min(ours), 3)} to "
+                   f"{fmt(max(ours), 3)} on these Q pins, and from {fmt(min(repaired), 3)} to "
+                   f"{fmt(max(repaired), 3)} on the Q pins whose insertions were kept.")
+        if kit:
+            out.append(f"With `{kit_cell}` ({fmt(kit_ff, 2)} fF), which run **kit** kept "
+                       f"everywhere, the same Q pins read from {fmt(min(kit), 3)} to "
+                       f"{fmt(max(kit), 3)}.")
+        if max(repaired) <= SLEW_LIMIT < min(ours):
+            out.append("The slew test alone decides which endpoints stay failing.")
+        else:
+            out.append("The two ranges of our cell overlap near the limit, so the probe, "
+                       "which places the cell at the cells' centres rather than at the pins, "
+                       "does not tell the outcome of every Q pin there.")
+    return [" ".join(out), ""]
+
+
+def section_footprints(study):
+    shipped = footprints_of(study.our_library, study.our_cells)
+    offered = footprints_of(study.offered_library, study.our_cells)
+    kit = footprints_of(study.kit_library, None)
+    out = ["## Footprints", "",
+           "| cell | footprint as shipped | names a delay cell | kit cells with that "
+           "footprint | footprint in run offered |", "|---|---|---|---|---|"]
+    for cell in study.our_cells:
+        sharing = sorted(name for name, footprint in kit.items() if footprint == shipped[cell])
+        out.append(f"| `{cell}` | {shipped[cell] or 'none'} | "
+                   f"{'yes' if is_delay_footprint(shipped[cell]) else 'no'} | "
+                   f"{cells_list(sharing)} | {offered[cell] or 'none'} |")
+    out.append("")
+
+    # What the runs decide
+    kit_run, shipped_run, offered_run = (study.runs[name] for name in RUNS)
+    offered_cells = [cell for cell in study.our_cells if is_delay_footprint(shipped[cell])]
+    withheld = [cell for cell, _, _ in study.offered_changes()]
+    text = [f"As shipped, {cells_list(offered_cells) if offered_cells else 'none of our cells'} "
+            f"{'carries' if len(offered_cells) == 1 else 'carry'} a delay-cell footprint and "
+            "so takes part in OpenROAD's hold repair."]
+    more_area = offered_run.inserted_area() > shipped_run.inserted_area()
+    more_failing = len(offered_run.failing()) > len(shipped_run.failing())
+    no_fewer_failing = len(offered_run.failing()) >= len(shipped_run.failing())
+    if offered_run.log.chosen in withheld and more_area and no_fewer_failing:
+        text.append(f"Run **offered** shows why {cells_list(withheld)} "
+                    f"{'carries' if len(withheld) == 1 else 'carry'} none. Offered, "
+                    f"`{offered_run.log.chosen}` ranks first and goes in at every endpoint with "
+                    "far more delay than any endpoint needs, and the repair spends more area "
+                    "than in run **finedelay** and leaves "
+                    + ("more endpoints failing." if more_failing
+                       else "no fewer endpoints failing."))
+        backed = f"The figures back withholding {cells_list(withheld)}."
+    elif offered_run.log.chosen in withheld:
+        text.append(f"Run **offered** chose `{offered_run.log.chosen}`, and the repair spends "
+                    "less area or leaves fewer endpoints failing than in run **finedelay**.")
+        backed = f"The figures do not back withholding {cells_list(withheld)}."
+    else:
+        text.append(f"Run **offered** chose `{offered_run.log.chosen}` as run **finedelay** "
+                    f"did, so offering {cells_list(withheld)} changes nothing in this block.")
+        backed = f"The figures neither back nor refute withholding {cells_list(withheld)}."
+    text.append(backed)
+    chosen = shipped_run.log.chosen
+    if chosen in study.our_cells:
+        cheaper = shipped_run.inserted_area() < kit_run.inserted_area()
+        if set(shipped_run.failing()) - set(kit_run.failing()):
+            text.append(f"They do not settle `{chosen}`. Run **finedelay** chose it and spends "
+                        f"{'less' if cheaper else 'more'} area than run **kit**, but leaves "
+                        "endpoints failing that run **kit** repairs, through the slew test "
+                        "above, and OpenROAD does not fall back to the kit's cell there.")
+        else:
+            text.append(f"Run **finedelay** chose `{chosen}` and spends "
+                        f"{'less' if cheaper else 'more'} area than run **kit** with no "
+                        f"endpoint left failing that run **kit** repairs, which backs its "
+                        "delay-cell footprint.")
+    out += [" ".join(text), ""]
+
+    # Swaps under -match_cell_footprint
+    kit_delay = sorted({footprint for footprint in kit.values() if is_delay_footprint(footprint)})
+    shared = [cell for cell in study.our_cells if shipped[cell] and shipped[cell] in kit.values()]
+    ours_shared = len(set(shipped.values())) < len(shipped)
+    text = ("A resize with `-match_cell_footprint` may swap a cell only for one of the same "
+            f"footprint. The kit's delay cells carry {', '.join(kit_delay)}. ")
+    if shared:
+        text += (f"{cells_list(shared)} shares a footprint with a kit cell, so with the shipped "
+                 "footprints such a resize could put a kit cell in place of ours.")
+    else:
+        text += ("No kit cell carries one of our footprints"
+                 + (" and no two of our cells share one" if not ours_shared else "")
+                 + ", so with the shipped footprints such a resize cannot put a kit cell in "
+                 "place of ours" + (" or swap our cells for each other." if not ours_shared
+                                    else "."))
+    return out + [text, ""]
+
+
 def section_fanout(study):
-    run = study.runs["finedelay"]
+    run = study.runs[ROUTED_RUN]
     out = ["## Fanout case", "",
            "We count the cells between `fanout_source` and its 8 sinks, and the finedelay "
-           "cells in the whole block, in each state of run **finedelay**.", "",
+           f"cells in the whole block, in each state of run **{ROUTED_RUN}**.", "",
            "| state | cells between source and sinks | finedelay cells in the block |",
            "|---|---|---|"]
     for state in STATES:
@@ -944,7 +1198,7 @@ def section_fanout(study):
     resized = [name for name, master in kept.items()
                if run.instances["resized"].get(name) != master]
     if run.log.chosen not in study.our_cells or not kept:
-        out.append("Run **finedelay** kept no finedelay cell, so this case cannot show "
+        out.append(f"Run **{ROUTED_RUN}** kept no finedelay cell, so this case cannot show "
                    "whether our cell survives resizing.")
     elif not in_repair and not resized:
         out.append(f"No finedelay cell was resized away. Every kept insertion is still "
@@ -953,17 +1207,6 @@ def section_fanout(study):
     else:
         out.append(f"Finedelay cells were resized away, {len(in_repair)} within the hold "
                    f"repair and {len(resized)} by `repair_design` or removed.")
-    ours = footprints_of(study.our_library, study.our_cells)
-    kit = footprints_of(study.kit_library, None)
-    shared = [f"`{cell}` shares {footprint} with "
-              + cells_list(sorted(name for name, other in kit.items() if other == footprint))
-              for cell, footprint in sorted(ours.items())
-              if footprint and footprint in kit.values()]
-    if shared:
-        out.append("")
-        out.append("A resize with `-match_cell_footprint` may swap a cell only for one of the "
-                   "same footprint. " + ", and ".join(shared) + ", so such a resize could put "
-                   "a kit cell in place of ours.")
     return out + [""]
 
 
@@ -1022,8 +1265,10 @@ def section_not_run():
             "- Clock-tree synthesis. The clock stays ideal and the need comes from the SDC.",
             "- Hold at the slow or fast corner, since the platform reads the typical Liberty "
             "only.",
-            "- Routing of run **kit**, and the kit's DRC and LVS of the routed block.",
-            "- Setup repair in either run.", ""]
+            "- Routing of runs " + " and ".join(f"**{name}**" for name in RUNS
+                                                if name != ROUTED_RUN)
+            + ", and the kit's DRC and LVS of the routed block.",
+            "- Setup repair in any run.", ""]
 
 
 def section_time(study, threads):
@@ -1043,9 +1288,10 @@ def write_report(work, output, threads):
     lines += section_design(study)
     lines += section_views(study)
     lines += section_need(study)
-    lines += section_runs()
+    lines += section_runs(study)
     lines += section_results(study)
     lines += section_choice(study)
+    lines += section_footprints(study)
     lines += section_fanout(study)
     lines += section_routing(study)
     lines += section_not_run()
@@ -1059,12 +1305,19 @@ def write_report(work, output, threads):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="report.py")
-    parser.add_argument("--work", required=True)
-    parser.add_argument("--output", required=True)
-    parser.add_argument("--threads", type=int, required=True)
+    parser.add_argument("--offer", nargs=2, metavar=("SOURCE", "DESTINATION"))
+    parser.add_argument("--work")
+    parser.add_argument("--output")
+    parser.add_argument("--threads", type=int)
     options = parser.parse_args(argv)
+    if not options.offer and None in (options.work, options.output, options.threads):
+        parser.error("either --offer or all of --work, --output and --threads")
     try:
-        write_report(options.work, options.output, options.threads)
+        if options.offer:
+            for name, old, new in offer_library(*options.offer):
+                print(f"offered {name}: footprint {old or 'none'} made {new}")
+        else:
+            write_report(options.work, options.output, options.threads)
     except StudyError as error:
         print(f"hold-repair report: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ work=build/hold_repair
 library=${HOLD_FINEDELAY_LIB:-lib/finedelay_typ_1p20V_25C.lib}
 lef_dir=${HOLD_FINEDELAY_LEF_DIR:-lef}
 report=${HOLD_REPORT:-reports/hold_repair.md}
-cores=${HOLD_CORES:-3}
+cores=${HOLD_CORES:-$(( $(nproc) < 3 ? $(nproc) : 3 ))}
 python=${HOLD_PYTHON:-.venv/bin/python}
 
 # Fix the detailed router's seed so that two runs agree. ORFS calls
@@ -32,8 +32,9 @@ shopt -u nullglob
 [ ${#lefs[@]} -gt 0 ] || fail "no LEF in $lef_dir"
 
 # CLEAN START
-rm -rf "$work/orfs" "$work/views" "$work/kit" "$work/finedelay" "$work/probe" "$work/route"
-mkdir -p "$work/views/lef" "$work/kit" "$work/finedelay" "$work/route"
+rm -rf "$work/orfs" "$work/views" "$work/kit" "$work/finedelay" "$work/offered" "$work/probe" \
+  "$work/route"
+mkdir -p "$work/views/lef" "$work/kit" "$work/finedelay" "$work/offered" "$work/route"
 : > "$work/times.txt"
 
 stage_start() {
@@ -46,16 +47,24 @@ stage_end() {
 }
 
 # VIEW SNAPSHOT
-# Copy the views once, so that a Liberty or LEF rewritten during the run
-# cannot reach one run and not the other.
+# Copy the views once, so that a Liberty or LEF rewritten during the study
+# cannot reach one run and miss another.
 cp "$library" "$work/views/"
 cp "${lefs[@]}" "$work/views/lef/"
+view_library=$work/views/$(basename "$library")
 {
-  echo "lib $library $work/views/$(basename "$library")"
+  echo "lib $library $view_library"
   for lef in "${lefs[@]}"; do
     echo "lef $lef $work/views/lef/$(basename "$lef")"
   done
 } > "$work/views/list.txt"
+
+# OFFERED LIBRARY
+# Give every X = A cell a delay-cell footprint in a copy for run offered only
+offered_library=${view_library%.lib}_offered.lib
+"$python" "$study/report.py" --offer "$view_library" "$offered_library" \
+  || fail "cannot make the offered Liberty"
+echo "offered_lib $library $offered_library" >> "$work/views/list.txt"
 
 # PLACEMENT
 # Run ORFS apart from the calling make, whose flags would reach it through MAKEFLAGS
@@ -85,7 +94,6 @@ for kit_lib in $kit_libs; do
   echo "kit_lib $kit_lib $kit_lib" >> "$work/views/list.txt"
 done
 view_lefs=$(ls "$work"/views/lef/*.lef | tr '\n' ' ')
-view_library=$work/views/$(basename "$library")
 our_cells=$(sed -n 's/^ *cell *( *"\{0,1\}\([^)" ]*\)"\{0,1\} *).*/\1/p' "$view_library" \
   | tr '\n' ' ')
 [ -n "$our_cells" ] || fail "no cell in $library"
@@ -102,14 +110,16 @@ repair() {
 
 repair kit "$kit_libs" ""
 repair finedelay "$kit_libs $view_library" "$view_lefs"
+repair offered "$kit_libs $offered_library" "$view_lefs"
 
 # SLEW PROBE
-# Probe both chosen cells and every finedelay cell that was a candidate.
+# Probe every chosen cell and every finedelay cell that was a candidate
 chosen=$(sed -n 's/^\(\S*\) is the buffer chosen for hold fixing$/\1/p' \
-  "$work/kit/repair.log" "$work/finedelay/repair.log")
+  "$work/kit/repair.log" "$work/finedelay/repair.log" "$work/offered/repair.log")
 [ -n "$chosen" ] || fail "no hold buffer choice in the repair logs"
 candidates=$(sed -n 's/^\[DEBUG RSZ-resizer\] \(\S*\) added to hold buffer$/\1/p' \
-  "$work/finedelay/repair.log" | grep -Fx -f <(echo "$our_cells" | tr ' ' '\n') || true)
+  "$work/finedelay/repair.log" "$work/offered/repair.log" \
+  | grep -Fx -f <(echo "$our_cells" | tr ' ' '\n') || true)
 probe_cells=$(printf '%s\n' $chosen $candidates | sort -u | tr '\n' ' ')
 stage_start slew_probe
 mkdir -p "$work/probe"
