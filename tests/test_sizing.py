@@ -235,4 +235,10 @@ def test_garbled_stage_codes_fail_in_one_line(tmp_path, capsys, codes, word):
 def test_stage_codes_of_the_other_family_fail(capsys):
     assert sweep.main(["--write-cell", "fd_dly4_1", "--stages",
                        "k2n150p150l250_k3n300p600l270"]) == 1
-    assert "not fd_dly4_1" in capsys.readouterr().err
+    assert "as fd_dly4_1 is" in capsys.readouterr().err
+
+
+def test_unknown_cell_name_fails(capsys):
+    assert sweep.main(["--write-cell", "fd_nocell_1", "--stages",
+                       "k2n150p150l250_k3n300p600l270"]) == 1
+    assert "unknown cell 'fd_nocell_1'" in capsys.readouterr().err

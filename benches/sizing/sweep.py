@@ -232,9 +232,13 @@ def schematic_text(point, cell, rule):
 
 
 # OpenROAD's hold repair inserts its one best-ranked delay footprint (DEL, DLY or dlygate)
-# at every endpoint. The four-stage cell ranks first but gives about ten times the 150 to
-# 250 ps a hold fix needs, so it carries a footprint of its own that OpenROAD passes over.
-FOOTPRINTS = {"dly2": "FDDLY2", "dly4": "FDLONG4"}
+# at every endpoint and never falls back to another cell. Only fd_hold_1, the smallest cell
+# that covers a 250 ps hold need, carries one; the stacked delay cells rank above it but give
+# several times the delay a hold fix needs and load the driver more.
+FOOTPRINTS = {"fd_dly2_1": "FDSTACK2", "fd_dly4_1": "FDSTACK4", "fd_hold_1": "FDDLYHOLD"}
+FAMILIES = {"fd_dly2_1": "dly2", "fd_dly4_1": "dly4", "fd_hold_1": "dly2"}
+# Trial cells that the sweep draws under other names
+TRIAL_FOOTPRINT = "FDTRIAL"
 
 
 def recipe_text(point, cell, rule):
@@ -242,7 +246,7 @@ def recipe_text(point, cell, rule):
     pmos = ", ".join(f'"{name}"' for name in column_order(point, rule, "P"))
     return "\n".join([
         f"# {generated_by(point, cell)}",
-        f'cell = "{cell}"', 'function = "A"', f'footprint = "{FOOTPRINTS[point.family]}"', "",
+        f'cell = "{cell}"', 'function = "A"', f'footprint = "{FOOTPRINTS.get(cell, TRIAL_FOOTPRINT)}"', "",
         "[pins]", 'A = "input"', 'X = "output"', 'VDD = "power"', 'VSS = "ground"', "",
         "[order]",
         "# Stage pairs back to back on their shared supply contact"
@@ -254,8 +258,11 @@ def write_cell(cell, codes, root):
     """cells/CELL.spice and cells/CELL.toml for the point."""
     rule = rule_values()
     point = point_from_stages(codes)
-    if cell != f"fd_{point.family}_1":
-        raise FinedelayError(f"{codes} is a {point.family} point, not {cell}")
+    if cell not in FAMILIES:
+        raise FinedelayError(f"unknown cell '{cell}' (known: {', '.join(FAMILIES)})")
+    if FAMILIES[cell] != point.family:
+        raise FinedelayError(f"{codes} is a {point.family} point, not a {FAMILIES[cell]} one "
+                             f"as {cell} is")
     for stage in point.stages:
         check_stage(stage, rule, cell)
     write_text_atomic(root / "cells" / f"{cell}.spice", schematic_text(point, cell, rule))

@@ -11,6 +11,7 @@ from .char.corners import TYPICAL, corner as find_corner
 from .errors import FinedelayError
 
 RELEASE_CELLS = ("fd_dly2_1", "fd_dly4_1", "fd_pdly2b_1", "fd_pgen_1", "fd_dfftgk_1")
+LATER_CELLS = ("fd_dly2_2", "fd_dly4_2", "fd_pdly2b_2", "fd_pulsedlat_1", "fd_hold_1")
 KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_buf_16",
              "sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
 
@@ -183,7 +184,8 @@ def run(root=".", out=None, jobs=None, liberty_path=None, work=None):
     liberty_path = Path(liberty_path) if liberty_path else (
         root / "lib" / f"finedelay_{TYPICAL}.lib")
     vdd = find_corner(TYPICAL).vdd
-    built = [cell for cell in RELEASE_CELLS if (root / "cells" / f"{cell}.toml").is_file()]
+    built = [cell for cell in RELEASE_CELLS + LATER_CELLS
+             if (root / "cells" / f"{cell}.toml").is_file()]
     if not built:
         raise FinedelayError(f"no release cell has a recipe under {root / 'cells'}")
     library = liberty.read(liberty_path)
@@ -243,7 +245,8 @@ def render(ours, kit_rows, checks, not_built, liberty_path, jobs):
             f"| {kit_row.figures['energy_fj']:.2f} |")
     for cell in not_built:
         comparison.append(f"| {cell} | not built | | | | | | | | |")
-    at_or_under = sum(row.area_per_ps <= row.nearest.area_per_ps for row in ours)
+    at_or_under = sum(row.area_per_ps <= row.nearest.area_per_ps for row in ours
+                      if row.name in RELEASE_CELLS)
     miss_lines = [f"- {row.name}: {miss}" for row in ours for miss in row.misses]
     miss_lines += [f"- {cell}: not built" for cell in not_built]
     check_lines = ["| cell | figure | bench | Liberty | within 5 % or 2 ps |", "|---|---|---|---|---|"]
@@ -275,7 +278,8 @@ def render(ours, kit_rows, checks, not_built, liberty_path, jobs):
         *comparison,
         "",
         f"{at_or_under} of {len(RELEASE_CELLS)} release 0.1 cells are at or under the nearest "
-        f"kit cell's area per ps; the target is four of five.",
+        f"kit cell's area per ps; the target is four of five. Later cells "
+        f"({', '.join(LATER_CELLS)}) are listed where built and not counted.",
         "",
         "## Kit cells on the same bench",
         "",

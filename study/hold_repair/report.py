@@ -565,7 +565,10 @@ def fmt(value, digits=0):
 
 
 def cells_list(names):
-    return ", ".join(f"`{name}`" for name in names) if names else "none"
+    quoted = [f"`{name}`" for name in names]
+    if not quoted:
+        return "none"
+    return quoted[0] if len(quoted) == 1 else ", ".join(quoted[:-1]) + " and " + quoted[-1]
 
 
 # STUDY DATA
@@ -829,7 +832,8 @@ def section_runs(study):
         "is a copy in which every X = A cell carries a delay-cell footprint, "
         f"{changes} (log `build/hold_repair/offered/repair.log`). `report.py --offer` writes "
         "the copy under `build/hold_repair/views/`, and it is never committed. This is the "
-        f"run that shows why {moved} carries no delay-cell footprint in the shipped library.",
+        f"run that shows why {moved} {'carries' if ' and ' not in moved else 'carry'} no "
+        "delay-cell footprint in the shipped library.",
         "",
         "Every run gives the same commands in this order.", "",
         "1. `repair_timing -hold -setup_margin 0 -hold_margin 0 -max_buffer_percent 100 "
@@ -970,9 +974,10 @@ def section_choice(study):
                     f"`{run.log.chosen}`, so these figures miss part of its calculation.")
         if left_out:
             footprints = footprints_of(study.library_of(name), left_out)
-            note += (f" {cells_list(left_out)} took no part, with "
-                     + ", ".join(f"footprint {footprints[cell] or 'none'}" for cell in left_out)
-                     + ", which names no delay cell.")
+            note += (f" {cells_list(left_out)} took no part: "
+                     + ", ".join(f"`{cell}` has footprint {footprints[cell] or 'none'}"
+                                 for cell in left_out)
+                     + ", and none of these names a delay cell.")
         out += [note, ""]
 
     # Slew probe

@@ -14,6 +14,7 @@ Made by `finedelay report` (`make report`) with 8 ngspice workers on the netlist
 |---|---|---|---|---|---|---|---|---|
 | fd_dly2_1 | 7 | 12.70 | 610.7 | 610.7 | 973.1 | 0.02080 | 2.36 | 27.24 |
 | fd_dly4_1 | 17 | 30.84 | 2832.6 | 2938.8 | 2832.6 | 0.01089 | 2.37 | 56.90 |
+| fd_hold_1 | 5 | 9.07 | 342.6 | 400.0 | 342.6 | 0.02648 | 1.58 | 18.75 |
 
 ## Beside the nearest kit cell
 
@@ -21,11 +22,12 @@ Made by `finedelay report` (`make report`) with 8 ngspice workers on the netlist
 |---|---|---|---|---|---|---|---|---|---|
 | fd_dly2_1 | 7 | 0.02080 | 2.36 | 27.24 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
 | fd_dly4_1 | 17 | 0.01089 | 2.37 | 56.90 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
+| fd_hold_1 | 5 | 0.02648 | 1.58 | 18.75 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
 | fd_pdly2b_1 | not built | | | | | | | | |
 | fd_pgen_1 | not built | | | | | | | | |
 | fd_dfftgk_1 | not built | | | | | | | | |
 
-2 of 5 release 0.1 cells are at or under the nearest kit cell's area per ps; the target is four of five.
+2 of 5 release 0.1 cells are at or under the nearest kit cell's area per ps; the target is four of five. Later cells (fd_dly2_2, fd_dly4_2, fd_pdly2b_2, fd_pulsedlat_1, fd_hold_1) are listed where built and not counted.
 
 ## Kit cells on the same bench
 
@@ -46,6 +48,7 @@ Area per ps worked out step by step from the LEF's SIZE and the hold delay above
 
 - fd_dly2_1: 3.36 um x 3.78 um = 12.701 um^2, over 610.7 ps = 0.02080 um^2/ps
 - fd_dly4_1: 8.16 um x 3.78 um = 30.845 um^2, over 2832.6 ps = 0.01089 um^2/ps
+- fd_hold_1: 2.4 um x 3.78 um = 9.072 um^2, over 342.6 ps = 0.02648 um^2/ps
 
 The bench against the Liberty `lib/finedelay_typ_1p20V_25C.lib` at the same point (0.0966 ns, 0.005 pF), a second simulation by `finedelay char`. The Liberty's energy is its rise and fall internal energy plus the load's and A's C V^2, which the bench counts and the Liberty leaves out.
 
@@ -57,6 +60,9 @@ The bench against the Liberty `lib/finedelay_typ_1p20V_25C.lib` at the same poin
 | fd_dly4_1 | hold delay, ps | 2832.57 | 2894.10 | yes |
 | fd_dly4_1 | C_A, fF | 2.37 | 2.37 | yes |
 | fd_dly4_1 | energy of a rise and a fall, fJ | 56.90 | 57.31 | yes |
+| fd_hold_1 | hold delay, ps | 342.64 | 344.96 | yes |
+| fd_hold_1 | C_A, fF | 1.58 | 1.57 | yes |
+| fd_hold_1 | energy of a rise and a fall, fJ | 18.75 | 18.76 | yes |
 
 ## Misses
 
