@@ -131,10 +131,14 @@ figure or a budget would be wrong, *low* means a cost in area or time.
    * - D1
      - OpenROAD refuses insertions of a cell with a large input capacitance
      - high
-     - Liberty capacitance on A at most 3.0 fF for every X = A cell
+     - Liberty capacitance on A at most 3.0 fF for every X = A cell. The hold-repair study showed
+       3.0 fF is not low enough for a Q pin driving one D pin (``fd_dly2_1`` at 2.36 fF undone on
+       18 of 64), so the cell OpenROAD inserts is ``fd_hold_1`` at 1.58 fF and the others carry
+       footprints it passes over
      - the sizing study (``reports/sizing.md``); the misses list of ``reports/area.md``, whose
        bound ``test_input_capacitance_bound`` in ``tests/test_report.py`` holds at and just past
-       3.0 fF; ``make hold-repair`` (``reports/hold_repair.md``)
+       3.0 fF; ``make hold-repair`` (``reports/hold_repair.md``), whose shipped run keeps every
+       insertion and meets hold at every endpoint
    * - D2
      - the hold study repairs a block with no hold need, twice in one process, at unread corners
      - medium

@@ -33,14 +33,19 @@ Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means 
 |---|---|---|---|---|
 | fd_dly2_1 | X = A | 2 x 0.15/0.15 x 0.25, 3 x 0.30/0.60 x 0.27 | 7 sites (3.36 um) | 610.7 ps |
 | fd_dly4_1 | X = A | 2 x 0.15/0.15 x 0.25, 4 x 0.30/0.30 x 0.38 twice, 3 x 0.30/0.30 x 0.13 | 17 sites (8.16 um) | 2832.6 ps |
+| fd_hold_1 | X = A | 1 x 0.15/0.15 x 0.25, 2 x 0.30/0.30 x 0.25 | 5 sites (2.40 um) | 342.6 ps |
 
 A stage of k devices in series per side, all gates on the stage input. Hold delay is the lesser
 of rise and fall at 96.6 ps input and 5 fF, on the extracted cell (`make report`,
-`reports/area.md`). Both pass signoff's drawn checks and its logic, liberty and arcs checks at
-`typ_1p20V_25C` and `slow_1p08V_125C`. Only `fd_dly2_1` carries a delay-cell footprint
-(`FDDLY2`), so it is the one that OpenROAD's hold repair inserts. `fd_dly4_1` (`FDLONG4`) gives
-about ten times the delay a hold fix usually needs, and OpenROAD would insert it at every
-endpoint (`reports/hold_repair.md`); it is there for long delays placed in the RTL.
+`reports/area.md`). All three pass signoff's drawn checks and its logic, liberty and arcs checks at
+`typ_1p20V_25C` and `slow_1p08V_125C`.
+
+`fd_hold_1` is the hold buffer. It is the only cell with a delay-cell footprint (`FDDLYHOLD`),
+so it is the one that OpenROAD's `repair_timing -hold` inserts. On our study block it met hold
+at every endpoint in 0.56 times the area of the kit's `sg13g2_dlygate4sd3_1`
+(`reports/hold_repair.md`). `fd_dly2_1` and `fd_dly4_1` (`FDSTACK2`, `FDSTACK4`) give several
+times the delay a hold fix needs and load the driver more, and OpenROAD would insert the
+best-ranked of them at every endpoint, so they are for delays placed in the RTL.
 
 ## Reports
 

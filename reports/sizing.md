@@ -130,7 +130,7 @@ The rule is the same for both cells.
 `build/sizing/sizing.toml` is a trial configuration. It includes the locked limits and has
 `[library]` as in `signoff/finedelay.toml` with both cells, reading the GDS from a copy in
 `build/sizing/gds`. drc, abutment, lvs, pex, lef and original all passed. The LEFs in `lef/`
-are the builds' LEFs. The footprints are `FDDLY2` and `FDLONG4` (see "What to weigh").
+are the builds' LEFs. The footprints are `FDSTACK2` and `FDSTACK4` (see "What to weigh").
 
 | cell | stages | sites | area um² |
 |---|---|---|---|
@@ -162,25 +162,39 @@ At the end of the load grid and at the slow corner, on the extractions:
 | fd_dly4_1 | typ, 22 fF | 3525.4 | 3232.6 | 1020.4 | 620.3 | 2.37 | 81.80 |
 | fd_dly4_1 | slow, 5 fF | 4751.4 | 4752.6 | 519.5 | 450.4 | 2.27 | 44.29 |
 
-## Cell for the hold-repair case
+## Cell for the hold-repair case: fd_hold_1
 
-When OpenROAD pays one cell per endpoint needing 150 ps to 250 ps, the smallest cell whose
-hold delay reaches 250 ps at typ saves the most area. We pick it with the same limits (least
-area, then least C_A, `choose_for_repair`). We wrote both with the sweep's schematic and
-recipe writer under other names, built them with `finedelay build --root build/sizing/variants`
-and checked them with a trial configuration (drc, lvs and pex passed). They were extracted with
-`signoff extract build/sizing/variants.toml fd_rep2_t fd_rep4_t` and run on the bench as the
-chosen cells are:
+OpenROAD pays one cell per endpoint, so for endpoints needing 150 ps to 250 ps the smallest
+cell that covers the need saves the most area, and the cell's input capacitance must stay low
+enough for OpenROAD's slew test (`reports/hold_repair.md`). The choice went in two steps.
 
-| family | stages | sites | area um² | netlist | rise ps | fall ps | hold ps | C_A fF | E fJ |
+1. The smallest cell whose hold delay reaches 250 ps at typ, then least C_A
+   (`choose_for_repair`). We wrote the dly2 and dly4 points with the sweep's schematic and
+   recipe writer under other names, built them with `finedelay build --root build/sizing/variants`,
+   checked them with a trial configuration (drc, lvs and pex passed), extracted them with
+   `signoff extract build/sizing/variants.toml fd_rep2_t fd_rep4_t` and ran them on the bench.
+   The dly2 point, drawn as `fd_hold_1`, gave 268.4 ps, too close to the study's 242 ps to
+   246 ps needs once the cell drives one D pin and its wire. OpenROAD then put a second cell on
+   many endpoints and stopped at its buffer cap (`make hold-repair` on that cell).
+2. The best drawable 5-site point in "Best drawable points per width" below, which is the same
+   width with more delay. This is the shipped `fd_hold_1`.
+
+| cell | stages | sites | area um² | netlist | rise ps | fall ps | hold ps | C_A fF | E fJ |
 |---|---|---|---|---|---|---|---|---|---|
-| dly2 | 1 × 0.15/0.15 × 0.13, 2 × 0.30/0.60 × 0.25 | 5 | 9.07 | schematic | 267.8 | 258.8 | 258.8 | 0.61 | 19.55 |
-| dly2 | same | 5 | 9.07 | extracted | 272.2 | 268.4 | 268.4 | 1.20 | 20.80 |
-| dly4 | 1 × 0.15/0.15 × 0.13, 3 stages 2 × 0.30/0.30 × 0.13 | 9 | 16.33 | schematic | 383.3 | 337.6 | 337.6 | 0.61 | 22.77 |
-| dly4 | same | 9 | 16.33 | extracted | 434.8 | 397.8 | 397.8 | 1.22 | 26.77 |
+| first step, dly2 | 1 × 0.15/0.15 × 0.13, 2 × 0.30/0.60 × 0.25 | 5 | 9.07 | extracted | 272.2 | 268.4 | 268.4 | 1.20 | 20.80 |
+| first step, dly4 | 1 × 0.15/0.15 × 0.13, 3 stages 2 × 0.30/0.30 × 0.13 | 9 | 16.33 | extracted | 434.8 | 397.8 | 397.8 | 1.22 | 26.77 |
+| fd_hold_1 | 1 × 0.15/0.15 × 0.25, 2 × 0.30/0.30 × 0.25 | 5 | 9.07 | schematic | 380.7 | 303.9 | 303.9 | 0.94 | 16.65 |
+| fd_hold_1 | same | 5 | 9.07 | extracted | 400.0 | 342.6 | 342.6 | 1.58 | 18.75 |
 
-The 5-site dly2 point gives 268 ps in 9.07 um², where `sg13g2_dlygate4sd3_1` gives 398 ps in
-16.33 um². The hold-repair study decides between it and the chosen cells.
+The `fd_hold_1` rows come from
+
+    .venv/bin/python benches/sizing/sweep.py --write-cell fd_hold_1 --stages k1n150p150l250_k2n300p300l250
+    .venv/bin/finedelay build fd_hold_1
+    signoff extract signoff/finedelay.toml fd_hold_1
+    .venv/bin/python benches/sizing/sweep.py --cell-netlist cells/fd_hold_1.spice --cell-netlist build/extracted/fd_hold_1.spice
+
+With it, OpenROAD's hold repair keeps every insertion and meets hold at every endpoint of the
+study's block, in 0.56 times the area that the kit's `sg13g2_dlygate4sd3_1` takes there.
 
 ## Best drawable points per width
 
@@ -269,11 +283,15 @@ sweep also runs them at both chosen schematic points (`build/sizing/tables.md`).
 - For `fd_dly4_1` the figure keeps rising with stack depth and L up to the edge of the swept
   space, and the chosen 17-site cell delays 2.8 ns at typ and 4.8 ns at slow. Ranked by
   delay into its own input capacitance per area, OpenROAD puts it first and inserts it at
-  every endpoint, even one that needs 150 ps. The hold-repair study (`reports/hold_repair.md`)
-  ran it with a delay-cell footprint and found more area than the kit's cells alone, so it
-  carries `FDLONG4`, which OpenROAD's hold repair passes over, and only `fd_dly2_1` carries a
-  delay-cell footprint (`FDDLY2`, its own, so that a footprint-matched resize never swaps it
-  for a kit cell). `benches/sizing/sweep.py` writes both footprints into the recipes.
+  every endpoint, even one that needs 150 ps. With a delay-cell footprint it took more area
+  than the kit's cells and left endpoints failing the slew test, and so did `fd_dly2_1`
+  (`reports/hold_repair.md`). Both carry footprints that OpenROAD's hold repair passes over
+  (`FDSTACK2`, `FDSTACK4`). Only `fd_hold_1` carries a delay-cell footprint (`FDDLYHOLD`, its
+  own, so that a footprint-matched resize never swaps it for a kit cell).
+  `benches/sizing/sweep.py` writes the footprints into the recipes.
+- The 3.0 fF bound on A is not low enough for OpenROAD's slew test on a flip-flop Q pin that
+  drives one D pin: `fd_dly2_1` at 2.36 fF was undone on 18 of 64 such pins, `fd_hold_1` at
+  1.58 fF on none.
 - At 22 fF both cells' X rise transition is about 1.0 ns, three times the kit's 0.3294 ns
   index but within the kit Liberty's 2.5074 ns `default_max_transition`. The choice rule
   looks at 5 fF only.
