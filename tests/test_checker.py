@@ -19,6 +19,7 @@ PASSING = "armed = 1\nchecked_cycles = 80\nflag_falls = 0\nflag_unknown = 0\n"
 MASTERS = {
     "fd_dly2_1": 1,
     "fd_dly4_1": 1,
+    "fd_hold_1": 1,
     "sg13g2_buf_4": 1,
     "sg13g2_buf_8": 1,
     "sg13g2_dfrbpq_1": 25,
@@ -49,8 +50,8 @@ def test_each_hold_cell_feeds_a_late_capture_flop():
     text = flow.NETLIST.read_text()
     clocks = {name: pins["CLK"] for _, name, pins in flow.instances(text) if "CLK" in pins}
     stages = flow.hold_stages(text)
-    assert sorted(master for _, master, _ in stages) == ["fd_dly2_1", "fd_dly4_1"]
-    assert all(clocks[flop] == "clock_late" for _, _, flop in stages)
+    assert sorted(master for _, master, _ in stages) == ["fd_dly2_1", "fd_dly4_1", "fd_hold_1"]
+    assert all(clocks[flop].startswith("clock_late") for _, _, flop in stages)
 
 
 def test_stripped_netlist_has_no_hold_cell_and_same_instances():
@@ -58,7 +59,7 @@ def test_stripped_netlist_has_no_hold_cell_and_same_instances():
     stripped = flow.without_hold_cells(text)
     counts = flow.master_counts(stripped)
     assert not set(flow.HOLD_CELLS) & set(counts)
-    assert counts["sg13g2_buf_1"] == 2
+    assert counts["sg13g2_buf_1"] == 3
     assert sum(counts.values()) == sum(MASTERS.values())
 
 

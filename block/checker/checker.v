@@ -39,6 +39,7 @@ module checker_block (CLK, ARM, FLAG);
   wire pair0_short_stage4_load1_out;
   wire pair0_short_stage4_node2;
   wire pair0_short_stage4_load2_out;
+  wire pair0_short_stage4_delayed;
   wire pair0_short_q4;
   wire pair0_deep_stage1_node1;
   wire pair0_deep_stage1_load1_out;
@@ -250,7 +251,9 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair0_short_stage4_load1 (.A(pair0_short_stage4_node1), .Y(pair0_short_stage4_load1_out));
   sg13g2_inv_1 pair0_short_stage4_inverter2 (.A(pair0_short_stage4_node1), .Y(pair0_short_stage4_node2));
   sg13g2_inv_1 pair0_short_stage4_load2 (.A(pair0_short_stage4_node2), .Y(pair0_short_stage4_load2_out));
-  sg13g2_dfrbpq_1 pair0_short_flop4 (.CLK(clock_launch), .D(pair0_short_stage4_node2), .RESET_B(tie_high), .Q(pair0_short_q4));
+  // Capture clock runs late, so this stage needs its hold cell
+  fd_hold_1 pair0_short_stage4_hold (.A(pair0_short_stage4_node2), .X(pair0_short_stage4_delayed));
+  sg13g2_dfrbpq_1 pair0_short_flop4 (.CLK(clock_late_node3), .D(pair0_short_stage4_delayed), .RESET_B(tie_high), .Q(pair0_short_q4));
 
   // PAIR 0 DEEP PATH
   sg13g2_inv_1 pair0_deep_stage1_inverter1 (.A(prbs6), .Y(pair0_deep_stage1_node1));

@@ -19,7 +19,7 @@ KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.re
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 SLOW = "slow_1p08V_125C"
-HOLD_CELLS = ("fd_dly2_1", "fd_dly4_1")
+HOLD_CELLS = ("fd_dly2_1", "fd_dly4_1", "fd_hold_1")
 STAND_IN = "sg13g2_buf_1"
 STAGES = 4
 MARGIN = 0.15

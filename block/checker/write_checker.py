@@ -21,13 +21,15 @@ CLOCK_LATE_CHAIN = ("sg13g2_dlygate4sd2_1",) * 3 + ("sg13g2_dlygate4sd1_1",)
 class Pair:
     deep_inverters: int
     prbs_bit: int
-    hold_stage: int
-    hold_cell: str
+    holds: dict                 # stage -> (hold cell, late clock of its capture flop)
 
 
+# The short hold cell takes the tap after the third delay gate; its stage launches on the
+# launch clock, so the tap alone sets its hold need.
 PAIRS = (
-    Pair(deep_inverters=10, prbs_bit=6, hold_stage=2, hold_cell="fd_dly2_1"),
-    Pair(deep_inverters=6, prbs_bit=3, hold_stage=2, hold_cell="fd_dly4_1"),
+    Pair(deep_inverters=10, prbs_bit=6,
+         holds={2: ("fd_dly2_1", "clock_late"), 4: ("fd_hold_1", "clock_late_node3")}),
+    Pair(deep_inverters=6, prbs_bit=3, holds={2: ("fd_dly4_1", "clock_late")}),
 )
 
 
@@ -114,12 +116,12 @@ def pipeline(netlist, pair_index, pair, kind):
             data = inverter_chain(netlist, prefix, source, pair.deep_inverters)
         else:
             data = inverter_chain(netlist, prefix, source, SHORT_INVERTERS)
-            if stage == pair.hold_stage:
+            if stage in pair.holds:
+                hold_cell, clock = pair.holds[stage]
                 netlist.comment("Capture clock runs late, so this stage needs its hold cell")
                 netlist.wire(f"{prefix}_delayed")
-                netlist.cell(pair.hold_cell, f"{prefix}_hold", A=data, X=f"{prefix}_delayed")
+                netlist.cell(hold_cell, f"{prefix}_hold", A=data, X=f"{prefix}_delayed")
                 data = f"{prefix}_delayed"
-                clock = "clock_late"
         q = f"pair{pair_index}_{kind}_q{stage}"
         netlist.wire(q)
         netlist.cell(FLOP, f"pair{pair_index}_{kind}_flop{stage}", CLK=clock, D=data, RESET_B="tie_high", Q=q)

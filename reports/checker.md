@@ -22,7 +22,8 @@ the same way the reset-free `fd_dfftgk_1` will be wired once it replaces them.
 - Each short path has two FO2 inverters per stage. Each chain inverter drives the next one and
   a dead-end load inverter. The deep path has 10 FO2 inverters per stage in pair 0 and 6 in
   pair 1.
-- Hold cells sit on stage 2 of each short path: `fd_dly2_1` on pair 0 and `fd_dly4_1` on pair 1.
+- Hold cells sit on stage 2 of each short path, `fd_dly2_1` on pair 0 and `fd_dly4_1` on
+  pair 1, and on stage 4 of pair 0's short path, `fd_hold_1`.
 - An `sg13g2_xor2_1` compares the outputs of each pair. An `sg13g2_dfrbpq_1` registers the
   result and stays reset while ARM is low. An `sg13g2_nor2_1` of the two registered bits drives
   the reset side of a latch made of two cross-coupled `sg13g2_nand2_1`, and ARM drives its set
@@ -39,6 +40,7 @@ the same way the reset-free `fd_dfftgk_1` will be wired once it replaces them.
 | sg13g2_inv_1 | 160 | 320 |
 | fd_dly2_1 | 1 | 10 |
 | fd_dly4_1 | 1 | 26 |
+| fd_hold_1 | 1 | 6 |
 | sg13g2_buf_4 | 1 | 4 |
 | sg13g2_buf_8 | 1 | 4 |
 | sg13g2_dlygate4sd2_1 | 3 | 24 |
@@ -48,17 +50,23 @@ the same way the reset-free `fd_dfftgk_1` will be wired once it replaces them.
 | sg13g2_nand2_1 | 2 | 8 |
 | sg13g2_nor2_1 | 1 | 4 |
 | sg13g2_tiehi | 1 | 4 |
-| total | 200 | 1,242 |
+| total | 201 | 1,248 |
 
 `tests/test_checker.py` holds these instance counts against the netlist.
 
 ## Clock tree and hold need
 
 CLK drives `clock_root` (`sg13g2_buf_4`), which drives `clock_launch_buffer` (`sg13g2_buf_8`)
-for 23 flops. A late branch from the same trunk, made of three `sg13g2_dlygate4sd2_1` and one
-`sg13g2_dlygate4sd1_1`, clocks the stage-2 capture flops of both short paths. This late branch
-is the stated hold need. OpenSTA puts it 0.563 ns behind the launch clock at typ and 0.889 ns
-behind at slow.
+for 22 flops. A late branch from the same trunk, made of three `sg13g2_dlygate4sd2_1` and one
+`sg13g2_dlygate4sd1_1`, clocks the stage-2 capture flops of both short paths from its end
+(`clock_late`) and pair 0's stage-4 capture flop from the tap after its third gate
+(`clock_late_node3`). These branches are the stated hold needs. OpenSTA (no wires, propagated
+clocks) puts the capture clocks this far behind the launch clock:
+
+| capture clock | typ_1p20V_25C (ns) | slow_1p08V_125C (ns) |
+|---|---|---|
+| `clock_late`, stage 2 | 0.568 | 0.900 |
+| `clock_late_node3`, stage 4 of pair 0 | 0.435 | 0.685 |
 
 We check the hold need with `python block/checker/run.py timing`. This command also times a
 second netlist, `build/checker/checker_without_hold_cells.v`, in which each hold cell is
@@ -67,12 +75,15 @@ at the same corner, and propagated clocks.
 
 | hold cell | corner | hold slack with it (ns) | with `sg13g2_buf_1` instead (ns) |
 |---|---|---|---|
-| fd_dly2_1 | typ_1p20V_25C | 0.204 | -0.242 |
-| fd_dly2_1 | slow_1p08V_125C | 0.368 | -0.386 |
-| fd_dly4_1 | typ_1p20V_25C | 2.476 | -0.242 |
-| fd_dly4_1 | slow_1p08V_125C | 4.116 | -0.386 |
+| fd_dly2_1 | typ_1p20V_25C | 0.188 | -0.259 |
+| fd_dly2_1 | slow_1p08V_125C | 0.342 | -0.412 |
+| fd_hold_1 | typ_1p20V_25C | 0.094 | -0.120 |
+| fd_hold_1 | slow_1p08V_125C | 0.196 | -0.190 |
+| fd_dly4_1 | typ_1p20V_25C | 2.459 | -0.259 |
+| fd_dly4_1 | slow_1p08V_125C | 4.090 | -0.412 |
 
-The worst hold slack in the whole block is 0.195 ns at typ and 0.305 ns at slow.
+The worst hold slack in the whole block is 0.094 ns at typ and 0.196 ns at slow, both at
+`fd_hold_1`'s stage.
 
 ## Periods
 
@@ -80,15 +91,15 @@ The same `run.py timing` run gives these figures.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| minimum period of the whole block (ns) | | 4.425 |
-| longest deep stage (ns) | 0.715 | 1.136 |
-| largest delay of a clock-tree cell (ns) | 0.193 | 0.304 |
+| minimum period of the whole block (ns) | | 4.401 |
+| longest deep stage (ns) | 0.715 | 1.135 |
+| largest delay of a clock-tree cell (ns) | 0.201 | 0.316 |
 | delay of `fd_dly4_1` in place (ns) | 2.763 | 4.611 |
 | nominal period (ns) | 5.10 | 5.10 |
 | fast period (ns) | 0.60 | 0.95 |
 
 - **Nominal period.** We take the whole block's minimum period at slow and add a 15 % margin.
-  That gives 5.089 ns, which we round up to 5.10 ns in `block/checker/checker.sdc`. The stage
+  That gives 5.062 ns, which we round up to 5.10 ns in `block/checker/checker.sdc`. The stage
   that sets the period is pair 1's short stage 2 (`fd_dly4_1`), not a deep path.
 - **Pulse rule.** The nominal period must also be longer than every hold cell's delay at each
   corner. A one-cycle data pulse shorter than a cell's delay disappears in the Verilog models,
@@ -124,9 +135,10 @@ Each run is set up as follows:
 | slow_1p08V_125C | 5.10 | no fall | 1 | 80 | 0 | 0 | pass |
 | slow_1p08V_125C | 0.95 | falls | 1 | 80 | 1 | 0 | pass |
 
-We also swapped each hold cell for `sg13g2_buf_1` in a scratch copy of the netlist (sed, then
-the same SDF and bench at 5.10 ns). The flag fell once at both corners for each of the two
-swaps. This swap is not yet a committed fault or test.
+The fault `checker_hold_cell_to_buffer` (`tests/faults/checker_hold_cell_to_buffer.patch`,
+listed in `signoff/finedelay.toml`) swaps `fd_dly2_1` for `sg13g2_buf_1` in a copy of the
+project. signoff's `faults` check runs `python3 block/checker/run.py icarus` on that copy, and
+the run at 5.10 ns sees the flag fall at both corners.
 
 ## Icarus workarounds
 
