@@ -68,6 +68,7 @@ test: $(VENV)/.installed tools
 	$(STAGE) char sh -c '$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true'
 	$(STAGE) views $(FINEDELAY) views
 	$(STAGE) checker $(MAKE) --no-print-directory checker-icarus
+	$(STAGE) route $(MAKE) --no-print-directory checker-route
 	$(STAGE) report sh -c 'signoff extract $(CONFIG) $(KIT_CELLS) && $(FINEDELAY) report --out build/reports/area.md'
 	$(STAGE) signoff signoff run $(CONFIG)
 	@echo "== open items (signoff/pending):"
@@ -83,6 +84,11 @@ hold-repair: $(VENV)/.installed
 checker-icarus: $(VENV)/.installed
 	$(PY) block/checker/run.py timing
 	$(PY) block/checker/run.py icarus
+
+# The checker block through ORFS as written, with its schematic from the RTL
+.PHONY: checker-route
+checker-route: gds
+	CHECKER_PYTHON=$(PY) block/checker/flow/run.sh
 
 clean:
 	rm -rf build
