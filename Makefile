@@ -6,7 +6,7 @@ VENV      := .venv
 PY        := $(VENV)/bin/python
 FINEDELAY := $(VENV)/bin/finedelay
 CONFIG    := signoff/finedelay.toml
-TOOLS     := signoff magic netgen ngspice klayout
+TOOLS     := signoff magic netgen ngspice klayout sta iverilog vvp openroad
 STAGE     := tools/stage
 CORNERS   := typ_1p20V_25C slow_1p08V_125C
 # Kit cells that the area report measures beside ours

@@ -18,10 +18,12 @@ Both set up their own Python environment (`.venv`, from `pyproject.toml`) on fir
 - `$PDK_ROOT` holding `ihp-sg13g2` (0.3.0). No other kit is accepted.
 - Python 3.11 or newer with `venv`; `make`.
 - `signoff`, the sign-off tool. It runs the kit's KLayout DRC, Magic and Netgen for LVS and
-  extraction, and ngspice. `make test` stops with `missing tool: NAME` if one of
-  signoff, magic, netgen, ngspice or klayout is not on `PATH`.
-- For `make hold-repair` only: OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2
-  platform.
+  extraction, and ngspice.
+- OpenSTA (`sta`), Icarus Verilog (`iverilog`, `vvp`), OpenROAD and OpenROAD-flow-scripts
+  under `$FLOW_HOME` with its ihp-sg13g2 platform, for the checker block and the hold-repair
+  study. `.ci/run` takes `/opt/orfs/flow` where `$FLOW_HOME` is not set.
+- `make test` stops with `missing tool: NAME` if one of signoff, magic, netgen, ngspice,
+  klayout, sta, iverilog, vvp or openroad is not on `PATH`.
 
 Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means signed off.
 `SIGNOFF OPEN` means that everything that failed is on the list of open items,
@@ -54,6 +56,9 @@ best-ranked of them at every endpoint, so they are for delays placed in the RTL.
   cell, with the list of misses (`make report`).
 - `reports/hold_repair.md`: what OpenROAD's `repair_timing -hold` does with our cells beside
   the kit's, on a placed block of our own (`make hold-repair`, a few minutes, not part of CI).
+- `reports/checker.md`: the checker block, pipeline pairs whose mismatch drops a flag, with our
+  cells on short paths that need them (`make checker-icarus` for its timing and Icarus runs,
+  `make checker-route` for its ORFS run; both are part of `make test`).
 
 ## Commands
 
@@ -81,6 +86,8 @@ check holds the committed views equal to the ones CI builds.
     signoff/            sign-off configuration; finedelay.limits.toml is the locked specification
     benches/sizing/     the sizing sweep
     study/hold_repair/  the hold-repair block, its ORFS set-up and OpenROAD scripts
+    block/checker/      the checker block: its generator, RTL, SDC, testbench and ORFS flow
+    tests/faults/       planted faults that signoff's faults check applies to a copy
     tools/              generators of the rule table and the row template
     reports/            short study reports
     doc/                design-review cases and where each is covered
