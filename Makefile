@@ -89,6 +89,8 @@ checker-icarus: $(VENV)/.installed
 .PHONY: checker-route
 checker-route: gds
 	CHECKER_PYTHON=$(PY) block/checker/flow/run.sh
+	$(PY) block/checker/run.py icarus --netlist build/checker/route/6_final.v \
+	  --spef build/checker/route/6_final.spef
 
 clean:
 	rm -rf build

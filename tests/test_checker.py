@@ -160,3 +160,14 @@ def test_sta_error_fails():
 def test_sta_without_slacks_fails():
     with pytest.raises(flow.CheckerError, match="no slacks"):
         flow.parse_sta("OpenSTA 3.1.0\n")
+
+
+def test_missing_routed_netlist_fails(tmp_path, capsys):
+    assert flow.main(["icarus", "--netlist", str(tmp_path / "6_final.v")]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "missing" in err[0] and "6_final.v" in err[0]
+
+
+def test_missing_routed_parasitics_fail(tmp_path, capsys):
+    assert flow.main(["icarus", "--spef", str(tmp_path / "6_final.spef")]) == 1
+    assert "6_final.spef" in capsys.readouterr().err

@@ -149,10 +149,12 @@ def parse_sta(text):
     return timing
 
 
-def run_sta(corner, netlist, sdf=None):
+def run_sta(corner, netlist, sdf=None, spef=None):
     env = dict(os.environ, CHECKER_CORNER=corner, CHECKER_NETLIST=str(netlist), CHECKER_SDC=str(SDC))
     if sdf is not None:
         env["CHECKER_SDF"] = str(sdf)
+    if spef is not None:
+        env["CHECKER_SPEF"] = str(spef)
     try:
         result = subprocess.run(
             ["sta", "-no_init", "-exit", str(HERE / "timing.tcl")],
@@ -263,18 +265,18 @@ def icarus_kit_models(path):
     path.write_text(block.sub(lambda m: plain_paths(m.group(0)), source))
 
 
-def icarus_sdf(corner, path):
-    run_sta(corner, NETLIST, sdf=path)
+def icarus_sdf(corner, path, netlist=NETLIST, spef=None):
+    run_sta(corner, netlist, sdf=path, spef=spef)
     # Icarus rejects min::max triples with no typical value in the header fields.
     text = path.read_text()
     text = re.sub(r"^\s*\((VOLTAGE|PROCESS|TEMPERATURE) [^\n]*\n", "", text, flags=re.MULTILINE)
     path.write_text(text)
 
 
-def compile_bench(executable):
+def compile_bench(executable, netlist=NETLIST):
     kit_models = BUILD / "sg13g2_stdcell_icarus.v"
     icarus_kit_models(kit_models)
-    sources = [HERE / "checker_tb.v", HERE / "flag_monitor.v", NETLIST]
+    sources = [HERE / "checker_tb.v", HERE / "flag_monitor.v", netlist]
     sources += sorted((ROOT / "verilog").glob("*.v"))
     sources += [kit_models, KIT_VERILOG / "sg13g2_udp.v"]
     command = ["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(executable)]
@@ -347,14 +349,18 @@ def simulate(executable, period, sdf, cycles):
 
 def icarus(args):
     BUILD.mkdir(parents=True, exist_ok=True)
-    executable = BUILD / "checker_tb.vvp"
-    compile_bench(executable)
+    for path in [args.netlist] + ([args.spef] if args.spef else []):
+        if not path.is_file():
+            raise CheckerError(f"missing {path}")
+    tag = "checker" if args.netlist == NETLIST else "checker_routed"
+    executable = BUILD / f"{tag}_tb.vvp"
+    compile_bench(executable, args.netlist)
     nominal = nominal_period(SDC.read_text())
     failed = False
     for corner in args.corner:
-        sdf = BUILD / f"checker_{corner}.sdf"
-        icarus_sdf(corner, sdf)
-        longest = max(run_sta(corner, NETLIST).delays.values())
+        sdf = BUILD / f"{tag}_{corner}.sdf"
+        icarus_sdf(corner, sdf, args.netlist, args.spef)
+        longest = max(run_sta(corner, args.netlist, spef=args.spef).delays.values())
         for expect, period in (("holds", nominal), ("falls", FAST_PERIOD[corner])):
             began = time.monotonic()
             figures = simulate(executable, period, sdf, arm_cycles(period, longest))
@@ -373,6 +379,8 @@ def main(argv=None):
     commands.add_parser("timing", help="hold slacks and period rules at both corners")
     run = commands.add_parser("icarus", help="nominal and fast runs with SDF delays")
     run.add_argument("--corner", action="append", choices=CORNERS)
+    run.add_argument("--netlist", type=Path, default=NETLIST, help="netlist to simulate")
+    run.add_argument("--spef", type=Path, help="wire parasitics of a routed netlist")
     commands.add_parser("size", help="instances and transistors per master")
     args = parser.parse_args(argv)
     if args.command == "icarus" and not args.corner:

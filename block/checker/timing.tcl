@@ -1,5 +1,5 @@
-# Read from the environment: CHECKER_CORNER, CHECKER_NETLIST, CHECKER_SDC and,
-# when set, CHECKER_SDF for the delay file to write.
+# Read from the environment: CHECKER_CORNER, CHECKER_NETLIST, CHECKER_SDC and, when set,
+# CHECKER_SPEF for the routed wires and CHECKER_SDF for the delay file to write.
 set corner $::env(CHECKER_CORNER)
 set kit_lib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_$corner.lib
 
@@ -9,6 +9,9 @@ read_liberty lib/finedelay_$corner.lib
 read_verilog $::env(CHECKER_NETLIST)
 link_design checker_block
 read_sdc $::env(CHECKER_SDC)
+if {[info exists ::env(CHECKER_SPEF)]} {
+  read_spef $::env(CHECKER_SPEF)
+}
 
 # ENDPOINT SLACKS
 foreach pin [get_pins -hierarchical */D] {

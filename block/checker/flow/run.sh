@@ -53,7 +53,7 @@ seconds=$(( $(date +%s) - began ))
 
 # STABLE PATHS
 results=$out/orfs/results/ihp-sg13g2/$top/base
-for kind in odb gds def v sdc; do
+for kind in odb gds def v sdc spef; do
   [ -f "$results/6_final.$kind" ] || fail "ORFS wrote no $results/6_final.$kind"
   cp "$results/6_final.$kind" "$out/6_final.$kind"
 done
