@@ -151,8 +151,42 @@ the run at 5.10 ns sees the flag fall at both corners.
 - We remove the VOLTAGE, PROCESS and TEMPERATURE lines from the SDF, because Icarus rejects the
   empty typical value that OpenSTA writes in those fields.
 
+## Routing
+
+`make checker-route` (`block/checker/flow/run.sh`) takes `checker.v` through ORFS (platform
+ihp-sg13g2) with our LEF, Liberty and GDS added, and keeps the netlist as written.
+
+- ORFS takes `checker.v` as its synthesised netlist (`SYNTH_NETLIST_FILES`), so Yosys never
+  touches it.
+- A pre-floorplan hook (`keep_netlist.tcl`) connects VDD and VSS, then puts `set_dont_touch` on
+  every instance and signal net. The supplies go first because ORFS's `global_connect` skips
+  dont-touch instances.
+- `DONT_BUFFER_PORTS = 1`, `GPL_TIMING_DRIVEN = 0` (no `remove_buffers` in global placement),
+  `SKIP_CTS_REPAIR_TIMING`, `SKIP_INCREMENTAL_REPAIR`, `SKIP_REPAIR_TIE_FANOUT` and both antenna
+  repairs off. `CTS_ARGS = -clk_nets CLK` leaves clock-tree synthesis nothing to do, since CLK
+  drives one buffer. Fill cells are `sg13g2_fill_1` and `sg13g2_fill_2` only.
+- `masters.py` compares each master's count in the routed database with the RTL. Every count
+  matches (201 instances), with 51 `sg13g2_fill_1` and 837 `sg13g2_fill_2` apart.
+
+| figure | value |
+|---|---|
+| core area | 5446.8 um² |
+| cell area, utilisation | 2317.0 um², 42.5 % |
+| wire length, vias | 1292 um, 528 |
+| detailed-router violations | 0 |
+| wall time of `make checker-route` | 55 s with 3 threads on 8 cores, 73 s under `taskset -c 0,1` |
+
+The router reached every pin of `fd_dly2_1`, `fd_dly4_1` and `fd_hold_1` on the platform's
+tracks. signoff's `routed` check passes on this database and GDS: the block uses every row cell
+as drawn, the kit's DRC finds no violation, and LVS matches 1248 devices.
+
+`make checker-route` then runs the Icarus bench on the routed netlist (`6_final.v`), with an
+SDF that OpenSTA writes from it and the wires that ORFS extracted (`6_final.spef`, typical RC,
+read at both corners). Every run passes as on the RTL: armed, 80 checked cycles, no fall at
+5.10 ns and one fall at the fast period, at both corners.
+
 ## Not run
 
-- The routed netlist in Icarus.
-- Post-route ngspice and the timed slow-corner slice.
+- Post-route ngspice of the extracted block (the locked `checker_*` rows).
+- The routed block's timing in OpenROAD with a slow RC corner, and antennas.
 - Hold at the fast corner.
