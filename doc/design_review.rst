@@ -22,7 +22,9 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - ``set_dont_touch`` on every instance and net before floorplan, master counts compared
        with the RTL
-     - not built yet (``finedelay:routed``)
+     - ``make checker-route`` (``block/checker/flow/keep_netlist.tcl``, ``masters.py``);
+       ``tests/test_checker_route.py`` fails on a routed database with one instance removed;
+       signoff's ``routed`` check
    * - F2
      - ``fd_pgen_1`` has no static function, so a Liberty function and a Verilog model made from
        it give no pulse
@@ -34,7 +36,8 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - the routed checker fails LVS against a schematic written from the layout
      - high
      - frozen structural netlist, schematic written from the RTL
-     - not built yet (``finedelay:routed``)
+     - ``block/checker/flow/schematic.py`` writes the schematic from ``checker.v``
+       (``tests/test_checker_route.py``); signoff's ``routed`` check matches 1248 devices
    * - F4
      - characterisation overruns CI's hour on two cores
      - medium
@@ -80,7 +83,8 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - the post-route checker simulation exceeds the sign-off budget
      - medium
      - two pairs of four stages, timed slice before routing
-     - not built yet (``finedelay:routed``)
+     - the block has 1248 transistors (``reports/checker.md``); the post-route benches are not
+       built yet (``finedelay:spec:checker_*``)
    * - F12
      - sequential characterisation runs too long, and ngspice starts two threads
      - medium
