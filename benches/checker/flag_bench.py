@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Runs the checker block in ngspice and counts its error flag from the waveform."""
+import argparse
+import importlib.util
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CHECKER_TIMING = ROOT / "block" / "checker" / "run.py"
+
+# Levels as fractions of VDD
+FALL_LEVEL = 0.5
+ARMED_LEVEL = 0.9
+ARM_LEVEL = 0.5
+CLOCK_LEVEL = 0.5
+
+# FLAG is sampled this long after ARM crosses its level, as in the Icarus monitor
+ARMED_SAMPLE_S = 100e-12
+
+TIME_STEP_S = 10e-12
+EDGE_S = 20e-12
+
+# fd_dly4_1 in place, from OpenSTA with propagated clocks. ARM stays low for the cycles
+# that this delay spans, so that the late short path carries the seed before arming.
+HOLD_CELL_DELAY_NS = {"typ_1p20V_25C": 2.763, "slow_1p08V_125C": 4.611}
+
+WAVEFORM = "flag_waveform.txt"
+COLUMNS = ("time", "v(clk)", "v(arm)", "v(flag)")
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+                           r"unknown subckt|could not find|unable to open", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Figures:
+    armed: int
+    checked_cycles: int
+    flag_falls: int
+
+    def lines(self):
+        return [f"armed = {self.armed}", f"checked_cycles = {self.checked_cycles}", f"flag_falls = {self.flag_falls}"]
+
+
+@dataclass
+class Schedule:
+    period_ns: float
+    arm_cycles: int
+    checked_cycles: int
+
+    @property
+    def arm_ns(self):
+        return self.arm_cycles * self.period_ns
+
+    @property
+    def stop_ns(self):
+        return (self.arm_cycles + self.checked_cycles) * self.period_ns
+
+
+# WAVEFORM
+
+def read_waveform(path, stop_s):
+    """Columns of a wrdata file as lists, by name; the file must reach stop_s."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
+    lines = [line for line in text.split("\n") if line.strip()]
+    if not lines:
+        raise BenchError(f"{path}: empty waveform")
+    names = lines[0].lower().split()
+    if names != list(COLUMNS):
+        raise BenchError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(COLUMNS)}'")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
+            raise BenchError(f"{path} line {number}: not {len(COLUMNS)} finite numbers")
+        if rows and values[0] < rows[-1][0]:
+            raise BenchError(f"{path} line {number}: time runs backwards")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two time points")
+
+    # The simulation ends by time, so a shorter file is a run that did not finish
+    if rows[-1][0] < stop_s * (1 - 1e-6):
+        raise BenchError(f"{path}: ends at {rows[-1][0] * 1e9:.3f} ns, before the stop at {stop_s * 1e9:.3f} ns")
+    return dict(zip(COLUMNS, map(list, zip(*rows))))
+
+
+def crossings(times, values, level, rising):
+    """Interpolated times at which values cross level upward, or downward to below it."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before >= level > after:
+            found.append(times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before))
+    return found
+
+
+def value_at(times, values, moment):
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            span = times[index] - times[index - 1]
+            share = (moment - times[index - 1]) / span if span else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def count(waveform, vdd):
+    """armed, checked cycles and flag falls, all counted from the first rise of ARM."""
+    times = waveform["time"]
+    arm_rises = crossings(times, waveform["v(arm)"], ARM_LEVEL * vdd, rising=True)
+    if not arm_rises:
+        return Figures(armed=0, checked_cycles=0, flag_falls=0)
+    armed_at = arm_rises[0]
+
+    sample = armed_at + ARMED_SAMPLE_S
+    armed = sample <= times[-1] and value_at(times, waveform["v(flag)"], sample) >= ARMED_LEVEL * vdd
+    falls = crossings(times, waveform["v(flag)"], FALL_LEVEL * vdd, rising=False)
+    edges = crossings(times, waveform["v(clk)"], CLOCK_LEVEL * vdd, rising=True)
+    return Figures(armed=int(armed),
+                   checked_cycles=sum(edge > armed_at for edge in edges),
+                   flag_falls=sum(fall > armed_at for fall in falls))
+
+
+# SCHEDULE
+
+def checker_timing():
+    """The block's own period table and arming rule."""
+    spec = importlib.util.spec_from_file_location("checker_timing", CHECKER_TIMING)
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    except OSError as error:
+        raise BenchError(f"{CHECKER_TIMING}: {error.strerror}") from None
+    return module
+
+
+def schedule(speed, corner, checked_cycles):
+    timing = checker_timing()
+    if corner not in HOLD_CELL_DELAY_NS or corner not in timing.FAST_PERIOD:
+        raise BenchError(f"corner {corner!r} has no fast period or hold cell delay")
+    try:
+        nominal = timing.nominal_period(timing.SDC.read_text())
+    except (OSError, timing.CheckerError) as error:
+        raise BenchError(f"{timing.SDC}: {getattr(error, 'strerror', None) or error}") from None
+    period = nominal if speed == "nominal" else timing.FAST_PERIOD[corner]
+    return Schedule(period, timing.arm_cycles(period, HOLD_CELL_DELAY_NS[corner]), checked_cycles)
+
+
+# DECK
+
+def deck(plan, header, netlist):
+    """CLK rises half a period in and once a period after; ARM rises on the falling edge after the arming cycles."""
+    period, half, edge = plan.period_ns, plan.period_ns / 2, EDGE_S * 1e9
+    return "\n".join([
+        f"* checker_block error flag at a {period:g} ns period",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "Vdd VDD 0 {vdd}",
+        "Vss VSS 0 0",
+        f"Vclk CLK 0 PULSE(0 {{vdd}} {half:g}n {edge:g}n {edge:g}n {half - edge:g}n {period:g}n)",
+        f"Varm ARM 0 PWL(0 0 {plan.arm_ns:g}n 0 {plan.arm_ns + edge:g}n {{vdd}})",
+        "Xchecker CLK ARM FLAG VDD VSS checker_block",
+        "",
+        ".save v(clk) v(arm) v(flag)",
+        # Power up from zero instead of an operating point: the extraction's floating metal
+        # pieces stall ngspice's gmin and source stepping for more than 15 minutes.
+        f".tran {TIME_STEP_S * 1e12:g}p {plan.stop_ns:g}n 0 {TIME_STEP_S * 1e12:g}p uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {WAVEFORM} v(clk) v(arm) v(flag)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# RUN
+
+def environment_value(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"${name} is not set; run this bench through signoff")
+    return value
+
+
+def simulate(speed, checked_cycles):
+    """One ngspice run in $SIGNOFF_DIR at $SIGNOFF_CORNER; returns the figure lines."""
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    corner = environment_value("SIGNOFF_CORNER")
+    vdd = positive(environment_value("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    plan = schedule(speed, corner, checked_cycles)
+    deck_path = folder / "checker_flag.sp"
+    deck_path.write_text(deck(plan, environment_value("SIGNOFF_HEADER"), environment_value("SIGNOFF_NETLIST")))
+    (folder / WAVEFORM).unlink(missing_ok=True)
+
+    # One thread, whatever the start-up file says
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=environment,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = folder / "checker_flag.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+    for line in (done.stdout + done.stderr).split("\n"):
+        if NGSPICE_ERROR.search(line):
+            raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")
+
+    figures = count(read_waveform(folder / WAVEFORM, plan.stop_ns * 1e-9), vdd)
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return [f"period_ns = {plan.period_ns:g}", f"arm_cycles = {plan.arm_cycles}", *figures.lines(),
+            f"cpu_minutes = {cpu:.2f}"]
+
+
+def positive(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not value > 0:
+        raise BenchError(f"{what} is {text!r}, not a positive number")
+    return value
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("simulate", help="run the block at a signoff corner and print its figures")
+    run.add_argument("speed", choices=("nominal", "fast"))
+    run.add_argument("--checked-cycles", type=int, required=True)
+    counting = commands.add_parser("count", help="print the figures of a waveform that wrdata wrote")
+    counting.add_argument("waveform")
+    counting.add_argument("--vdd", required=True)
+    counting.add_argument("--stop-ns", required=True)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "simulate":
+            if args.checked_cycles < 1:
+                raise BenchError("--checked-cycles must be at least 1")
+            lines = simulate(args.speed, args.checked_cycles)
+        else:
+            stop = positive(args.stop_ns, "--stop-ns") * 1e-9
+            lines = count(read_waveform(args.waveform, stop), positive(args.vdd, "--vdd")).lines()
+    except BenchError as error:
+        print(f"checker bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
