@@ -185,8 +185,42 @@ SDF that OpenSTA writes from it and the wires that ORFS extracted (`6_final.spef
 read at both corners). Every run passes as on the RTL: armed, 80 checked cycles, no fall at
 5.10 ns and one fall at the fast period, at both corners.
 
+## Post-route ngspice
+
+signoff extracts the routed GDS (`signoff extract signoff/finedelay.toml checker_block`: 1273
+transistors, 8619 wire capacitors, C only) and runs two `command` benches on that netlist at
+each corner through `benches/checker/flag_bench.py`. The script writes the deck, runs one
+single-thread ngspice from a zero start (`uic`; the extraction's 878 floating metal pieces keep
+an operating point from converging), saves CLK, ARM and FLAG at a 10 ps maximum step, and
+counts from the waveform:
+
+- a fall is FLAG crossing below 0.5 VDD after ARM has risen through 0.5 VDD;
+- `armed` is 1 when FLAG stands at or above 0.9 VDD 100 ps after ARM rises;
+- `checked_cycles` counts rising CLK edges after ARM rises.
+
+ARM stays low for the same arming cycles as in Icarus (7 at 5.10 ns, 11 at the fast periods).
+Figures from `signoff run build/checker/benches/benches.toml --only spec -j 2 -v`, a trial
+configuration with the same benches and block:
+
+| bench | corner | period (ns) | armed | checked_cycles | flag_falls | CPU minutes |
+|---|---|---|---|---|---|---|
+| checker_run | typ_1p20V_25C | 5.10 | 1 | 64 | 0 | 23.65 |
+| checker_run | slow_1p08V_125C | 5.10 | 1 | 64 | 0 | 24.60 |
+| checker_fast | typ_1p20V_25C | 0.60 | 1 | 14 | 1 | 1.29 |
+| checker_fast | slow_1p08V_125C | 0.95 | 1 | 14 | 1 | 1.44 |
+
+At the nominal period FLAG never went below 0.999 VDD after arming at slow. At the fast
+period the first mismatch comes from pair 1, whose short stage with `fd_dly4_1` is the longest
+stage of the block; pair 0's deep path registers its first mismatch later, after the 14
+checked cycles.
+
+A 10 ns slice at the slow corner took 21.3 s of CPU on the extraction and 17.8 s on the
+schematic. `minutes` is twice the slowest estimate, 37 for `checker_run` and 3 for
+`checker_fast`. The same deck took 17.2 CPU minutes in one run and 24.6 in another on a loaded
+machine.
+
 ## Not run
 
-- Post-route ngspice of the extracted block (the locked `checker_*` rows).
 - The routed block's timing in OpenROAD with a slow RC corner, and antennas.
 - Hold at the fast corner.
+- A post-route run of the hold-cell fault: the fault runs the Icarus bench on the RTL.
