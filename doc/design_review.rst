@@ -56,8 +56,9 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - ARM input, PRBS held at its seed, ``armed`` figures locked
      - ``make checker-icarus`` prints ``armed`` for the RTL at both corners
-       (``tests/test_checker_monitor.py`` holds the counting); the post-route bench is not
-       built yet (``finedelay:spec:checker_armed``)
+       (``tests/test_checker_monitor.py`` holds the counting); the post-route benches print it
+       for the locked rows ``checker_armed`` and ``checker_fast_armed``
+       (``tests/test_checker_benches.py`` holds the counting)
    * - F7
      - an S0/S1 swap in ``fd_pdly2b_1`` passes arcs
      - high
@@ -83,8 +84,9 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - the post-route checker simulation exceeds the sign-off budget
      - medium
      - two pairs of four stages, timed slice before routing
-     - the block has 1248 transistors (``reports/checker.md``); the post-route benches are not
-       built yet (``finedelay:spec:checker_*``)
+     - the block has 1248 transistors; a 10 ns slice at slow took 21.3 s of CPU on the
+       extraction, and ``minutes`` of each bench comes from it (``reports/checker.md``); the two
+       ``checker_run`` corners take 16 to 25 CPU minutes each
    * - F12
      - sequential characterisation runs too long, and ngspice starts two threads
      - medium
@@ -118,7 +120,7 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - XOR outputs registered, held reset while ARM is low
      - ``block/checker/checker.v`` registers each XOR; ``make checker-icarus`` at both corners;
-       the post-route benches are not built yet (``finedelay:spec:checker_*``)
+       the post-route ``checker_*`` rows
    * - C4
      - ``fd_pgen_1``'s pulse width is proven at no stated load
      - medium
@@ -158,7 +160,7 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - ``make checker-icarus``: OpenSTA hold slack of each short path with and without its hold
        cell at both corners, then Icarus at the nominal and fast periods; the fault
        ``checker_hold_cell_to_buffer`` in signoff's ``faults`` check makes the flag fall; the
-       post-route bench is not built yet (``finedelay:spec:checker_flag_holds``)
+       post-route row ``checker_flag_holds``
    * - D4
      - OpenROAD resizes a delay cell away on a net of 8 D pins
      - medium
