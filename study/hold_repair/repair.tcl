@@ -87,18 +87,7 @@ proc write_state { name } {
 set run_dir $::env(HOLD_RUN_DIR)
 set summary [open $run_dir/summary.txt w]
 
-# Read the extra LEF before any Liberty: a Liberty cell read before its
-# master exists is marked dont-use (ORD-2056) and never becomes a buffer.
-read_db $::env(HOLD_PLACED_ODB)
-foreach lef $::env(HOLD_EXTRA_LEFS) {
-  read_lef $lef
-}
-foreach lib $::env(HOLD_LIBS) {
-  read_liberty $lib
-}
-read_sdc $::env(HOLD_PLACED_SDC)
-source $::env(PLATFORM_DIR)/setRC.tcl
-set_dont_use $::env(HOLD_DONT_USE)
+source [file join [file dirname [info script]] read_design.tcl]
 
 # MASTER SIZES
 set dbu [[ord::get_db_block] getDbUnitsPerMicron]

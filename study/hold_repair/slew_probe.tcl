@@ -1,15 +1,6 @@
 # DESIGN AND VIEWS
 set run_dir $::env(HOLD_RUN_DIR)
-read_db $::env(HOLD_PLACED_ODB)
-foreach lef $::env(HOLD_EXTRA_LEFS) {
-  read_lef $lef
-}
-foreach lib $::env(HOLD_LIBS) {
-  read_liberty $lib
-}
-read_sdc $::env(HOLD_PLACED_SDC)
-source $::env(PLATFORM_DIR)/setRC.tcl
-set_dont_use $::env(HOLD_DONT_USE)
+source [file join [file dirname [info script]] read_design.tcl]
 estimate_parasitics -placement
 
 # Escape the brackets of generate-loop names, which odb keeps escaped

@@ -197,14 +197,14 @@ Pin access worked on every pin of our cells, each reached by a Via1 inside it. W
 
 ## Run time
 
-Wall time of each step of this `make hold-repair`, with 3 threads for ORFS and OpenROAD and 8 cores in its CPU affinity.
+Wall time of each step of this `make hold-repair`, with 3 threads for ORFS and OpenROAD and 6 cores in its CPU affinity.
 
 | step | s |
 |---|---|
-| placement | 12 |
-| repair kit | 0 |
-| repair finedelay | 1 |
+| placement | 14 |
+| repair kit | 1 |
+| repair finedelay | 0 |
 | repair offered | 0 |
-| slew probe | 12 |
-| routing | 49 |
-| all steps above | 74 |
+| slew probe | 11 |
+| routing | 41 |
+| all steps above | 67 |
