@@ -9,6 +9,8 @@ CONFIG    := signoff/finedelay.toml
 TOOLS     := signoff magic netgen ngspice klayout sta iverilog vvp openroad
 STAGE     := tools/stage
 CORNERS   := typ_1p20V_25C slow_1p08V_125C
+# Library cells by name: the configuration also lists the routed checker, extracted by sign-off
+CELLS     := $(basename $(notdir $(wildcard cells/*.toml)))
 # Kit cells that the area report measures beside ours
 KIT_CELLS := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16 \
              sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
@@ -24,7 +26,7 @@ $(VENV)/.installed: pyproject.toml
 # The main job: GDS, LEF, extraction, Liberty at both corners and Verilog under build/
 library: tools $(VENV)/.installed
 	$(FINEDELAY) build
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 	$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true
 	$(FINEDELAY) views
 
@@ -38,7 +40,7 @@ pytest: $(VENV)/.installed
 	$(PY) -m pytest -q
 
 extract: tools gds
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
 
 char: extract
 	$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true
@@ -64,7 +66,7 @@ signoff: tools
 test: $(VENV)/.installed tools
 	$(STAGE) pytest $(PY) -m pytest -q
 	$(STAGE) build $(FINEDELAY) build
-	$(STAGE) extract signoff extract $(CONFIG)
+	$(STAGE) extract signoff extract $(CONFIG) $(CELLS)
 	$(STAGE) char sh -c '$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true'
 	$(STAGE) views $(FINEDELAY) views
 	$(STAGE) checker $(MAKE) --no-print-directory checker-icarus

@@ -65,7 +65,7 @@ best-ranked of them at every endpoint, so they are for delays placed in the RTL.
 | command | writes |
 |---|---|
 | `finedelay build [CELL ...]` | `build/gds/CELL.gds`, `build/lef/CELL.lef` |
-| `signoff extract signoff/finedelay.toml` | `build/extracted/CELL.spice`, the netlist every simulation uses |
+| `signoff extract signoff/finedelay.toml CELL ...` | `build/extracted/CELL.spice`, the netlist every simulation uses |
 | `finedelay char --corner C [CELL ...]` | `build/lib/finedelay_C.lib` |
 | `finedelay views [CELL ...]` | `build/verilog/CELL.v`, with delays from the typical Liberty |
 | `finedelay report` | `reports/area.md` |
