@@ -43,9 +43,10 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - medium
      - budgets in CPU-minutes, stage times printed by ``tools/stage``, one
        ``taskset -c 0,1`` CI run per issue that adds a flow
-     - ``make test`` stage lines. Two-core run on a clean clone of the commit that added
-       characterisation (``taskset -c 0,1 bash .ci/run``): install 14 s, pytest 11 s, build 0 s,
-       extraction 1 s, characterisation 72 s, Verilog 0 s, report 4 s, sign-off 16 s
+     - ``make test`` stage lines. Two-core run on a clean clone of the commit that added the
+       checker's post-route benches (``taskset -c 0,1 bash .ci/run``): install 11 s, pytest
+       11 s, build 1 s, extraction 1 s, characterisation 73 s, Verilog 0 s, checker timing and
+       Icarus 1 s, routing 49 s, report 4 s, sign-off 1011 s, about 20 minutes in all
    * - F5
      - contacted gate pitch spaced with Cnt.e instead of Cnt.f
      - medium
