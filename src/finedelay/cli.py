@@ -1,8 +1,4 @@
-"""finedelay's command line: `finedelay build [CELL ...]` writes each cell's GDS and LEF.
-
-Every failure is one line on stderr and exit status 1; views are written through a
-temporary file and a rename, so a failed run leaves no half-written view.
-"""
+"""Build, characterise and report finedelay cells."""
 import argparse
 import os
 import sys
