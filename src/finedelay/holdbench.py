@@ -1,11 +1,11 @@
 """Single-point hold bench shared by the sizing study and the area report."""
 import queue
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 from . import kit, spice_run
+from .char.corners import CORNERS, corner
 from .lef import macro_size
 from .errors import FinedelayError
 
@@ -14,16 +14,6 @@ DECK_TEMPLATE = HERE / "holdbench.sp.in"
 MEASURES_TEMPLATE = HERE / "holdbench_measures.sp.in"
 STDCELL_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-
-@dataclass(frozen=True)
-class Corner:
-    section: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {"typ_1p20V_25C": Corner("mos_tt", 1.2, 25),
-           "slow_1p08V_125C": Corner("mos_ss", 1.08, 125)}
 
 # BENCH
 SLEW_PS = 96.6                       # kit transition index 0.0966 ns, 20-80 %
@@ -38,12 +28,6 @@ NODES = {"A": "a", "X": "x", "VDD": "vdd", "VSS": "vss"}
 
 MEASURES = ("tpd_rise", "tpd_fall", "tr_rise", "tr_fall", "tr_a",
             "q_a_rise", "q_a_fall", "i_vdd_avg", "v_x_high", "v_x_low")
-
-
-def corner(name):
-    if name not in CORNERS:
-        raise FinedelayError(f"unknown corner '{name}' (known: {', '.join(CORNERS)})")
-    return CORNERS[name]
 
 
 # NETLIST
@@ -139,7 +123,7 @@ def deck_text(netlist_text, subckt, title, slew_ps=SLEW_PS, load_ff=LOAD_FF,
                     if with_measures else "")
         return read_template(DECK_TEMPLATE).substitute(
             times, title=title, models=kit.path(kit.NGSPICE_MODELS), section=where.section,
-            temp=f"{where.temp:g}", vdd=f"{where.vdd:g}", cell=netlist_text.rstrip(),
+            temp=f"{where.temperature:g}", vdd=f"{where.vdd:g}", cell=netlist_text.rstrip(),
             instance=instance, extra=extra, load_ff=f"{load_ff:g}",
             ramp_ps=f"{ramp_ns * 1000:.1f}", slew_ps=f"{slew_ps:g}", t_stop=f"{T_END:g}",
             max_step_ps=f"{max_step_ps:g}", measures=measures)
