@@ -26,10 +26,6 @@ ARMED_SAMPLE_S = 100e-12
 TIME_STEP_S = 10e-12
 EDGE_S = 20e-12
 
-# fd_dly4_1 in place, from OpenSTA with propagated clocks. ARM stays low for the cycles
-# that this delay spans, so that the late short path carries the seed before arming.
-HOLD_CELL_DELAY_NS = {"typ_1p20V_25C": 2.763, "slow_1p08V_125C": 4.611}
-
 WAVEFORM = "flag_waveform.txt"
 COLUMNS = ("time", "v(clk)", "v(arm)", "v(flag)")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
@@ -151,14 +147,20 @@ def checker_timing():
 
 def schedule(speed, corner, checked_cycles):
     timing = checker_timing()
-    if corner not in HOLD_CELL_DELAY_NS or corner not in timing.FAST_PERIOD:
-        raise BenchError(f"corner {corner!r} has no fast period or hold cell delay")
+    if corner not in timing.FAST_PERIOD:
+        raise BenchError(f"corner {corner!r} has no fast period")
+    # ARM stays low for the cycles that the block's slowest cell spans, as in the Icarus
+    # bench, so that the late short path carries the seed before arming.
     try:
         nominal = timing.nominal_period(timing.SDC.read_text())
     except (OSError, timing.CheckerError) as error:
         raise BenchError(f"{timing.SDC}: {getattr(error, 'strerror', None) or error}") from None
+    try:
+        longest = max(timing.run_sta(corner, timing.NETLIST).delays.values())
+    except timing.CheckerError as error:
+        raise BenchError(f"OpenSTA on {timing.NETLIST.name}: {error}") from None
     period = nominal if speed == "nominal" else timing.FAST_PERIOD[corner]
-    return Schedule(period, timing.arm_cycles(period, HOLD_CELL_DELAY_NS[corner]), checked_cycles)
+    return Schedule(period, timing.arm_cycles(period, longest), checked_cycles)
 
 
 # DECK
