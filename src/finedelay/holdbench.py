@@ -5,6 +5,7 @@ from pathlib import Path
 from string import Template
 
 from . import kit, spice_run
+from .netlist import subckt_ports
 from .char.corners import CORNERS, corner
 from .lef import macro_size
 from .errors import FinedelayError
@@ -31,49 +32,6 @@ MEASURES = ("tpd_rise", "tpd_fall", "tr_rise", "tr_fall", "tr_a",
 
 
 # NETLIST
-
-def spice_cards(text):
-    """(line number, words) of each card of a SPICE text, `+` lines joined, comments out."""
-    cards = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+") and cards:
-            cards[-1][1].extend(raw.strip()[1:].split())
-        else:
-            cards.append((number, words))
-    return cards
-
-
-def subckt_ports(text, subckt, origin="netlist"):
-    """The port names of the one closed subckt of that name, compared without case."""
-    names, found, closed = [], [], False
-    for number, words in spice_cards(text):
-        keyword = words[0].lower()
-        if keyword == ".end":
-            raise FinedelayError(f"{origin}:{number}: a .end card would cut the bench deck short")
-        if keyword == ".subckt" and len(words) > 1:
-            names.append(words[1])
-            if words[1].lower() == subckt.lower():
-                ports = []
-                for word in words[2:]:
-                    if "=" in word or word.lower() == "params:":
-                        break
-                    ports.append(word)
-                found.append((number, ports))
-                closed = False
-        elif keyword == ".ends" and found:
-            closed = True
-    if not found:
-        raise FinedelayError(f"{origin}: no {subckt} subckt "
-                             f"(subckts: {', '.join(names) or 'none'})")
-    if len(found) > 1:
-        raise FinedelayError(f"{origin}: {len(found)} {subckt} subckts, one wanted")
-    if not closed:
-        raise FinedelayError(f"{origin}:{found[0][0]}: {subckt} subckt has no .ends")
-    return found[0][1]
-
 
 def instance_line(ports, subckt, origin="netlist"):
     """The bench's instance of the cell, each port wired to its node by name."""

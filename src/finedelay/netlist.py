@@ -275,3 +275,46 @@ def expect_cell(path, name):
         raise FinedelayError(
             f"{path}: subckt is named {subckt.name}, but the file is for cell {name}")
     return subckt
+
+
+def _plain_cards(text):
+    """(line number, words) of each card of a SPICE text, `+` lines joined, comments out."""
+    cards = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        words = raw.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and cards:
+            cards[-1][1].extend(raw.strip()[1:].split())
+        else:
+            cards.append((number, words))
+    return cards
+
+
+def subckt_ports(text, subckt, origin="netlist"):
+    """The port names of the one closed subckt of that name, compared without case."""
+    names, found, closed = [], [], False
+    for number, words in _plain_cards(text):
+        keyword = words[0].lower()
+        if keyword == ".end":
+            raise FinedelayError(f"{origin}:{number}: a .end card would cut a deck that includes it short")
+        if keyword == ".subckt" and len(words) > 1:
+            names.append(words[1])
+            if words[1].lower() == subckt.lower():
+                ports = []
+                for word in words[2:]:
+                    if "=" in word or word.lower() == "params:":
+                        break
+                    ports.append(word)
+                found.append((number, ports))
+                closed = False
+        elif keyword == ".ends" and found:
+            closed = True
+    if not found:
+        raise FinedelayError(f"{origin}: no {subckt} subckt "
+                             f"(subckts: {', '.join(names) or 'none'})")
+    if len(found) > 1:
+        raise FinedelayError(f"{origin}: {len(found)} {subckt} subckts, one wanted")
+    if not closed:
+        raise FinedelayError(f"{origin}:{found[0][0]}: {subckt} subckt has no .ends")
+    return found[0][1]

@@ -5,7 +5,7 @@ from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import kit, spice_run
+from .. import kit, netlist, spice_run
 from ..errors import FinedelayError
 from .corners import MODEL_FILE
 
@@ -76,17 +76,7 @@ def subckt_ports(netlist_path, cell):
         text = path.read_text()
     except OSError as error:
         raise FinedelayError(f"cannot read {path}: {error.strerror}") from None
-    found = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            found.append((number, words[2:]))
-    if len(found) != 1:
-        raise FinedelayError(f"{path}: {len(found)} subckts named {cell}, one wanted")
-    number, ports = found[0]
-    if not ports or any("=" in port for port in ports):
-        raise FinedelayError(f"{path}:{number}: {cell} subckt has no plain port list")
-    return tuple(ports)
+    return tuple(netlist.subckt_ports(text, cell, str(path)))
 
 
 def _header(bench, title):
