@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from finedelay import assemble, layers, netlist, recipe, rules
+from finedelay import assemble, layers, netlist, order, recipe, rules, tracks
 from finedelay import template as row_template
 from finedelay.errors import FinedelayError
 
@@ -160,18 +160,50 @@ def test_dly2_gates_have_the_schematics_l_and_w(dly2):
 
 # ---------------------------------------------------------------- order and columns
 
-@pytest.mark.parametrize("case, words", [
-    ("fd_break_t", ["s1a", "tracks"]),               # a break leaves s1a on both sides
-    ("fd_missing_t", ["XN1C", "XP1C"]),              # devices missing from the order
-    ("fd_twice_t", ["twice", "XN1C"]),               # a device listed twice, named
-    ("fd_unknown_t", ["XN1D"]),                      # a device not in the schematic
-    ("fd_gates_t", ["XN1/XP2", "gate"]),             # a column whose gates differ
-    ("fd_lengths_t", ["XN1/XP1", "L"]),              # a column whose lengths differ
-])
-def test_order_that_the_assembler_cannot_draw_fails_naming_the_devices(case, words):
-    message = refusal(case)
-    for word in words:
-        assert word in message
+@pytest.fixture
+def fixed_order(monkeypatch):
+    """Makes the assembler take columns in the order of their nmos names, with the best flips."""
+    def fix(names):
+        def solve(subckt, supplies=("VSS", "VDD"), ports=None, limit=None):
+            problem = order.Problem(subckt, supplies, ports)
+            by_name = {column.nmos.name: column for column in problem.columns}
+            columns = [by_name[name] for name in names]
+            _, flips = order.best_flips(problem, columns)
+            return problem.result(columns, flips, "fixed", {})
+
+        monkeypatch.setattr(order, "solve", solve)
+    return fix
+
+
+def test_recipe_that_still_lists_an_order_fails(tmp_path):
+    toml = tmp_path / "fd_stk2_t.toml"
+    toml.write_text((CASES / "fd_stk2_t.toml").read_text()
+                    + '\n[order]\nnmos = ["XN1", "XN2"]\npmos = ["XP1", "XP2"]\n')
+    message = refusal("fd_stk2_t", toml=toml)
+    assert "fd_stk2_t.toml" in message and "[order]" in message
+
+
+def test_device_without_a_partner_column_fails_naming_it():
+    message = refusal("fd_missing_t")
+    assert "fd_missing_t" in message and "XN1C" in message and "no partner column" in message
+
+
+def test_column_whose_l_differs_fails_as_two_groups_without_partners():
+    message = refusal("fd_lengths_t")
+    assert "XP1" in message and "L 0.15 um" in message and "no partner column" in message
+
+
+def test_stack_is_ordered_whole_without_a_break():
+    a = assembly(*case("fd_break_t"))
+    assert a.ordering.breaks == 0
+    assert [d.name for d in a.nmos] in (["XN1A", "XN1B", "XN1C"], ["XN1C", "XN1B", "XN1A"])
+    assert a.joints["n"] == a.joints["p"] == ["u", "u"]
+
+
+def test_columns_pair_devices_on_one_gate_net_whatever_their_listing():
+    a = assembly(*case("fd_gates_t"))
+    assert {(n.name, p.name) for n, p in zip(a.nmos, a.pmos)} == {("XN1", "XP1"), ("XN2", "XP2")}
+    assert all(n.gate == p.gate for n, p in zip(a.nmos, a.pmos))
 
 
 # ---------------------------------------------------------------- recipe against schematic
@@ -335,7 +367,7 @@ def test_each_signal_pin_takes_a_via1_centred_on_a_grid_point(built):
     # V1.a / 2 + V1.c across a pin shape, V1.a / 2 + V1.c1 along it: 0.105 and 0.145 um.
     layout, cell, info = built
     t = row_template.load()
-    across, along = assemble.via_reach()
+    across, along = tracks.via_reach()
     assert (round(across, 3), round(along, 3)) == (0.105, 0.145)
     metal = region(layout, cell, "Metal1")
     pins = region(layout, cell, "Metal1.pin")
@@ -394,8 +426,9 @@ def activ_spans(layout, cell, band):
 
 def test_chain4_breaks_once_at_the_same_boundary_in_both_rows():
     a = assembly(*case("fd_chain4_t"))
-    assert a.breaks == [False] * 4 + [True] + [False] * 4
-    assert a.joints["n"].count("b") == a.joints["p"].count("b") == 1
+    assert a.ordering.breaks == 1
+    for row in ("n", "p"):
+        assert [i for i, joint in enumerate(a.joints[row]) if joint == "b"] == [4]
     layout, _ = drawn_case("fd_chain4_t")
     cell = layout.cell("fd_chain4_t")
     t = row_template.load()
@@ -422,7 +455,8 @@ def test_a_break_is_counted_once_in_the_cell_width():
     assert assemble.width_sites(*case("fd_chain4_t")[1:]) == 12
 
 
-def test_a_break_needed_in_one_row_is_drawn_in_both():
+def test_a_break_needed_in_one_row_is_drawn_in_both(fixed_order):
+    fixed_order(["XNB", "XNA", "XNI"])
     a = assembly(*case("fd_onerow_t"))
 
     def shareable(one, two):
@@ -430,7 +464,7 @@ def test_a_break_needed_in_one_row_is_drawn_in_both():
 
     # XNA and XNI share no net in any flip; XPA and XPI could share VDD
     assert not shareable(a.nmos[1], a.nmos[2]) and shareable(a.pmos[1], a.pmos[2])
-    assert a.breaks == [False, True]
+    assert a.ordering.breaks == 1
     assert a.joints["n"][1] == a.joints["p"][1] == "b"
     assert a.frames["n"].gates == a.frames["p"].gates
     both = [(n[0], p[0]) for n, p in zip(a.frames["n"].terminals, a.frames["p"].terminals)
@@ -489,12 +523,12 @@ def test_lone_gate_beside_a_strap_takes_its_pad_from_l_015_um(tmp_path):
     spice = (CASES / "fd_lone_t.spice").read_text().replace("l=0.15u", "l=0.145u")
     (tmp_path / "fd_lone_t.spice").write_text(spice)
     message = refusal("fd_lone_t", spice=tmp_path / "fd_lone_t.spice")
-    assert "input A" in message
+    assert "net A" in message
 
 
 def test_net_that_cannot_be_placed_fails_with_its_name():
     message = refusal("fd_cross_t")
-    assert "net n1" in message and "contact level" in message
+    assert "n1" in message and "no track assignment fits" in message
 
 
 # ---------------------------------------------------------------- sizes per stage
@@ -514,9 +548,9 @@ def resized(tmp_path, name, devices, w):
 
 def test_each_stage_keeps_its_own_w_and_l():
     a = assembly(*case("fd_sizes_t"))
-    assert a.widths["n"] == [0.3] * 3 + [0.5] * 2
-    assert a.widths["p"] == [0.42] * 3 + [0.8] * 2
-    assert a.lengths == [0.13] * 3 + [0.18] * 2
+    sizes = list(zip(a.widths["n"], a.widths["p"], a.lengths))
+    stage_1, stage_2 = [(0.3, 0.42, 0.13)] * 3, [(0.5, 0.8, 0.18)] * 2
+    assert sizes in (stage_1 + stage_2, stage_2 + stage_1)
 
 
 @pytest.mark.parametrize("devices", [["XN2A"], ["XN1B"]])
@@ -525,10 +559,18 @@ def test_over_wide_device_of_one_stage_fails_naming_it(tmp_path, devices):
     assert devices[0] in message and "0.745" in message and "NMOS band" in message
 
 
-def test_w_step_inside_a_stack_fails(tmp_path):
+def test_w_step_inside_a_stack_takes_the_contacted_pitch_in_both_rows(tmp_path):
     # XN1B and XN1C share an uncontacted joint
-    message = refusal("fd_sizes_t", *resized(tmp_path, "fd_sizes_t", ["XN1C"], 0.4)[1:])
-    assert "uncontacted joint" in message
+    cell, spice, toml = resized(tmp_path, "fd_sizes_t", ["XN1C"], 0.4)
+    a = assembly(cell, spice, toml)
+    names = [d.name for d in a.nmos]
+    joint = min(names.index("XN1B"), names.index("XN1C"))
+    assert abs(names.index("XN1B") - names.index("XN1C")) == 1
+    assert a.joints["n"][joint] == a.joints["p"][joint] == "w"
+    assert a.spaces[joint] == pytest.approx(rules.value("Cnt_a") + 2 * rules.value("Cnt_f"),
+                                            abs=1e-6)
+    layout, _ = assemble.build_layout(cell, spice, toml)
+    assert layout.cell(cell) is not None
 
 
 # ---------------------------------------------------------------- cell width without drawing

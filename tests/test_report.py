@@ -15,7 +15,7 @@ def row(name, rise, fall, width=3.84, energy=30.0, cin=2.0, kit=False):
 def buffer_recipe():
     return Recipe(cell="fd_t", function="A", pins={"A": "input", "X": "output",
                                                     "VDD": "power", "VSS": "ground"},
-                  nmos=[], pmos=[], footprint="DLY2")
+                  footprint="DLY2")
 
 
 def library_cell(capacitance_pf, max_capacitance_pf):
@@ -160,7 +160,7 @@ def report_refused(tmp_path, capsys, liberty_text):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "fd_dly2_1.toml").write_text(
         'cell = "fd_dly2_1"\nfunction = "A"\n[pins]\nA = "input"\nX = "output"\n'
-        'VDD = "power"\nVSS = "ground"\n[order]\nnmos = []\npmos = []\n')
+        'VDD = "power"\nVSS = "ground"\n')
     (tmp_path / "lib").mkdir()
     (tmp_path / "lib" / "finedelay_typ_1p20V_25C.lib").write_text(liberty_text)
     status = cli.main(["report", "--root", str(tmp_path), "--jobs", "1"])

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from finedelay import netlist, order
 from finedelay.errors import FinedelayError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -157,7 +158,7 @@ def test_assembler_refusal_is_kept_as_the_reason(tmp_path):
     tied = Point((Stage(2, 0.3, 0.3, 0.13, True), Stage(4, 0.3, 0.3, 0.35)))
     for exact in (False, True):
         sites, reason = sweep.drawn(tied, rule, tmp_path, exact)
-        assert sites is None and "gate net" in reason
+        assert sites is None and "no partner column" in reason
 
 
 # NETLIST
@@ -182,12 +183,16 @@ def test_stage_diffusion_areas_follow_the_string():
     assert "as=5.7000e-14" in rail_end
 
 
-def test_four_stage_order_puts_stage_pairs_back_to_back():
+def test_four_stage_point_is_ordered_with_stage_pairs_back_to_back():
+    # The formula's width shares a supply contact within each pair and breaks between them
     rule = sweep.rule_values()
     point = Point((Stage(1, 0.3, 0.3, 0.13), Stage(2, 0.3, 0.3, 0.13),
                    Stage(1, 0.3, 0.3, 0.13), Stage(2, 0.3, 0.3, 0.13)))
-    assert sweep.column_order(point, rule, "N") == ["XN1A", "XN2B", "XN2A", "XN3A",
-                                                    "XN4B", "XN4A"]
+    subckt = netlist.read_text(sweep.schematic_text(point, "fd_dly4_1", rule))
+    ordering = order.solve(subckt)
+    stages = [int(name[2]) for name in ordering.nmos]
+    pairs = [sorted(set(stages[:3])), sorted(set(stages[3:]))]
+    assert ordering.breaks == 1 and sorted(pairs) == [[1, 2], [3, 4]]
 
 
 @pytest.mark.parametrize("cell", ["fd_dly2_1", "fd_dly4_1"])

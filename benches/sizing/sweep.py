@@ -186,18 +186,6 @@ def bench_netlist(point, rule):
                       f".ends {point.name}"])
 
 
-def column_order(point, rule, tag):
-    """Device names left to right: stage pairs back to back on their shared supply contact."""
-    names = {}
-    for device in point_devices(point, rule):
-        names.setdefault((device[0][1], device[0][2]), []).append(device[0])
-    order = []
-    for index in range(1, len(point.stages) + 1):
-        stage = names[(tag, str(index))]
-        order.extend(stage if index % 2 else reversed(stage))
-    return order
-
-
 def point_from_stages(codes):
     """The point named by its stage codes, as in k2n300p300l130_k4n300p300l350."""
     stages = []
@@ -242,16 +230,10 @@ TRIAL_FOOTPRINT = "FDTRIAL"
 
 
 def recipe_text(point, cell, rule):
-    nmos = ", ".join(f'"{name}"' for name in column_order(point, rule, "N"))
-    pmos = ", ".join(f'"{name}"' for name in column_order(point, rule, "P"))
     return "\n".join([
         f"# {generated_by(point, cell)}",
         f'cell = "{cell}"', 'function = "A"', f'footprint = "{FOOTPRINTS.get(cell, TRIAL_FOOTPRINT)}"', "",
-        "[pins]", 'A = "input"', 'X = "output"', 'VDD = "power"', 'VSS = "ground"', "",
-        "[order]",
-        "# Stage pairs back to back on their shared supply contact"
-        + (", a diffusion break between the pairs" if len(point.stages) > 2 else ""),
-        f"nmos = [{nmos}]", f"pmos = [{pmos}]", ""])
+        "[pins]", 'A = "input"', 'X = "output"', 'VDD = "power"', 'VSS = "ground"', ""])
 
 
 def write_cell(cell, codes, root):

@@ -1,4 +1,4 @@
-"""A cell's recipe, cells/NAME.toml: function, pins and the device order."""
+"""A cell's recipe, cells/NAME.toml: function, pins and footprint."""
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,8 +14,6 @@ class Recipe:
     cell: str
     function: str
     pins: dict                      # pin name -> 'input' | 'output' | 'power' | 'ground'
-    nmos: list                      # device names, left to right
-    pmos: list
     footprint: str = ""
     notes: dict = field(default_factory=dict)
 
@@ -38,9 +36,11 @@ def read(path):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise FinedelayError(f"{path}: {error}") from None
+    if "order" in data:
+        raise FinedelayError(f"{path}: a recipe lists no device order; CP-SAT chooses it "
+                             "(remove [order])")
     try:
         recipe = Recipe(cell=data["cell"], function=data["function"], pins=dict(data["pins"]),
-                        nmos=list(data["order"]["nmos"]), pmos=list(data["order"]["pmos"]),
                         footprint=data.get("footprint", ""), notes=data.get("notes", {}))
     except (KeyError, TypeError) as error:
         raise FinedelayError(f"{path}: missing or wrong recipe entry {error}") from None
@@ -49,6 +49,4 @@ def read(path):
     for name, kind in recipe.pins.items():
         if kind not in DIRECTIONS:
             raise FinedelayError(f"{path}: pin {name} has unknown kind '{kind}'")
-    if len(recipe.nmos) != len(recipe.pmos):
-        raise FinedelayError(f"{path}: order.nmos and order.pmos differ in length")
     return recipe

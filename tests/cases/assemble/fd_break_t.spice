@@ -1,4 +1,4 @@
-* Three-high stack inverter; its recipe orders the stack so that neighbours share no net.
+* Three-high stack inverter: split anywhere, the stack would need a break.
 .subckt fd_break_t A X VDD VSS
 XP1A X A p1a VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XP1B p1a A p1b VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1

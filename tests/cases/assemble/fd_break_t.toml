@@ -1,5 +1,4 @@
-# Order XN1A XN1C XN1B: a break after XN1A leaves s1a at both ends of the NMOS row, which
-# would need a track along the row.
+# The stack stays whole: X | XN1A | s1a | XN1B | s1b | XN1C | VSS, and the same in the PMOS row.
 cell = "fd_break_t"
 function = "!A"
 
@@ -8,7 +7,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1A", "XN1C", "XN1B"]
-pmos = ["XP1A", "XP1C", "XP1B"]

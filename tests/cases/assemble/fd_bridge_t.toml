@@ -9,7 +9,3 @@ B = "input"
 Y = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1", "XN2"]
-pmos = ["XP1", "XP2"]

@@ -9,7 +9,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1A", "XN1B", "XN2C", "XN2B", "XN2A", "XN3A", "XN3B", "XN3C", "XN4B", "XN4A"]
-pmos = ["XP1A", "XP1B", "XP2C", "XP2B", "XP2A", "XP3A", "XP3B", "XP3C", "XP4B", "XP4A"]

@@ -1,4 +1,4 @@
-* Four inverters, X = A, in an order whose n1 cannot reach stage 2: n2 and n3 wall it off.
+* Four inverters, X = A, whose n1 track must cross stage 1 and its input pad.
 .subckt fd_cross_t A X VDD VSS
 XP1 n1 A VDD VDD sg13_lv_pmos w=0.6u l=0.18u ng=1 m=1
 XN1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.18u ng=1 m=1

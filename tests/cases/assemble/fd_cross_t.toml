@@ -1,5 +1,5 @@
-# Columns: n1 | stage 1 | VSS/VDD | stage 3 | n3 || n2 | stage 2 | VSS/VDD | stage 4 | X.
-# n1's strap is at the left end and stage 2 sits past the n3 and n2 straps.
+# Columns: n1 | stage 1 | VSS/VDD | stage 2 | n2 || n3 | stage 3 | VSS/VDD | stage 4 | X.
+# n1's strap is at the left end, so its track to stage 2 crosses stage 1, whose input pad is A's.
 cell = "fd_cross_t"
 function = "A"
 
@@ -8,7 +8,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1", "XN3", "XN2", "XN4"]
-pmos = ["XP1", "XP3", "XP2", "XP4"]

@@ -1,4 +1,4 @@
-# Column 1 is XN1 (gate A) under XP2 (gate n1): one GatPoly line cannot carry both nets.
+# Columns pair by gate net: XN1 with XP1 on A, XN2 with XP2 on n1.
 cell = "fd_gates_t"
 function = "A"
 
@@ -7,7 +7,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1", "XN2"]
-pmos = ["XP2", "XP1"]

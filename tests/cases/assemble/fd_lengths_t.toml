@@ -1,4 +1,4 @@
-# One column, XN1 under XP1: same gate net, different L, so no one GatPoly line.
+# XN1 and XP1 share gate A but not L: each is a group of its own, without a partner.
 cell = "fd_lengths_t"
 function = "!A"
 
@@ -7,7 +7,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1"]
-pmos = ["XP1"]

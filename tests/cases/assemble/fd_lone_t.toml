@@ -8,7 +8,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1", "XN2B", "XN2A"]
-pmos = ["XP1", "XP2B", "XP2A"]

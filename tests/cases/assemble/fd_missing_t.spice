@@ -1,8 +1,7 @@
-* Three-high stack inverter; its recipe leaves out the last device of each row.
+* Inverter with a three-high nmos stack under a two-high pmos stack: XN1C has no pmos partner.
 .subckt fd_missing_t A X VDD VSS
 XP1A X A p1a VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XP1B p1a A p1b VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XP1C p1b A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XP1B p1a A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XN1A X A s1a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XN1B s1a A s1b VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XN1C s1b A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

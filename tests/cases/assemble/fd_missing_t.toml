@@ -1,4 +1,4 @@
-# XN1C and XP1C are not in the order.
+# Three nmos and two pmos on gate A at one L: one nmos is left without a column.
 cell = "fd_missing_t"
 function = "!A"
 
@@ -7,7 +7,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1A", "XN1B"]
-pmos = ["XP1A", "XP1B"]

@@ -1,4 +1,4 @@
-* NAND2 and an inverter, X = A & B; in its recipe's order only the NMOS row needs a break.
+* NAND2 and an inverter, X = A & B; in the order B, A, inverter only the NMOS row needs a break.
 .subckt fd_onerow_t A B X VDD VSS
 XNA y A m VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XNB m B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

@@ -1,5 +1,6 @@
-# Columns B, A, inverter. NMOS: VSS | B | m | A | y, then the inverter's X or VSS: a break.
-# PMOS: VDD | B | y | A | VDD | inverter | X would share VDD, but breaks with the NMOS.
+# CP-SAT's columns: inverter, B, A, without a break. NMOS: X | inverter | VSS | B | m | A | y.
+# PMOS: X | inverter | VDD | B | y | A | VDD. y is contacted at different terminals in the two
+# rows. In the order B, A, inverter the NMOS row breaks after A, and the PMOS row with it.
 cell = "fd_onerow_t"
 function = "A&B"
 
@@ -9,7 +10,3 @@ B = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XNB", "XNA", "XNI"]
-pmos = ["XPB", "XPA", "XPI"]

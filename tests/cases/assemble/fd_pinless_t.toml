@@ -6,7 +6,3 @@ function = "!A"
 A = "input"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1"]
-pmos = ["XP1"]

@@ -7,7 +7,3 @@ A = "input"
 Y = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = ["XN1"]
-pmos = ["XP1"]

@@ -9,7 +9,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = []
-pmos = []

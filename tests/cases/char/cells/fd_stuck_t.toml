@@ -8,7 +8,3 @@ A = "input"
 X = "output"
 VDD = "power"
 VSS = "ground"
-
-[order]
-nmos = []
-pmos = []

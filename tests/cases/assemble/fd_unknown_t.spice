@@ -1,9 +1,0 @@
-* Three-high stack inverter; its recipe names a device the schematic does not have.
-.subckt fd_unknown_t A X VDD VSS
-XP1A X A p1a VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XP1B p1a A p1b VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XP1C p1b A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XN1A X A s1a VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XN1B s1a A s1b VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XN1C s1b A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-.ends fd_unknown_t

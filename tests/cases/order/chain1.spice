@@ -1,0 +1,5 @@
+* One inverter, X = !A.
+.subckt chain1 A X VDD VSS
+XP1 X A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XN1 X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends chain1

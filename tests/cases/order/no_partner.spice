@@ -1,0 +1,6 @@
+* Inverter with a lone nmos pull-down on B: XNK has no pmos on gate B to share a column.
+.subckt no_partner A B X VDD VSS
+XP1 X A VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
+XN1 X A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XNK X B VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends no_partner

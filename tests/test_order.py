@@ -1,0 +1,194 @@
+"""Column order by CP-SAT, checked against brute force; lengths are um."""
+from pathlib import Path
+
+import pytest
+
+from finedelay import assemble, netlist, order, rules
+from finedelay.errors import FinedelayError
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+CASES = Path(__file__).parent / "cases" / "order"
+
+# Cases that fail before any order is chosen
+REFUSED = {"garbled", "no_partner"}
+
+# Listed misses of the proof by case name, each with its reason
+MISSES = {}
+
+
+def read(name):
+    return netlist.read(CASES / f"{name}.spice")
+
+
+def refusal(call, *args, **kwargs):
+    """The one-line message of a call that must fail."""
+    with pytest.raises(FinedelayError) as caught:
+        call(*args, **kwargs)
+    message = str(caught.value)
+    assert message and "\n" not in message
+    return message
+
+
+def measured(subckt, names):
+    """(length, unpartnered nets) of columns in the order of their nmos names, best flips."""
+    problem = order.Problem(subckt)
+    by_name = {column.nmos.name: column for column in problem.columns}
+    columns = [by_name[name] for name in names]
+    _, flips = order.best_flips(problem, columns)
+    steps, _, alone, _ = problem.evaluate(columns, flips)
+    return round(steps * rules.GRID, 3), alone
+
+
+# ---------------------------------------------------------------- COLUMNS
+
+def test_stack_devices_pair_by_their_place_in_the_stack():
+    problem = order.Problem(read("stack3"))
+    pairs = {(column.nmos.name, column.pmos.name) for column in problem.columns}
+    assert pairs == {("XN1A", "XP1A"), ("XN1B", "XP1B"), ("XN1C", "XP1C")}
+    ordering = order.solve(read("stack3"))
+    assert ordering.breaks == 0
+    assert ordering.nmos in (["XN1A", "XN1B", "XN1C"], ["XN1C", "XN1B", "XN1A"])
+    assert ordering.pmos == [name.replace("XN", "XP") for name in ordering.nmos]
+
+
+# ---------------------------------------------------------------- EQUAL AND UNEQUAL WIDTHS
+
+def test_two_orders_of_equal_width_give_one_length_both_ways():
+    lengths = []
+    for name in ("equal_width", "equal_width_reversed"):
+        subckt = read(name)
+
+        # The case's two orders and the wider third
+        first = measured(subckt, ["XNA1", "XNA2", "XNB"])
+        second = measured(subckt, ["XNA2", "XNA1", "XNB"])
+        assert first[0] == second[0] and first[1] != second[1]
+        assert measured(subckt, ["XNA1", "XNB", "XNA2"])[0] > first[0]
+
+        # Equal lengths leave the choice to the unpartnered nets
+        ordering = order.solve(subckt)
+        assert ordering.length == first[0]
+        assert ordering.unpartnered == min(first[1], second[1])
+        lengths.append(ordering.length)
+    assert lengths[0] == lengths[1]
+
+
+def test_narrower_of_two_orders_wins_both_ways():
+    lengths = []
+    for name in ("unequal_width", "unequal_width_reversed"):
+        subckt = read(name)
+        narrow = measured(subckt, ["XNA", "XNB", "XNC"])[0]
+        wide = measured(subckt, ["XNA", "XNC", "XNB"])[0]
+        assert narrow < wide
+        ordering = order.solve(subckt)
+        assert ordering.length == narrow
+        assert ordering.nmos in (["XNA", "XNB", "XNC"], ["XNC", "XNB", "XNA"])
+        lengths.append(ordering.length)
+    assert lengths[0] == lengths[1]
+
+
+# ---------------------------------------------------------------- BREAKS
+
+def test_one_break_is_counted_once_for_both_rows():
+    ordering = order.solve(read("one_break"))
+    assert ordering.breaks == 1
+
+    # Hand sum of the pitches
+    value = rules.value
+    end = value("Cnt_c") + value("Cnt_a") + value("Cnt_f")
+    uncontacted = value("Gat_b")
+    contacted = value("Cnt_f") + value("Cnt_a") + value("Cnt_f")
+    broken = 2 * (value("Cnt_f") + value("Cnt_a") + value("Cnt_c")) + value("Act_b")
+    gates = 0.13 + 0.13 + 0.15 + 0.18
+    expected = 2 * end + gates + uncontacted + contacted + broken
+    assert ordering.length == pytest.approx(expected, abs=1e-6)
+
+
+# ---------------------------------------------------------------- REFUSALS
+
+def test_garbled_line_fails_naming_its_file_and_line():
+    message = refusal(netlist.read, CASES / "garbled.spice")
+    assert "garbled.spice:3:" in message
+
+
+@pytest.mark.parametrize("method", [order.solve, order.brute_force], ids=["cp-sat", "brute"])
+def test_device_without_a_partner_column_fails_naming_it(method):
+    message = refusal(method, read("no_partner"))
+    assert message.startswith("no_partner:") and "XNK" in message and "partner" in message
+
+
+def test_cp_sat_at_a_tiny_limit_fails():
+    message = refusal(order.solve, read("chain5"), limit=1e-6)
+    assert message.startswith("chain5:") and "limit" in message
+
+
+def test_cp_sat_limit_just_under_its_own_work_fails_and_just_over_passes():
+    # One worker and a fixed seed repeat the same search, so the work count is exact
+    subckt = read("chain5")
+    work = order.solve(subckt).stats["deterministic_time"]
+    assert order.solve(subckt, limit=1.01 * work).stats["status"] == "OPTIMAL"
+    message = refusal(order.solve, subckt, limit=0.99 * work)
+    assert message.startswith("chain5:") and "limit" in message
+
+
+@pytest.mark.parametrize("limit", [1, 2])
+def test_brute_force_past_its_limit_fails(limit):
+    message = refusal(order.brute_force, read("chain3"), limit=limit)
+    assert message.startswith("chain3:") and f"limit of {limit} orders" in message
+
+
+def test_brute_force_at_its_limit_passes():
+    assert order.brute_force(read("chain3"), limit=3).stats["orders"] == 3
+
+
+# ---------------------------------------------------------------- CP-SAT AGAINST BRUTE FORCE
+
+def small_cells():
+    return [path for path in sorted(CELLS.glob("*.spice"))
+            if len(netlist.read(path).devices) <= 10]
+
+
+def proof_cases():
+    cases = [path for path in sorted(CASES.glob("*.spice")) if path.stem not in REFUSED]
+    params = []
+    for path in small_cells() + cases:
+        marks = []
+        if path.stem in MISSES:
+            marks = [pytest.mark.xfail(strict=True, reason=MISSES[path.stem])]
+        params.append(pytest.param(path, id=path.stem, marks=marks))
+    return params
+
+
+def test_proof_covers_the_small_cells():
+    assert {"fd_dly2_1", "fd_hold_1"} <= {path.stem for path in small_cells()}
+
+
+@pytest.mark.parametrize("path", proof_cases())
+def test_cp_sat_order_is_as_narrow_as_brute_force(path):
+    if path.stem in MISSES:
+        print(f"listed miss {path.stem}: {MISSES[path.stem]}")
+    subckt = netlist.read(path)
+    problem = order.Problem(subckt)
+    solved = order.solve(subckt)
+    enumerated = order.brute_force(subckt)
+    assert solved.stats["status"] == "OPTIMAL"
+    assert solved.length == enumerated.length
+    assert problem.objective(solved.columns, solved.flips) == \
+        problem.objective(enumerated.columns, enumerated.flips)
+
+
+# ---------------------------------------------------------------- FD_DLY4_1
+
+def test_dly4_is_proved_optimal_at_its_committed_width(monkeypatch):
+    # Solve once, inside the assembler
+    solved = []
+    solve = order.solve
+
+    def recorded(*args, **kwargs):
+        solved.append(solve(*args, **kwargs))
+        return solved[-1]
+
+    monkeypatch.setattr(order, "solve", recorded)
+    assert len(netlist.read(CELLS / "fd_dly4_1.spice").devices) == 26
+    assert assemble.width_sites(CELLS / "fd_dly4_1.spice", CELLS / "fd_dly4_1.toml") == 17
+    assert [ordering.stats["status"] for ordering in solved] == ["OPTIMAL"]
