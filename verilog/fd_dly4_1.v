@@ -9,7 +9,7 @@ module fd_dly4_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (2.93882, 2.8941);
+    (A => X) = (2.93998, 2.89723);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module fd_hold_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.39996, 0.344964);
+    (A => X) = (0.401211, 0.345753);
   endspecify
 endmodule
 `endcelldefine
