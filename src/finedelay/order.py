@@ -14,10 +14,10 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 # CP-SAT's work limit, in its deterministic time units (a count of work, not seconds)
 DETERMINISTIC_LIMIT = 60.0
 SEED = 1
-# Orders that brute force may evaluate, counting each pairing of devices separately
+# Column orders that brute force may evaluate
 BRUTE_FORCE_LIMIT = 2_000_000
 
-# Flip states of a column: (nmos flipped, pmos flipped); 0 puts the source on the left
+# Flip states of a column as (nmos flipped, pmos flipped), where 0 puts the source on the left
 STATES = tuple(product((0, 1), repeat=2))
 
 
@@ -182,7 +182,7 @@ class Problem:
         if kind == "c":
             return tuple("c" if self.needs(net) else "w" for net in nets)
         if self.steps_width(a, b):
-            # W may not step at an uncontacted joint: both rows take the contacted pitch.
+            # W may not step at an uncontacted joint, so both rows take the contacted pitch.
             return ("w", "w")
         return ("u", "u")
 
@@ -208,7 +208,7 @@ class Problem:
             self.end_cache[column] = _steps(enc + size + self.column_offset(column))
         return self.end_cache[column]
 
-    # Tie-break: contacted nets without a strap partner
+    # Tie-break on contacted nets without a strap partner
 
     def alone(self, terminal, across=(None, None)):
         """Nets at one contacted terminal that the other row does not carry there.

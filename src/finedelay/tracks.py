@@ -10,7 +10,6 @@ from .errors import FinedelayError
 SEED = 1
 # z3's resource count for one solve, a count of its internal steps, not a time
 RESOURCE_LIMIT = 40_000_000
-PAD_HALF = 0.13   # half width of a poly contact's Metal1 pad: Cnt.a / 2 + M1.c1
 
 
 def via_reach():
@@ -131,9 +130,10 @@ class Model:
         self.add(self.shift >= lo, self.shift <= hi)
         self.size = steps(rules.value("Cnt_a"))
         self.half = self.size // 2
-        self.pad_half = steps(PAD_HALF)
-        self.poly_half = self.half + steps(rules.value("Cnt_d"))
         self.endcap = steps(rules.value("M1_c1"))
+        # Poly contact pad with the M1.c1 endcap left and right
+        self.pad_half = self.half + self.endcap
+        self.poly_half = self.half + steps(rules.value("Cnt_d"))
         self.across, self.along = (steps(v) for v in via_reach())
         self.fixed = [self.fixed_box(s) for s in gap.shapes]
         self.placed, self.spans, self.choices = [], [], []
@@ -181,7 +181,7 @@ class Model:
         top = z3.Int(f"top_{name}")
         pad = Box("Metal1", task.net, x - self.pad_half, bottom, x + self.pad_half, top)
         # An isolated pad must reach the Metal1 minimum area (M1.d)
-        area = rules.value("M1_d") / (2 * PAD_HALF)
+        area = rules.value("M1_d") / to_um(2 * self.pad_half)
         self.add(top - bottom >= steps(rules.snap_up(area)))
         self.pin_point(name, pad)
         self.placed += [pad, bar]
