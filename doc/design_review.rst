@@ -74,8 +74,13 @@ figure or a budget would be wrong, *low* means a cost in area or time.
    * - F9
      - a dropped z3 spacing constraint shorts nets or changes nothing
      - medium
-     - non-overlap as its own constraint, tracks at least span, fault on a tight cell
-     - not built yet (``brief:fault:z3_spacing_dropped``)
+     - non-overlap of different nets is a constraint of its own in ``tracks.py``, z3 takes the
+       least track span, and the fault drops the M1.b term for every cell, judged on
+       ``fd_dly2_1``
+     - ``test_without_the_space_nets_still_never_touch`` in ``tests/test_tracks.py``; signoff's
+       ``faults`` check, ``z3_spacing_dropped`` (``make gds`` in a copy, ``drc:fd_dly2_1``);
+       on a clone of d2fd839 with the patch applied, ``signoff run --only drc,lvs`` found M1.b
+       in all three cells and LVS clean for all three
    * - F10
      - a pulse shorter than ``sg13g2_dlhq_1``'s slow-corner minimum pulse width
      - high
@@ -99,12 +104,15 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - the first step was several sessions of work
      - low
      - the order of work split it, ``fd_dly2_1`` in a fixed order first
-     - followed
+     - followed; CP-SAT and z3 came in the fourth step, and they draw the three cells at the
+       widths of the fixed order
    * - F14
      - brute force over orders and flips takes hours
      - low
-     - orders only, an exact pass per row
-     - not built yet (``brief:proof:cpsat_equals_brute_force``)
+     - orders only, mirror images once, the best flips by one pass along the columns, and a
+       count limit
+     - ``order.brute_force``; the proof in ``tests/test_order.py`` takes under a second for
+       every cell of up to ten transistors (``reports/order.md``)
    * - C1
      - Liberty setup at minimum D-to-Q hides the clock-to-Q push-out
      - high
@@ -131,10 +139,10 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - breaks counted per row let CP-SAT and brute force agree on a wider cell
      - medium
      - one break per column boundary where either row's facing nets differ
-     - the fixed-order assembler draws one break for both rows
-       (``test_a_break_needed_in_one_row_is_drawn_in_both`` and
-       ``test_a_break_is_counted_once_in_the_cell_width`` in ``tests/test_assemble.py``);
-       CP-SAT is not built yet (``brief:proof:cpsat_equals_brute_force``)
+     - CP-SAT and brute force share one joint cost, with one break for both rows
+       (``test_one_break_is_counted_once_for_both_rows`` in ``tests/test_order.py`` against a
+       hand sum; ``test_a_break_needed_in_one_row_is_drawn_in_both`` and
+       ``test_a_break_is_counted_once_in_the_cell_width`` in ``tests/test_assemble.py``)
    * - D1
      - OpenROAD refuses insertions of a cell with a large input capacitance
      - high

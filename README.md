@@ -33,9 +33,9 @@ Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means 
 
 | cell | function | stages, k x W n / W p x L (um) | width | hold delay, typ |
 |---|---|---|---|---|
-| fd_dly2_1 | X = A | 2 x 0.15/0.15 x 0.25, 3 x 0.30/0.60 x 0.27 | 7 sites (3.36 um) | 610.7 ps |
-| fd_dly4_1 | X = A | 2 x 0.15/0.15 x 0.25, 4 x 0.30/0.30 x 0.38 twice, 3 x 0.30/0.30 x 0.13 | 17 sites (8.16 um) | 2832.6 ps |
-| fd_hold_1 | X = A | 1 x 0.15/0.15 x 0.25, 2 x 0.30/0.30 x 0.25 | 5 sites (2.40 um) | 342.6 ps |
+| fd_dly2_1 | X = A | 2 x 0.15/0.15 x 0.25, 3 x 0.30/0.60 x 0.27 | 7 sites (3.36 um) | 610.4 ps |
+| fd_dly4_1 | X = A | 2 x 0.15/0.15 x 0.25, 4 x 0.30/0.30 x 0.38 twice, 3 x 0.30/0.30 x 0.13 | 17 sites (8.16 um) | 2835.7 ps |
+| fd_hold_1 | X = A | 1 x 0.15/0.15 x 0.25, 2 x 0.30/0.30 x 0.25 | 5 sites (2.40 um) | 343.4 ps |
 
 A stage of k devices in series per side, all gates on the stage input. Hold delay is the lesser
 of rise and fall at 96.6 ps input and 5 fF, on the extracted cell (`make report`,
@@ -49,9 +49,39 @@ at every endpoint in 0.56 times the area of the kit's `sg13g2_dlygate4sd3_1`
 times the delay a hold fix needs and load the driver more, and OpenROAD would insert the
 best-ranked of them at every endpoint, so they are for delays placed in the RTL.
 
+## How a cell is drawn
+
+The schematic is the only source of a cell's devices. `finedelay build` draws it in four steps.
+
+1. **Columns.** Each `sg13_lv_nmos` is paired with an `sg13_lv_pmos` on the same gate net and L.
+   Within a stack, devices pair by their place along it. A device left without a partner stops
+   the build with its name.
+2. **Order** (`finedelay.order`). CP-SAT chooses the column order and the source/drain flip of
+   every device. It minimises the Activ length, with the joint pitches of our string primitives
+   from `rules.toml`. Where either row's facing nets differ, both rows take one diffusion break.
+   Ties go first to the order with fewer nets left without a partner terminal in the other row,
+   then to the one whose straps sit nearest the gates they drive. The solver runs on one worker
+   with a fixed seed and a deterministic-time limit. An optimum that is not proved within the
+   limit stops the build. For every cell of up to ten transistors, `order.brute_force` finds
+   the same length (`tests/test_order.py`).
+3. **Strings.** The primitives draw both rows, the straps, the rail ties and the bridges over
+   breaks.
+4. **Tracks** (`finedelay.tracks`). z3 places the gate contacts with their input pads or Metal1
+   tracks, and a pin stub on each output. It also places the strings within the cell. The spaces
+   are M1.b and Gat.b from the rule table. Shapes of different nets must not touch, a
+   constraint of its own. Every pin covers a point of the template's pin grid with room for a
+   Via1. On that grid the router reached every pin of our cells in the routed checker block
+   (`make checker-route`, signoff's `routed` check). The objective is the least total track span, then strings nearest the centre. A
+   resource limit bounds the search. When no assignment fits, the cell grows by a site, at most
+   twice, and then the build stops with the nets that do not fit.
+
+Tracks use Metal1 only. Metal2 is left to the router, as in 83 of the kit's 84 cells.
+
 ## Reports
 
 - `reports/sizing.md`: how the cells were sized under the 3.0 fF bound on A.
+- `reports/order.md`: CP-SAT's string length for the kit's own small cells beside their drawn
+  widths, with solver effort against brute force (`.venv/bin/python study/order/run.py`).
 - `reports/area.md`: width, area per ps of hold delay, C_A and energy beside the nearest kit
   cell, with the list of misses (`make report`).
 - `reports/hold_repair.md`: what OpenROAD's `repair_timing -hold` does with our cells beside
@@ -78,14 +108,16 @@ check holds the committed views equal to the ones CI builds.
 ## Layout of the sources
 
     cells/NAME.spice    schematic, the LVS reference (written by the sizing sweep, never from the layout)
-    cells/NAME.toml     recipe: function, pins, footprint, device order
+    cells/NAME.toml     recipe: function, pins, footprint
     src/finedelay/      kit access, layers, row template, rule table, SPICE reader, PCells
-                        (library 'finedelay'), assembler, LEF writer, hold bench, report, CLI
+                        (library 'finedelay'), CP-SAT order, z3 tracks, assembler, LEF writer,
+                        hold bench, report, CLI
     src/finedelay/char/ characteriser, corners, Liberty writer and reader
     lef/ lib/ verilog/  committed views, each with a first line naming the command that wrote it
     signoff/            sign-off configuration; finedelay.limits.toml is the locked specification
     benches/sizing/     the sizing sweep
     study/hold_repair/  the hold-repair block, its ORFS set-up and OpenROAD scripts
+    study/order/        the order study on the kit's small cells
     block/checker/      the checker block: its generator, RTL, SDC, testbench and ORFS flow
     tests/faults/       planted faults that signoff's faults check applies to a copy
     tools/              generators of the rule table and the row template
