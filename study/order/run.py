@@ -372,8 +372,8 @@ def render(kit_cells, own_cells, site, margin):
         "at the contacted one. Where the kit's Activ is longer than our string, the kit "
         "spaces its gates or its ends wider than our primitives do. We did not look into "
         "the reason cell by cell.", "",
-        "Our cells' LEF was drawn from the device order the recipes listed before CP-SAT "
-        "chose it, and its width includes any site added for the pin tracks.", ""]
+        "Our cells' LEF is drawn in CP-SAT's order by the assembler, and its width would "
+        "include any site added for the tracks.", ""]
 
     out += ["## Cells not ordered", "",
             "The kit draws its stronger cells with ng > 1 devices. `order.py` orders ng = 1, "

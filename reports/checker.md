@@ -166,13 +166,16 @@ ihp-sg13g2) with our LEF, Liberty and GDS added, and keeps the netlist as writte
   repairs off. `CTS_ARGS = -clk_nets CLK` leaves clock-tree synthesis nothing to do, since CLK
   drives one buffer. Fill cells are `sg13g2_fill_1` and `sg13g2_fill_2` only.
 - `masters.py` compares each master's count in the routed database with the RTL. Every count
-  matches (201 instances), with 51 `sg13g2_fill_1` and 837 `sg13g2_fill_2` apart.
+  matches (201 instances), with 43 `sg13g2_fill_1` and 841 `sg13g2_fill_2` apart.
+
+The figures below are from `make checker-route` on commit e576c93, with the cells as CP-SAT
+and z3 draw them. The wall times are from an earlier run on commit d2f7858.
 
 | figure | value |
 |---|---|
 | core area | 5446.8 um² |
 | cell area, utilisation | 2317.0 um², 42.5 % |
-| wire length, vias | 1292 um, 528 |
+| wire length, vias | 1277 um, 521 |
 | detailed-router violations | 0 |
 | wall time of `make checker-route` | 55 s with 3 threads on 8 cores, 73 s under `taskset -c 0,1` |
 
@@ -188,9 +191,9 @@ read at both corners). Every run passes as on the RTL: armed, 80 checked cycles,
 ## Post-route ngspice
 
 signoff extracts the routed GDS (`signoff extract signoff/finedelay.toml checker_block`: 1273
-transistors, 8619 wire capacitors, C only) and runs two `command` benches on that netlist at
+transistors, 8675 wire capacitors, C only) and runs two `command` benches on that netlist at
 each corner through `benches/checker/flag_bench.py`. The script writes the deck, runs one
-single-thread ngspice from a zero start (`uic`; the extraction's 878 floating metal pieces keep
+single-thread ngspice from a zero start (`uic`; the extraction's floating metal pieces keep
 an operating point from converging), saves CLK, ARM and FLAG at a 10 ps maximum step, and
 counts from the waveform:
 
@@ -200,7 +203,9 @@ counts from the waveform:
 
 ARM stays low for the same arming cycles as in Icarus (7 at 5.10 ns, 11 at the fast periods).
 Figures from `signoff run build/checker/benches/benches.toml --only spec -j 2 -v`, a trial
-configuration with the same benches and block:
+configuration with the same benches, on the block as routed with the cells of commit d2f7858.
+`signoff run signoff/finedelay.toml` on commit d2fd839, with the cells redrawn by CP-SAT and
+z3, met all five checker rows again at both corners.
 
 | bench | corner | period (ns) | armed | checked_cycles | flag_falls | CPU minutes |
 |---|---|---|---|---|---|---|
