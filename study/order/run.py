@@ -363,13 +363,11 @@ def render(kit_cells, own_cells, site, margin):
         "of a column. It has no cost for pins, Metal1 tracks or gate contacts, so sites by "
         "rule are the least the assembler can give. The assembler adds up to "
         f"{MAX_EXTRA_SITES} sites when the pin tracks do not fit.", "",
-        "The kit's cells are drawn by hand. Their end space holds the kit's own pin access, "
-        "and a kit cell takes a site more than our rule where that space no longer fits in "
-        "the rounding to whole sites. A kit cell may also set its two rows at different "
-        "pitches. "
-        "`sg13g2_nor2_1` bends its gates so that the PMOS series pair sits at the "
-        "uncontacted pitch while the NMOS pair is contacted, and our string keeps both rows "
-        "at the contacted one. Where the kit's Activ is longer than our string, the kit "
+        "The kit leaves more end space than our two margins in every kit cell of the "
+        "table, and a kit cell takes a site more than our rule where that space no longer "
+        "fits in the rounding to whole sites. A kit cell may also draw its two rows at "
+        "different lengths, as `sg13g2_nor2_1` does, where our string keeps one pitch for "
+        "both rows of a column. Where the kit's Activ is longer than our string, the kit "
         "spaces its gates or its ends wider than our primitives do. We did not look into "
         "the reason cell by cell.", "",
         "Our cells' LEF is drawn in CP-SAT's order by the assembler, and its width would "

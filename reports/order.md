@@ -38,15 +38,15 @@ Solver effort:
 
 | cell | columns | branches | conflicts | deterministic time | CP-SAT s | brute-force orders | brute-force s | lengths agree |
 |---|---|---|---|---|---|---|---|---|
-| `sg13g2_inv_1` | 1 | 3 | 0 | 9.54e-06 | 0.00481 | 1 | 0.000125 | yes |
-| `sg13g2_buf_1` | 2 | 134 | 1 | 0.00151 | 0.00974 | 1 | 0.000505 | yes |
-| `sg13g2_nand2_1` | 2 | 147 | 5 | 0.00171 | 0.0091 | 1 | 0.000464 | yes |
-| `sg13g2_nor2_1` | 2 | 143 | 3 | 0.00171 | 0.00938 | 1 | 0.000498 | yes |
-| `sg13g2_a21oi_1` | 3 | 607 | 19 | 0.00858 | 0.0317 | 3 | 0.00201 | yes |
-| `sg13g2_dlygate4sd3_1` | 4 | 3539 | 25 | 0.0555 | 0.143 | 12 | 0.00552 | yes |
-| `fd_dly2_1` | 5 | 7727 | 10 | 0.169 | 0.232 | 60 | 0.0312 | yes |
-| `fd_dly4_1` | 13 | 81126 | 99 | 2.26 | 6.23 | not run |  |  |
-| `fd_hold_1` | 3 | 324 | 1 | 0.00692 | 0.0388 | 3 | 0.00187 | yes |
+| `sg13g2_inv_1` | 1 | 3 | 0 | 9.54e-06 | 0.00557 | 1 | 0.000114 | yes |
+| `sg13g2_buf_1` | 2 | 134 | 1 | 0.00151 | 0.00869 | 1 | 0.000511 | yes |
+| `sg13g2_nand2_1` | 2 | 147 | 5 | 0.00171 | 0.00725 | 1 | 0.000426 | yes |
+| `sg13g2_nor2_1` | 2 | 143 | 3 | 0.00171 | 0.0086 | 1 | 0.000421 | yes |
+| `sg13g2_a21oi_1` | 3 | 607 | 19 | 0.00858 | 0.0271 | 3 | 0.00158 | yes |
+| `sg13g2_dlygate4sd3_1` | 4 | 3539 | 25 | 0.0555 | 0.138 | 12 | 0.00566 | yes |
+| `fd_dly2_1` | 5 | 7727 | 10 | 0.169 | 0.342 | 60 | 0.0455 | yes |
+| `fd_dly4_1` | 13 | 81126 | 99 | 2.26 | 5.58 | not run |  |  |
+| `fd_hold_1` | 3 | 324 | 1 | 0.00692 | 0.0274 | 3 | 0.00114 | yes |
 
 ## What the numbers show
 
@@ -62,7 +62,7 @@ Solver effort:
 
 Our length is the string model only. It counts gates, contacted and uncontacted joints and breaks at the pitches our primitives draw, with one pitch for both rows of a column. It has no cost for pins, Metal1 tracks or gate contacts, so sites by rule are the least the assembler can give. The assembler adds up to 2 sites when the pin tracks do not fit.
 
-The kit's cells are drawn by hand. Their end space holds the kit's own pin access, and a kit cell takes a site more than our rule where that space no longer fits in the rounding to whole sites. A kit cell may also set its two rows at different pitches. `sg13g2_nor2_1` bends its gates so that the PMOS series pair sits at the uncontacted pitch while the NMOS pair is contacted, and our string keeps both rows at the contacted one. Where the kit's Activ is longer than our string, the kit spaces its gates or its ends wider than our primitives do. We did not look into the reason cell by cell.
+The kit leaves more end space than our two margins in every kit cell of the table, and a kit cell takes a site more than our rule where that space no longer fits in the rounding to whole sites. A kit cell may also draw its two rows at different lengths, as `sg13g2_nor2_1` does, where our string keeps one pitch for both rows of a column. Where the kit's Activ is longer than our string, the kit spaces its gates or its ends wider than our primitives do. We did not look into the reason cell by cell.
 
 Our cells' LEF is drawn in CP-SAT's order by the assembler, and its width would include any site added for the tracks.
 
