@@ -227,9 +227,8 @@ class Model:
                 self.add(box.y1 <= ceiling)
         metal_space = steps(rules.value("M1_b"))
         poly_space = steps(rules.value("Gat_b"))
-        everything = self.fixed + self.placed
         for i, p in enumerate(self.placed):
-            for q in everything[:len(self.fixed)] + self.placed[:i]:
+            for q in self.fixed + self.placed[:i]:
                 if p.net == q.net or p.layer != q.layer:
                     continue
                 self.add(separate(p, q))
