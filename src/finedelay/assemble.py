@@ -279,11 +279,11 @@ def gap_for(a):
     for net in sorted(set(strap_of) & a.ports):
         strap = strap_of[net][0]
         jobs.append(tracks.Task("stub", net, strap=(strap.x0, strap.x1)))
-    t = a.t
+    pins = a.t.pins
     lo, hi = a.x0_range
-    return tracks.Gap(cell, a.width, dict(a.level_y), a.ceiling, (lo, hi), rules.snap((lo + hi) / 2),
-                      (t.pins.grid_x, t.pins.grid_x0, t.pins.grid_y, t.pins.grid_y0),
-                      shapes, jobs)
+    return tracks.Gap(cell, a.width, dict(a.level_y), a.ceiling, (lo, hi),
+                      rules.snap((lo + hi) / 2),
+                      (pins.grid_x, pins.grid_x0, pins.grid_y, pins.grid_y0), shapes, jobs)
 
 
 def plan(a):
