@@ -6,7 +6,7 @@ VENV      := .venv
 PY        := $(VENV)/bin/python
 # Run the package from this tree: the editable install names its source by absolute path,
 # which would make a patched copy of the project run the original.
-FINEDELAY := PYTHONPATH=$(CURDIR)/src $(PY) -m finedelay.cli
+FINEDELAY := env PYTHONPATH=$(CURDIR)/src $(PY) -m finedelay.cli
 CONFIG    := signoff/finedelay.toml
 TOOLS     := signoff magic netgen ngspice klayout sta iverilog vvp openroad
 STAGE     := tools/stage
