@@ -204,8 +204,8 @@ counts from the waveform:
 ARM stays low for the same arming cycles as in Icarus (7 at 5.10 ns, 11 at the fast periods).
 Figures from `signoff run build/checker/benches/benches.toml --only spec -j 2 -v`, a trial
 configuration with the same benches, on the block as routed with the cells of commit d2f7858.
-`signoff run signoff/finedelay.toml` on commit d2fd839, with the cells redrawn by CP-SAT and
-z3, met all five checker rows again at both corners.
+In CI on commit f333f7b, with the cells redrawn by CP-SAT and z3, `signoff run
+signoff/finedelay.toml` met all five checker rows again at both corners.
 
 | bench | corner | period (ns) | armed | checked_cycles | flag_falls | CPU minutes |
 |---|---|---|---|---|---|---|
