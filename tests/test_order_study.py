@@ -52,7 +52,7 @@ def test_stack_length_matches_hand_count():
     hand = 2 * (0.07 + 0.16 + 0.11) + 2 * 0.13 + 0.18
     assert ordering.length == pytest.approx(hand)
     assert ordering.breaks == 0
-    assert study.sites(ordering.length, SITE, MARGIN) == 3
+    assert assemble.least_sites(ordering.length, row_template.load()) == 3
 
 
 def test_second_subckt_is_not_read_into_the_first():
@@ -86,25 +86,16 @@ def test_missing_cdl_fails_with_one_line():
 
 # ---------------------------------------------------------------- SITES
 
-def assembler_sites(length, template):
-    # widen reads only the string length and the template
-    bare = object.__new__(assemble.Assembly)
-    bare.length, bare.t = length, template
-    bare.widen(0)
-    return bare.sites
-
-
 def test_end_margin_is_the_template_psd_one():
     template = row_template.load()
     assert template.row.site == SITE
-    assert study.end_margin(template) == MARGIN
+    assert assemble.end_margin(template) == MARGIN
 
 
 @pytest.mark.parametrize("length, expected", [(0.74, 2), (0.745, 3), (1.22, 3), (1.225, 4)])
 def test_length_past_a_site_boundary_takes_one_more_site(length, expected):
     # 0.74 um and two end margins is exactly two sites
-    assert study.sites(length, SITE, MARGIN) == expected
-    assert assembler_sites(length, row_template.load()) == expected
+    assert assemble.least_sites(length, row_template.load()) == expected
 
 
 def test_lef_width_off_the_site_grid_fails():

@@ -23,6 +23,23 @@ class Placed:
     index: int = -1
 
 
+# ---------------------------------------------------------------- WIDTH
+
+def end_margin(t):
+    """Space between a string's end and the cell edge (um).
+
+    Half the Activ space to a neighbour, and the pSD enclosure of PMOS Activ (pSD.c) within
+    the pSD that the cell draws past its edge.
+    """
+    return max(rules.snap_up(rules.value("Act_b") / 2),
+               rules.snap(rules.value("pSD_c") - t.psd.x_ext))
+
+
+def least_sites(length, t):
+    """Whole sites around strings of this Activ length (um), an end margin at each end."""
+    return int(-(-(length + 2 * end_margin(t) - 1e-9) // t.row.site))
+
+
 # ---------------------------------------------------------------- JOINTS
 
 def joints_for(ordering):
@@ -108,13 +125,9 @@ class Assembly:
 
     def widen(self, extra_sites):
         """The least whole-site width around the strings, plus extra_sites."""
-        # Half the Activ space to a neighbour, and the pSD enclosure of PMOS Activ (pSD.c)
-        # within the pSD that the cell draws past its edge
-        margin = max(rules.snap_up(rules.value("Act_b") / 2),
-                     rules.snap(rules.value("pSD_c") - self.t.psd.x_ext))
-        site = self.t.row.site
-        self.sites = int(-(-(self.length + 2 * margin - 1e-9) // site)) + extra_sites
-        self.width = rules.snap(self.sites * site)
+        margin = end_margin(self.t)
+        self.sites = least_sites(self.length, self.t) + extra_sites
+        self.width = rules.snap(self.sites * self.t.row.site)
         self.x0_range = (margin, rules.snap(self.width - margin - self.length))
 
     def levels(self):

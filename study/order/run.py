@@ -1,7 +1,7 @@
 import re
 import sys
 from dataclasses import dataclass
-from decimal import ROUND_CEILING, Decimal
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -9,7 +9,7 @@ import klayout.db as db
 from finedelay import kit, layers, lef, netlist, order, rules
 from finedelay import recipe as recipes
 from finedelay import template as row_template
-from finedelay.assemble import MAX_EXTRA_SITES
+from finedelay.assemble import MAX_EXTRA_SITES, end_margin, least_sites
 from finedelay.errors import FinedelayError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -19,10 +19,6 @@ CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1",
              "sg13g2_a21oi_1", "sg13g2_dlygate4sd3_1", "sg13g2_inv_2", "sg13g2_nand2_2")
 BRUTE_FORCE_TRANSISTORS = 10
-
-# Device parameters the reader keeps
-KEPT = ("w", "l", "ng", "m")
-
 
 # ---------------------------------------------------------------- CDL ADAPTER
 
@@ -92,14 +88,14 @@ def device_line(number, words, cell, origin):
                              "wanted drain gate source bulk model")
 
     # Kept parameters only
-    unknown = sorted(set(params) - set(KEPT))
+    unknown = sorted(set(params) - set(netlist.KEPT))
     if unknown:
-        raise FinedelayError(f"{where}: parameter {unknown[0]} is not one of {', '.join(KEPT)}")
+        raise FinedelayError(f"{where}: parameter {unknown[0]} is not one of {', '.join(netlist.KEPT)}")
     for key in ("w", "l"):
         if key not in params:
             raise FinedelayError(f"{where}: no {key}=")
     nodes, model = positional[:4], positional[4].lower()
-    values = [f"{key}={params[key]}" for key in KEPT if key in params]
+    values = [f"{key}={params[key]}" for key in netlist.KEPT if key in params]
     return " ".join([name, *nodes, model, *values])
 
 
@@ -128,18 +124,6 @@ def read_cell(path, cell):
 
 
 # ---------------------------------------------------------------- WIDTHS
-
-def end_margin(template):
-    """Space at each string end: half of Act.b, or pSD.c past the pSD drawn beyond the edge."""
-    return max(rules.snap_up(rules.value("Act_b") / 2),
-               rules.snap(rules.value("pSD_c") - template.psd.x_ext))
-
-
-def sites(length, site, margin):
-    """Whole sites around a string of this length, margin at each end (um)."""
-    total = (Decimal(repr(length)) + 2 * Decimal(repr(margin))) / Decimal(str(site))
-    return int(total.to_integral_value(rounding=ROUND_CEILING))
-
 
 def lef_sites(lef_path, cell, site):
     """A macro's LEF width in sites. A width off the site grid fails."""
@@ -189,7 +173,7 @@ class Result:
         return self.proof is not None and abs(self.proof.length - self.ordering.length) < 1e-9
 
 
-def study(subckt, supplies, site, margin):
+def study(subckt, supplies, template):
     """CP-SAT order, brute-force proof where small enough, and sites by rule."""
     result = Result(subckt.name, len(subckt.devices))
     # Catch only the grouping refusals. A solve that fails stops the run.
@@ -201,7 +185,7 @@ def study(subckt, supplies, site, margin):
     result.ordering = order.solve(subckt, supplies)
     if result.transistors <= BRUTE_FORCE_TRANSISTORS:
         result.proof = order.brute_force(subckt, supplies)
-    result.sites = sites(result.ordering.length, site, margin)
+    result.sites = least_sites(result.ordering.length, template)
     return result
 
 
@@ -215,7 +199,7 @@ def kit_results(site, template):
 
     results = []
     for cell in KIT_CELLS:
-        result = study(read_cell(cdl, cell), ("VSS", "VDD"), site, end_margin(template))
+        result = study(read_cell(cdl, cell), ("VSS", "VDD"), template)
         result.drawn_sites = lef_sites(stdcell_lef, cell, site)
         result.activ = kit_activ(layout, cell, template.bands)
         results.append(result)
@@ -227,8 +211,7 @@ def own_results(site, template):
     for path in sorted((ROOT / "cells").glob("fd_*.spice")):
         recipe = recipes.read(path.with_suffix(".toml"))
         supplies = (recipe.supply("ground"), recipe.supply("power"))
-        result = study(netlist.expect_cell(path, path.stem), supplies, site,
-                       end_margin(template))
+        result = study(netlist.expect_cell(path, path.stem), supplies, template)
         result.drawn_sites = lef_sites(ROOT / "lef" / f"{path.stem}.lef", path.stem, site)
         results.append(result)
     if not results:
