@@ -280,7 +280,8 @@ def assembler_key():
     """A hash of the assembler's sources, so that a changed assembler draws every point again."""
     package = Path(assemble.__file__).parent
     digest = hashlib.sha1()
-    for path in sorted([package / "assemble.py", package / "template.toml", package / "rules.toml",
+    for path in sorted([package / "assemble.py", package / "order.py", package / "tracks.py",
+                        package / "template.toml", package / "rules.toml",
                         *(package / "pcells").glob("*.py")]):
         digest.update(path.read_bytes())
     return digest.hexdigest()
