@@ -195,7 +195,7 @@ def test_four_stage_point_is_ordered_with_stage_pairs_back_to_back():
     assert ordering.breaks == 1 and sorted(pairs) == [[1, 2], [3, 4]]
 
 
-@pytest.mark.parametrize("cell", ["fd_dly2_1", "fd_dly4_1"])
+@pytest.mark.parametrize("cell", ["fd_dly2_1", "fd_dly4_1", "fd_hold_1"])
 def test_committed_cell_is_its_generators_output(cell):
     rule = sweep.rule_values()
     text = (ROOT / "cells" / f"{cell}.spice").read_text()

@@ -220,10 +220,12 @@ def schematic_text(point, cell, rule):
 
 
 # OpenROAD's hold repair inserts its one best-ranked delay footprint (DEL, DLY or dlygate)
-# at every endpoint and never falls back to another cell. Only fd_hold_1, the smallest cell
-# that covers a 250 ps hold need, carries one; the stacked delay cells rank above it but give
-# several times the delay a hold fix needs and load the driver more.
-FOOTPRINTS = {"fd_dly2_1": "FDSTACK2", "fd_dly4_1": "FDSTACK4", "fd_hold_1": "FDDLYHOLD"}
+# at every endpoint and never falls back to another cell, so fd_hold_1, the smallest cell that
+# covers a 250 ps hold need, is the one a tool may insert. The stacked cells are for delays
+# placed in RTL and are dont_use. Each usable X = A cell counts against the kit's five buffers
+# when OpenROAD picks the buffer footprint, and one more would take that majority away.
+FOOTPRINTS = {"fd_dly2_1": "FDDLY2", "fd_dly4_1": "FDDLY4", "fd_hold_1": "FDDLYHOLD"}
+DONT_USE = ("fd_dly2_1", "fd_dly4_1")
 FAMILIES = {"fd_dly2_1": "dly2", "fd_dly4_1": "dly4", "fd_hold_1": "dly2"}
 # Trial cells that the sweep draws under other names
 TRIAL_FOOTPRINT = "FDTRIAL"
@@ -232,7 +234,8 @@ TRIAL_FOOTPRINT = "FDTRIAL"
 def recipe_text(point, cell, rule):
     return "\n".join([
         f"# {generated_by(point, cell)}",
-        f'cell = "{cell}"', 'function = "A"', f'footprint = "{FOOTPRINTS.get(cell, TRIAL_FOOTPRINT)}"', "",
+        f'cell = "{cell}"', 'function = "A"', f'footprint = "{FOOTPRINTS.get(cell, TRIAL_FOOTPRINT)}"',
+        *(["dont_use = true"] if cell in DONT_USE else []), "",
         "[pins]", 'A = "input"', 'X = "output"', 'VDD = "power"', 'VSS = "ground"', ""])
 
 

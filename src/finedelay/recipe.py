@@ -1,4 +1,4 @@
-"""A cell's recipe, cells/NAME.toml: function, pins and footprint."""
+"""A cell's recipe, cells/NAME.toml: function, pins, footprint and dont_use."""
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,6 +7,7 @@ from .errors import FinedelayError
 
 DIRECTIONS = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
               "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
+KEYS = ("cell", "function", "pins", "footprint", "dont_use", "notes")
 
 
 @dataclass
@@ -15,6 +16,7 @@ class Recipe:
     function: str
     pins: dict                      # pin name -> 'input' | 'output' | 'power' | 'ground'
     footprint: str = ""
+    dont_use: bool = False          # kept from a flow's own buffering and hold repair
     notes: dict = field(default_factory=dict)
 
     def lef_pins(self):
@@ -39,9 +41,15 @@ def read(path):
     if "order" in data:
         raise FinedelayError(f"{path}: a recipe lists no device order; CP-SAT chooses it "
                              "(remove [order])")
+    unknown = sorted(set(data) - set(KEYS))
+    if unknown:
+        raise FinedelayError(f"{path}: unknown recipe key '{unknown[0]}' (known: {', '.join(KEYS)})")
+    if not isinstance(data.get("dont_use", False), bool):
+        raise FinedelayError(f"{path}: dont_use is {data['dont_use']!r}, not true or false")
     try:
         recipe = Recipe(cell=data["cell"], function=data["function"], pins=dict(data["pins"]),
-                        footprint=data.get("footprint", ""), notes=data.get("notes", {}))
+                        footprint=data.get("footprint", ""), dont_use=data.get("dont_use", False),
+                        notes=data.get("notes", {}))
     except (KeyError, TypeError) as error:
         raise FinedelayError(f"{path}: missing or wrong recipe entry {error}") from None
     if recipe.cell != path.stem:

@@ -153,6 +153,7 @@ def characterise(cells, corner_name, root=".", out="build", extracted=None, jobs
         started, runs = time.monotonic(), pool.runs
         library.cells[cell] = combinational.characterise_cell(
             cell_bench, rec.function, inputs, output, slews, loads, pool, area, rec.footprint)
+        library.cells[cell].dont_use = rec.dont_use
         report(f"{cell} {corner.name}: {pool.runs - runs} ngspice runs in "
                f"{time.monotonic() - started:.1f} s")
         if bends:

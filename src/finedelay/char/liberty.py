@@ -136,6 +136,7 @@ class Cell:
     name: str
     area: float = None
     footprint: str = ""
+    dont_use: bool = False
     leakages: list = field(default_factory=list)      # (when, value)
     cell_leakage_power: float = None
     pins: dict = field(default_factory=dict)
@@ -263,6 +264,8 @@ def _cell_lines(cell, indent):
     lines = [f"{indent}cell ({cell.name}) {{"]
     _optional(lines, "area", cell.area, inner)
     _optional(lines, "cell_footprint", cell.footprint, inner)
+    if cell.dont_use:
+        lines.append(_attribute("dont_use", "true", inner))
     _optional(lines, "cell_leakage_power", cell.cell_leakage_power, inner)
     for when, value in cell.leakages:
         lines += [f"{inner}leakage_power () {{",
@@ -480,6 +483,14 @@ class _Builder:
                 return value
         return None
 
+    def flag_attribute(self, group, name):
+        for key, value, line in group.attributes:
+            if key == name:
+                if value not in ("true", "false"):
+                    self.fail(line, f"{name} is not true or false: '{value}'")
+                return value == "true"
+        return False
+
     def complex_line(self, group, name):
         for key, value, line in group.attributes:
             if key == name:
@@ -566,6 +577,7 @@ class _Builder:
             self.fail(group.line, "cell group needs one name")
         cell = Cell(str(group.arguments[0]), area=self.number_attribute(group, "area"),
                     footprint=str(group.attribute("cell_footprint", "")),
+                    dont_use=self.flag_attribute(group, "dont_use"),
                     cell_leakage_power=self.number_attribute(group, "cell_leakage_power"))
         for child in group.groups:
             if child.kind == "leakage_power":

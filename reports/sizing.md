@@ -130,7 +130,7 @@ The rule is the same for both cells.
 `build/sizing/sizing.toml` is a trial configuration. It includes the locked limits and has
 `[library]` as in `signoff/finedelay.toml` with both cells, reading the GDS from a copy in
 `build/sizing/gds`. drc, abutment, lvs, pex, lef and original all passed. The LEFs in `lef/`
-are the builds' LEFs. The footprints are `FDSTACK2` and `FDSTACK4` (see "What to weigh").
+are the builds' LEFs. The footprints and the `dont_use` mark are in "What to weigh".
 
 | cell | stages | sites | area um² |
 |---|---|---|---|
@@ -285,10 +285,11 @@ sweep also runs them at both chosen schematic points (`build/sizing/tables.md`).
   delay into its own input capacitance per area, OpenROAD puts it first and inserts it at
   every endpoint, even one that needs 150 ps. With a delay-cell footprint it took more area
   than the kit's cells and left endpoints failing the slew test, and so did `fd_dly2_1`
-  (`reports/hold_repair.md`). Both carry footprints that OpenROAD's hold repair passes over
-  (`FDSTACK2`, `FDSTACK4`). Only `fd_hold_1` carries a delay-cell footprint (`FDDLYHOLD`, its
-  own, so that a footprint-matched resize never swaps it for a kit cell).
-  `benches/sizing/sweep.py` writes the footprints into the recipes.
+  (`reports/hold_repair.md`). Both are `dont_use` in the Liberty, for delays placed in RTL,
+  and carry delay-cell footprints of their own (`FDDLY2`, `FDDLY4`). `fd_hold_1` is the one
+  cell a tool may insert (`FDDLYHOLD`, its own footprint, so that a footprint-matched resize
+  never swaps it for a kit cell). `benches/sizing/sweep.py` writes the footprints and the
+  `dont_use` mark into the recipes.
 - The 3.0 fF bound on A is not low enough for OpenROAD's slew test on a flip-flop Q pin that
   drives one D pin: `fd_dly2_1` at 2.36 fF was undone on 18 of 64 such pins, `fd_hold_1` at
   1.58 fF on none.
