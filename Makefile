@@ -78,9 +78,10 @@ test: $(VENV)/.installed tools
 	@echo "== open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-# Hold-repair study in OpenROAD, from the committed lef/ and lib/; not part of test
+# Hold-repair study in OpenROAD, from the committed lef/ and lib/; not part of test.
+# Its user-like ORFS runs name the GDS of every cell.
 .PHONY: hold-repair
-hold-repair: $(VENV)/.installed
+hold-repair: gds $(VENV)/.installed
 	HOLD_PYTHON=$(PY) study/hold_repair/run.sh
 
 # Checker block: OpenSTA period rules, then Icarus at both periods and corners

@@ -2,6 +2,7 @@
 import argparse
 import functools
 import hashlib
+import json
 import math
 import os
 import re
@@ -28,6 +29,28 @@ STATES = ("placed", "repaired", "resized")
 STATE_NAMES = {"placed": "placed", "repaired": "after hold repair", "resized": "after resizing"}
 GROUPS = {"direct": "Q to D", "xor": "Q through XOR to D", "fanout": "fanout source to sinks"}
 STUDY = Path(__file__).resolve().parent
+USER_RUNS = ("user", "user_dont_use")
+USER_STAGES = {
+    "1_synth": "synthesis",
+    "2_1_floorplan": "floorplan, with its setup repair",
+    "2_2_floorplan_macro": "macro placement",
+    "2_3_floorplan_tapcell": "tap cells",
+    "2_4_floorplan_pdn": "power grid",
+    "3_1_place_gp_skip_io": "global placement without pins",
+    "3_2_place_iop": "pin placement",
+    "3_3_place_gp": "port buffering and global placement",
+    "3_4_place_resized": "`repair_design`",
+    "3_5_place_dp": "detailed placement",
+    "4_1_pre_repair_hold_setup": "clock-tree synthesis",
+    "4_1_cts": "timing repair after CTS, setup and hold",
+    "5_1_grt": "global route, with `repair_design` and timing repair",
+}
+HOLD_STAGES = ("4_1_cts", "5_1_grt")
+HOLD_NAME = re.compile(r"hold\d+")
+HOLD_CELL = "fd_hold_1"
+OUR_PREFIX = "fd_"
+ORFS_LOGS = Path("orfs/logs/ihp-sg13g2/holdpipe/base")
+SLACK_STAGES = {"4_1_cts": ("cts", "after CTS"), "5_1_grt": ("globalroute", "after global route")}
 
 
 class StudyError(Exception):
@@ -276,6 +299,7 @@ class Group:
     attributes: dict = field(default_factory=dict)
     groups: list = field(default_factory=list)
     spans: dict = field(default_factory=dict)
+    body: int = 0
 
     def find(self, kind, name=None):
         return [group for group in self.groups
@@ -303,7 +327,7 @@ def parse_liberty(path):
         if m := CLOSE.match(text, position):
             stack.pop()
         elif m := GROUP.match(text, position):
-            group = Group(m.group(1), m.group(2).strip().strip('"'))
+            group = Group(m.group(1), m.group(2).strip().strip('"'), body=m.end())
             stack[-1].groups.append(group)
             stack.append(group)
         elif m := SIMPLE.match(text, position):
@@ -438,6 +462,27 @@ def footprints_of(path, names):
             for cell in parse_liberty(path).find("cell") if names is None or cell.name in names}
 
 
+def is_dont_use(cell):
+    return cell.attributes.get("dont_use", "false").strip().lower() == "true"
+
+
+@dataclass(frozen=True)
+class Offer:
+    footprint: str
+    dont_use: bool
+
+    @property
+    def open(self):
+        """Whether OpenROAD's hold repair may take the cell."""
+        return is_delay_footprint(self.footprint) and not self.dont_use
+
+
+def offers_of(path, names):
+    """Footprint and dont_use of the named cells."""
+    return {cell.name: Offer(cell.attributes.get("cell_footprint", ""), is_dont_use(cell))
+            for cell in parse_liberty(path).find("cell") if cell.name in names}
+
+
 def is_delay_footprint(footprint):
     """Whether OpenROAD's hold repair takes a footprint for a delay cell's."""
     return any(mark in footprint for mark in DELAY_MARKS)
@@ -457,30 +502,39 @@ def offered_footprint(name):
 
 
 def offer_library(source, destination):
-    """Copy a Liberty, giving every X = A cell a delay-cell footprint; return the changes."""
+    """Copy a Liberty with every X = A cell open to hold repair; return the changes."""
     text = liberty_text(source)
-    changes = []
+    edits, changes = [], []
     for cell in parse_liberty(source).find("cell"):
-        footprint = cell.attributes.get("cell_footprint", "")
-        if not is_plain_buffer(cell) or is_delay_footprint(footprint):
+        if not is_plain_buffer(cell):
             continue
-        if "cell_footprint" not in cell.spans:
-            raise StudyError(f"{source}: cell {cell.name} has no cell_footprint")
-        changes.append((cell.spans["cell_footprint"], cell.name, footprint,
-                        offered_footprint(cell.name)))
+        done = []
+        if is_dont_use(cell):
+            edits.append((*cell.spans["dont_use"], "false"))
+            done.append("dont_use cleared")
+        footprint = cell.attributes.get("cell_footprint", "")
+        if not is_delay_footprint(footprint):
+            new = offered_footprint(cell.name)
+            if "cell_footprint" in cell.spans:
+                edits.append((*cell.spans["cell_footprint"], f'"{new}"'))
+            else:
+                edits.append((cell.body, cell.body, f'\n    cell_footprint : "{new}";'))
+            done.append(f"footprint {footprint or 'none'} made {new}")
+        if done:
+            changes.append((cell.name, " and ".join(done)))
     # With nothing to change the third run would only repeat the shipped one
     if not changes:
-        raise StudyError(f"{source}: every X = A cell already has a delay-cell footprint")
+        raise StudyError(f"{source}: every X = A cell is already open to hold repair")
 
-    for (start, end), _, _, footprint in sorted(changes, reverse=True):
-        text = text[:start] + f'"{footprint}"' + text[end:]
-    summary = ", ".join(f"{name} {old} to {new}" for _, name, old, new in changes)
+    for start, end, replacement in sorted(edits, reverse=True):
+        text = text[:start] + replacement + text[end:]
+    summary = ", ".join(f"{name} {change}" for name, change in changes)
     first_line = (f"/* Generated by: study/hold_repair/report.py --offer from "
                   f"{Path(source).name} ({summary}); study copy, never shipped. */")
     destination = Path(destination)
     destination.parent.mkdir(parents=True, exist_ok=True)
     destination.write_text(first_line + "\n" + text)
-    return [(name, old, new) for _, name, old, new in changes]
+    return changes
 
 
 def pin_capacitance_ff(path, cell_name, pin_name):
@@ -670,22 +724,23 @@ class Study:
     offered_library: Path
     our_cells: list
     lef_sizes: dict
+    users: dict
 
     def library_of(self, run):
         return self.offered_library if run == "offered" else self.our_library
 
     def offered_changes(self):
-        """Our cells whose footprint run offered changes, with both footprints."""
-        shipped = footprints_of(self.our_library, self.our_cells)
-        offered = footprints_of(self.offered_library, self.our_cells)
+        """Our cells that run offered opens to hold repair, as shipped and as offered."""
+        shipped = offers_of(self.our_library, self.our_cells)
+        offered = offers_of(self.offered_library, self.our_cells)
         missing = sorted(set(self.our_cells) - set(offered))
         if missing:
             raise StudyError(f"{self.offered_library}: no cell {', '.join(missing)}")
         changes = [(cell, shipped[cell], offered[cell]) for cell in self.our_cells
                    if offered[cell] != shipped[cell]]
         if not changes:
-            raise StudyError(f"{self.offered_library}: no footprint differs from the shipped "
-                             "Liberty")
+            raise StudyError(f"{self.offered_library}: no footprint or dont_use differs from "
+                             "the shipped Liberty")
         return changes
 
 
@@ -715,7 +770,188 @@ def load_study(work):
     return Study(views, runs, need, parse_probes(work / "probe" / "probes.txt"),
                  parse_times(work / "times.txt"), parse_summary(work / "route" / "summary.txt"),
                  violations, warnings, libraries["kit_lib"][0], our_library,
-                 libraries["offered_lib"][0], our_cells, lef_sizes)
+                 libraries["offered_lib"][0], our_cells, lef_sizes,
+                 {name: load_user_run(work, name) for name in USER_RUNS})
+
+
+# USER-LIKE RUNS
+
+@dataclass(frozen=True)
+class Change:
+    stage: str
+    kind: str
+    name: str
+    before: str
+    after: str
+
+    @property
+    def master(self):
+        """The finedelay master the change is filed under."""
+        return self.after if self.after.startswith(OUR_PREFIX) else self.before
+
+    @property
+    def by_hold_repair(self):
+        return (self.kind == "inserted" and self.stage in HOLD_STAGES
+                and HOLD_NAME.fullmatch(self.name) is not None)
+
+    @property
+    def stem(self):
+        return re.sub(r"\d+$", "", self.name) or self.name
+
+
+def stage_sizes(listings):
+    """Instances in each list, and how many of them hold repair's names newly put in."""
+    sizes, before = {}, {}
+    for stage, path in listings:
+        after = parse_instances(path)
+        hold = sum(1 for name in after if name not in before and HOLD_NAME.fullmatch(name))
+        sizes[stage] = (len(after), hold)
+        before = after
+    return sizes
+
+
+def stage_changes(listings):
+    """Finedelay cells inserted, swapped or removed between consecutive instance lists.
+
+    listings holds (stage, path) in flow order. The first list is held against an empty
+    block, so that cells put in by synthesis count as inserted.
+    """
+    changes, before = [], {}
+    for stage, path in listings:
+        after = parse_instances(path)
+        for name, master in after.items():
+            old = before.get(name)
+            if old is None:
+                if master.startswith(OUR_PREFIX):
+                    changes.append(Change(stage, "inserted", name, "", master))
+            elif old != master and (old.startswith(OUR_PREFIX) or master.startswith(OUR_PREFIX)):
+                changes.append(Change(stage, "swapped", name, old, master))
+        for name, master in before.items():
+            if name not in after and master.startswith(OUR_PREFIX):
+                changes.append(Change(stage, "removed", name, master, ""))
+        before = after
+    return changes
+
+
+def stage_label(stage):
+    return f"{USER_STAGES.get(stage, stage)} (`{stage}`)"
+
+
+def misses_of(changes):
+    """Finedelay cells that a step put in other than as hold repair's own hold cell."""
+    found = {}
+    for change in changes:
+        if change.kind == "inserted" and change.by_hold_repair:
+            if change.after != HOLD_CELL:
+                key = (change.stage, f"`{change.after}` inserted by hold repair")
+                found.setdefault(key, Counter())[None] += 1
+        elif change.kind == "inserted":
+            key = (change.stage, f"`{change.after}` inserted, not by hold repair")
+            found.setdefault(key, Counter())[change.stem] += 1
+        elif change.kind == "swapped" and change.after.startswith(OUR_PREFIX):
+            key = (change.stage, f"`{change.before}` swapped to `{change.after}`")
+            found.setdefault(key, Counter())[None] += 1
+    misses = []
+    for (stage, what), stems in found.items():
+        named = ", ".join(f"`{stem}` {count}" for stem, count in sorted(stems.items()) if stem)
+        misses.append(f"{stage_label(stage)}: {sum(stems.values())} {what}"
+                      + (f" (as {named})" if named else ""))
+    return misses
+
+
+def parse_buffer_report(path):
+    """Usable buffers by footprint, the buffer list kept and the hold cell, from report_buffers."""
+    lines = read_lines(path)
+    check_errors(path, lines)
+    usable, footprints, kept, chosen = None, {}, [], []
+    section = None
+    for line in lines:
+        if m := re.match(r"There are (\d+) buffers that are not marked as dont-use", line):
+            usable = int(m.group(1))
+        elif re.match(r"There are \d+ cell footprint types:", line):
+            section = "footprints"
+        elif line.startswith("Filtered Buffer Report:"):
+            section = "kept"
+        elif m := re.match(r"(\S+) is the buffer chosen for hold fixing$", line):
+            chosen.append(m.group(1))
+            section = None
+        elif section == "footprints" and (m := re.match(r"\s+(\S+?)\s*:\s*(\d+) \[", line)):
+            footprints[m.group(1)] = int(m.group(2))
+        elif section == "footprints" and not line.strip():
+            section = None
+        elif section == "kept" and (m := re.match(r"(\S+)\s+\d+(?:\.\d+)?\s+\S+\s+\S+\s+\d+"
+                                                  r"\s+(\S+)", line)):
+            kept.append((m.group(1), m.group(2)))
+    if usable is None or not footprints or not kept or len(chosen) != 1:
+        raise StudyError(f"{path}: no full buffer report (usable count, footprints, filtered "
+                         "list and hold choice)")
+    if sum(footprints.values()) != usable:
+        raise StudyError(f"{path}: footprint counts do not add up to {usable} buffers")
+    return usable, footprints, kept, chosen[0]
+
+
+def parse_metric_slacks(folder):
+    """Worst hold and setup slack in ps after CTS and after global route, from ORFS's metrics."""
+    unit = None
+    floorplan_log = folder / ORFS_LOGS / "2_1_floorplan.log"
+    for line in read_lines(floorplan_log):
+        if m := re.fullmatch(r"\s*time 1(ns|ps)\s*", line):
+            unit = {"ns": 1000.0, "ps": 1.0}[m.group(1)]
+    if unit is None:
+        raise StudyError(f"{floorplan_log}: no time unit from report_units")
+    slacks = {}
+    for stage, (prefix, _) in SLACK_STAGES.items():
+        path = folder / ORFS_LOGS / f"{stage}.json"
+        try:
+            metrics = json.loads("\n".join(read_lines(path)))
+        except json.JSONDecodeError as error:
+            raise StudyError(f"{path}: not JSON: {error.msg}") from None
+        for check in ("hold", "setup"):
+            key = f"{prefix}__timing__{check}__ws"
+            if key not in metrics:
+                raise StudyError(f"{path}: no {key}")
+            slacks[(stage, check)] = number(str(metrics[key]), f"{path}: {key}") * unit
+    return slacks
+
+
+def parse_repair_commands(folder):
+    """The repair commands ORFS logged in each stage, in order."""
+    commands = []
+    for stage in USER_STAGES:
+        # The snapshot before CTS's timing repair is written within the CTS log
+        if stage == "4_1_pre_repair_hold_setup":
+            continue
+        path = folder / ORFS_LOGS / f"{stage}.log"
+        lines = read_lines(path)
+        check_errors(path, lines)
+        for line in lines:
+            if m := re.match(r"(repair_design|repair_timing)\b(.*)$", line):
+                commands.append((stage, m.group(1), m.group(2).split()))
+    return commands
+
+
+@dataclass
+class UserRun:
+    name: str
+    withheld: list
+    changes: list
+    buffers: tuple
+    slacks: dict
+    commands: list
+    sizes: dict
+
+
+def load_user_run(work, name):
+    folder = Path(work) / name
+    rows = split_lines(folder / "settings.txt", 2)
+    settings = {fields[0]: fields[1] for _, fields in rows}
+    if "withheld" not in settings:
+        raise StudyError(f"{folder / 'settings.txt'}: no withheld line")
+    withheld = [] if settings["withheld"] == "none" else settings["withheld"].split(",")
+    listings = [(stage, folder / "stages" / f"{stage}.txt") for stage in USER_STAGES]
+    return UserRun(name, withheld, stage_changes(listings),
+                   parse_buffer_report(folder / "buffers.log"), parse_metric_slacks(folder),
+                   parse_repair_commands(folder), stage_sizes(listings))
 
 
 # REPORT SECTIONS
@@ -740,7 +976,8 @@ def section_design(study):
         "floorplan and placement and writes `3_place.odb` once. The placed database holds "
         f"{format_masters(placed)}. Up to placement ORFS repairs setup only "
         "(`repair_timing -setup` in the floorplan stage) and runs `repair_design`. It "
-        "repairs hold in its CTS and global-route stages, which we do not run.", "",
+        "repairs hold in its CTS and global-route stages, which only the user-like runs "
+        "below reach.", "",
         f"The clock has a period of {period} ns and stays ideal. A hold uncertainty of "
         f"{uncertainty} ns in the SDC makes the hold need. Hold is judged at the typical "
         "corner only, the one Liberty corner the platform reads.", "",
@@ -758,7 +995,8 @@ def section_views(study):
         out.append(f"| {VIEW_NAMES[view.kind]} | `{shown}` | `{view.first_line}` | "
                    f"`{view.digest}` |")
     out.append("")
-    out.append("We read no GDS of our cells, since nothing here streams out a layout. The "
+    out.append("No run reads a GDS of our cells. The user-like runs name them, but ORFS "
+               "streams out a layout only in its final stage, which they do not reach. The "
                "table holds each finedelay cell's size from the two views.")
     out += ["", "| cell | LEF size, um | LEF area, um^2 | Liberty area, um^2 |",
             "|---|---|---|---|"]
@@ -817,10 +1055,20 @@ def section_need(study):
     return out + [""]
 
 
+def offer_changes_text(changes):
+    """The offered copy's changes in one sentence."""
+    cleared = [cell for cell, shipped, offered in changes
+               if shipped.dont_use and not offered.dont_use]
+    moved = [f"`{cell}` footprint {offered.footprint} in place of {shipped.footprint or 'none'}"
+             for cell, shipped, offered in changes if shipped.footprint != offered.footprint]
+    parts = ([f"clears the dont_use of {cells_list(cleared)}"] if cleared else []) \
+        + ([f"gives {', '.join(moved)}"] if moved else [])
+    return "The copy " + " and ".join(parts) + "."
+
+
 def section_runs(study):
-    changes = ", ".join(f"`{cell}` {offered} in place of {shipped or 'none'}"
-                        for cell, shipped, offered in study.offered_changes())
-    moved = cells_list(cell for cell, _, _ in study.offered_changes())
+    changes = offer_changes_text(study.offered_changes())
+    moved = [cell for cell, _, _ in study.offered_changes()]
     return [
         "## Runs", "",
         "Each run is one OpenROAD process running `study/hold_repair/repair.tcl` on the "
@@ -829,11 +1077,11 @@ def section_runs(study):
         "- Run **finedelay** reads the kit's Liberty, finedelay's LEF and finedelay's Liberty "
         "as shipped (log `build/hold_repair/finedelay/repair.log`).",
         "- Run **offered** reads the same views as run **finedelay**, except that our Liberty "
-        "is a copy in which every X = A cell carries a delay-cell footprint, "
-        f"{changes} (log `build/hold_repair/offered/repair.log`). `report.py --offer` writes "
-        "the copy under `build/hold_repair/views/`, and it is never committed. This is the "
-        f"run that shows why {moved} {'carries' if ' and ' not in moved else 'carry'} no "
-        "delay-cell footprint in the shipped library.",
+        "is a copy in which every X = A cell is open to hold repair, with no dont_use and "
+        f"with a delay-cell footprint (log `build/hold_repair/offered/repair.log`). {changes} "
+        "`report.py --offer` writes the copy under "
+        "`build/hold_repair/views/`, and it is never committed. This is the run that shows "
+        f"why the shipped library keeps {cells_list(moved)} from the tools.",
         "",
         "Every run gives the same commands in this order.", "",
         "1. `repair_timing -hold -setup_margin 0 -hold_margin 0 -max_buffer_percent 100 "
@@ -973,11 +1221,7 @@ def section_choice(study):
             note = (f"Our recomputed ranking picks `{pick.name}` where OpenROAD chose "
                     f"`{run.log.chosen}`, so these figures miss part of its calculation.")
         if left_out:
-            footprints = footprints_of(study.library_of(name), left_out)
-            note += (f" {cells_list(left_out)} took no part: "
-                     + ", ".join(f"`{cell}` has footprint {footprints[cell] or 'none'}"
-                                 for cell in left_out)
-                     + ", and none of these names a delay cell.")
+            note += " " + withheld_text(offers_of(study.library_of(name), left_out))
         out += [note, ""]
 
     # Slew probe
@@ -1023,6 +1267,19 @@ def section_choice(study):
                     "\"finedelay — architecture\", §11 (Input capacitance and energy) sets for "
                     "every cell OpenROAD may insert.", ""]
     return out
+
+
+def withheld_text(offers):
+    """Why cells took no part in hold repair, in one or two sentences."""
+    dont_use = [cell for cell, offer in offers.items() if offer.dont_use]
+    text = []
+    if dont_use:
+        text.append(f"{cells_list(dont_use)} took no part, being dont_use.")
+    for cell, offer in offers.items():
+        if not offer.dont_use:
+            text.append(f"`{cell}` took no part, since its footprint "
+                        f"{offer.footprint or 'none'} names no delay cell.")
+    return " ".join(text)
 
 
 def run_candidates(study, name):
@@ -1112,32 +1369,36 @@ def explain_undone(study, name, chosen, d_pin):
 
 
 def section_footprints(study):
-    shipped = footprints_of(study.our_library, study.our_cells)
-    offered = footprints_of(study.offered_library, study.our_cells)
+    shipped = offers_of(study.our_library, study.our_cells)
+    offered = offers_of(study.offered_library, study.our_cells)
     kit = footprints_of(study.kit_library, None)
-    out = ["## Footprints", "",
-           "| cell | footprint as shipped | names a delay cell | kit cells with that "
-           "footprint | footprint in run offered |", "|---|---|---|---|---|"]
+    out = ["## Footprints and dont_use", "",
+           "| cell | footprint as shipped | names a delay cell | dont_use as shipped | kit cells "
+           "with that footprint | footprint in run offered | dont_use in run offered |",
+           "|---|---|---|---|---|---|---|"]
     for cell in study.our_cells:
-        sharing = sorted(name for name, footprint in kit.items() if footprint == shipped[cell])
-        out.append(f"| `{cell}` | {shipped[cell] or 'none'} | "
-                   f"{'yes' if is_delay_footprint(shipped[cell]) else 'no'} | "
-                   f"{cells_list(sharing)} | {offered[cell] or 'none'} |")
+        sharing = sorted(name for name, footprint in kit.items()
+                         if footprint == shipped[cell].footprint)
+        out.append(f"| `{cell}` | {shipped[cell].footprint or 'none'} | "
+                   f"{'yes' if is_delay_footprint(shipped[cell].footprint) else 'no'} | "
+                   f"{'yes' if shipped[cell].dont_use else 'no'} | {cells_list(sharing)} | "
+                   f"{offered[cell].footprint or 'none'} | "
+                   f"{'yes' if offered[cell].dont_use else 'no'} |")
     out.append("")
 
     # What the runs decide
     kit_run, shipped_run, offered_run = (study.runs[name] for name in RUNS)
-    offered_cells = [cell for cell in study.our_cells if is_delay_footprint(shipped[cell])]
+    open_cells = [cell for cell in study.our_cells if shipped[cell].open]
     withheld = [cell for cell, _, _ in study.offered_changes()]
-    text = [f"As shipped, {cells_list(offered_cells) if offered_cells else 'none of our cells'} "
-            f"{'carries' if len(offered_cells) == 1 else 'carry'} a delay-cell footprint and "
-            "so takes part in OpenROAD's hold repair."]
+    text = [f"As shipped, {cells_list(open_cells) if open_cells else 'none of our cells'} "
+            f"{'is' if len(open_cells) == 1 else 'are'} open to OpenROAD's hold repair, with a "
+            "delay-cell footprint and no dont_use."]
     more_area = offered_run.inserted_area() > shipped_run.inserted_area()
     more_failing = len(offered_run.failing()) > len(shipped_run.failing())
     no_fewer_failing = len(offered_run.failing()) >= len(shipped_run.failing())
     if offered_run.log.chosen in withheld and more_area and no_fewer_failing:
         text.append(f"Run **offered** shows why {cells_list(withheld)} "
-                    f"{'carries' if len(withheld) == 1 else 'carry'} none. Offered, "
+                    f"{'is' if len(withheld) == 1 else 'are'} withheld. Offered, "
                     f"`{offered_run.log.chosen}` ranks first and goes in at every endpoint with "
                     "far more delay than any endpoint needs, and the repair spends more area "
                     "than in run **finedelay** and leaves "
@@ -1170,8 +1431,9 @@ def section_footprints(study):
 
     # Swaps under -match_cell_footprint
     kit_delay = sorted({footprint for footprint in kit.values() if is_delay_footprint(footprint)})
-    shared = [cell for cell in study.our_cells if shipped[cell] and shipped[cell] in kit.values()]
-    ours_shared = len(set(shipped.values())) < len(shipped)
+    ours = {cell: offer.footprint for cell, offer in shipped.items()}
+    shared = [cell for cell in study.our_cells if ours[cell] and ours[cell] in kit.values()]
+    ours_shared = len(set(ours.values())) < len(ours)
     text = ("A resize with `-match_cell_footprint` may swap a cell only for one of the same "
             f"footprint. The kit's delay cells carry {', '.join(kit_delay)}. ")
     if shared:
@@ -1265,15 +1527,163 @@ def section_routing(study):
     return out + [""]
 
 
+def section_user_runs(study):
+    first, second = (study.users[name] for name in USER_RUNS)
+    added = [cell for cell in second.withheld if cell not in first.withheld]
+    if first.withheld or not added:
+        raise StudyError(f"run {USER_RUNS[1]} withholds no kit cell beyond run {USER_RUNS[0]}")
+    out = ["## User-like runs", "",
+           f"Runs **{first.name}** and **{second.name}** take the block as a user of the "
+           "library would. ORFS runs `study/hold_repair/user.mk` from synthesis to global "
+           "routing (make target `grt`), with our views added through `ADDITIONAL_LEFS`, "
+           "`ADDITIONAL_TYP_LIBS` and `ADDITIONAL_GDS`. The LEF and Liberty are the snapshot "
+           "under `build/hold_repair/views/` and the GDS comes from `build/gds/`. The ports "
+           "are buffered, the SDC keeps its hold uncertainty, and clock-tree synthesis and "
+           "global routing run with the repairs ORFS gives them. Each run has its own "
+           "`WORK_HOME`, `build/hold_repair/RUN/orfs`. Run "
+           f"**{second.name}** differs only in `DONT_USE_CELLS`, which also names "
+           f"{cells_list(added)}.", ""]
+
+    # Departures from plain ORFS
+    blocks, hold = first.sizes["4_1_pre_repair_hold_setup"][0], first.sizes["4_1_cts"][1]
+    out += ["Two settings depart from a plain ORFS run.", "",
+            "- `CTS_SNAPSHOTS = 1` writes the block between clock-tree synthesis and its "
+            "timing repair, so that the cells of each can be told apart.",
+            "- `study/hold_repair/buffer_cap.tcl`, hooked before CTS and before global "
+            "routing, adds `-max_buffer_percent 100` to ORFS's timing repair. In run "
+            f"**{first.name}** the hold repair after CTS inserted {hold} cells into a block of "
+            f"{blocks} instances. OpenROAD's default cap is 20 % of the instance count, and at "
+            "the cap it stops the stage with RSZ-0060.", ""]
+
+    # Buffer lists
+    out += ["`study/hold_repair/buffer_list.tcl` reads each run's placed block with the "
+            "run's Liberty files and `DONT_USE_CELLS` and prints OpenROAD's `report_buffers "
+            "-filtered`. OpenROAD keeps the footprint held by more than half of the usable "
+            "buffers, and every buffer when no footprint has that share. Port buffering and "
+            "`repair_design` take their buffers from the list it keeps.", "",
+            "| run | kit cells dont_use beyond the platform's | usable buffers by footprint | "
+            "buffer list kept | hold cell chosen |", "|---|---|---|---|---|"]
+    for run in (first, second):
+        usable, footprints, kept, chosen = run.buffers
+        shares = ", ".join(f"{footprint} {count}" for footprint, count in
+                           sorted(footprints.items(), key=lambda item: (-item[1], item[0])))
+        out.append(f"| {run.name} | {cells_list(run.withheld)} | {shares} (of {usable}) | "
+                   f"{cells_list([cell for cell, _ in kept])} | `{chosen}` |")
+    out.append("")
+
+    # Repair commands
+    commands = {run.name: [(stage, command, "-match_cell_footprint" in flags)
+                           for stage, command, flags in run.commands] for run in (first, second)}
+    if not commands[first.name]:
+        raise StudyError(f"run {first.name}: no repair command in the ORFS logs")
+    out += ["ORFS logs these repair commands. The global-route stage drops "
+            "`MATCH_CELL_FOOTPRINT` from its variables, so its repairs may swap a cell for one "
+            "of another footprint.", "",
+            "| step | command | with `-match_cell_footprint` |", "|---|---|---|"]
+    for stage, command, matched in commands[first.name]:
+        out.append(f"| {stage_label(stage)} | `{command}` | {'yes' if matched else 'no'} |")
+    out.append("")
+    if commands[second.name] != commands[first.name]:
+        out += [f"Run **{second.name}** logged other repair commands than run "
+                f"**{first.name}**.", ""]
+
+    # Finedelay cells by step
+    out += ["The tables below list every finedelay cell that a step inserted, swapped or "
+            "removed. `study/hold_repair/list_instances.tcl` lists the instances of each "
+            "database that ORFS wrote, and we compare each list with the one before. Hold "
+            "repair names the cells it inserts `hold` and a number, and the other steps use "
+            "other names.", ""]
+    for run in (first, second):
+        out += [f"### Finedelay cells in run {run.name}", ""]
+        rows = {}
+        for change in run.changes:
+            rows.setdefault((change.stage, change.master), []).append(change)
+        if not rows:
+            out += ["No step inserted, swapped or removed a finedelay cell.", ""]
+            continue
+        out += ["| step | master | inserted | inserted as | swapped (from -> to) | removed |",
+                "|---|---|---|---|---|---|"]
+        for stage in USER_STAGES:
+            for (row_stage, master), changes in rows.items():
+                if row_stage != stage:
+                    continue
+                inserted = [c for c in changes if c.kind == "inserted"]
+                stems = Counter(c.stem for c in inserted)
+                swaps = Counter((c.before, c.after) for c in changes if c.kind == "swapped")
+                removed = sum(1 for c in changes if c.kind == "removed")
+                out.append(
+                    f"| {stage_label(stage)} | `{master}` | {len(inserted)} | "
+                    + (", ".join(f"`{stem}` {count}" for stem, count in sorted(stems.items()))
+                       or "none") + " | "
+                    + (", ".join(f"{count} `{old}` -> `{new}`"
+                                 for (old, new), count in sorted(swaps.items())) or "none")
+                    + f" | {removed} |")
+        out.append("")
+
+    # Slack
+    out += ["Worst slack from ORFS's metrics of each stage, in ps.", "",
+            "| run | " + " | ".join(f"worst {check} {label}"
+                                    for _, (_, label) in SLACK_STAGES.items()
+                                    for check in ("hold", "setup")) + " |",
+            "|---|" + "---|" * (2 * len(SLACK_STAGES))]
+    for run in (first, second):
+        out.append(f"| {run.name} | " + " | ".join(
+            fmt(run.slacks[(stage, check)]) for stage in SLACK_STAGES
+            for check in ("hold", "setup")) + " |")
+    out.append("")
+
+    # What withholding one kit buffer does
+    text = [f"In run **{first.name}** " + buffer_list_text(first, study),
+            f"With {cells_list(added)} dont_use, in run **{second.name}**, "
+            + buffer_list_text(second, study)]
+    second_misses = misses_of(second.changes)
+    if second_misses:
+        inserted = Counter(change.after for change in second.changes
+                           if change.kind == "inserted" and not change.by_hold_repair)
+        text.append(f"Run **{second.name}** shows the miss. Outside hold repair its steps "
+                    f"inserted {format_masters(inserted) if inserted else 'no finedelay cell'}"
+                    ", as the table above gives by step.")
+    else:
+        text.append(f"Run **{second.name}** shows no miss. No step but hold repair put a "
+                    "finedelay cell into the block.")
+    return out + [" ".join(text), ""]
+
+
+def buffer_list_text(run, study):
+    usable, footprints, kept, _ = run.buffers
+    top = max(footprints.values())
+    largest = sorted(footprint for footprint, count in footprints.items() if count == top)
+    ours_kept = [cell for cell, _ in kept if cell in study.our_cells]
+    text = f"the largest footprint, {' and '.join(largest)}, holds {top} of {usable} usable buffers"
+    if 2 * top <= usable:
+        return (text + ", not more than half, so OpenROAD keeps every buffer"
+                + (f", {cells_list(ours_kept)} among them." if ours_kept else "."))
+    return (text + ", more than half, so OpenROAD keeps only that footprint"
+            + (f", {cells_list(ours_kept)} among it." if ours_kept else "."))
+
+
+def section_misses(study):
+    out = ["## Misses", "",
+           "A miss is a finedelay cell other than `fd_hold_1` inserted by hold repair, or any "
+           "finedelay cell inserted or swapped in by another step, such as port buffering, "
+           "`repair_design` or the repairs of global routing.", ""]
+    misses = [f"- Run **{name}**, {miss}." for name in USER_RUNS
+              for miss in misses_of(study.users[name].changes)]
+    return out + (misses if misses else ["None in either user-like run."]) + [""]
+
+
 def section_not_run():
+    study_runs = ", ".join(f"**{name}**" for name in RUNS[:-1]) + f" and **{RUNS[-1]}**"
     return ["## Not run", "",
-            "- Clock-tree synthesis. The clock stays ideal and the need comes from the SDC.",
+            f"- Clock-tree synthesis in runs {study_runs}. There the clock stays ideal and the "
+            "need comes from the SDC.",
             "- Hold at the slow or fast corner, since the platform reads the typical Liberty "
             "only.",
             "- Routing of runs " + " and ".join(f"**{name}**" for name in RUNS
                                                 if name != ROUTED_RUN)
-            + ", and the kit's DRC and LVS of the routed block.",
-            "- Setup repair in any run.", ""]
+            + ", detailed routing of the user-like runs, and the kit's DRC and LVS of the "
+            "routed block.",
+            f"- Setup repair in runs {study_runs}.", ""]
 
 
 def section_time(study, threads):
@@ -1299,6 +1709,8 @@ def write_report(work, output, threads):
     lines += section_footprints(study)
     lines += section_fanout(study)
     lines += section_routing(study)
+    lines += section_user_runs(study)
+    lines += section_misses(study)
     lines += section_not_run()
     lines += section_time(study, threads)
     output = Path(output)
@@ -1319,8 +1731,8 @@ def main(argv=None):
         parser.error("either --offer or all of --work, --output and --threads")
     try:
         if options.offer:
-            for name, old, new in offer_library(*options.offer):
-                print(f"offered {name}: footprint {old or 'none'} made {new}")
+            for name, change in offer_library(*options.offer):
+                print(f"offered {name}: {change}")
         else:
             write_report(options.work, options.output, options.threads)
     except StudyError as error:

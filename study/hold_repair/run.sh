@@ -9,6 +9,7 @@ lef_dir=${HOLD_FINEDELAY_LEF_DIR:-lef}
 report=${HOLD_REPORT:-reports/hold_repair.md}
 cores=${HOLD_CORES:-$(( $(nproc) < 3 ? $(nproc) : 3 ))}
 python=${HOLD_PYTHON:-.venv/bin/python}
+withheld_buffer=${HOLD_WITHHELD_BUFFER:-sg13g2_buf_1}
 
 # Fix the detailed router's seed so that two runs agree. ORFS calls
 # improve_placement with its built-in default seed.
@@ -30,10 +31,14 @@ shopt -s nullglob
 lefs=("$lef_dir"/*.lef)
 shopt -u nullglob
 [ ${#lefs[@]} -gt 0 ] || fail "no LEF in $lef_dir"
+for lef in "${lefs[@]}"; do
+  cell=$(basename "$lef" .lef)
+  [ -f "build/gds/$cell.gds" ] || fail "missing build/gds/$cell.gds: run make gds first"
+done
 
 # CLEAN START
 rm -rf "$work/orfs" "$work/views" "$work/kit" "$work/finedelay" "$work/offered" "$work/probe" \
-  "$work/route"
+  "$work/route" "$work/user" "$work/user_dont_use"
 mkdir -p "$work/views/lef" "$work/kit" "$work/finedelay" "$work/offered" "$work/route"
 : > "$work/times.txt"
 
@@ -136,6 +141,50 @@ HOLD_RUN_DIR=$work/route HOLD_LIBS="$kit_libs $view_library" HOLD_OUR_CELLS=$our
   openroad -no_init -threads "$cores" -exit "$study/route.tcl" \
   > "$work/route/route.log" 2>&1 || fail "routing failed, see $work/route/route.log"
 stage_end
+
+# USER-LIKE RUNS
+# Take the block through ORFS to global routing with our views added as a
+# user adds them, once with the platform's dont-use list and once with one
+# kit buffer more on it
+user_stages=(1_synth 2_1_floorplan 2_2_floorplan_macro 2_3_floorplan_tapcell 2_4_floorplan_pdn
+  3_1_place_gp_skip_io 3_2_place_iop 3_3_place_gp 3_4_place_resized 3_5_place_dp
+  4_1_pre_repair_hold_setup 4_1_cts 5_1_grt)
+
+user_run() {
+  local run=$1 withheld=$2
+  local home=$work/$run
+  local user_orfs=(env -u MAKEFLAGS -u MFLAGS make -s -f "$FLOW_HOME/Makefile"
+    DESIGN_CONFIG="$PWD/$study/user.mk" WORK_HOME="$PWD/$home/orfs" NUM_CORES="$cores"
+    HOLD_LEF_DIR="$PWD/$work/views/lef" HOLD_TYP_LIB="$PWD/$view_library"
+    HOLD_EXTRA_DONT_USE="$withheld")
+  mkdir -p "$home/stages"
+  echo "withheld $(echo ${withheld:-none} | tr ' ' ',')" > "$home/settings.txt"
+
+  stage_start "$run"
+  "${user_orfs[@]}" grt > "$home/orfs.log" 2>&1 || fail "ORFS run $run failed, see $home/orfs.log"
+  stage_end
+
+  # Instances of every stage
+  local user_results=$home/orfs/results/ihp-sg13g2/holdpipe/base
+  for stage in "${user_stages[@]}"; do
+    [ -f "$user_results/$stage.odb" ] || fail "ORFS wrote no $user_results/$stage.odb"
+    HOLD_STAGE_ODB=$user_results/$stage.odb HOLD_STAGE_LIST=$home/stages/$stage.txt \
+      openroad -no_init -exit "$study/list_instances.tcl" >> "$home/stages.log" 2>&1 \
+      || fail "cannot list the instances of $stage in run $run, see $home/stages.log"
+  done
+
+  # Buffer list as the run's stages see it
+  local libs dont_use
+  libs=$("${user_orfs[@]}" print-LIB_FILES | sed -n 's/^LIB_FILES: *//p')
+  dont_use=$("${user_orfs[@]}" print-DONT_USE_CELLS | sed -n 's/^DONT_USE_CELLS: *//p')
+  [ -n "$libs" ] && [ -n "$dont_use" ] || fail "ORFS did not print the settings of run $run"
+  HOLD_STAGE_ODB=$user_results/3_place.odb HOLD_LIBS=$libs HOLD_DONT_USE=$dont_use \
+    openroad -no_init -exit "$study/buffer_list.tcl" > "$home/buffers.log" 2>&1 \
+    || fail "cannot report the buffers of run $run, see $home/buffers.log"
+}
+
+user_run user ""
+user_run user_dont_use "$withheld_buffer"
 
 # REPORT
 "$python" "$study/report.py" --work "$work" --output "$report" --threads "$cores"

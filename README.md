@@ -42,12 +42,45 @@ of rise and fall at 96.6 ps input and 5 fF, on the extracted cell (`make report`
 `reports/area.md`). All three pass signoff's drawn checks and its logic, liberty and arcs checks at
 `typ_1p20V_25C` and `slow_1p08V_125C`.
 
-`fd_hold_1` is the hold buffer. It is the only cell with a delay-cell footprint (`FDDLYHOLD`),
-so it is the one that OpenROAD's `repair_timing -hold` inserts. On our study block it met hold
-at every endpoint in 0.56 times the area of the kit's `sg13g2_dlygate4sd3_1`
-(`reports/hold_repair.md`). `fd_dly2_1` and `fd_dly4_1` (`FDSTACK2`, `FDSTACK4`) give several
-times the delay a hold fix needs and load the driver more, and OpenROAD would insert the
-best-ranked of them at every endpoint, so they are for delays placed in the RTL.
+`fd_hold_1` is the hold buffer, the one cell a tool may insert. On our study block OpenROAD's
+`repair_timing -hold` met hold at every endpoint with it in 0.56 times the area of the kit's
+`sg13g2_dlygate4sd3_1` (`reports/hold_repair.md`). `fd_dly2_1` and `fd_dly4_1` give several
+times the delay a hold fix needs and load the driver more. OpenROAD would insert the
+best-ranked of them at every endpoint, and would take them as general buffers too, so both are
+`dont_use` in the Liberty and are for delays placed in the RTL. Each cell has a delay-cell
+footprint of its own (`FDDLY2`, `FDDLY4`, `FDDLYHOLD`), so that a footprint-matched resize
+never swaps one for another or for a kit cell.
+
+## Using finedelay in ORFS
+
+We add the library to a design's `config.mk` as a user would, after `make library`:
+
+    export ADDITIONAL_LEFS     = $(FINEDELAY)/lef/fd_dly2_1.lef $(FINEDELAY)/lef/fd_dly4_1.lef $(FINEDELAY)/lef/fd_hold_1.lef
+    export ADDITIONAL_TYP_LIBS = $(FINEDELAY)/lib/finedelay_typ_1p20V_25C.lib
+    export ADDITIONAL_GDS      = $(FINEDELAY)/build/gds/fd_dly2_1.gds $(FINEDELAY)/build/gds/fd_dly4_1.gds $(FINEDELAY)/build/gds/fd_hold_1.gds
+
+- The ihp-sg13g2 platform reads only the typical Liberty, and it does not read
+  `ADDITIONAL_LIBS`. Hold is therefore repaired at the typical corner.
+- `fd_hold_1` needs nothing more. In our user-like run of the study block, CTS's hold repair
+  inserted 157 `fd_hold_1` and no step inserted or swapped any other finedelay cell
+  (`make hold-repair`, `reports/hold_repair.md`).
+- ORFS's timing repair stops with RSZ-0060 once its hold buffers reach 20 % of the instances.
+  A small block with many short paths needs more, with our cells or the kit's. The study lifts
+  the cap with `-max_buffer_percent 100` (`study/hold_repair/buffer_cap.tcl`).
+- `fd_dly2_1` and `fd_dly4_1` go in the RTL by name. ORFS removes buffers in floorplan and in
+  timing-driven global placement (`remove_buffers`), and both cells are buffers to it, so give
+  each instance `set_dont_touch` before floorplan, as the checker's flow does
+  (`block/checker/flow/keep_netlist.tcl`).
+- OpenROAD keeps as buffers the cells of the footprint that more than half of the usable
+  buffers share, and every buffer when no footprint has that share. The kit's five buffers
+  are 5 of the 9 usable buffers with `fd_hold_1` and the kit's three delay cells, a majority
+  by one cell. A design that makes any kit buffer
+  `dont_use` must make `fd_hold_1` `dont_use` too, or port buffering and `repair_design` take
+  `fd_hold_1` as a buffer. With `sg13g2_buf_1` `dont_use`, the study's second user run got
+  107 `fd_hold_1` from port buffering and `repair_design` (`reports/hold_repair.md`).
+- The kit's decap fill cells, placed after routing, can break M1.b next to a Via1 pad that the
+  router put on a pin. We saw it once, on a kit `sg13g2_and2_1`. Our checker block fills with
+  `sg13g2_fill_1` and `sg13g2_fill_2` only, which hold no devices.
 
 ## How a cell is drawn
 
