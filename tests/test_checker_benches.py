@@ -1,5 +1,6 @@
 """The checker's post-route ngspice bench."""
 import importlib.util
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -110,7 +111,40 @@ def test_unknown_corner_fails():
         flag_bench.schedule("fast", "nokit", 12)
 
 
-def test_deck_ends_by_time_with_10_ps_steps():
+def test_deck_ends_by_time_with_ngspice_steps_under_klu():
     text = flag_bench.deck(flag_bench.Schedule(5.1, 7, 64), "header.spice", "cells.spice")
-    assert ".tran 10p 362.1n 0 10p uic" in text
-    assert "Varm ARM 0 PWL(0 0 35.7n 0 35.72n {vdd})" in text
+    lines = text.splitlines()
+    assert ".options klu trtol=1" in lines
+    assert ".tran 100p 362.1n 0 1n uic" in lines
+    assert lines.index(".options klu trtol=1") < lines.index(".tran 100p 362.1n 0 1n uic")
+    assert "Varm ARM 0 PWL(0 0 35.7n 0 35.72n {vdd})" in lines
+
+
+# NGSPICE LOG
+
+def test_log_of_a_klu_run_passes():
+    flag_bench.check_log((CASES / "ngspice_klu_run.txt").read_text(), "ngspice_klu_run.txt")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("ngspice_sparse_run.txt", "did not say 'Using KLU as Direct Linear Solver'"),
+    ("ngspice_timestep_too_small.txt", "reported 'doAnalyses: TRAN:  Timestep too small"),
+])
+def test_bad_log_fails(case, words):
+    with pytest.raises(flag_bench.BenchError, match=re.escape(words)):
+        flag_bench.check_log((CASES / case).read_text(), case)
+
+
+# NGSPICE RUN
+
+def test_deck_runs_under_klu_and_counts_a_50_ps_dip(tmp_path):
+    """The deck on a stand-in block whose FLAG dips once, three cycles after arming."""
+    plan = flag_bench.Schedule(1.0, 2, 6)
+    text = flag_bench.deck(plan, CASES / "stub_header.spice", CASES / "stub_block.spice")
+    minutes = flag_bench.run_deck(tmp_path, text)
+    assert minutes >= 0
+    assert "Using KLU as Direct Linear Solver" in (tmp_path / "checker_flag.log").read_text()
+
+    waveform = flag_bench.read_waveform(tmp_path / flag_bench.WAVEFORM, plan.stop_ns * 1e-9)
+    figures = flag_bench.count(waveform, 1.2)
+    assert (figures.armed, figures.checked_cycles, figures.flag_falls) == (1, 6, 1)

@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,11 +24,17 @@ CLOCK_LEVEL = 0.5
 # FLAG is sampled this long after ARM crosses its level, as in the Icarus monitor
 ARMED_SAMPLE_S = 100e-12
 
-TIME_STEP_S = 10e-12
+# ngspice picks its own steps up to MAX_STEP_S. With its default trtol of 7 the fast bench's
+# first fall came one clock cycle late, and trtol=1 puts it back within 8 ps of a 2 ps step.
+TIME_STEP_S = 100e-12
+MAX_STEP_S = 1e-9
+OPTIONS = "klu trtol=1"
 EDGE_S = 20e-12
 
 WAVEFORM = "flag_waveform.txt"
 COLUMNS = ("time", "v(clk)", "v(arm)", "v(flag)")
+# ngspice ignores an option it does not know, so a build without KLU would run Sparse 1.3 unnoticed
+SOLVER_LINE = "Using KLU as Direct Linear Solver"
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|"
                            r"unknown subckt|could not find|unable to open", re.IGNORECASE)
 
@@ -180,13 +187,15 @@ def deck(plan, header, netlist):
         "Xchecker CLK ARM FLAG VDD VSS checker_block",
         "",
         ".save v(clk) v(arm) v(flag)",
+        f".options {OPTIONS}",
         # Power up from zero instead of an operating point: the extraction's floating metal
         # pieces stall ngspice's gmin and source stepping for more than 15 minutes.
-        f".tran {TIME_STEP_S * 1e12:g}p {plan.stop_ns:g}n 0 {TIME_STEP_S * 1e12:g}p uic",
+        f".tran {TIME_STEP_S * 1e12:g}p {plan.stop_ns:g}n 0 {MAX_STEP_S * 1e9:g}n uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage traniter tranpoints accept rejected",
         f"wrdata {WAVEFORM} v(clk) v(arm) v(flag)",
         ".endc",
         ".end",
@@ -203,14 +212,19 @@ def environment_value(name):
     return value
 
 
-def simulate(speed, checked_cycles):
-    """One ngspice run in $SIGNOFF_DIR at $SIGNOFF_CORNER; returns the figure lines."""
-    folder = Path(environment_value("SIGNOFF_DIR"))
-    corner = environment_value("SIGNOFF_CORNER")
-    vdd = positive(environment_value("SIGNOFF_VDD"), "SIGNOFF_VDD")
-    plan = schedule(speed, corner, checked_cycles)
+def check_log(text, log):
+    """Fails on any ngspice error line, and on a run that did not use KLU."""
+    for line in text.split("\n"):
+        if NGSPICE_ERROR.search(line):
+            raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")
+    if SOLVER_LINE not in text:
+        raise BenchError(f"ngspice did not say '{SOLVER_LINE}'; see {log}")
+
+
+def run_deck(folder, text):
+    """One single-thread ngspice run of text in folder; returns its CPU minutes."""
     deck_path = folder / "checker_flag.sp"
-    deck_path.write_text(deck(plan, environment_value("SIGNOFF_HEADER"), environment_value("SIGNOFF_NETLIST")))
+    deck_path.write_text(text)
     (folder / WAVEFORM).unlink(missing_ok=True)
 
     # One thread, whatever the start-up file says
@@ -226,14 +240,23 @@ def simulate(speed, checked_cycles):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-    for line in (done.stdout + done.stderr).split("\n"):
-        if NGSPICE_ERROR.search(line):
-            raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")
+    check_log(done.stdout + done.stderr, log)
+    return (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+
+
+def simulate(speed, checked_cycles):
+    """One ngspice run in $SIGNOFF_DIR at $SIGNOFF_CORNER; returns the figure lines."""
+    started = time.monotonic()
+    folder = Path(environment_value("SIGNOFF_DIR"))
+    corner = environment_value("SIGNOFF_CORNER")
+    vdd = positive(environment_value("SIGNOFF_VDD"), "SIGNOFF_VDD")
+    plan = schedule(speed, corner, checked_cycles)
+    cpu = run_deck(folder, deck(plan, environment_value("SIGNOFF_HEADER"), environment_value("SIGNOFF_NETLIST")))
+    wall = (time.monotonic() - started) / 60
 
     figures = count(read_waveform(folder / WAVEFORM, plan.stop_ns * 1e-9), vdd)
-    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     return [f"period_ns = {plan.period_ns:g}", f"arm_cycles = {plan.arm_cycles}", *figures.lines(),
-            f"cpu_minutes = {cpu:.2f}"]
+            f"cpu_minutes = {cpu:.2f}", f"wall_minutes = {wall:.2f}"]
 
 
 def positive(text, what):

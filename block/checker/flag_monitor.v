@@ -37,8 +37,8 @@ module flag_monitor #(
       checked_cycles = checked_cycles + 1;
 
   // FALLS AND UNKNOWNS
-  // A dip is a fall once it has lasted MIN_DIP_PS, so that a glitch narrower
-  // than the post-route bench's time step does not count.
+  // Count a dip as a fall once it has lasted MIN_DIP_PS, so that a zero-width
+  // glitch between two events at one simulation time does not count.
   always @(FLAG) begin
     if (arm_seen) begin
       if (FLAG !== 1'b0 && FLAG !== 1'b1)

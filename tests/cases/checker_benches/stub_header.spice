@@ -1,0 +1,2 @@
+* Supply for the stand-in block
+.param vdd=1.2

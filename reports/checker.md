@@ -124,8 +124,8 @@ Each run is set up as follows:
 - `block/checker/flag_monitor.v` produces the figures:
   - `armed` samples FLAG 100 ps after ARM rises.
   - `checked_cycles` counts rising edges from the first one after ARM.
-  - A FLAG dip after arming counts as a fall once it has lasted 10 ps, the post-route bench's
-    time step.
+  - A FLAG dip after arming counts as a fall once it has lasted 10 ps, so that a zero-width
+    glitch between two events at one simulation time does not count.
   - Any X or Z on FLAG after arming is counted in `flag_unknown`, which fails the run.
 
 | corner | period (ns) | expected | armed | checked_cycles | flag_falls | flag_unknown | result |
@@ -190,39 +190,166 @@ read at both corners). Every run passes as on the RTL: armed, 80 checked cycles,
 
 ## Post-route ngspice
 
-signoff extracts the routed GDS (`signoff extract signoff/finedelay.toml checker_block`: 1273
-transistors, 8675 wire capacitors, C only) and runs two `command` benches on that netlist at
-each corner through `benches/checker/flag_bench.py`. The script writes the deck, runs one
-single-thread ngspice from a zero start (`uic`; the extraction's floating metal pieces keep
-an operating point from converging), saves CLK, ARM and FLAG at a 10 ps maximum step, and
-counts from the waveform:
+signoff extracts the routed GDS with `signoff extract signoff/finedelay.toml checker_block`,
+which gives 1273 transistors and 8675 wire capacitors (C only). Two `command` benches run on
+that netlist at each corner through `benches/checker/flag_bench.py`. `checker_run` checks 64
+cycles at the nominal period, and `checker_fast` checks 14 cycles at the fast period, where
+FLAG must fall.
 
-- a fall is FLAG crossing below 0.5 VDD after ARM has risen through 0.5 VDD;
-- `armed` is 1 when FLAG stands at or above 0.9 VDD 100 ps after ARM rises;
+The script writes the deck and runs one single-thread ngspice. The run starts from zero
+(`uic`) because the extraction's floating metal pieces keep an operating point from
+converging. The deck saves CLK, ARM and FLAG, and the script counts from the waveform.
+
+- A fall is FLAG crossing below 0.5 VDD after ARM has risen through 0.5 VDD.
+- `armed` is 1 when FLAG stands at or above 0.9 VDD 100 ps after ARM rises.
 - `checked_cycles` counts rising CLK edges after ARM rises.
 
 ARM stays low for the same arming cycles as in Icarus (7 at 5.10 ns, 11 at the fast periods).
-Figures from `signoff run build/checker/benches/benches.toml --only spec -j 2 -v`, a trial
-configuration with the same benches, on the block as routed with the cells of commit d2f7858.
-In CI on commit f333f7b, with the cells redrawn by CP-SAT and z3, `signoff run
-signoff/finedelay.toml` met all five checker rows again at both corners.
 
-| bench | corner | period (ns) | armed | checked_cycles | flag_falls | CPU minutes |
-|---|---|---|---|---|---|---|
-| checker_run | typ_1p20V_25C | 5.10 | 1 | 64 | 0 | 23.65 |
-| checker_run | slow_1p08V_125C | 5.10 | 1 | 64 | 0 | 24.60 |
-| checker_fast | typ_1p20V_25C | 0.60 | 1 | 14 | 1 | 1.29 |
-| checker_fast | slow_1p08V_125C | 0.95 | 1 | 14 | 1 | 1.44 |
+### Solver and time step
 
-At the nominal period FLAG never went below 0.999 VDD after arming at slow. At the fast
-period the first mismatch comes from pair 1, whose short stage with `fd_dly4_1` is the longest
-stage of the block; pair 0's deep path registers its first mismatch later, after the 14
-checked cycles.
+The deck holds `.options klu trtol=1` and `.tran 100p STOP 0 1n uic`. ngspice picks its own
+time steps up to a TMAX of 1 ns, solves the matrix with KLU in place of Sparse 1.3, and holds
+the local truncation error to trtol=1 instead of its default of 7.
 
-A 10 ns slice at the slow corner took 21.3 s of CPU on the extraction and 17.8 s on the
-schematic. `minutes` is twice the slowest estimate, 37 for `checker_run` and 3 for
-`checker_fast`. The same deck took 17.2 CPU minutes in one run and 24.6 in another on a loaded
-machine.
+The ngspice 45 on this machine is built with KLU and prints `Using KLU as Direct Linear Solver`
+when the option takes effect. It skips an option it does not know without a message, so the
+script fails a run whose log lacks that line, just as it fails a run with an ngspice error or
+a waveform that stops short. The log also holds ngspice's counts of Newton iterations and time
+points.
+
+### Trials
+
+The base build (`make library`, `make checker-icarus`, `make checker-route`, then `signoff
+extract`) routed and extracted the block from commit 6f359dc. The commits since then, up to
+9be25ca, change Liberty attributes (`dont_use` and footprints), the recipes that write them,
+the limits and the hold-repair study. None of these reaches the block's netlist, LEF or GDS.
+
+Each trial is one `signoff sim` of one bench at one corner with its own `--out`, pinned by
+`taskset` to one of cores 2 to 7, with up to six running at once. The trials used a copy of
+`signoff/finedelay.toml` under `build/trial/` with `patience = 3`, and the script took the
+`.tran` arguments and the options from environment variables. The final script has no such
+switch. The rows of the chosen setting come from the final script run through
+`signoff/finedelay.toml` itself.
+
+| setting | `.options` | `.tran` | TMAX |
+|---|---|---|---|
+| sparse 10p (old deck) | none | `.tran 10p STOP 0 10p uic` | 10 ps |
+| sparse 100p | none | `.tran 100p STOP uic` | 100 ps, as min(TSTEP, STOP/50) |
+| klu 10p | `klu` | `.tran 10p STOP 0 10p uic` | 10 ps |
+| klu 100p | `klu` | `.tran 100p STOP uic` | 100 ps, as min(TSTEP, STOP/50) |
+| klu 1n | `klu` | `.tran 100p STOP 0 1n uic` | 1 ns |
+| klu 100p gear | `klu method=gear` | `.tran 100p STOP uic` | 100 ps, as min(TSTEP, STOP/50) |
+| klu 1n gear | `klu method=gear` | `.tran 100p STOP 0 1n uic` | 1 ns |
+| klu 1n reltol 3e-3 | `klu reltol=3e-3` | `.tran 100p STOP 0 1n uic` | 1 ns |
+| klu 1n reltol 1e-2 | `klu reltol=1e-2` | `.tran 100p STOP 0 1n uic` | 1 ns |
+| klu 1n trtol 3 | `klu trtol=3` | `.tran 100p STOP 0 1n uic` | 1 ns |
+| klu 1n trtol 2 | `klu trtol=2` | `.tran 100p STOP 0 1n uic` | 1 ns |
+| klu 1n trtol 1 (chosen) | `klu trtol=1` | `.tran 100p STOP 0 1n uic` | 1 ns |
+| reference 2p | `klu trtol=1` | `.tran 1p STOP 0 2p uic` | 2 ps |
+
+STOP is 362.1 ns for `checker_run`. For `checker_fast` it is 15 ns at typ_1p20V_25C and
+23.75 ns at slow_1p08V_125C.
+
+#### `checker_run` at 5.10 ns
+
+| setting | corner | armed | checked_cycles | flag_falls | time points | Newton iterations | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| sparse 10p (old deck) | typ_1p20V_25C | 1 | 64 | 0 | 37073 | 103578 | 27.76 |
+| sparse 10p (old deck) | slow_1p08V_125C | 1 | 64 | 0 | 37073 | 107875 | 28.40 |
+| sparse 100p | typ_1p20V_25C | 1 | 64 | 0 | 5328 | 28981 | 8.20 |
+| sparse 100p | slow_1p08V_125C | 1 | 64 | 0 | 5044 | 26634 | 7.39 |
+| klu 10p | typ_1p20V_25C | 1 | 64 | 0 | 37073 | 103578 | 22.92 |
+| klu 10p | slow_1p08V_125C | 1 | 64 | 0 | 37073 | 107875 | 23.53 |
+| klu 100p | typ_1p20V_25C | 1 | 64 | 0 | 5328 | 28981 | 5.77 |
+| klu 100p | slow_1p08V_125C | 1 | 64 | 0 | 5044 | 26634 | 5.39 |
+| klu 1n | typ_1p20V_25C | 1 | 64 | 0 | 3705 | 26046 | 5.12 |
+| klu 1n | slow_1p08V_125C | 1 | 64 | 0 | 3386 | 25687 | 5.07 |
+| klu 100p gear | typ_1p20V_25C | 1 | 64 | 0 | 6258 | 31373 | 6.22 |
+| klu 1n gear | typ_1p20V_25C | 1 | 64 | 0 | 4967 | 28691 | 5.42 |
+| klu 1n gear | slow_1p08V_125C | 1 | 64 | 0 | 4628 | 29946 | 5.86 |
+| klu 1n reltol 3e-3 | typ_1p20V_25C | failed | failed | failed | | | |
+| klu 1n reltol 3e-3 | slow_1p08V_125C | failed | failed | failed | | | |
+| klu 1n reltol 1e-2 | typ_1p20V_25C | failed | failed | failed | | | |
+| klu 1n reltol 1e-2 | slow_1p08V_125C | failed | failed | failed | | | |
+| klu 1n trtol 3 | typ_1p20V_25C | 1 | 64 | 0 | 5183 | 29914 | 6.82 |
+| klu 1n trtol 3 | slow_1p08V_125C | 1 | 64 | 0 | 4620 | 27917 | 6.15 |
+| klu 1n trtol 2 | typ_1p20V_25C | 1 | 64 | 0 | 6130 | 33553 | 7.59 |
+| klu 1n trtol 2 | slow_1p08V_125C | 1 | 64 | 0 | 5664 | 32693 | 7.30 |
+| klu 1n trtol 1 (chosen) | typ_1p20V_25C | 1 | 64 | 0 | 8213 | 43767 | 9.74 |
+| klu 1n trtol 1 (chosen) | slow_1p08V_125C | 1 | 64 | 0 | 7599 | 41204 | 9.40 |
+
+#### `checker_fast` at 0.60 ns (typ_1p20V_25C) and 0.95 ns (slow_1p08V_125C)
+
+The first fall is the time of FLAG's first fall after arming, counted from the start of the
+run. Time points are the steps that ngspice accepted.
+
+| setting | corner | armed | checked_cycles | flag_falls | first fall (ns) | time points | Newton iterations | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| sparse 10p (old deck) | typ_1p20V_25C | 1 | 14 | 1 | 12.152 | 1811 | 6835 | 2.31 |
+| sparse 10p (old deck) | slow_1p08V_125C | 1 | 14 | 1 | 20.192 | 2662 | 8990 | 2.73 |
+| sparse 100p | typ_1p20V_25C | 1 | 14 | 1 | 12.784 | 709 | 3457 | 1.31 |
+| sparse 100p | slow_1p08V_125C | 1 | 14 | 1 | 21.200 | 732 | 3670 | 1.30 |
+| klu 10p | typ_1p20V_25C | 1 | 14 | 1 | 12.152 | 1811 | 6835 | 1.37 |
+| klu 10p | slow_1p08V_125C | 1 | 14 | 1 | 20.192 | 2662 | 8990 | 2.03 |
+| klu 100p | typ_1p20V_25C | 1 | 14 | 1 | 12.784 | 709 | 3457 | 0.64 |
+| klu 100p | slow_1p08V_125C | 1 | 14 | 1 | 21.200 | 732 | 3670 | 0.69 |
+| klu 1n | typ_1p20V_25C | 1 | 14 | 1 | 12.784 | 709 | 3457 | 0.81 |
+| klu 1n | slow_1p08V_125C | 1 | 14 | 1 | 21.200 | 730 | 3806 | 0.83 |
+| klu 1n gear | typ_1p20V_25C | 1 | 14 | 1 | 12.773 | 836 | 4179 | 0.81 |
+| klu 1n gear | slow_1p08V_125C | 1 | 14 | 1 | 21.183 | 854 | 4359 | 0.83 |
+| klu 1n trtol 3 | typ_1p20V_25C | 1 | 14 | 1 | 12.161 | 889 | 4238 | 1.08 |
+| klu 1n trtol 3 | slow_1p08V_125C | 1 | 14 | 1 | 20.210 | 868 | 4303 | 1.08 |
+| klu 1n trtol 2 | typ_1p20V_25C | 1 | 14 | 1 | 12.157 | 917 | 4504 | 1.17 |
+| klu 1n trtol 2 | slow_1p08V_125C | 1 | 14 | 1 | 20.209 | 930 | 4465 | 1.10 |
+| klu 1n trtol 1 (chosen) | typ_1p20V_25C | 1 | 14 | 1 | 12.155 | 1136 | 5557 | 1.33 |
+| klu 1n trtol 1 (chosen) | slow_1p08V_125C | 1 | 14 | 1 | 20.200 | 1127 | 5456 | 1.35 |
+| reference 2p | typ_1p20V_25C | 1 | 14 | 1 | 12.151 | 7822 | 23320 | 4.45 |
+| reference 2p | slow_1p08V_125C | 1 | 14 | 1 | 20.192 | 12170 | 36301 | 6.88 |
+
+CPU minutes are the user and system time of ngspice that the bench prints. They follow the
+load on the machine. The chosen deck, run once more through the trial switch, took 8.58 and
+8.19 CPU minutes in `checker_run` and 0.98 and 1.01 in `checker_fast` (typ, then slow), with
+the same time points and iterations as in the tables. We therefore compare settings by their
+Newton iterations, which do not move from run to run.
+
+### Results
+
+- KLU leaves the time points and the iterations as they are, and the waveforms agree to
+  within 0.2 nV. It cuts the matrix work. In `checker_run` at typ with a 100 ps TMAX, the
+  factor time fell from 149 s to 40 s and the solve time from 28 s to 7 s. Loading the matrix,
+  which evaluates the devices, now takes most of a run (415 s).
+- ngspice's own steps take about a seventh of the old deck's time points at a 100 ps TMAX and
+  a tenth at 1 ns. About half of the points that remain in klu 1n at typ lie in the 0.3 ns
+  after a clock edge.
+- With the default trtol, FLAG's first fall in `checker_fast` comes one clock cycle later than
+  in the old deck and in the 2 ps reference, at both corners, whether TMAX is 100 ps or 1 ns
+  and with gear too. The figures still agree because the bench counts falls and does not time
+  them. trtol=3 and trtol=2 put the fall back in its cycle, up to 18 ps late. trtol=1 keeps it
+  within 8 ps of the reference.
+- Gear integration took more iterations than the trapezoidal rule at the same TMAX.
+- Both looser reltol values stopped `checker_run` with `Timestep too small` at node
+  `xchecker.xpair0_short_flop4_net8`, and the bench failed those runs. At reltol=1e-2 the
+  waveform up to that point showed a false FLAG fall at the nominal period.
+- In every run that finished, FLAG stayed above 0.99 VDD after arming at the nominal period.
+
+We keep klu 1n trtol 1. klu 1n is the cheapest setting whose figures agree with the old deck,
+but its fast-period fall moves by a whole cycle, so its timing is not the old deck's. trtol=1
+is the tighter of ngspice's two customary values, and the only setting with ngspice's own
+steps that keeps that fall within 10 ps of the reference at both corners. `checker_run` still
+takes more than 6 CPU minutes a corner with it.
+
+The Icarus flag monitor still counts a dip as a fall once it has lasted 10 ps (`MIN_DIP_PS` in
+`block/checker/flag_monitor.v`). That figure came from the old deck's fixed step. The
+post-route bench counts every crossing, whatever its width.
+
+### Not run in these trials
+
+- `signoff run signoff/finedelay.toml` with the new deck, so CI has not yet judged the checker
+  rows with it.
+- klu 100p gear at slow_1p08V_125C and in `checker_fast`.
+- The two reltol settings in `checker_fast`, after both failed in `checker_run`.
+- The 2 ps reference in `checker_run`.
 
 ## Not run
 
