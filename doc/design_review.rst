@@ -1,8 +1,9 @@
 Design review cases
 ===================
 
-Every case of "finedelay — design review" (F1 to F14, D1 to D4) and of the second review of the
-plan (C1 to C5), with the fix and the test or run that covers it. A part that is not built yet
+Every case of "finedelay — design review" (F1 to F14, D1 to D4, E1 to E4, G1 to G3), of the
+second review of the plan (C1 to C5) and of the issues (I12.1, I12.2), with the fix and the test
+or run that covers it. A part that is not built yet
 keeps its row in ``signoff/pending``, which CI prints.
 
 Severity: *high* means a signed-off library or block would be wrong or unusable, *medium* means a
@@ -148,8 +149,8 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - Liberty capacitance on A at most 3.0 fF for every X = A cell. The hold-repair study showed
        3.0 fF is not low enough for a Q pin driving one D pin (``fd_dly2_1`` at 2.36 fF undone on
-       18 of 64), so the cell OpenROAD inserts is ``fd_hold_1`` at 1.58 fF and the others carry
-       footprints it passes over
+       18 of 64), so the cell OpenROAD inserts is ``fd_hold_1`` at 1.58 fF and the others are
+       ``dont_use``
      - the sizing study (``reports/sizing.md``); the misses list of ``reports/area.md``, whose
        bound ``test_input_capacitance_bound`` in ``tests/test_report.py`` holds at and just past
        3.0 fF; ``make hold-repair`` (``reports/hold_repair.md``), whose shipped run keeps every
@@ -177,3 +178,68 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - ``test_buffer_grid_ending_just_under_22_ff_fails`` in ``tests/test_char.py`` and
        ``test_max_capacitance_floor`` in ``tests/test_report.py``; the fanout case of
        ``make hold-repair``
+   * - E1
+     - the skew row runs only at the locked corners, so sf and fs are never simulated
+     - high
+     - ``dfftgk_skew`` as a ``command`` bench that writes its own decks with the kit's ``mos_sf``
+       and ``mos_fs`` sections, and a fault with one keeper four times wider
+     - not built yet (``finedelay:spec:dfftgk_1_skew_writes``)
+   * - E2
+     - a write that completes late at a skewed corner counts as no failed write
+     - high
+     - wrong captures of the four-flop chain at the slow corner's zero-slack period at each
+       skewed point; the same points for ``fd_pdly2b_1``
+     - not built yet (``finedelay:spec:dfftgk_1_skew_writes``,
+       ``finedelay:spec:pdly2b_1_skew_switches``)
+   * - E3
+     - the flip-flop's searches overrun the CI budget on two cores
+     - medium
+     - one ngspice session per search with ``alterparam`` and ``reset``, 5 x 5 clock-to-Q
+       tables
+     - not built yet (``brief:proof:setup_at_min_dq``)
+   * - E4
+     - a TG column's gate contacts do not fit at the 0.51 um contacted pitch
+     - high
+     - a contact bay in the joint-pitch table, charged alike by CP-SAT and brute force
+     - not built yet (``brief:cell:fd_dfftgk_1``)
+   * - G1
+     - OpenROAD takes every buffer of the library as a general buffer once the kit's buffer
+       footprint loses its majority of the usable buffers, and one kit buffer made
+       ``dont_use`` loses it
+     - high
+     - ``fd_dly2_1`` and ``fd_dly4_1`` ``dont_use`` from their recipes, so the kit's five
+       buffers are 5 of 9 usable; the README tells a user who makes a kit buffer ``dont_use``
+       to make ``fd_hold_1`` ``dont_use`` too
+     - ``tests/test_recipe.py`` (the Liberty marks exactly the cells whose recipe asks);
+       ``make hold-repair``, whose run with ``sg13g2_buf_1`` ``dont_use`` lists 107
+       ``fd_hold_1`` from port buffering and ``repair_design`` as misses
+       (``reports/hold_repair.md``)
+   * - G2
+     - the hold study placed its block with the kit alone and unbuffered ports, so it never ran
+       the steps that took our cells as buffers
+     - medium
+     - user-like ORFS runs with ``ADDITIONAL_LEFS``, ``ADDITIONAL_TYP_LIBS`` and
+       ``ADDITIONAL_GDS``, ports buffered, through CTS to global routing, listing every
+       finedelay cell by step
+     - ``make hold-repair`` (run **user**: 157 ``fd_hold_1``, all from CTS's hold repair);
+       listing tests in ``tests/test_hold_repair.py``
+   * - G3
+     - each bench's ``minutes`` followed one machine's speed, measured outside ``signoff run``
+     - high
+     - a cheaper post-route deck (KLU, ngspice's own steps up to 1 ns, trtol=1), and
+       ``minutes`` at least 2.2 times each bench's end inside a whole two-core sign-off run
+     - timing trials and the two-core sign-off run in ``reports/checker.md``; the
+       ``taskset -c 0,1`` CI run of the closing note
+   * - I12.1
+     - in a user's ORFS design, port buffering put 53 ``fd_dly4_1`` where the kit alone puts
+       ``sg13g2_buf_1`` (setup failed by 1.96 ns), and global-route repair swapped
+       ``fd_dly4_1`` for ``fd_dly2_1``
+     - high
+     - as G1, with delay-cell footprints ``FDDLY2`` and ``FDDLY4``
+     - as G1 and G2
+   * - I12.2
+     - a clean clone under ``taskset -c 0,1`` ended SIGNOFF FAIL twice: ``checker_run`` at typ
+       and ``checker_fast`` at slow ran out of their 37 and 3 minutes
+     - high
+     - as G3
+     - as G3

@@ -343,10 +343,29 @@ The Icarus flag monitor still counts a dip as a fall once it has lasted 10 ps (`
 `block/checker/flag_monitor.v`). That figure came from the old deck's fixed step. The
 post-route bench counts every crossing, whatever its width.
 
+### Inside a whole sign-off run
+
+signoff's time-out is wall time, and it starts its checks together. We ran `.ci/run` on a
+clean clone of commit 1723566 with an empty HOME under `taskset -c 0,1`, with the benches'
+`minutes` raised to 60 in that clone only, so that no bench could time out. `signoff run`
+ended SIGNOFF OPEN with the same 13 checks passed as before, and all five checker rows met at
+both corners. It ran the two `checker_run` corners side by side from its start and each
+`checker_fast` corner after one of them had ended.
+
+| bench | corner | CPU minutes | wall minutes of the run | run ends after the start of `signoff run` (minutes) | `minutes` |
+|---|---|---|---|---|---|
+| checker_run | typ_1p20V_25C | 9.32 | 9.34 | 9.8 | 22 |
+| checker_run | slow_1p08V_125C | 8.55 | 8.58 | 9.7 | 22 |
+| checker_fast | typ_1p20V_25C | 1.19 | 1.20 | 11.1 | 25 |
+| checker_fast | slow_1p08V_125C | 1.19 | 1.20 | 11.1 | 25 |
+
+Each bench's `minutes` in `signoff/finedelay.toml` is at least 2.2 times the later of its two
+ends, counted from the start of `signoff run`, so that it holds whether signoff's clock starts
+with the run or with the check. The stages before sign-off took 7.3 minutes in the same CI run,
+so they and the largest `minutes` add up to 32 minutes.
+
 ### Not run in these trials
 
-- `signoff run signoff/finedelay.toml` with the new deck, so CI has not yet judged the checker
-  rows with it.
 - klu 100p gear at slow_1p08V_125C and in `checker_fast`.
 - The two reltol settings in `checker_fast`, after both failed in `checker_run`.
 - The 2 ps reference in `checker_run`.
