@@ -345,24 +345,30 @@ post-route bench counts every crossing, whatever its width.
 
 ### Inside a whole sign-off run
 
-signoff's time-out is wall time, and it starts its checks together. We ran `.ci/run` on a
-clean clone of commit 1723566 with an empty HOME under `taskset -c 0,1`, with the benches'
-`minutes` raised to 60 in that clone only, so that no bench could time out. `signoff run`
-ended SIGNOFF OPEN with the same 13 checks passed as before, and all five checker rows met at
-both corners. It ran the two `checker_run` corners side by side from its start and each
-`checker_fast` corner after one of them had ended.
+signoff's time-out is wall time, and it starts its checks together. We ran `.ci/run` twice on
+a clean clone with an empty HOME under `taskset -c 0,1`. The first run, on commit 1723566, had
+the benches' `minutes` raised to 60 in that clone only, so that no bench could time out. The
+second, on commit ca95364, had the `minutes` set from the first. Both ended SIGNOFF OPEN with
+the same 13 checks passed as before, and all five checker rows met at both corners. signoff
+ran the two `checker_run` corners side by side from its start and each `checker_fast` corner
+after one of them had ended.
 
-| bench | corner | CPU minutes | wall minutes of the run | run ends after the start of `signoff run` (minutes) | `minutes` |
-|---|---|---|---|---|---|
-| checker_run | typ_1p20V_25C | 9.32 | 9.34 | 9.8 | 22 |
-| checker_run | slow_1p08V_125C | 8.55 | 8.58 | 9.7 | 22 |
-| checker_fast | typ_1p20V_25C | 1.19 | 1.20 | 11.1 | 25 |
-| checker_fast | slow_1p08V_125C | 1.19 | 1.20 | 11.1 | 25 |
+| bench | corner | CPU minutes | wall minutes of the run | run ends after the start of `signoff run` (minutes) |
+|---|---|---|---|---|
+| checker_run, 1723566 | typ_1p20V_25C | 9.32 | 9.34 | 9.8 |
+| checker_run, 1723566 | slow_1p08V_125C | 8.55 | 8.58 | 9.7 |
+| checker_fast, 1723566 | typ_1p20V_25C | 1.19 | 1.20 | 11.1 |
+| checker_fast, 1723566 | slow_1p08V_125C | 1.19 | 1.20 | 11.1 |
+| checker_run, ca95364 | typ_1p20V_25C | 10.95 | 10.97 | 11.9 |
+| checker_run, ca95364 | slow_1p08V_125C | 10.41 | 10.49 | 11.5 |
+| checker_fast, ca95364 | typ_1p20V_25C | 1.41 | 1.41 | 13.0 |
+| checker_fast, ca95364 | slow_1p08V_125C | 1.34 | 1.35 | 13.3 |
 
-Each bench's `minutes` in `signoff/finedelay.toml` is at least 2.2 times the later of its two
-ends, counted from the start of `signoff run`, so that it holds whether signoff's clock starts
-with the run or with the check. The stages before sign-off took 7.3 minutes in the same CI run,
-so they and the largest `minutes` add up to 32 minutes.
+The same deck took 17 % more CPU time in the second run. Each bench's `minutes` in
+`signoff/finedelay.toml` is at least 2.2 times the latest of its ends, counted from the start
+of `signoff run`, so that it holds whether signoff's clock starts with the run or with the
+check: 27 for `checker_run` and 30 for `checker_fast`. The stages before sign-off took at most
+7.4 minutes in these runs, so they and the largest `minutes` add up to 38 minutes.
 
 ### Not run in these trials
 
