@@ -224,7 +224,8 @@ CTS = ("4_1_cts", "listing_cts_hold.txt")
 
 
 def changes_of(*steps):
-    return report.stage_changes([(stage, CASES / name) for stage, name in steps])
+    listings = [(stage, CASES / name) for stage, name in steps]
+    return report.stage_changes(report.read_listings(listings))
 
 
 def test_hold_cell_from_hold_repair_is_no_miss():

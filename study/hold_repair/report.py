@@ -799,26 +799,29 @@ class Change:
         return re.sub(r"\d+$", "", self.name) or self.name
 
 
-def stage_sizes(listings):
-    """Instances in each list, and how many of them hold repair's names newly put in."""
+def read_listings(listings):
+    """Each (stage, path) of a run as (stage, instances), read once."""
+    return [(stage, parse_instances(path)) for stage, path in listings]
+
+
+def stage_sizes(states):
+    """Instances in each state, and how many of them hold repair's names newly put in."""
     sizes, before = {}, {}
-    for stage, path in listings:
-        after = parse_instances(path)
+    for stage, after in states:
         hold = sum(1 for name in after if name not in before and HOLD_NAME.fullmatch(name))
         sizes[stage] = (len(after), hold)
         before = after
     return sizes
 
 
-def stage_changes(listings):
+def stage_changes(states):
     """Finedelay cells inserted, swapped or removed between consecutive instance lists.
 
-    listings holds (stage, path) in flow order. The first list is held against an empty
+    states holds (stage, instances) in flow order. The first list is held against an empty
     block, so that cells put in by synthesis count as inserted.
     """
     changes, before = [], {}
-    for stage, path in listings:
-        after = parse_instances(path)
+    for stage, after in states:
         for name, master in after.items():
             old = before.get(name)
             if old is None:
@@ -948,10 +951,10 @@ def load_user_run(work, name):
     if "withheld" not in settings:
         raise StudyError(f"{folder / 'settings.txt'}: no withheld line")
     withheld = [] if settings["withheld"] == "none" else settings["withheld"].split(",")
-    listings = [(stage, folder / "stages" / f"{stage}.txt") for stage in USER_STAGES]
-    return UserRun(name, withheld, stage_changes(listings),
+    states = read_listings([(stage, folder / "stages" / f"{stage}.txt") for stage in USER_STAGES])
+    return UserRun(name, withheld, stage_changes(states),
                    parse_buffer_report(folder / "buffers.log"), parse_metric_slacks(folder),
-                   parse_repair_commands(folder), stage_sizes(listings))
+                   parse_repair_commands(folder), stage_sizes(states))
 
 
 # REPORT SECTIONS
@@ -1576,9 +1579,13 @@ def section_user_runs(study):
                            for stage, command, flags in run.commands] for run in (first, second)}
     if not commands[first.name]:
         raise StudyError(f"run {first.name}: no repair command in the ORFS logs")
-    out += ["ORFS logs these repair commands. The global-route stage drops "
-            "`MATCH_CELL_FOOTPRINT` from its variables, so its repairs may swap a cell for one "
-            "of another footprint.", "",
+    unmatched = sorted({stage for stage, _, matched in commands[first.name] if not matched},
+                       key=list(USER_STAGES).index)
+    out += ["ORFS logs these repair commands. "
+            + (f"The repairs of {' and '.join(f'`{stage}`' for stage in unmatched)} run "
+               "without `-match_cell_footprint`, so they may swap a cell for one of another "
+               "footprint."
+               if unmatched else "Every one runs with `-match_cell_footprint`."), "",
             "| step | command | with `-match_cell_footprint` |", "|---|---|---|"]
     for stage, command, matched in commands[first.name]:
         out.append(f"| {stage_label(stage)} | `{command}` | {'yes' if matched else 'no'} |")

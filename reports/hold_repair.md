@@ -204,7 +204,7 @@ Two settings depart from a plain ORFS run.
 | user | none | BU 5, DLY1 1, DLY2 1, DLY4 1, FDDLYHOLD 1 (of 9) | `sg13g2_buf_16`, `sg13g2_buf_8`, `sg13g2_buf_4`, `sg13g2_buf_2` and `sg13g2_buf_1` | `fd_hold_1` |
 | user_dont_use | `sg13g2_buf_1` | BU 4, DLY1 1, DLY2 1, DLY4 1, FDDLYHOLD 1 (of 8) | `sg13g2_buf_16`, `sg13g2_buf_8`, `sg13g2_buf_4`, `sg13g2_buf_2`, `sg13g2_dlygate4sd2_1`, `sg13g2_dlygate4sd1_1`, `sg13g2_dlygate4sd3_1` and `fd_hold_1` | `fd_hold_1` |
 
-ORFS logs these repair commands. The global-route stage drops `MATCH_CELL_FOOTPRINT` from its variables, so its repairs may swap a cell for one of another footprint.
+ORFS logs these repair commands. The repairs of `5_1_grt` run without `-match_cell_footprint`, so they may swap a cell for one of another footprint.
 
 | step | command | with `-match_cell_footprint` |
 |---|---|---|
