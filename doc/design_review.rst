@@ -2,7 +2,7 @@ Design review cases
 ===================
 
 Every case of "finedelay — design review" (F1 to F14, D1 to D4, E1 to E4, G1 to G3), of the
-second review of the plan (C1 to C5) and of the issues (I12.1, I12.2), with the fix and the test
+second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I19.1 to I19.5), with the fix and the test
 or run that covers it. A part that is not built yet
 keeps its row in ``signoff/pending``, which CI prints.
 
@@ -243,3 +243,36 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - as G3
      - as G3
+   * - I19.1
+     - no case built a cell whose tracks need more sites than ``MAX_EXTRA_SITES`` allows, so a
+       wider limit went unseen
+     - low
+     - cases at the limit and one site past it; the refusal names the cell and the sites
+       tried
+     - ``tests/test_assemble.py``, widening for tracks
+   * - I19.2
+     - no case had two straps of one net at unequal distances from a gate group, so the
+       farther strap could be taken
+     - low
+     - the pick is ``nearest_strap``, a tie going to the left strap
+     - ``tests/test_assemble.py``, strap for a gate group, both orders
+   * - I19.3
+     - no case placed a PCell through KLayout's library and measured it against the rule
+       table, so a contact row one enclosure too wide went unseen
+     - low
+     - a case per registered PCell on ``Cnt.a``, ``Cnt.b``, ``Cnt.c``, ``Cnt.f``, ``M1.c``,
+       ``M1.c1``, ``Gat.a``, ``Gat.c``, ``Act.a``, ``Act.c``, ``M1.a`` and ``pSD.c1``; the
+       contact row's Activ is the least around its contacts
+     - ``tests/test_pcells.py``, PCells against the rule table
+   * - I19.4
+     - the Liberty reader had no case of a table with ``index_1`` only, as the kit's
+       ``min_pulse_width`` tables are
+     - medium
+     - cases of a one-axis table, a scalar table and a one-axis row one value short
+     - ``tests/test_liberty.py``, tables on fewer axes
+   * - I19.5
+     - no hold delay short enough for the 2 ps floor of the report's cross-check to decide
+     - medium
+     - a 30 ps Liberty delay with bench figures just inside and just past the floor, both
+       sides
+     - ``tests/test_report.py``

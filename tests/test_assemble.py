@@ -531,6 +531,54 @@ def test_net_that_cannot_be_placed_fails_with_its_name():
     assert "n1" in message and "no track assignment fits" in message
 
 
+# ---------------------------------------------------------------- widening for tracks
+
+@pytest.fixture
+def tracks_need(monkeypatch):
+    """Makes the Metal1 plan fit only from a given number of sites past the least width."""
+    def need(extra):
+        real_plan, tried = assemble.plan, []
+
+        def plan(a):
+            tried.append(a.sites)
+            if a.sites < tried[0] + extra:
+                raise tracks.Unfit(f"{a.rec.cell}: no track assignment fits the Metal1 of n1")
+            return real_plan(a)
+        monkeypatch.setattr(assemble, "plan", plan)
+        return tried
+    return need
+
+
+def test_tracks_that_fit_at_the_widening_limit_build_there(tracks_need):
+    tried = tracks_need(assemble.MAX_EXTRA_SITES)
+    a, _, _ = assemble.prepare(*assemble.read(*case("fd_stk2_t")))
+    assert a.sites == tried[0] + assemble.MAX_EXTRA_SITES
+    assert tried == list(range(tried[0], a.sites + 1))
+
+
+def test_tracks_that_need_one_site_past_the_limit_fail_naming_cell_and_sites(tracks_need):
+    tried = tracks_need(assemble.MAX_EXTRA_SITES + 1)
+    message = refusal("fd_stk2_t")
+    assert len(tried) == assemble.MAX_EXTRA_SITES + 1
+    assert message.startswith("fd_stk2_t: ")
+    assert f"in {tried[0]} to {tried[-1]} sites" in message
+
+
+# ---------------------------------------------------------------- strap for a gate group
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_group_takes_the_nearer_of_two_straps(order):
+    near, far = assemble.Placed("n1", 1.0, 1.16), assemble.Placed("n1", 3.0, 3.16)
+    assert assemble.nearest_strap([near, far][::order], 1.8) is near
+    assert assemble.nearest_strap([near, far][::order], 2.4) is far
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_straps_as_near_give_the_left_one(order):
+    left, right = assemble.Placed("n1", 1.0, 1.16), assemble.Placed("n1", 3.0, 3.16)
+    assert assemble.nearest_strap([left, right][::order], 2.08) is left
+
+
 # ---------------------------------------------------------------- sizes per stage
 
 def resized(tmp_path, name, devices, w):

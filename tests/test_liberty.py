@@ -124,3 +124,47 @@ def test_empty_and_missing_files_fail(tmp_path):
         liberty.read(empty)
     with pytest.raises(FinedelayError, match="cannot read"):
         liberty.read(tmp_path / "none.lib")
+
+
+# ---------------------------------------------------------------- tables on fewer axes
+
+ONE_AXIS = '''cell_fall (mpw_3) {
+          index_1 ("0.0186, 0.51636, 1.263");
+          values ( \\
+            "0.11, 0.85, 2.08" \\
+          );
+        }'''
+SCALAR = '''cell_fall (scalar) {
+          values ("0.13");
+        }'''
+
+
+def with_cell_fall(tmp_path, table_text):
+    """small.lib with the cell_fall table replaced; returns the path and the first new line."""
+    text = SMALL.read_text()
+    start = text.index("cell_fall (delay_2x2)")
+    end = text.index("}", start) + 1
+    path = tmp_path / "fewer.lib"
+    path.write_text(text[:start] + table_text + text[end:])
+    return path, text[:start].count("\n") + 1
+
+
+def test_one_axis_table_reads_with_its_values(tmp_path):
+    path, _ = with_cell_fall(tmp_path, ONE_AXIS)
+    fall = liberty.read(path).cell("fd_rc_t").pin("X").timing("A").table("cell_fall")
+    assert fall.index_1 == (0.0186, 0.51636, 1.263) and fall.index_2 == ()
+    assert fall.values == ((0.11, 0.85, 2.08),)
+
+
+def test_scalar_table_reads(tmp_path):
+    path, _ = with_cell_fall(tmp_path, SCALAR)
+    fall = liberty.read(path).cell("fd_rc_t").pin("X").timing("A").table("cell_fall")
+    assert (fall.index_1, fall.index_2, fall.values) == ((), (), ((0.13,),))
+
+
+def test_one_axis_table_a_value_short_fails_with_its_line(tmp_path):
+    path, first = with_cell_fall(tmp_path, ONE_AXIS.replace('"0.11, 0.85, 2.08"', '"0.11, 0.85"'))
+    with pytest.raises(FinedelayError) as error:
+        liberty.read(path)
+    message = str(error.value)
+    assert message.startswith(f"{path}:{first + 2}: ") and "1 rows of [2] values" in message

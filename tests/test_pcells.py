@@ -303,3 +303,95 @@ def test_rail_pcell_tie_contacts_on_the_048_um_raster(which, sites):
     assert all(round((y0 + y1) / 2, 4) == rail_y for _, y0, _, y1 in conts)
     (m0, _, m1, _), = boxes_um(layout, rail, "Metal1")
     assert (m0, m1) == (0, pytest.approx(sites * 0.48, abs=1e-6))
+
+
+# ---------------------------------------------------------------- PCells against the rule table
+
+def rule(name):
+    """A rule of the table in dbu."""
+    return round(rules.value(name) / DBU)
+
+
+def placed_pcell(name, parameters):
+    """A PCell of the library 'finedelay' placed by name and parameters, as a user would."""
+    library.register()
+    layout = db.Layout()
+    layout.dbu = DBU
+    variant = layout.create_cell(name, library.LIBRARY_NAME, parameters)
+    assert variant is not None, f"no PCell {name} in the library"
+    return layout, variant
+
+
+def assert_contacts_meet_the_rules(layout, cell):
+    """Cont size and space, Activ and Metal1 enclosure; every Cont of these PCells is on Activ."""
+    cont, activ = region(layout, cell, "Cont"), region(layout, cell, "Activ").merged()
+    metal = region(layout, cell, "Metal1").merged()
+    assert not cont.is_empty()
+    for polygon in cont.each():
+        box = polygon.bbox()
+        assert polygon.is_box() and (box.width(), box.height()) == (rule("Cnt_a"),) * 2, box
+    assert cont.space_check(rule("Cnt_b")).is_empty(), "Cnt.b"
+    assert activ.enclosing_check(cont, rule("Cnt_c")).is_empty(), "Cnt.c"
+    assert (cont - metal).is_empty(), "M1.c"
+    endcap = rule("M1_c1")
+    for polygon in cont.each():
+        box = polygon.bbox()
+        # M1.c1 on one pair of opposite sides
+        along_y = db.Region(box.enlarged(0, endcap)) - metal
+        along_x = db.Region(box.enlarged(endcap, 0)) - metal
+        assert along_y.is_empty() or along_x.is_empty(), f"M1.c1 at {box}"
+
+
+def assert_gates_meet_the_rules(layout, cell):
+    """Gate length, end caps, Cont on Activ to GatPoly and Activ past each gate."""
+    poly, activ = region(layout, cell, "GatPoly"), region(layout, cell, "Activ").merged()
+    cont = region(layout, cell, "Cont")
+    assert poly.width_check(rule("Gat_a")).is_empty(), "Gat.a"
+    assert cont.separation_check(poly, rule("Cnt_f")).is_empty(), "Cnt.f"
+    left, right = activ.bbox().left, activ.bbox().right
+    for polygon in poly.each():
+        gate = polygon.bbox()
+        channel = (db.Region(gate) & activ).bbox()
+        assert channel.bottom - gate.bottom >= rule("Gat_c"), f"Gat.c under {gate}"
+        assert gate.top - channel.top >= rule("Gat_c"), f"Gat.c over {gate}"
+        assert gate.left - left >= rule("Act_c") and right - gate.right >= rule("Act_c"), "Act.c"
+
+
+def test_every_registered_pcell_has_a_rule_table_case():
+    names = set(library.register().layout().pcell_names())
+    assert names == {"mos_string", "contact_row", "rail"}
+
+
+@pytest.mark.parametrize("h", [0.3, 0.74, 1.1])
+def test_contact_row_pcell_is_the_least_activ_around_its_contacts(h):
+    layout, cell = placed_pcell("contact_row", {"h": h})
+    assert_contacts_meet_the_rules(layout, cell)
+    enc, size = rule("Cnt_c"), rule("Cnt_a")
+    (activ,) = [polygon.bbox() for polygon in region(layout, cell, "Activ").each()]
+    assert (activ.left, activ.bottom, activ.right, activ.top) == (0, 0, size + 2 * enc,
+                                                                  round(h / DBU))
+    for polygon in region(layout, cell, "Cont").each():
+        box = polygon.bbox()
+        assert (box.left - activ.left, activ.right - box.right) == (enc, enc)
+    assert len(list(region(layout, cell, "Cont").each())) == contact_count(h - 2 * rules.value("Cnt_c"))
+
+
+@pytest.mark.parametrize("w, joints, widths", [
+    (0.42, "cuw", ""), (0.15, "c", ""), (0.3, "cbc", "0.3,0.6,0.6,0.15")])
+def test_mos_string_pcell_meets_the_rule_table(w, joints, widths):
+    layout, cell = placed_pcell("mos_string", {"w": w, "l": L, "joints": joints,
+                                               "widths": widths})
+    assert_contacts_meet_the_rules(layout, cell)
+    assert_gates_meet_the_rules(layout, cell)
+    assert region(layout, cell, "Activ").merged().width_check(rule("Act_a")).is_empty(), "Act.a"
+
+
+@pytest.mark.parametrize("which", ["VSS", "VDD"])
+def test_rail_pcell_meets_the_rule_table(which):
+    layout, cell = placed_pcell("rail", {"which": which, "sites": 3})
+    assert_contacts_meet_the_rules(layout, cell)
+    metal = region(layout, cell, "Metal1")
+    assert metal.width_check(rule("M1_a")).is_empty(), "M1.a"
+    if which == "VSS":
+        psd, activ = region(layout, cell, "pSD"), region(layout, cell, "Activ")
+        assert psd.enclosing_check(activ, rule("pSD_c1")).is_empty(), "pSD.c1"

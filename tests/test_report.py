@@ -130,6 +130,17 @@ def test_cross_check_against_the_liberty(rise_ns, capacitance_pf, power_pj, pass
     assert [ok for *_, ok in results] == passes
 
 
+@pytest.mark.parametrize("bench_ps, passes", [(31.9, True), (28.1, True), (32.01, False),
+                                               (27.99, False)])
+def test_short_hold_delay_is_held_to_the_picosecond_floor(bench_ps, passes):
+    # 30 ps in the Liberty: 5 % is 1.5 ps, so the 2 ps floor decides
+    bench = row("fd_t", bench_ps, bench_ps + 10.0, energy=30.0, cin=2.0)
+    cell = liberty_cell(0.030, 0.040, 0.0192, 0.002)
+    what, measured, table, ok = report.cross_check(bench, cell, 1.2)[0][1:]
+    assert (what, measured, table) == ("hold delay, ps", bench_ps, pytest.approx(30.0))
+    assert ok is passes
+
+
 # INPUTS
 
 def test_macro_size_read_from_lef(tmp_path):

@@ -275,7 +275,7 @@ def gap_for(a):
         span = (gates[first][0], gates[last][1])
         if net in strap_of:
             centre = (span[0] + span[1]) / 2
-            strap = min(strap_of[net], key=lambda s: abs((s.x0 + s.x1) / 2 - centre))
+            strap = nearest_strap(strap_of[net], centre)
             jobs.append(tracks.Task("driven", net, span, reach, (strap.x0, strap.x1)))
         elif net in a.ports:
             if a.rec.pins.get(net) != "input":
@@ -299,6 +299,11 @@ def gap_for(a):
                       (pins.grid_x, pins.grid_x0, pins.grid_y, pins.grid_y0), shapes, jobs)
 
 
+def nearest_strap(straps, centre):
+    """The strap whose middle is nearest x = centre; of two as near, the left one."""
+    return min(straps, key=lambda s: (abs((s.x0 + s.x1) / 2 - centre), s.x0))
+
+
 def plan(a):
     """Metal1 plan for the current width: z3's left edge and placements, with the straps."""
     x0, placed = tracks.solve(gap_for(a))
@@ -314,15 +319,17 @@ def prepare(rec, subckt):
     """Places a parsed cell without drawing: (Assembly, x0, plan)."""
     t = row_template.load()
     a = Assembly(rec, subckt, t)
-    # Tracks that do not fit cost a site, at most two.
+    # Tracks that do not fit cost a site, at most MAX_EXTRA_SITES.
+    tried = []
     for extra in range(MAX_EXTRA_SITES + 1):
         a.widen(extra)
+        tried.append(a.sites)
         try:
             x0, p = plan(a)
             return a, x0, p
         except tracks.Unfit as error:
             unfit = error
-    raise FinedelayError(f"{unfit} in {a.sites} sites")
+    raise FinedelayError(f"{unfit} in {tried[0]} to {tried[-1]} sites")
 
 
 def read(cell_name, schematic, recipe_path):
