@@ -68,6 +68,7 @@ signoff: tools
 test: $(VENV)/.installed tools
 	$(STAGE) pytest $(PY) -m pytest -q
 	$(STAGE) build $(FINEDELAY) build
+	$(STAGE) tgate $(MAKE) --no-print-directory tgate
 	$(STAGE) extract signoff extract $(CONFIG) $(CELLS)
 	$(STAGE) char sh -c '$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true'
 	$(STAGE) views $(FINEDELAY) views
@@ -83,6 +84,14 @@ test: $(VENV)/.installed tools
 .PHONY: hold-repair
 hold-repair: gds $(VENV)/.installed
 	HOLD_PYTHON=$(PY) study/hold_repair/run.sh
+
+# The one-TG-column test cell, drawn by the assembler, in the kit's drawn checks
+.PHONY: tgate
+tgate: $(VENV)/.installed tools
+	rm -rf build/tgate && mkdir -p build/tgate/cells
+	cp tests/cases/assemble/fd_tg1_t.spice tests/cases/assemble/fd_tg1_t.toml build/tgate/cells/
+	$(FINEDELAY) build --root build/tgate --out build/tgate
+	signoff run tests/cases/tgate/tgate.toml --only drc,abutment,lvs,lef,original
 
 # Checker block: OpenSTA period rules, then Icarus at both periods and corners
 .PHONY: checker-icarus

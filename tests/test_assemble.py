@@ -350,7 +350,7 @@ def test_l_under_gat_a_fails_with_one_line(tmp_path):
         assemble.build_layout(cell, spice, toml)
 
 
-BUILT = ["fd_chain4_t", "fd_sizes_t", "fd_narrow_t", "fd_bridge_t", "fd_lone_t"]
+BUILT = ["fd_chain4_t", "fd_sizes_t", "fd_narrow_t", "fd_bridge_t", "fd_lone_t", "fd_tg1_t"]
 
 
 @pytest.fixture(scope="module", params=["fd_dly2_1"] + BUILT)
@@ -529,6 +529,70 @@ def test_lone_gate_beside_a_strap_takes_its_pad_from_l_015_um(tmp_path):
 def test_net_that_cannot_be_placed_fails_with_its_name():
     message = refusal("fd_cross_t")
     assert "n1" in message and "no track assignment fits" in message
+
+
+# ---------------------------------------------------------------- transmission gates
+
+def tg_column(layout, cell):
+    """GatPoly pieces of the TG column and the Activ region, for fd_tg1_t."""
+    _, _, p = assemble.prepare(*assemble.read(*case("fd_tg1_t")))
+    a, _, _ = assemble.prepare(*assemble.read(*case("fd_tg1_t")))
+    (index,) = [i for i, tg in enumerate(a.tg) if tg]
+    gx0, gx1 = p["gates"][index]
+    column = db.Region(db.Box(round(gx0 / DBU), 0, round(gx1 / DBU), round(3.78 / DBU)))
+    poly = region(layout, cell, "GatPoly").merged()
+    return [piece for piece in poly.each() if not (db.Region(piece) & column).is_empty()], a
+
+
+def test_tg_column_has_its_poly_cut_and_a_contact_on_each_half():
+    layout, _ = drawn_case("fd_tg1_t")
+    cell = layout.cell("fd_tg1_t")
+    pieces, a = tg_column(layout, cell)
+    assert len(pieces) == 2
+    t = row_template.load()
+    activ = region(layout, cell, "Activ")
+    cont = region(layout, cell, "Cont")
+    halves = sorted(pieces, key=lambda piece: piece.bbox().bottom)
+    for piece, band in zip(halves, (t.bands.nmos_y, t.bands.pmos_y)):
+        channel = (db.Region(piece) & activ).bbox()
+        assert band[0] <= um(channel.bottom) and um(channel.top) <= band[1]
+        assert len(list(cont.interacting(db.Region(piece)).each())) == 1
+    gap = db.Region(halves[1]).separation_check(db.Region(halves[0]), rule_dbu("Gat_b"))
+    assert gap.is_empty(), "the two halves sit closer than Gat.b"
+
+
+def rule_dbu(name):
+    return round(rules.value(name) / DBU)
+
+
+def test_tg_column_one_step_short_of_its_bay_is_refused(monkeypatch, fixed_order):
+    # The order as CP-SAT gives it at the full bay, so that only the bay changes
+    fixed_order(["XN1", "XNT", "XN2"])
+    real = order.bay_offset
+    monkeypatch.setattr(order, "bay_offset", lambda length, other: rules.snap(
+        real(length, other) - rules.GRID))
+    message = refusal("fd_tg1_t")
+    assert message.startswith("fd_tg1_t: ") and "no track assignment fits" in message
+    assert "G" in message.split("Metal1 of ")[1]
+
+
+def test_tg_column_at_its_bay_is_drawn(fixed_order):
+    fixed_order(["XN1", "XNT", "XN2"])
+    _, info = assemble.build_layout(*case("fd_tg1_t"))
+    assert info["sites"] == drawn_case("fd_tg1_t")[1]["sites"]
+
+
+@pytest.mark.parametrize("wp, fits", [(0.945, True), (0.95, False)])
+def test_tg_contacts_need_room_between_the_bands(tmp_path, wp, fits):
+    # low sits Cnt.a + M1.b over the NMOS, top 0.48 um over low, and top's pad needs 0.32 um
+    limit = 3.195 - 0.59 - 0.96
+    assert 0.7 + 0.945 == pytest.approx(limit)
+    copy = sized_copy(tmp_path, "fd_tg1_t", wn=0.7, wp=wp)
+    if fits:
+        assert "top" in assembly(*copy).level_y
+    else:
+        with pytest.raises(FinedelayError, match="no room for a TG's two gate contacts"):
+            assembly(*copy)
 
 
 # ---------------------------------------------------------------- widening for tracks

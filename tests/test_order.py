@@ -104,6 +104,89 @@ def test_one_break_is_counted_once_for_both_rows():
     assert ordering.length == pytest.approx(expected, abs=1e-6)
 
 
+# ---------------------------------------------------------------- TRANSMISSION GATES
+
+def test_tg_devices_form_one_column_of_their_own_in_either_listing():
+    for name in ("tg_latch", "tg_latch_reversed"):
+        problem = order.Problem(read(name))
+        tgs = [(column.nmos.name, column.pmos.name) for column in problem.columns if column.tg]
+        assert tgs == [("XNT", "XPT")]
+        assert len(problem.columns) == 5
+
+
+def test_tg_bay_offset_against_a_hand_sum():
+    # Two pads' M1.b and one pad between the strips, less the gate and the far offset
+    value = rules.value
+    pad = value("Cnt_a") + 2 * value("M1_c1")
+    hand = 2 * value("M1_b") + pad - 0.13 - value("Cnt_f")
+    problem = order.Problem(read("tg_latch"))
+    (tg,) = [column for column in problem.columns if column.tg]
+    own = value("Cnt_f")
+    assert problem.offsets(tg, (0, 0, 0)) == (pytest.approx(hand), own)
+    assert problem.offsets(tg, (0, 0, 1)) == (own, pytest.approx(hand))
+    assert hand > own
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_tg_bay_is_charged_on_its_side_only(side):
+    problem = order.Problem(read("tg_latch"))
+    by_name = {column.nmos.name: column for column in problem.columns}
+    tg, inverter = by_name["XNT"], by_name["XND"]
+    bay = order.bay_offset(0.13, rules.value("Cnt_f"))
+    contacted = rules.value("Cnt_f") + rules.value("Cnt_a") + rules.value("Cnt_f")
+    # TG on the left of the D inverter, sharing DN: its right side faces the joint
+    state = (0, 1, side)
+    steps, _ = problem.joint_cost(tg, state, inverter, (1, 1))
+    assert problem.kind(tg, state, inverter, (1, 1)) == "c"
+    extra = bay - rules.value("Cnt_f") if side == 1 else 0
+    assert steps * rules.GRID == pytest.approx(contacted + extra)
+    end_steps, _ = problem.end_cost(tg, state, 0)
+    end_extra = bay - rules.value("Cnt_f") if side == 0 else 0
+    end = rules.value("Cnt_c") + rules.value("Cnt_a") + rules.value("Cnt_f")
+    assert end_steps * rules.GRID == pytest.approx(end + end_extra)
+
+
+def test_tg_latch_listed_in_both_orders_gives_one_width_by_both_methods():
+    lengths = set()
+    for name in ("tg_latch", "tg_latch_reversed"):
+        solved, enumerated = order.solve(read(name)), order.brute_force(read(name))
+        assert solved.length == enumerated.length
+        lengths.add(solved.length)
+    assert len(lengths) == 1
+
+
+def strapped_twice(ordering):
+    """Signal nets that the order puts on two or more terminals apart, with no joint between."""
+    problem = ordering.problem
+    columns, flips = ordering.columns, ordering.flips
+    where = {}
+    terminals = [(0, problem.end_terminal(columns[0], flips[0], 0))]
+    for i in range(len(columns) - 1):
+        terminals += [(i + 1, t) for t in problem.terminals(columns[i], flips[i],
+                                                              columns[i + 1], flips[i + 1])]
+    terminals.append((len(columns), problem.end_terminal(columns[-1], flips[-1], 1)))
+    for boundary, terminal in terminals:
+        for net in set(terminal) - set(problem.supplies):
+            where.setdefault(net, set()).add(boundary)
+    return sorted(net for net, boundaries in where.items() if len(boundaries) > 1)
+
+
+@pytest.mark.xfail(strict=True, reason="the order's cost charges no track between two "
+                   "terminals of one net, so a bay 5 nm shorter moves the TG to the string's "
+                   "end and leaves N1 at both ends, which the assembler cannot join")
+def test_order_keeps_each_net_on_one_terminal(monkeypatch):
+    real = order.bay_offset
+    monkeypatch.setattr(order, "bay_offset", lambda length, other: rules.snap(
+        real(length, other) - rules.GRID))
+    subckt = netlist.read(ROOT / "tests" / "cases" / "assemble" / "fd_tg1_t.spice")
+    assert strapped_twice(order.solve(subckt)) == []
+
+
+def test_fd_tg1_t_keeps_each_net_on_one_terminal_at_its_bay():
+    subckt = netlist.read(ROOT / "tests" / "cases" / "assemble" / "fd_tg1_t.spice")
+    assert strapped_twice(order.solve(subckt)) == []
+
+
 # ---------------------------------------------------------------- REFUSALS
 
 def test_garbled_line_fails_naming_its_file_and_line():

@@ -7,7 +7,7 @@ from . import netlist, order, recipe as recipes, rules, tracks
 from . import template as row_template
 from .errors import FinedelayError
 from .pcells.contact_row import draw_poly_contact, strip_span
-from .pcells.mos_string import draw_mos_string, frame, joint_space, offsets_for
+from .pcells.mos_string import draw_mos_string, frame, joint_space
 from .pcells.rail import draw_rail
 from .pcells.shapes import Shapes
 
@@ -82,6 +82,7 @@ class Assembly:
         self.ordering = order.solve(subckt, (self.vss, self.vdd), self.ports)
         self.nmos = [c.nmos for c in self.ordering.columns]
         self.pmos = [c.pmos for c in self.ordering.columns]
+        self.tg = [c.tg for c in self.ordering.columns]
         self.sides = {"n": [order.sides(d, f[0]) for d, f in zip(self.nmos, self.ordering.flips)],
                       "p": [order.sides(d, f[1]) for d, f in zip(self.pmos, self.ordering.flips)]}
         self.joints = joints_for(self.ordering)
@@ -113,8 +114,9 @@ class Assembly:
 
     def common_frames(self):
         """Both rows' frames with one set of contact offsets and joint spaces."""
-        own = {r: offsets_for(self.widths[r]) for r in ("n", "p")}
-        self.offsets = [(max(a[0], b[0]), max(a[1], b[1])) for a, b in zip(own["n"], own["p"])]
+        problem = self.ordering.problem
+        self.offsets = [problem.offsets(c, f) for c, f in zip(self.ordering.columns,
+                                                              self.ordering.flips)]
         self.spaces = []
         for i in range(len(self.lengths) - 1):
             self.spaces.append(max(joint_space(self.joints[r][i], self.offsets[i][1],
@@ -146,10 +148,34 @@ class Assembly:
                                  f"PMOS starts at {self.pmos_bottom:.3f} um)")
         self.low, self.high = low, high   # bottom y of the contact on each level
         self.level_y = {"low": low, "high": high}
+        if any(self.tg):
+            # A TG's pmos half takes its contact here, its bar Gat.b above the nmos half's
+            poly_pad = size + 2 * rules.value("Cnt_d")
+            top = rules.snap_up(low + poly_pad + rules.value("Gat_b"))
+            top_needed = max(top + size + rules.value("Cnt_e"),
+                             top + size + rules.value("M1_b") + strip_overhang)
+            if top_needed > self.pmos_bottom + 1e-9:
+                raise FinedelayError(f"{self.rec.cell}: W n + W p leaves no room for a TG's "
+                                     f"two gate contacts between the bands (needs "
+                                     f"{top_needed:.3f} um, PMOS starts at "
+                                     f"{self.pmos_bottom:.3f} um)")
+            self.level_y["top"] = top
         # Pins grow upwards from a level to a grid y; the planner keeps them M1.b from the
         # PMOS strips, and this keeps them M1.b under the VDD rail.
         rails = self.t.rails
         self.ceiling = rules.snap(rails.vdd_y - rails.width / 2 - rules.value("M1_b"))
+        self.floor = rules.snap_up(rails.vss_y + rails.width / 2 + rules.value("M1_b"))
+
+    def column_poly(self, i, gates):
+        """GatPoly of column i across the gap, as (net, box); a TG's is cut between its halves."""
+        gx0, gx1 = gates[i]
+        bottom, top = self.nmos_y0 + self.widths["n"][i], self.pmos_y1 - self.widths["p"][i]
+        if not self.tg[i]:
+            return [(self.nmos[i].gate, (gx0, bottom, gx1, top))]
+        middle = rules.value("Cnt_a") / 2
+        poly_half = middle + rules.value("Cnt_d")
+        return [(self.nmos[i].gate, (gx0, bottom, gx1, self.level_y["low"] + middle + poly_half)),
+                (self.pmos[i].gate, (gx0, self.level_y["top"] + middle - poly_half, gx1, top))]
 
     def strips(self, r, index, x):
         """The Metal1 strip over terminal index of row r, as (x0, y0, x1, y1)."""
@@ -253,37 +279,42 @@ def gap_for(a):
         one, two = strip[r, left], strip[r, right]
         shapes.append(tracks.Shape("Metal1", a.nets[r][left],
                                    (one[0], max(one[1], two[1]), two[2], min(one[3], two[3]))))
-    for i, (gx0, gx1) in enumerate(gates):
-        shapes.append(tracks.Shape("GatPoly", a.nmos[i].gate,
-                                   (gx0, a.nmos_y0 + a.widths["n"][i], gx1,
-                                    a.pmos_y1 - a.widths["p"][i])))
+    for i in range(len(gates)):
+        for net, box in a.column_poly(i, gates):
+            shapes.append(tracks.Shape("GatPoly", net, box))
 
-    # Gate groups: runs of neighbouring columns on one gate net
+    # Gate groups: runs of neighbouring columns on one gate net, and each half of a TG
     groups, i = [], 0
     while i < len(gates):
+        if a.tg[i]:
+            groups += [(a.nmos[i].gate, i, i, "low"), (a.pmos[i].gate, i, i, "top")]
+            i += 1
+            continue
         j = i
-        while j + 1 < len(gates) and a.nmos[j + 1].gate == a.nmos[i].gate:
+        while j + 1 < len(gates) and not a.tg[j + 1] and a.nmos[j + 1].gate == a.nmos[i].gate:
             j += 1
-        groups.append((a.nmos[i].gate, i, j))
+        groups.append((a.nmos[i].gate, i, j, None))
         i = j + 1
     strap_of = {}
     for s in straps:
         strap_of.setdefault(s.net, []).append(s)
     reach = (0.0, a.length)
     jobs = []
-    for net, first, last in groups:
+    for net, first, last, level in groups:
         span = (gates[first][0], gates[last][1])
         if net in strap_of:
             centre = (span[0] + span[1]) / 2
             strap = nearest_strap(strap_of[net], centre)
-            jobs.append(tracks.Task("driven", net, span, reach, (strap.x0, strap.x1)))
+            jobs.append(tracks.Task("driven", net, span, reach, (strap.x0, strap.x1), level))
         elif net in a.ports:
             if a.rec.pins.get(net) != "input":
                 raise FinedelayError(f"{cell}: gate net {net} is a port but not an input")
             if any(job.net == net for job in jobs):
                 raise FinedelayError(f"{cell}: input {net} drives two gate groups, "
                                      "which would need a track between their pads")
-            jobs.append(tracks.Task("input", net, span, reach))
+            # A TG half's pad may reach down over the nmos row, as the other half's sits above
+            jobs.append(tracks.Task("input", net, span, reach, level=level,
+                                    grow_down=level is not None))
         else:
             raise FinedelayError(f"{cell}: gate net {net} is neither an input nor "
                                  "driven inside the cell")
@@ -296,7 +327,8 @@ def gap_for(a):
     lo, hi = a.x0_range
     return tracks.Gap(cell, a.width, dict(a.level_y), a.ceiling, (lo, hi),
                       rules.snap((lo + hi) / 2),
-                      (pins.grid_x, pins.grid_x0, pins.grid_y, pins.grid_y0), shapes, jobs)
+                      (pins.grid_x, pins.grid_x0, pins.grid_y, pins.grid_y0), shapes, jobs,
+                      a.floor)
 
 
 def nearest_strap(straps, centre):
@@ -389,8 +421,9 @@ def draw(a, x0, p, shapes):
                         grow="up", **common)
     pm = draw_mos_string(shapes, x0, a.pmos_y1, a.widths["p"], a.lengths, a.joints["p"],
                          grow="down", **common)
-    for i, (gx0, gx1) in enumerate(p["gates"]):
-        shapes.box("GatPoly", gx0, a.nmos_y0 + a.widths["n"][i], gx1, a.pmos_y1 - a.widths["p"][i])
+    for i in range(len(p["gates"])):
+        for _, box in a.column_poly(i, p["gates"]):
+            shapes.box("GatPoly", *box)
     strings = {"n": n, "p": pm}
 
     # Supply straps to the rails

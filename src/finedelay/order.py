@@ -7,7 +7,7 @@ from ortools.sat.python import cp_model
 
 from . import rules
 from .errors import FinedelayError
-from .pcells.mos_string import contact_offset, joint_space
+from .pcells.mos_string import bay_offset, contact_offset, joint_space
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -19,17 +19,28 @@ BRUTE_FORCE_LIMIT = 2_000_000
 
 # Flip states of a column as (nmos flipped, pmos flipped), where 0 puts the source on the left
 STATES = tuple(product((0, 1), repeat=2))
+# A TG column's states add the side of its contact bay, 0 left and 1 right
+TG_STATES = tuple(state + (side,) for state in STATES for side in (0, 1))
 
 
 @dataclass(frozen=True)
 class Column:
-    """An nmos and a pmos device under one vertical gate."""
+    """An nmos and a pmos device under one vertical gate, or a TG with a gate each."""
     nmos: object
     pmos: object
 
     @property
     def gate(self):
         return self.nmos.gate
+
+    @property
+    def gates(self):
+        return {self.nmos.gate, self.pmos.gate}
+
+    @property
+    def tg(self):
+        """A transmission gate: different gate nets over one pair of diffusion nets."""
+        return self.nmos.gate != self.pmos.gate
 
     @property
     def length(self):
@@ -67,11 +78,35 @@ def sides(device, flip):
 
 
 def needs_contact(net, subckt, ports):
-    """A shared diffusion net needs a contact if anything but its two joint sides uses it."""
+    """A shared diffusion net needs a contact if anything but its two joint sides uses it.
+
+    A net on the diffusion of both an nmos and a pmos needs one too, as a TG's nets do.
+    """
     if net in ports:
         return True
-    uses = sum((d.drain == net) + (d.source == net) for d in subckt.devices)
-    return uses > 2 or any(d.gate == net for d in subckt.devices)
+    on = [d for d in subckt.devices if net in (d.drain, d.source)]
+    uses = sum((d.drain == net) + (d.source == net) for d in on)
+    both_rows = len({d.model for d in on}) > 1
+    return uses > 2 or both_rows or any(d.gate == net for d in subckt.devices)
+
+
+def transmission_gates(devices):
+    """(nmos, pmos) pairs on one pair of diffusion nets, with different gates and one L.
+
+    Pairs are taken in name order, so a listing in another order gives the same columns.
+    """
+    pairs, taken = [], set()
+    nmos = sorted((d for d in devices if d.model == NMOS), key=lambda d: d.name)
+    pmos = sorted((d for d in devices if d.model == PMOS), key=lambda d: d.name)
+    for n in nmos:
+        for p in pmos:
+            if p.name in taken or p.gate == n.gate or _steps(p.l) != _steps(n.l):
+                continue
+            if {p.drain, p.source} == {n.drain, n.source}:
+                pairs.append((n, p))
+                taken.add(p.name)
+                break
+    return pairs
 
 
 def _steps(um):
@@ -90,11 +125,11 @@ class Problem:
         self.ports = set(subckt.ports if ports is None else ports)
         self.contacted = {}
         self.gates = {d.gate for d in subckt.devices}
+        self.tgs = []
         self.groups = self.group_devices()
         self.offset = {}
-        for nmos, pmos in self.groups.values():
-            for device in nmos + pmos:
-                self.offset[device.name] = contact_offset(device.w)
+        for device in subckt.devices:
+            self.offset[device.name] = contact_offset(device.w)
         self.end_cache, self.pitch_cache = {}, {}
         self.columns = self.pair()
 
@@ -109,6 +144,11 @@ class Problem:
                                      f"{NMOS} or {PMOS}")
             if device.ng != 1 or device.m != 1:
                 raise FinedelayError(f"{self.cell}: {device.name}: only ng = 1, m = 1 is ordered")
+        self.tgs = transmission_gates(self.subckt.devices)
+        in_tgs = {d.name for pair in self.tgs for d in pair}
+        for device in self.subckt.devices:
+            if device.name in in_tgs:
+                continue
             key = (device.gate, _steps(device.l))
             groups.setdefault(key, ([], []))[device.model == PMOS].append(device)
         for (gate, _), (nmos, pmos) in groups.items():
@@ -152,7 +192,7 @@ class Problem:
             def key(device):
                 return (rank.get(device.name, len(self.subckt.devices)), device.name)
             columns += [Column(n, p) for n, p in zip(sorted(nmos, key=key), sorted(pmos, key=key))]
-        return columns
+        return columns + [Column(n, p) for n, p in self.tgs]
 
     def needs(self, net):
         if net not in self.contacted:
@@ -161,6 +201,17 @@ class Problem:
 
     def column_offset(self, column):
         return max(self.offset[column.nmos.name], self.offset[column.pmos.name])
+
+    def states(self, column):
+        return TG_STATES if column.tg else STATES
+
+    def offsets(self, column, state):
+        """(left, right) gate-to-contact offsets; a TG's bay side holds its gate contacts."""
+        own = self.column_offset(column)
+        if not column.tg:
+            return own, own
+        bay = bay_offset(column.length, own)
+        return (bay, own) if state[2] == 0 else (own, bay)
 
     # Joints
 
@@ -186,9 +237,10 @@ class Problem:
             return ("w", "w")
         return ("u", "u")
 
-    def space(self, a, b, kind):
+    def space(self, a, sa, b, sb, kind):
         """Gate-to-gate space of a joint kind between two columns, in grid steps."""
-        key = (a, b, kind)
+        left, right = self.offsets(a, sa)[1], self.offsets(b, sb)[0]
+        key = (a, b, kind, left, right)
         if key not in self.pitch_cache:
             if kind == "b":
                 letter = "b"
@@ -196,17 +248,18 @@ class Problem:
                 letter = "c"   # 'w' is drawn as wide as 'c'
             else:
                 letter = "u"
-            left, right = self.column_offset(a), self.column_offset(b)
             self.pitch_cache[key] = max(_steps(joint_space(letter, left, right, x.w, y.w))
                                         for x, y in zip(a.devices(), b.devices()))
         return self.pitch_cache[key]
 
-    def end(self, column):
+    def end(self, column, state, side):
         """Activ from a string's end to the nearest gate edge, in grid steps."""
-        if column not in self.end_cache:
+        offset = self.offsets(column, state)[side]
+        key = (column, offset)
+        if key not in self.end_cache:
             size, enc = rules.value("Cnt_a"), rules.value("Cnt_c")
-            self.end_cache[column] = _steps(enc + size + self.column_offset(column))
-        return self.end_cache[column]
+            self.end_cache[key] = _steps(enc + size + offset)
+        return self.end_cache[key]
 
     # Tie-break on contacted nets without a strap partner
 
@@ -247,7 +300,7 @@ class Problem:
         reach its gate, the tie-break that keeps a stage beside the strap that drives it.
         """
         return sum(abs(2 * boundary - 1 - 2 * position)
-                   for column, position in positions.items() if column.gate == net)
+                   for column, position in positions.items() if net in column.gates)
 
     def joint_cost(self, a, fa, b, fb):
         """(grid steps, unpartnered nets) from column a's gate edge to column b's gate edge."""
@@ -260,14 +313,14 @@ class Problem:
             count = self.alone(right)
         else:
             count = 0
-        return self.space(a, b, kind), count
+        return self.space(a, fa, b, fb, kind), count
 
     def end_terminal(self, column, state, side):
         return (sides(column.nmos, state[0])[side], sides(column.pmos, state[1])[side])
 
     def end_cost(self, column, state, side):
         """(grid steps, unpartnered nets) of a string end: side 0 the left end, 1 the right."""
-        return self.end(column), self.alone(self.end_terminal(column, state, side))
+        return self.end(column, state, side), self.alone(self.end_terminal(column, state, side))
 
     def weights(self):
         """(grid step, unpartnered net) weights that rank length, then partners, then wire."""
@@ -314,7 +367,8 @@ class Problem:
 def solve(subckt, supplies=("VSS", "VDD"), ports=None, limit=DETERMINISTIC_LIMIT):
     """The best order by CP-SAT; FinedelayError unless the optimum is proved.
 
-    Each column in each of its four flip states is a node of a circuit through a depot;
+    Each column in each of its flip states (a TG's also with its bay side) is a node of a
+    circuit through a depot;
     one state of each column is chosen and the others are skipped. Every arc has a fixed
     length, so the relaxation stays tight; positions give the wire tie-break.
     """
@@ -322,11 +376,11 @@ def solve(subckt, supplies=("VSS", "VDD"), ports=None, limit=DETERMINISTIC_LIMIT
     columns = problem.columns
     count = len(columns)
     step_weight, alone_weight = problem.weights()
-    nodes = [(k, state) for k in range(count) for state in STATES]
+    nodes = [(k, state) for k in range(count) for state in problem.states(columns[k])]
     model = cp_model.CpModel()
     chosen = [model.NewBoolVar(f"chosen_{i}") for i in range(len(nodes))]
     for k in range(count):
-        model.AddExactlyOne(chosen[4 * k:4 * k + 4])
+        model.AddExactlyOne([chosen[i] for i, node in enumerate(nodes) if node[0] == k])
     position = [model.NewIntVar(0, count - 1, f"position_{k}") for k in range(count)]
     model.AddAllDifferent(position)
     arcs, terms = [], []
@@ -337,7 +391,7 @@ def solve(subckt, supplies=("VSS", "VDD"), ports=None, limit=DETERMINISTIC_LIMIT
     def wire_terms(arc, net, boundary):
         # Half-columns to each gate of the net, paid when this arc carries the strap
         for k, column in enumerate(columns):
-            if column.gate != net:
+            if net not in column.gates:
                 continue
             distance = model.NewIntVar(0, 2 * count + 1, f"wire_{len(terms)}")
             model.Add(distance >= 2 * boundary - 1 - 2 * position[k]).OnlyEnforceIf(arc)
@@ -427,11 +481,11 @@ def best_flips(problem, columns):
             wire(problem.end_terminal(columns[k], state, side), boundary)
 
     best = {}
-    for state in STATES:
+    for state in problem.states(columns[0]):
         best[state] = (end(0, state, 0) + step_weight * _steps(columns[0].length), [state])
     for k in range(1, len(columns)):
         step = {}
-        for state in STATES:
+        for state in problem.states(columns[k]):
             options = []
             for before, (total, path) in best.items():
                 pitch, alone = problem.joint_cost(columns[k - 1], before, columns[k], state)

@@ -47,6 +47,8 @@ class Task:
     gates: tuple = None     # (x0, x1) of the group's gates
     reach: tuple = None     # (lo, hi) of the contact centre
     strap: tuple = None     # (x0, x1) of the strap that a track or stub joins
+    level: str = None       # a fixed level, as for a TG's halves; else low or high
+    grow_down: bool = False # an input pad that may reach below its level
 
 
 @dataclass
@@ -61,6 +63,7 @@ class Gap:
     grid: tuple             # (x pitch, x origin, y pitch, y origin) of the pin points
     shapes: list = field(default_factory=list)
     tasks: list = field(default_factory=list)
+    floor: float = None     # lowest bottom of a pad that grows down
 
 
 @dataclass
@@ -151,7 +154,9 @@ class Model:
 
     # Tasks
 
-    def level(self, name):
+    def level(self, name, fixed=None):
+        if fixed:
+            return z3.BoolVal(fixed != "low"), steps(self.gap.levels[fixed])
         high = z3.Bool(f"high_{name}")
         bottom = z3.If(high, steps(self.gap.levels["high"]), steps(self.gap.levels["low"]))
         return high, bottom
@@ -165,7 +170,7 @@ class Model:
                  box.y0 <= y - self.along, y + self.along <= box.y1)
 
     def contact(self, task, name):
-        high, bottom = self.level(name)
+        high, bottom = self.level(name, task.level)
         x = z3.Int(f"contact_{name}")
         lo, hi = task.reach
         self.add(x >= self.moving(lo), x <= self.moving(hi))
@@ -179,13 +184,17 @@ class Model:
     def place_input(self, task, name):
         high, bottom, x, bar = self.contact(task, name)
         top = z3.Int(f"top_{name}")
-        pad = Box("Metal1", task.net, x - self.pad_half, bottom, x + self.pad_half, top)
+        foot = bottom
+        if task.grow_down:
+            foot = z3.Int(f"foot_{name}")
+            self.add(foot <= bottom, foot >= steps(self.gap.floor))
+        pad = Box("Metal1", task.net, x - self.pad_half, foot, x + self.pad_half, top)
         # An isolated pad must reach the Metal1 minimum area (M1.d)
         area = rules.value("M1_d") / to_um(2 * self.pad_half)
-        self.add(top - bottom >= steps(rules.snap_up(area)))
+        self.add(top - foot >= steps(rules.snap_up(area)), top >= bottom + self.size)
         self.pin_point(name, pad)
         self.placed += [pad, bar]
-        self.spans.append(top - bottom)
+        self.spans.append(top - foot)
         return (high, x, None, [pad], [bar])
 
     def place_driven(self, task, name):
@@ -263,6 +272,9 @@ class Model:
 
     def read(self, model):
         def value(term):
+            # A fixed level leaves plain integers in some boxes
+            if isinstance(term, int):
+                return term
             return model.eval(term, model_completion=True).as_long()
 
         def shape(box):
@@ -271,7 +283,8 @@ class Model:
         placements = []
         for task, _, (high, x, sideways, metal, poly) in self.choices:
             placements.append(Placement(
-                task, "high" if z3.is_true(model.eval(high, model_completion=True)) else "low",
+                task, task.level or ("high" if z3.is_true(model.eval(high, model_completion=True))
+                                     else "low"),
                 None if x is None else to_um(value(x)),
                 "x" if sideways is None or z3.is_true(model.eval(sideways,
                                                                 model_completion=True)) else "y",

@@ -43,6 +43,18 @@ def contact_offset(w):
     return max(rules.value("Cnt_f"), rules.value("Gat_d") + rules.value("Cnt_c"))
 
 
+def bay_offset(length, other):
+    """Gate-to-contact offset on a TG's bay side, for a gate of this length.
+
+    The bay holds the gate contacts of the TG's two halves, one above the other. Each pad
+    is a poly contact's Metal1 with the M1.c1 endcap left and right, and keeps M1.b from the
+    contact strips on both sides of the gate; other is the offset on the far side.
+    """
+    pad = rules.value("Cnt_a") + 2 * rules.value("M1_c1")
+    need = 2 * rules.value("M1_b") + pad - length - other
+    return rules.snap_up(max(need, rules.value("Cnt_f")))
+
+
 def offsets_for(widths):
     """(left, right) contact offset of each gate from its own W."""
     return [(contact_offset(w), contact_offset(w)) for w in widths]
