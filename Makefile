@@ -25,15 +25,20 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
+# A cell's layout and LEF, remade when its schematic, recipe or the generator changes
+GENERATOR := $(wildcard src/finedelay/*.py src/finedelay/pcells/*.py src/finedelay/*.toml)
+GDS       := $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: cells/%.spice cells/%.toml $(GENERATOR) $(VENV)/.installed
+	$(FINEDELAY) build $*
+
 # The main job: GDS, LEF, extraction, Liberty at both corners and Verilog under build/
-library: tools $(VENV)/.installed
-	$(FINEDELAY) build
+library: tools $(VENV)/.installed $(GDS)
 	signoff extract $(CONFIG) $(CELLS)
 	$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true
 	$(FINEDELAY) views
 
-gds: $(VENV)/.installed
-	$(FINEDELAY) build
+gds: $(GDS)
 
 tools:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
@@ -67,7 +72,7 @@ signoff: tools
 # CI's command: each stage prints its time; signoff FAIL or ERROR fails the run.
 test: $(VENV)/.installed tools
 	$(STAGE) pytest $(PY) -m pytest -q
-	$(STAGE) build $(FINEDELAY) build
+	$(STAGE) build $(MAKE) --no-print-directory gds
 	$(STAGE) tgate $(MAKE) --no-print-directory tgate
 	$(STAGE) extract signoff extract $(CONFIG) $(CELLS)
 	$(STAGE) char sh -c '$(foreach corner,$(CORNERS),$(FINEDELAY) char --corner $(corner) &&) true'

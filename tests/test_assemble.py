@@ -162,14 +162,15 @@ def test_dly2_gates_have_the_schematics_l_and_w(dly2):
 
 @pytest.fixture
 def fixed_order(monkeypatch):
-    """Makes the assembler take columns in the order of their nmos names, with the best flips."""
-    def fix(names):
+    """Makes the assembler take columns in the order of their nmos names, with the best flips
+    or the flips given."""
+    def fix(names, flips=None):
         def solve(subckt, supplies=("VSS", "VDD"), ports=None, limit=None):
             problem = order.Problem(subckt, supplies, ports)
             by_name = {column.nmos.name: column for column in problem.columns}
             columns = [by_name[name] for name in names]
-            _, flips = order.best_flips(problem, columns)
-            return problem.result(columns, flips, "fixed", {})
+            chosen = flips or order.best_flips(problem, columns)[1]
+            return problem.result(columns, chosen, "fixed", {})
 
         monkeypatch.setattr(order, "solve", solve)
     return fix
@@ -350,7 +351,8 @@ def test_l_under_gat_a_fails_with_one_line(tmp_path):
         assemble.build_layout(cell, spice, toml)
 
 
-BUILT = ["fd_chain4_t", "fd_sizes_t", "fd_narrow_t", "fd_bridge_t", "fd_lone_t", "fd_tg1_t"]
+BUILT = ["fd_chain4_t", "fd_sizes_t", "fd_narrow_t", "fd_bridge_t", "fd_lone_t", "fd_tg1_t",
+         "fd_cross_t"]
 
 
 @pytest.fixture(scope="module", params=["fd_dly2_1"] + BUILT)
@@ -456,7 +458,8 @@ def test_a_break_is_counted_once_in_the_cell_width():
 
 
 def test_a_break_needed_in_one_row_is_drawn_in_both(fixed_order):
-    fixed_order(["XNB", "XNA", "XNI"])
+    # XPB flipped so that the PMOS row could run on where the NMOS row must break
+    fixed_order(["XNB", "XNA", "XNI"], [(0, 1), (0, 0), (0, 0)])
     a = assembly(*case("fd_onerow_t"))
 
     def shareable(one, two):
@@ -526,121 +529,21 @@ def test_lone_gate_beside_a_strap_takes_its_pad_from_l_015_um(tmp_path):
     assert "net A" in message
 
 
-def test_net_that_cannot_be_placed_fails_with_its_name():
-    message = refusal("fd_cross_t")
-    assert "n1" in message and "no track assignment fits" in message
+def test_order_that_would_crowd_a_joint_takes_breaks_instead():
+    # In the order of least length, stage 2's contact and A's pad would share one VSS joint
+    a, _, p = assemble.prepare(*assemble.read(*case("fd_cross_t")))
+    assert a.ordering.unpartnered == 0 and a.ordering.breaks == 3
+    assert {c.task.net for c in p["placed"] if c.task.kind == "driven"} == {"n1", "n2", "n3"}
 
 
-# ---------------------------------------------------------------- transmission gates
-
-def tg_column(layout, cell):
-    """GatPoly pieces of the TG column and the Activ region, for fd_tg1_t."""
-    _, _, p = assemble.prepare(*assemble.read(*case("fd_tg1_t")))
-    a, _, _ = assemble.prepare(*assemble.read(*case("fd_tg1_t")))
-    (index,) = [i for i, tg in enumerate(a.tg) if tg]
-    gx0, gx1 = p["gates"][index]
-    column = db.Region(db.Box(round(gx0 / DBU), 0, round(gx1 / DBU), round(3.78 / DBU)))
-    poly = region(layout, cell, "GatPoly").merged()
-    return [piece for piece in poly.each() if not (db.Region(piece) & column).is_empty()], a
-
-
-def test_tg_column_has_its_poly_cut_and_a_contact_on_each_half():
+def test_gate_behind_another_strap_is_drawn_with_metal2():
     layout, _ = drawn_case("fd_tg1_t")
     cell = layout.cell("fd_tg1_t")
-    pieces, a = tg_column(layout, cell)
-    assert len(pieces) == 2
-    t = row_template.load()
-    activ = region(layout, cell, "Activ")
-    cont = region(layout, cell, "Cont")
-    halves = sorted(pieces, key=lambda piece: piece.bbox().bottom)
-    for piece, band in zip(halves, (t.bands.nmos_y, t.bands.pmos_y)):
-        channel = (db.Region(piece) & activ).bbox()
-        assert band[0] <= um(channel.bottom) and um(channel.top) <= band[1]
-        assert len(list(cont.interacting(db.Region(piece)).each())) == 1
-    gap = db.Region(halves[1]).separation_check(db.Region(halves[0]), rule_dbu("Gat_b"))
-    assert gap.is_empty(), "the two halves sit closer than Gat.b"
-
-
-def rule_dbu(name):
-    return round(rules.value(name) / DBU)
-
-
-def test_tg_column_one_step_short_of_its_bay_is_refused(monkeypatch, fixed_order):
-    # The order as CP-SAT gives it at the full bay, so that only the bay changes
-    fixed_order(["XN1", "XNT", "XN2"])
-    real = order.bay_offset
-    monkeypatch.setattr(order, "bay_offset", lambda length, other: rules.snap(
-        real(length, other) - rules.GRID))
-    message = refusal("fd_tg1_t")
-    assert message.startswith("fd_tg1_t: ") and "no track assignment fits" in message
-    assert "G" in message.split("Metal1 of ")[1]
-
-
-def test_tg_column_at_its_bay_is_drawn(fixed_order):
-    fixed_order(["XN1", "XNT", "XN2"])
-    _, info = assemble.build_layout(*case("fd_tg1_t"))
-    assert info["sites"] == drawn_case("fd_tg1_t")[1]["sites"]
-
-
-@pytest.mark.parametrize("wp, fits", [(0.945, True), (0.95, False)])
-def test_tg_contacts_need_room_between_the_bands(tmp_path, wp, fits):
-    # low sits Cnt.a + M1.b over the NMOS, top 0.48 um over low, and top's pad needs 0.32 um
-    limit = 3.195 - 0.59 - 0.96
-    assert 0.7 + 0.945 == pytest.approx(limit)
-    copy = sized_copy(tmp_path, "fd_tg1_t", wn=0.7, wp=wp)
-    if fits:
-        assert "top" in assembly(*copy).level_y
-    else:
-        with pytest.raises(FinedelayError, match="no room for a TG's two gate contacts"):
-            assembly(*copy)
-
-
-# ---------------------------------------------------------------- widening for tracks
-
-@pytest.fixture
-def tracks_need(monkeypatch):
-    """Makes the Metal1 plan fit only from a given number of sites past the least width."""
-    def need(extra):
-        real_plan, tried = assemble.plan, []
-
-        def plan(a):
-            tried.append(a.sites)
-            if a.sites < tried[0] + extra:
-                raise tracks.Unfit(f"{a.rec.cell}: no track assignment fits the Metal1 of n1")
-            return real_plan(a)
-        monkeypatch.setattr(assemble, "plan", plan)
-        return tried
-    return need
-
-
-def test_tracks_that_fit_at_the_widening_limit_build_there(tracks_need):
-    tried = tracks_need(assemble.MAX_EXTRA_SITES)
-    a, _, _ = assemble.prepare(*assemble.read(*case("fd_stk2_t")))
-    assert a.sites == tried[0] + assemble.MAX_EXTRA_SITES
-    assert tried == list(range(tried[0], a.sites + 1))
-
-
-def test_tracks_that_need_one_site_past_the_limit_fail_naming_cell_and_sites(tracks_need):
-    tried = tracks_need(assemble.MAX_EXTRA_SITES + 1)
-    message = refusal("fd_stk2_t")
-    assert len(tried) == assemble.MAX_EXTRA_SITES + 1
-    assert message.startswith("fd_stk2_t: ")
-    assert f"in {tried[0]} to {tried[-1]} sites" in message
-
-
-# ---------------------------------------------------------------- strap for a gate group
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_gate_group_takes_the_nearer_of_two_straps(order):
-    near, far = assemble.Placed("n1", 1.0, 1.16), assemble.Placed("n1", 3.0, 3.16)
-    assert assemble.nearest_strap([near, far][::order], 1.8) is near
-    assert assemble.nearest_strap([near, far][::order], 2.4) is far
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_two_straps_as_near_give_the_left_one(order):
-    left, right = assemble.Placed("n1", 1.0, 1.16), assemble.Placed("n1", 3.0, 3.16)
-    assert assemble.nearest_strap([left, right][::order], 2.08) is left
+    _, p = placed_by_net("fd_tg1_t")
+    joined = [c for c in p["placed"] if c.task.kind == "metal2"]
+    assert [c.task.net for c in joined] == ["GB"]
+    assert len(list(region(layout, cell, "Via1").each())) == 2
+    assert not region(layout, cell, "Metal2").is_empty()
 
 
 # ---------------------------------------------------------------- sizes per stage

@@ -1,4 +1,5 @@
 """Column order by CP-SAT, checked against brute force; lengths are um."""
+from itertools import permutations
 from pathlib import Path
 
 import pytest
@@ -54,37 +55,22 @@ def test_stack_devices_pair_by_their_place_in_the_stack():
 
 # ---------------------------------------------------------------- EQUAL AND UNEQUAL WIDTHS
 
-def test_two_orders_of_equal_width_give_one_length_both_ways():
-    lengths = []
-    for name in ("equal_width", "equal_width_reversed"):
+@pytest.mark.parametrize("names", [("equal_width", "equal_width_reversed"),
+                                   ("unequal_width", "unequal_width_reversed")])
+def test_fewest_unpartnered_nets_then_least_length_in_both_listings(names):
+    # Every order with its best flips, ranked as the objective ranks them
+    results = []
+    for name in names:
         subckt = read(name)
-
-        # The case's two orders and the wider third
-        first = measured(subckt, ["XNA1", "XNA2", "XNB"])
-        second = measured(subckt, ["XNA2", "XNA1", "XNB"])
-        assert first[0] == second[0] and first[1] != second[1]
-        assert measured(subckt, ["XNA1", "XNB", "XNA2"])[0] > first[0]
-
-        # Equal lengths leave the choice to the unpartnered nets
+        gates = [column.nmos.name for column in order.Problem(subckt).columns]
+        ranked = sorted((measured(subckt, list(names_in_order))[::-1]
+                         for names_in_order in permutations(gates)))
         ordering = order.solve(subckt)
-        assert ordering.length == first[0]
-        assert ordering.unpartnered == min(first[1], second[1])
-        lengths.append(ordering.length)
-    assert lengths[0] == lengths[1]
-
-
-def test_narrower_of_two_orders_wins_both_ways():
-    lengths = []
-    for name in ("unequal_width", "unequal_width_reversed"):
-        subckt = read(name)
-        narrow = measured(subckt, ["XNA", "XNB", "XNC"])[0]
-        wide = measured(subckt, ["XNA", "XNC", "XNB"])[0]
-        assert narrow < wide
-        ordering = order.solve(subckt)
-        assert ordering.length == narrow
-        assert ordering.nmos in (["XNA", "XNB", "XNC"], ["XNC", "XNB", "XNA"])
-        lengths.append(ordering.length)
-    assert lengths[0] == lengths[1]
+        assert (ordering.unpartnered, ordering.length) == ranked[0]
+        # Some order is narrower or has fewer unpartnered nets than another
+        assert ranked[0] != ranked[-1]
+        results.append(ranked[0])
+    assert results[0] == results[1]
 
 
 # ---------------------------------------------------------------- BREAKS
@@ -115,10 +101,11 @@ def test_tg_devices_form_one_column_of_their_own_in_either_listing():
 
 
 def test_tg_bay_offset_against_a_hand_sum():
-    # Two pads' M1.b and one pad between the strips, less the gate and the far offset
+    # Two Via1 landings side by side with M1.b around each, less the gate and the far offset
     value = rules.value
-    pad = value("Cnt_a") + 2 * value("M1_c1")
-    hand = 2 * value("M1_b") + pad - 0.13 - value("Cnt_f")
+    stub = value("V1_a") + 2 * value("V1_c")
+    hand = 3 * value("M1_b") + 2 * stub - 0.13 - value("Cnt_f")
+    assert hand == pytest.approx(0.72)
     problem = order.Problem(read("tg_latch"))
     (tg,) = [column for column in problem.columns if column.tg]
     own = value("Cnt_f")
@@ -171,10 +158,7 @@ def strapped_twice(ordering):
     return sorted(net for net, boundaries in where.items() if len(boundaries) > 1)
 
 
-@pytest.mark.xfail(strict=True, reason="the order's cost charges no track between two "
-                   "terminals of one net, so a bay 5 nm shorter moves the TG to the string's "
-                   "end and leaves N1 at both ends, which the assembler cannot join")
-def test_order_keeps_each_net_on_one_terminal(monkeypatch):
+def test_order_keeps_each_net_on_one_terminal_at_a_shorter_bay(monkeypatch):
     real = order.bay_offset
     monkeypatch.setattr(order, "bay_offset", lambda length, other: rules.snap(
         real(length, other) - rules.GRID))
@@ -185,6 +169,37 @@ def test_order_keeps_each_net_on_one_terminal(monkeypatch):
 def test_fd_tg1_t_keeps_each_net_on_one_terminal_at_its_bay():
     subckt = netlist.read(ROOT / "tests" / "cases" / "assemble" / "fd_tg1_t.spice")
     assert strapped_twice(order.solve(subckt)) == []
+
+
+# ---------------------------------------------------------------- CROWDED JOINTS
+
+def test_supply_joint_between_two_outward_straps_is_crowded():
+    problem = order.Problem(read("crowded_pair"))
+    by_name = {column.nmos.name: column for column in problem.columns}
+    one, two = by_name["XN1"], by_name["XN2"]
+    # Y1 | XN1 | VSS | XN2 | Y2: each gate has only the VSS joint for its contact
+    outward = ((1, 1), (0, 0))
+    assert problem.kind(one, outward[0], two, outward[1]) == "c"
+    assert problem.crowded(one, outward[0], two, outward[1], "c")
+    assert problem.joint_cost(one, outward[0], two, outward[1])[1] == 1
+    # VSS | XN1 | Y1 Y2 | XN2 | VSS: a break, each gate free on its supply side
+    inward = ((0, 0), (1, 1))
+    assert problem.kind(one, inward[0], two, inward[1]) == "b"
+    assert not problem.crowded(one, inward[0], two, inward[1], "b")
+
+
+def test_order_pays_width_to_leave_no_joint_crowded():
+    for method in (order.solve, order.brute_force):
+        ordering = method(read("crowded_pair"))
+        assert ordering.unpartnered == 0 and ordering.breaks == 1
+
+
+@pytest.mark.parametrize("name", ["crowded_pair", "tg_latch", "chain3", "nand2"])
+def test_cp_sat_takes_the_mirror_image_that_brute_force_takes(name):
+    problem = order.Problem(read(name))
+    index = {column: k for k, column in enumerate(problem.columns)}
+    ordering = order.solve(read(name))
+    assert index[ordering.columns[0]] < index[ordering.columns[-1]]
 
 
 # ---------------------------------------------------------------- REFUSALS

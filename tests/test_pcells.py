@@ -10,6 +10,7 @@ from finedelay.pcells.contact_row import contact_count, draw_contact_row
 from finedelay.pcells.mos_string import draw_mos_string, string_length
 from finedelay.pcells.rail import draw_rail
 from finedelay.pcells.shapes import Shapes
+from finedelay.pcells.tgate import draw_tgate, least_space
 
 DBU = 0.001
 L = 0.13
@@ -323,7 +324,7 @@ def placed_pcell(name, parameters):
 
 
 def assert_contacts_meet_the_rules(layout, cell):
-    """Cont size and space, Activ and Metal1 enclosure; every Cont of these PCells is on Activ."""
+    """Cont size and space, Activ enclosure of Cont on Activ, Metal1 enclosure of every Cont."""
     cont, activ = region(layout, cell, "Cont"), region(layout, cell, "Activ").merged()
     metal = region(layout, cell, "Metal1").merged()
     assert not cont.is_empty()
@@ -331,7 +332,8 @@ def assert_contacts_meet_the_rules(layout, cell):
         box = polygon.bbox()
         assert polygon.is_box() and (box.width(), box.height()) == (rule("Cnt_a"),) * 2, box
     assert cont.space_check(rule("Cnt_b")).is_empty(), "Cnt.b"
-    assert activ.enclosing_check(cont, rule("Cnt_c")).is_empty(), "Cnt.c"
+    # A Cont half on Activ is clipped at the Activ edge, where the enclosure is 0.
+    assert activ.enclosing_check(cont & activ, rule("Cnt_c")).is_empty(), "Cnt.c"
     assert (cont - metal).is_empty(), "M1.c"
     endcap = rule("M1_c1")
     for polygon in cont.each():
@@ -343,23 +345,27 @@ def assert_contacts_meet_the_rules(layout, cell):
 
 
 def assert_gates_meet_the_rules(layout, cell):
-    """Gate length, end caps, Cont on Activ to GatPoly and Activ past each gate."""
-    poly, activ = region(layout, cell, "GatPoly"), region(layout, cell, "Activ").merged()
+    """Gate length and end caps, Cont on Activ and Activ to GatPoly, Activ past each gate."""
+    poly, activ = region(layout, cell, "GatPoly").merged(), region(layout, cell, "Activ").merged()
     cont = region(layout, cell, "Cont")
     assert poly.width_check(rule("Gat_a")).is_empty(), "Gat.a"
-    assert cont.separation_check(poly, rule("Cnt_f")).is_empty(), "Cnt.f"
+    assert (cont & activ).separation_check(poly, rule("Cnt_f")).is_empty(), "Cnt.f"
+    assert poly.separation_check(activ, rule("Gat_d")).is_empty(), "Gat.d"
     left, right = activ.bbox().left, activ.bbox().right
-    for polygon in poly.each():
-        gate = polygon.bbox()
-        channel = (db.Region(gate) & activ).bbox()
-        assert channel.bottom - gate.bottom >= rule("Gat_c"), f"Gat.c under {gate}"
-        assert gate.top - channel.top >= rule("Gat_c"), f"Gat.c over {gate}"
-        assert gate.left - left >= rule("Act_c") and right - gate.right >= rule("Act_c"), "Act.c"
+    channels = poly & activ
+    assert not channels.is_empty()
+    for polygon in channels.each():
+        channel = polygon.bbox()
+        # GatPoly covers the whole channel width for Gat.c past both Activ edges
+        endcaps = db.Region(channel.enlarged(0, rule("Gat_c")))
+        assert (endcaps - poly).is_empty(), f"Gat.c at {channel}"
+        assert channel.left - left >= rule("Act_c"), f"Act.c left of {channel}"
+        assert right - channel.right >= rule("Act_c"), f"Act.c right of {channel}"
 
 
 def test_every_registered_pcell_has_a_rule_table_case():
     names = set(library.register().layout().pcell_names())
-    assert names == {"mos_string", "contact_row", "rail"}
+    assert names == {"mos_string", "contact_row", "rail", "tgate"}
 
 
 @pytest.mark.parametrize("h", [0.3, 0.74, 1.1])
@@ -395,3 +401,193 @@ def test_rail_pcell_meets_the_rule_table(which):
     if which == "VSS":
         psd, activ = region(layout, cell, "pSD"), region(layout, cell, "Activ")
         assert psd.enclosing_check(activ, rule("pSD_c1")).is_empty(), "pSD.c1"
+
+
+# ---------------------------------------------------------------- TRANSMISSION GATE
+
+SIDE, STACKED = least_space("side"), least_space("stacked")
+
+# each arrangement on each bay side, a long narrow pair, a wide pair in a taller gap
+TGATE_CASES = [
+    {},
+    {"bay": "left"},
+    {"space": STACKED},
+    {"space": STACKED, "bay": "left"},
+    {"w_n": 0.15, "w_p": 0.15, "l": 0.5},
+    {"w_n": 0.74, "w_p": 1.12, "l": 0.2, "bay": "left", "space": 0.85},
+]
+
+
+def tgate_parts(layout, cell):
+    """The rows' Activ (nmos, pmos), the two GatPoly halves (nmos, pmos) and Metal1 by role."""
+    activ = sorted(region(layout, cell, "Activ").merged().each(), key=lambda p: p.bbox().bottom)
+    assert len(activ) == 2, "one Activ per row"
+    nmos, pmos = (db.Region(polygon) for polygon in activ)
+    poly = region(layout, cell, "GatPoly").merged()
+    halves = sorted(poly.each(), key=lambda p: p.bbox().bottom)
+    assert len(halves) == 2, "the GatPoly is cut into two halves"
+    cont = region(layout, cell, "Cont")
+    gate_contacts = cont & poly
+    metal = region(layout, cell, "Metal1").merged()
+    return {
+        "activ": (nmos, pmos),
+        "halves": tuple(db.Region(polygon) for polygon in halves),
+        "gate_contacts": gate_contacts,
+        "pads": metal.interacting(gate_contacts),
+        "strips": metal.interacting(cont & (nmos + pmos)),
+    }
+
+
+def straps(parts):
+    """Each terminal strip run through the gap to the other row, as the assembler straps it."""
+    nmos, pmos = parts["activ"]
+    bottom, top = nmos.bbox().bottom, pmos.bbox().top
+    return db.Region([db.Box(p.bbox().left, bottom, p.bbox().right, top)
+                      for p in parts["strips"].each()])
+
+
+@pytest.mark.parametrize("parameters", TGATE_CASES)
+def test_tgate_pcell_meets_the_rule_table(parameters):
+    layout, cell = placed_pcell("tgate", parameters)
+    assert_contacts_meet_the_rules(layout, cell)
+    assert_gates_meet_the_rules(layout, cell)
+    assert region(layout, cell, "Activ").merged().width_check(rule("Act_a")).is_empty(), "Act.a"
+    assert region(layout, cell, "Metal1").merged().width_check(rule("M1_a")).is_empty(), "M1.a"
+    assert region(layout, cell, "GatPoly").merged().space_check(rule("Gat_b")).is_empty(), "Gat.b"
+
+
+@pytest.mark.parametrize("parameters", TGATE_CASES)
+def test_tgate_gates_cross_their_own_activ_only(parameters):
+    layout, cell = placed_pcell("tgate", parameters)
+    parts = tgate_parts(layout, cell)
+    (nmos, pmos), (n_half, p_half) = parts["activ"], parts["halves"]
+    assert not (n_half & nmos).is_empty() and (n_half & pmos).is_empty()
+    assert not (p_half & pmos).is_empty() and (p_half & nmos).is_empty()
+    assert n_half.separation_check(p_half, rule("Gat_b")).is_empty(), "Gat.b across the cut"
+
+
+@pytest.mark.parametrize("parameters", TGATE_CASES)
+def test_tgate_gate_contacts_sit_at_cnt_e_inside_cnt_d(parameters):
+    layout, cell = placed_pcell("tgate", parameters)
+    parts = tgate_parts(layout, cell)
+    nmos, pmos = parts["activ"]
+    activ = nmos + pmos
+    contacts = list(parts["gate_contacts"].each())
+    assert len(contacts) == 2
+    for half in parts["halves"]:
+        (contact,) = list((parts["gate_contacts"] & half).each())
+        own = db.Region(contact)
+        assert own.separation_check(activ, rule("Cnt_e")).is_empty(), "Cnt.e"
+        # at the rule distance, not further
+        assert not own.separation_check(activ, rule("Cnt_e") + 1).is_empty()
+        assert half.enclosing_check(own, rule("Cnt_d")).is_empty(), "Cnt.d"
+    n_contact = (parts["gate_contacts"] & parts["halves"][0]).bbox()
+    p_contact = (parts["gate_contacts"] & parts["halves"][1]).bbox()
+    assert n_contact.bottom - nmos.bbox().top == rule("Cnt_e")
+    assert pmos.bbox().bottom - p_contact.top == rule("Cnt_e")
+
+
+@pytest.mark.parametrize("parameters", TGATE_CASES)
+def test_tgate_pads_keep_m1_b_from_each_other_and_the_straps(parameters):
+    layout, cell = placed_pcell("tgate", parameters)
+    parts = tgate_parts(layout, cell)
+    pads = parts["pads"]
+    assert len(list(pads.each())) == 2
+    assert pads.space_check(rule("M1_b")).is_empty(), "M1.b between the pads"
+    assert pads.separation_check(parts["strips"], rule("M1_b")).is_empty(), "M1.b to the strips"
+    assert pads.separation_check(straps(parts), rule("M1_b")).is_empty(), "M1.b to the straps"
+
+
+@pytest.mark.parametrize("bay", ["right", "left"])
+@pytest.mark.parametrize("space", [SIDE, STACKED])
+def test_tgate_bay_is_as_wide_as_the_pads_need(bay, space):
+    layout, cell = new_cell()
+    g = draw_tgate(Shapes(layout, cell), 0, 0, 0.42, 0.64, L, bay, space)
+    near, far = (g.nmos.metal[0], g.nmos.metal[1]) if bay == "right" else \
+        (g.nmos.metal[1], g.nmos.metal[0])
+    pads = sorted(g.pads.values(), key=lambda b: abs(b.center().x - near.center().x))
+    # the nearer pad M1.b past the near strip, the bay strip M1.b past the other pad
+    gap_near = pads[0].left - near.right if bay == "right" else near.left - pads[0].right
+    gap_far = far.left - pads[1].right if bay == "right" else pads[1].left - far.right
+    assert gap_near == pytest.approx(rules.value("M1_b"), abs=1e-6)
+    assert gap_far == pytest.approx(rules.value("M1_b"), abs=1e-6)
+    (gate,) = g.nmos.gates
+    near_offset = gate[0] - near.right if bay == "right" else near.left - gate[1]
+    assert near_offset == pytest.approx(rules.value("Cnt_f"), abs=1e-6)
+    assert g.pmos.gates == g.nmos.gates
+    assert g.pmos.terminals == g.nmos.terminals
+
+
+@pytest.mark.parametrize("bay", ["right", "left"])
+def test_tgate_bay_sides_mirror_each_other(bay):
+    other = "left" if bay == "right" else "right"
+    layout, cell = placed_pcell("tgate", {"bay": bay})
+    mirror = layout.create_cell("mirror")
+    g = draw_tgate(Shapes(layout, mirror), 0, 0, 0.42, 0.64, L, other)
+    flip = db.Trans(db.Trans.M90, round(g.width / DBU), 0)
+    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+        ours, theirs = region(layout, cell, name), region(layout, mirror, name).transformed(flip)
+        assert (ours ^ theirs).is_empty(), f"{name} of bay {bay} is not the mirror of bay {other}"
+
+
+def test_tgate_space_picks_side_by_side_under_stacked_and_stacked_at_it():
+    layout, cell = new_cell()
+    side = draw_tgate(Shapes(layout, cell), 0, 0, 0.42, 0.64, L, "right", STACKED - 0.005)
+    stacked = draw_tgate(Shapes(layout, cell), 5, 0, 0.42, 0.64, L, "right", STACKED)
+    assert (side.arrangement, stacked.arrangement) == ("side", "stacked")
+    gat_b = rules.value("Gat_b")
+    # pmos pad Gat.b beside the nmos pad
+    assert side.polys["p"].left - side.polys["n"].right == pytest.approx(gat_b, abs=1e-6)
+    # pmos pad Gat.b above the nmos pad, in a narrower bay
+    assert stacked.contacts["p"][0] == pytest.approx(stacked.contacts["n"][0], abs=1e-6)
+    assert stacked.polys["p"].bottom - stacked.polys["n"].top == pytest.approx(gat_b, abs=1e-6)
+    assert stacked.offsets[1] < side.offsets[1]
+    assert stacked.width < side.width
+
+
+def test_tgate_default_space_is_the_least_side_by_side():
+    layout, cell = placed_pcell("tgate", {})
+    nmos, pmos = tgate_parts(layout, cell)["activ"]
+    assert (pmos.bbox().bottom - nmos.bbox().top) * DBU == pytest.approx(SIDE, abs=1e-6)
+    assert SIDE < STACKED
+
+
+@pytest.mark.parametrize("space, arrangement", [
+    (SIDE, "side"), (STACKED - 0.005, "side"), (STACKED, "stacked")])
+def test_tgate_draws_at_each_space_limit(space, arrangement):
+    layout, cell = new_cell()
+    g = draw_tgate(Shapes(layout, cell), 0, 0, 0.42, 0.64, L, "right", space)
+    assert g.arrangement == arrangement
+    assert g.pmos.activ[1] - g.nmos.activ[3] == pytest.approx(space, abs=1e-6)
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ({"space": SIDE - 0.005}, "row space"),
+    ({"w_n": 0.145}, "nmos W .* under Act.a"),
+    ({"w_p": 0.145}, "pmos W .* under Act.a"),
+    ({"l": 0.125}, "under Gat.a"),
+    ({"bay": "top"}, "bay must be"),
+])
+def test_tgate_refuses_what_the_rules_cannot_fit(parameters, message):
+    arguments = {"w_n": 0.42, "w_p": 0.64, "l": L, "bay": "right", "space": SIDE} | parameters
+    layout, cell = new_cell()
+    with pytest.raises(ValueError, match=message) as refused:
+        draw_tgate(Shapes(layout, cell), 0, 0, **arguments)
+    assert "\n" not in str(refused.value)
+    assert cell.is_empty()
+
+
+@pytest.mark.parametrize("parameters", [{"w_n": 0.15}, {"w_p": 0.15}, {"l": 0.13}])
+def test_tgate_draws_at_the_w_and_l_limits(parameters):
+    layout, cell = placed_pcell("tgate", parameters)
+    assert_gates_meet_the_rules(layout, cell)
+    channels = sorted(round(p.bbox().height() * DBU, 3) for p in
+                      (region(layout, cell, "GatPoly") & region(layout, cell, "Activ")).each())
+    expected = sorted((parameters.get("w_n", 0.42), parameters.get("w_p", 0.64)))
+    assert channels == expected
+
+
+def test_tgate_pcell_with_a_refused_parameter_draws_nothing():
+    layout, cell = placed_pcell("tgate", {"space": SIDE - 0.005})
+    for name in ("Activ", "GatPoly", "Cont", "Metal1"):
+        assert region(layout, cell, name).is_empty()

@@ -48,6 +48,10 @@ def test_every_value_and_role_matches_the_kit(table, kit_values, decks_dir):
     decks = rules.read_decks(decks_dir)
     misses = []
     for name, rule in table.items():
+        if name in rules.DECK_VALUES:
+            if rule.value != pytest.approx(rules.describe(name, decks).stated, abs=1e-12):
+                misses.append(f"{name}: value {rule.value} differs from the deck's")
+            continue
         if name not in kit_values:
             misses.append(f"{name}: not in the kit's rule values")
             continue

@@ -120,3 +120,96 @@ def test_without_the_space_nets_still_never_touch(monkeypatch):
     closest = min(distance(p, q) for i, p in enumerate(placed) for q in fixed + placed[:i]
                   if p.net != q.net)
     assert rules.GRID - 1e-9 <= closest < rules.value("M1_b") - 1e-9
+
+
+# ---------------------------------------------------------------- METAL2 JOINS
+
+def metal2_gap(jobs, width=4.8, levels=None):
+    """Straps of X at 1.0 um and of Y at 2.0 um through the gap; a gate of X at 3.0 um."""
+    shapes = [tracks.Shape("Metal1", "X", (1.0, 0.6, 1.16, 3.1)),
+              tracks.Shape("Metal1", "Y", (2.0, 0.6, 2.16, 3.1)),
+              tracks.Shape("GatPoly", "X", (3.0, 0.9, 3.13, 2.9))]
+    return tracks.Gap("fd_case_t", width, dict(levels or LEVELS), 3.38, (0.0, 0.0), 0.0, GRID,
+                      shapes, jobs, floor=0.4, height=3.78)
+
+
+def gate_over_y():
+    return tracks.Task("metal2", "X", gates=(3.0, 3.13), reach=(0.0, 4.6), strap=(1.0, 1.16),
+                       strap_y=(0.6, 3.1))
+
+
+def um_box(piece):
+    return (piece.x0, piece.y0, piece.x1, piece.y1)
+
+
+def test_gate_behind_another_strap_joins_its_strap_in_metal2():
+    _, (placed,) = tracks.solve(metal2_gap([gate_over_y()]))
+    (segment,), vias = placed.metal2, placed.vias
+    via_size = rules.value("V1_a")
+    assert len(vias) == 2
+    assert all(round(v.x1 - v.x0, 3) == round(v.y1 - v.y0, 3) == via_size for v in vias)
+    centres = {round((v.x0 + v.x1) / 2, 3) for v in vias}
+    assert centres == {1.08, placed.x}
+    # A Via1 on the contact's stub, apart from the landing by V1.b
+    assert abs(placed.x - 1.08) >= rules.value("V1_a") + rules.value("V1_b") - 1e-9
+    # Mn.c1 past each end Via1, Mn.c across
+    ends = sorted(centres)
+    assert segment.x0 <= ends[0] - via_size / 2 - rules.value("Mn_c1") + 1e-9
+    assert segment.x1 >= ends[1] + via_size / 2 + rules.value("Mn_c1") - 1e-9
+    assert round(segment.y1 - segment.y0, 3) >= via_size + 2 * rules.value("Mn_c")
+    stub, landing = placed.metal
+    # The landing lies on the strap and the stub holds the contact with its endcaps
+    assert 0.6 <= landing.y0 and landing.y1 <= 3.1 and landing.x0 <= 1.0 and landing.x1 >= 1.16
+    bottom = LEVELS[placed.level]
+    assert stub.y0 <= bottom - rules.value("M1_c1") + 1e-9
+    assert stub.y1 >= bottom + rules.value("Cnt_a") + rules.value("M1_c1") - 1e-9
+    assert placed.endcaps == "y"
+
+
+def test_metal2_join_keeps_mn_b_from_another_nets_metal2():
+    jobs = [gate_over_y(), tracks.Task("join", "Y", strap=(2.0, 2.16), strap_y=(0.6, 3.1),
+                                       other=(4.2, 4.36), other_y=(0.6, 3.1))]
+    gap = metal2_gap(jobs)
+    gap.shapes.append(tracks.Shape("Metal1", "Y", (4.2, 0.6, 4.36, 3.1)))
+    _, placed = tracks.solve(gap)
+    x_segment = placed[0].metal2[0]
+    y_segment = placed[1].metal2[0]
+    assert distance(x_segment, y_segment) >= rules.value("Mn_b") - 1e-9
+
+
+def test_join_of_two_straps_of_one_net():
+    job = tracks.Task("join", "X", strap=(1.0, 1.16), strap_y=(0.6, 3.1),
+                      other=(4.2, 4.36), other_y=(0.6, 3.1))
+    gap = metal2_gap([job])
+    gap.shapes.append(tracks.Shape("Metal1", "X", (4.2, 0.6, 4.36, 3.1)))
+    _, (placed,) = tracks.solve(gap)
+    (segment,) = placed.metal2
+    assert segment.x0 < 1.08 and segment.x1 > 4.28
+    assert sorted(round((v.x0 + v.x1) / 2, 3) for v in placed.vias) == [1.08, 4.28]
+
+
+@pytest.mark.parametrize("top, fits", [(3.1, True), (0.6 + 0.285, False)])
+def test_landing_must_lie_on_its_strap(top, fits):
+    # The landing is 0.29 um tall; a strap 0.285 um tall cannot take it
+    job = gate_over_y()
+    job.strap_y = (0.6, top)
+    if fits:
+        tracks.solve(metal2_gap([job]))
+    else:
+        with pytest.raises(tracks.Unfit):
+            tracks.solve(metal2_gap([job]))
+
+
+# ---------------------------------------------------------------- LOOSE SECOND TRY
+
+def test_narrow_pad_only_in_the_loose_try():
+    # A slot of 0.21 um and two spaces takes a Via1 landing but not the 0.26 um pad
+    slot = walls(0.675, 1.245)
+    with pytest.raises(tracks.Unfit):
+        tracks.solve(gap(slot, [input_at()]))
+    loose = gap(slot, [input_at()])
+    loose.loose, loose.floor = True, 0.4
+    _, (placed,) = tracks.solve(loose)
+    pad = placed.metal[0]
+    assert round(pad.x1 - pad.x0, 3) == round(2 * tracks.via_reach()[0], 3)
+    assert placed.endcaps == "y"

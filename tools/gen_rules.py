@@ -29,7 +29,8 @@ def build(values_path, decks_dir):
 
 def render(table):
     lines = [HEADER,
-             "# Values: the kit's sg13g2_tech_default.json (drc_rules). Roles: the kit's DRC deck,",
+             "# Values: the kit's sg13g2_tech_default.json (drc_rules), or the deck's stated number",
+             f"# for {', '.join(rules.DECK_VALUES)}, which the JSON lacks. Roles: the kit's DRC deck,",
              "# source relative to libs.tech/klayout/tech/drc/rule_decks. Units: um, um2 for areas.",
              f"# {len(table)} rules.", ""]
     for rule in table:

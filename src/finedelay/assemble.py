@@ -202,8 +202,9 @@ def diffusion_metal(a, terminals):
     """Rail straps, vertical straps and bridges across breaks, from the terminal nets.
 
     A net contacted in both rows at one terminal gets a strap through the gap; a net on both
-    sides of a break in one row gets a bridge over the break in that row. Everything else
-    would need tracks between columns, which the assembler does not draw.
+    sides of a break in one row gets a bridge over the break in that row. Straps of one net
+    that these leave apart are joined in Metal2, each to the next; anything else would need
+    tracks between columns, which the assembler does not draw.
     """
     cell = a.rec.cell
     rails, contacts = [], {}
@@ -218,7 +219,7 @@ def diffusion_metal(a, terminals):
             else:
                 contacts.setdefault(net, {})[(r, i)] = x
     half = rules.value("Cnt_a") / 2
-    straps, bridges = [], []
+    straps, bridges, joins = [], [], []
     for net, where in contacts.items():
         group = {key: key for key in where}
 
@@ -237,15 +238,25 @@ def diffusion_metal(a, terminals):
                         root((r, left)) != root((r, right)):
                     bridges.append((r, left, right))
                     group[root((r, right))] = root((r, left))
-        if len({root(key) for key in where}) > 1:
-            raise FinedelayError(f"{cell}: net {net} needs Metal1 tracks between columns, "
-                                 "which the assembler does not draw")
+        parts = {}
+        for key in where:
+            parts.setdefault(root(key), []).append(key)
+        if len(parts) > 1:
+            ends = []
+            for keys in parts.values():
+                strapped = [s for s in straps if s.net == net and ("n", s.index) in keys]
+                if not strapped:
+                    raise FinedelayError(f"{cell}: net {net} needs Metal1 tracks between "
+                                         "columns, which the assembler does not draw")
+                ends.append(strapped[0])
+            ends.sort(key=lambda s: s.x0)
+            joins += [(net, one, two) for one, two in zip(ends, ends[1:])]
     strap_nets = {s.net for s in straps}
     for net in {n for r in ("n", "p") for n in a.nets[r]} - {a.vss, a.vdd} - strap_nets:
         if net in a.ports or any(d.gate == net for d in a.subckt.devices):
             raise FinedelayError(f"{cell}: net {net} reaches only one row, and its gates or pin "
                                  "would need Metal1 tracks between columns")
-    return rails, straps, bridges
+    return rails, straps, bridges, joins
 
 
 # ---------------------------------------------------------------- GAP METAL
@@ -257,7 +268,7 @@ def gap_for(a):
     """
     cell = a.rec.cell
     terminals, gates = a.geometry(0)
-    rails, straps, bridges = diffusion_metal(a, terminals)
+    rails, straps, bridges, joins = diffusion_metal(a, terminals)
     shapes = []
     strip = {}
     for r in ("n", "p"):
@@ -302,10 +313,18 @@ def gap_for(a):
     jobs = []
     for net, first, last, level in groups:
         span = (gates[first][0], gates[last][1])
+        column = first if level is not None else None
         if net in strap_of:
             centre = (span[0] + span[1]) / 2
             strap = nearest_strap(strap_of[net], centre)
-            jobs.append(tracks.Task("driven", net, span, reach, (strap.x0, strap.x1), level))
+            # A TG's half has its contact in the bay between its own straps
+            if level is not None or blocked(straps, gates, (first, last), net, span, strap):
+                strap_y = (strip["n", strap.index][1], strip["p", strap.index][3])
+                jobs.append(tracks.Task("metal2", net, span, reach, (strap.x0, strap.x1), level,
+                                        strap_y=strap_y, column=column))
+            else:
+                jobs.append(tracks.Task("driven", net, span, reach, (strap.x0, strap.x1), level,
+                                        column=column))
         elif net in a.ports:
             if a.rec.pins.get(net) != "input":
                 raise FinedelayError(f"{cell}: gate net {net} is a port but not an input")
@@ -314,10 +333,17 @@ def gap_for(a):
                                      "which would need a track between their pads")
             # A TG half's pad may reach down over the nmos row, as the other half's sits above
             jobs.append(tracks.Task("input", net, span, reach, level=level,
-                                    grow_down=level is not None))
+                                    grow_down=level is not None, column=column))
         else:
             raise FinedelayError(f"{cell}: gate net {net} is neither an input nor "
                                  "driven inside the cell")
+
+    # Straps of one net left apart by the columns
+    for net, one, two in joins:
+        jobs.append(tracks.Task("join", net, strap=(one.x0, one.x1),
+                                strap_y=(strip["n", one.index][1], strip["p", one.index][3]),
+                                other=(two.x0, two.x1),
+                                other_y=(strip["n", two.index][1], strip["p", two.index][3])))
 
     # A strap is narrower than a Via1 with its enclosure, so every output pin gets a stub
     for net in sorted(set(strap_of) & a.ports):
@@ -328,7 +354,23 @@ def gap_for(a):
     return tracks.Gap(cell, a.width, dict(a.level_y), a.ceiling, (lo, hi),
                       rules.snap((lo + hi) / 2),
                       (pins.grid_x, pins.grid_x0, pins.grid_y, pins.grid_y0), shapes, jobs,
-                      a.floor)
+                      a.floor, a.t.row.height)
+
+
+def blocked(straps, gates, group, net, span, strap):
+    """Metal1 cannot join a gate group to its driver's strap.
+
+    The group's poly may run under other straps up to the next column's gate; a track from
+    the driver's strap may not cross another net's strap before it meets that poly.
+    """
+    others = [g for k, g in enumerate(gates) if not group[0] <= k <= group[1]]
+    if strap.x0 >= span[1]:
+        reach = min([g[0] for g in others if span[1] <= g[0] <= strap.x0], default=strap.x0)
+        lo, hi = reach, strap.x0
+    else:
+        reach = max([g[1] for g in others if strap.x1 <= g[1] <= span[0]], default=strap.x1)
+        lo, hi = strap.x1, reach
+    return any(s.net != net and lo <= s.x0 and s.x1 <= hi for s in straps)
 
 
 def nearest_strap(straps, centre):
@@ -336,11 +378,13 @@ def nearest_strap(straps, centre):
     return min(straps, key=lambda s: (abs((s.x0 + s.x1) / 2 - centre), s.x0))
 
 
-def plan(a):
+def plan(a, loose=False):
     """Metal1 plan for the current width: z3's left edge and placements, with the straps."""
-    x0, placed = tracks.solve(gap_for(a))
+    gap = gap_for(a)
+    gap.loose = loose
+    x0, placed = tracks.solve(gap)
     terminals, gates = a.geometry(x0)
-    rails, straps, bridges = diffusion_metal(a, terminals)
+    rails, straps, bridges, _ = diffusion_metal(a, terminals)
     return x0, {"straps": straps, "rails": rails, "bridges": bridges, "placed": placed,
                 "terminals": terminals, "gates": gates}
 
@@ -351,16 +395,17 @@ def prepare(rec, subckt):
     """Places a parsed cell without drawing: (Assembly, x0, plan)."""
     t = row_template.load()
     a = Assembly(rec, subckt, t)
-    # Tracks that do not fit cost a site, at most MAX_EXTRA_SITES.
+    # Tracks that do not fit get a loose second try, then cost a site, at most MAX_EXTRA_SITES.
     tried = []
     for extra in range(MAX_EXTRA_SITES + 1):
         a.widen(extra)
         tried.append(a.sites)
-        try:
-            x0, p = plan(a)
-            return a, x0, p
-        except tracks.Unfit as error:
-            unfit = error
+        for loose in (False, True):
+            try:
+                x0, p = plan(a, loose)
+                return a, x0, p
+            except tracks.Unfit as error:
+                unfit = error
     raise FinedelayError(f"{unfit} in {tried[0]} to {tried[-1]} sites")
 
 
@@ -448,16 +493,26 @@ def draw(a, x0, p, shapes):
 
     # Gate groups: poly bar, poly contact, pad or track
     for choice in p["placed"]:
-        if choice.task.kind == "stub":
+        if choice.task.kind in ("stub", "join"):
             continue
         (bar,) = choice.poly
         yc = a.level_y[choice.level] + half
         shapes.box("GatPoly", bar.x0, bar.y0, bar.x1, bar.y1)
         draw_poly_contact(shapes, choice.x, yc, choice.endcaps)
         if choice.task.kind == "input":
-            (pad,) = choice.metal
-            box = shapes.box("Metal1", pad.x0, pad.y0, pad.x1, pad.y1)
-            pin_shapes.setdefault(choice.task.net, []).append(box)
+            for piece in choice.metal:
+                box = shapes.box("Metal1", piece.x0, piece.y0, piece.x1, piece.y1)
+                pin_shapes.setdefault(choice.task.net, []).append(box)
+
+    # Metal2 joins over other nets' straps
+    for choice in p["placed"]:
+        if choice.task.kind in ("metal2", "join"):
+            for piece in choice.metal:
+                shapes.box("Metal1", piece.x0, piece.y0, piece.x1, piece.y1)
+            for piece in choice.metal2:
+                shapes.box("Metal2", piece.x0, piece.y0, piece.x1, piece.y1)
+            for piece in choice.vias:
+                shapes.box("Via1", piece.x0, piece.y0, piece.x1, piece.y1)
 
     # Pin stubs, then tracks
     for choice in p["placed"]:

@@ -16,6 +16,8 @@ DETERMINISTIC_LIMIT = 60.0
 SEED = 1
 # Column orders that brute force may evaluate
 BRUTE_FORCE_LIMIT = 2_000_000
+# More than any joint's or end's gate-to-gate pitch, for the weights (um)
+MOST_PITCH = 10.0
 
 # Flip states of a column as (nmos flipped, pmos flipped), where 0 puts the source on the left
 STATES = tuple(product((0, 1), repeat=2))
@@ -302,15 +304,34 @@ class Problem:
         return sum(abs(2 * boundary - 1 - 2 * position)
                    for column, position in positions.items() if net in column.gates)
 
+    def strapped(self, column, state, side):
+        """A signal net's strap stands at this side of the column."""
+        return any(net not in self.supplies and self.needs(net)
+                   for net in self.end_terminal(column, state, side))
+
+    def crowded(self, a, fa, b, fb, kind):
+        """Two gate contacts would share one supply joint's gap.
+
+        Column a has a strap on its left and b one on its right, so each gate's contact has
+        only the joint between them, whose contacted pitch gives room for one contact and a
+        track beside it, not for two contacts that both lead away.
+        """
+        shared = (sides(a.nmos, fa[0])[1], sides(a.pmos, fa[1])[1])
+        return (kind == "c" and set(shared) <= set(self.supplies)
+                and self.strapped(a, fa, 0) and self.strapped(b, fb, 1))
+
     def joint_cost(self, a, fa, b, fb):
-        """(grid steps, unpartnered nets) from column a's gate edge to column b's gate edge."""
+        """(grid steps, unpartnered nets) from column a's gate edge to column b's gate edge.
+
+        A crowded joint counts as an unpartnered net: both want room the joint does not give.
+        """
         kind = self.kind(a, fa, b, fb)
         right = (sides(a.nmos, fa[0])[1], sides(a.pmos, fa[1])[1])
         left = (sides(b.nmos, fb[0])[0], sides(b.pmos, fb[1])[0])
         if kind == "b":
             count = self.alone(right, left) + self.alone(left, right)
         elif kind == "c":
-            count = self.alone(right)
+            count = self.alone(right) + self.crowded(a, fa, b, fb, kind)
         else:
             count = 0
         return self.space(a, fa, b, fb, kind), count
@@ -323,12 +344,17 @@ class Problem:
         return self.end(column, state, side), self.alone(self.end_terminal(column, state, side))
 
     def weights(self):
-        """(grid step, unpartnered net) weights that rank length, then partners, then wire."""
+        """(grid step, unpartnered net) weights that rank partners, then length, then wire.
+
+        The assembler draws no track between columns and no pad in a crowded joint, so an
+        order with an unpartnered net is worth nothing however narrow it is.
+        """
         count = len(self.columns)
         most_wire = 2 * (count + 1) * sum(2 * count + 1 for _ in self.columns)
-        most_alone = 4 * (count + 1)
-        alone = most_wire + 1
-        return alone * (most_alone + 1), alone
+        # No string is longer than its gates and a break's pitch at every joint and end
+        longest = sum(_steps(c.length) for c in self.columns) + (count + 1) * _steps(MOST_PITCH)
+        step = most_wire + 1
+        return step, step * (longest + 1)
 
     def evaluate(self, columns, flips):
         """(grid steps, breaks, unpartnered nets, wire) of columns in order with their flips."""
@@ -425,6 +451,12 @@ def solve(subckt, supplies=("VSS", "VDD"), ports=None, limit=DETERMINISTIC_LIMIT
                 if net:
                     # The boundary lies left of column m, at position[k] + 1
                     wire_terms(arc, net, position[k] + 1)
+    # Mirror images once, as brute force takes them: the lower column index on the left
+    ends = {(tail, head): literal for tail, head, literal in arcs if 0 in (tail, head)}
+    for i, (k, _) in enumerate(nodes):
+        for j, (m, _) in enumerate(nodes):
+            if k > m:
+                model.AddBoolOr([ends[0, i + 1].Not(), ends[j + 1, 0].Not()])
     model.AddCircuit(arcs)
     model.Minimize(sum(terms))
 

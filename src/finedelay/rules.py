@@ -19,8 +19,6 @@ TABLE_PATH = Path(__file__).with_name("rules.toml")
 # The rules the PCells and the z3 placer may use, by the JSON's names. Order is the table's.
 # Each keeps its role in the deck's words, so that Cnt_f (Cont on Activ to GatPoly, which sets
 # the contacted gate pitch) is not taken for Cnt_e (Cont on GatPoly to Activ).
-# Not listed: Mn_c1 (Metal2 endcap enclosure of Via1): sg13g2_maximal.drc checks it as M2.c1
-# at 0.05 um, but sg13g2_tech_default.json has no value for it, and values come from the JSON.
 USED = (
     "grid",
     "Act_a", "Act_b", "Act_c",
@@ -28,11 +26,14 @@ USED = (
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "Cnt_g1", "Cnt_g2",
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d", "M1_e",
     "V1_a", "V1_b", "V1_c", "V1_c1",
-    "Mn_a", "Mn_b", "Mn_c", "Mn_d", "Mn_e",
+    "Mn_a", "Mn_b", "Mn_c", "Mn_c1", "Mn_d", "Mn_e",
     "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_g", "pSD_i", "pSD_j",
     "pSD_k",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
 )
+# Rules that sg13g2_tech_default.json lacks, whose value is the number the deck states:
+# sg13g2_maximal.drc checks the Metal2 endcap enclosure of Via1 as M2.c1.
+DECK_VALUES = ("Mn_c1",)
 
 UNITS = ("um", "um2")
 
@@ -322,15 +323,18 @@ def kit_rule(name, values, decks):
     Fails if the JSON lacks it, the deck does not describe it, or the deck's description
     states another value than the JSON.
     """
-    if name not in values:
+    if name not in values and name not in DECK_VALUES:
         raise FinedelayError(f"rule {name} is not in the kit's rule values (drc_rules)")
-    number = values[name]
-    if isinstance(number, bool) or not isinstance(number, (int, float)):
-        raise FinedelayError(f"rule {name}: the kit's value {number!r} is not a number")
     entry = describe(name, decks)
     if entry.stated is None:
         raise FinedelayError(f"rule {name}: the deck's description of {entry.deck_name} "
                              f"({entry.source}) states no value")
+    if name not in values:
+        return Rule(name, entry.deck_name, float(entry.stated), entry.unit, entry.role,
+                    entry.source)
+    number = values[name]
+    if isinstance(number, bool) or not isinstance(number, (int, float)):
+        raise FinedelayError(f"rule {name}: the kit's value {number!r} is not a number")
     if abs(entry.stated - float(number)) > 1e-9:
         raise FinedelayError(f"rule {name}: the deck ({entry.source}) states {entry.stated}, "
                              f"the rule values give {number}")

@@ -6,6 +6,7 @@ from .contact_row import draw_contact_row
 from .mos_string import draw_mos_string
 from .rail import draw_rail
 from .shapes import Shapes
+from .tgate import BAYS, draw_tgate, least_space
 
 LIBRARY_NAME = "finedelay"
 
@@ -65,6 +66,28 @@ class Rail(db.PCellDeclarationHelper):
         draw_rail(Shapes(self.layout, self.cell), t, self.sites * t.row.site, self.which)
 
 
+class Tgate(db.PCellDeclarationHelper):
+    """Transmission gate: an nmos under a pmos, both terminals shared, gate contacts in a bay."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("w_n", self.TypeDouble, "nmos W (um)", default=0.42)
+        self.param("w_p", self.TypeDouble, "pmos W (um)", default=0.64)
+        self.param("l", self.TypeDouble, "L of both gates (um)", default=0.13)
+        self.param("bay", self.TypeString, "gate contact bay side", default="right",
+                   choices=[(side, side) for side in BAYS])
+        self.param("space", self.TypeDouble, "nmos Activ to pmos Activ space (um)",
+                   default=least_space("side"))
+
+    def display_text_impl(self):
+        return (f"tgate(w_n={self.w_n}, w_p={self.w_p}, l={self.l}, bay={self.bay}, "
+                f"space={self.space})")
+
+    def produce_impl(self):
+        draw_tgate(Shapes(self.layout, self.cell), 0, 0, self.w_n, self.w_p, self.l, self.bay,
+                   self.space)
+
+
 def register():
     """Registers the library with KLayout (once) and returns it.
 
@@ -78,5 +101,6 @@ def register():
     library.layout().register_pcell("mos_string", MosString())
     library.layout().register_pcell("contact_row", ContactRow())
     library.layout().register_pcell("rail", Rail())
+    library.layout().register_pcell("tgate", Tgate())
     library.register(LIBRARY_NAME)
     return library

@@ -46,12 +46,13 @@ def contact_offset(w):
 def bay_offset(length, other):
     """Gate-to-contact offset on a TG's bay side, for a gate of this length.
 
-    The bay holds the gate contacts of the TG's two halves, one above the other. Each pad
-    is a poly contact's Metal1 with the M1.c1 endcap left and right, and keeps M1.b from the
-    contact strips on both sides of the gate; other is the offset on the far side.
+    The bay holds the gate contacts of the TG's two halves side by side, each under a
+    vertical Metal1 stub as wide as a Via1 landing, so that each may lead up or down
+    whatever the other does. The stubs keep M1.b from each other and from the contact
+    strips on both sides of the gate; other is the offset on the far side.
     """
-    pad = rules.value("Cnt_a") + 2 * rules.value("M1_c1")
-    need = 2 * rules.value("M1_b") + pad - length - other
+    stub = rules.value("V1_a") + 2 * rules.value("V1_c")
+    need = 3 * rules.value("M1_b") + 2 * stub - length - other
     return rules.snap_up(max(need, rules.value("Cnt_f")))
 
 
