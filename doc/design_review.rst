@@ -2,7 +2,7 @@ Design review cases
 ===================
 
 Every case of "finedelay — design review" (F1 to F14, D1 to D4, E1 to E4, G1 to G3), of the
-second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I19.1 to I19.5), with the fix and the test
+second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.3, I19.1 to I19.5), with the fix and the test
 or run that covers it. A part that is not built yet
 keeps its row in ``signoff/pending``, which CI prints.
 
@@ -124,7 +124,9 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - keepers sized at ss only stall the writer at a skewed corner
      - high
      - writers win at ``mos_sf`` and ``mos_fs`` too, at 1.08 V, -40 C and 125 C
-     - not built yet (``brief:cell:fd_pdly2b_1``, ``brief:cell:fd_dfftgk_1``)
+     - ``fd_dfftgk_1``: the sizing study in ``reports/flipflop.md`` and the spec row
+       ``dfftgk_1_skew_writes`` (as E1); ``fd_pdly2b_1`` not built yet
+       (``brief:cell:fd_pdly2b_1``)
    * - C3
      - an unregistered XOR glitch clears the checker's flag
      - high
@@ -181,16 +183,21 @@ figure or a budget would be wrong, *low* means a cost in area or time.
    * - E1
      - the skew row runs only at the locked corners, so sf and fs are never simulated
      - high
-     - ``dfftgk_skew`` as a ``command`` bench that writes its own decks with the kit's ``mos_sf``
-       and ``mos_fs`` sections, and a fault with one keeper four times wider
-     - not built yet (``finedelay:spec:dfftgk_1_skew_writes``)
+     - ``dfftgk_skew`` as a ``command`` bench that writes its own decks from the extraction
+       with the kit's ``mos_sf`` and ``mos_fs`` sections and prints each point it ran, the same
+       four points at either locked corner, and a fault with one keeper four times wider
+     - ``benches/flipflop/skew_bench.py`` with ``tests/test_skew_bench.py``; signoff's spec row
+       ``dfftgk_1_skew_writes`` at both corners and the fault ``dfftgk_keeper_wide`` in its
+       ``faults`` check
    * - E2
      - a write that completes late at a skewed corner counts as no failed write
      - high
      - wrong captures of the four-flop chain at the slow corner's zero-slack period at each
-       skewed point; the same points for ``fd_pdly2b_1``
-     - not built yet (``finedelay:spec:dfftgk_1_skew_writes``,
-       ``finedelay:spec:pdly2b_1_skew_switches``)
+       skewed point, a Q crossing later than one period counted as one; the same points for
+       ``fd_pdly2b_1``
+     - as E1 for ``fd_dfftgk_1``, with the period from ``reports/flipflop.md`` until the
+       Liberty exists; ``fd_pdly2b_1`` not built yet
+       (``finedelay:spec:pdly2b_1_skew_switches``)
    * - E3
      - the flip-flop's searches overrun the CI budget on two cores
      - medium
@@ -200,8 +207,14 @@ figure or a budget would be wrong, *low* means a cost in area or time.
    * - E4
      - a TG column's gate contacts do not fit at the 0.51 um contacted pitch
      - high
-     - a contact bay in the joint-pitch table, charged alike by CP-SAT and brute force
-     - not built yet (``brief:cell:fd_dfftgk_1``)
+     - a contact bay in the joint-pitch table, charged alike by CP-SAT and brute force, with
+       room for both gate contacts side by side, each under a Via1 landing, so that each may
+       lead up or down into Metal2: 0.72 um from a 0.13 um gate to the bay's strap contact,
+       which puts the next gate 0.99 um away, less than the 1.19 um of the review's estimate
+     - ``tests/test_order.py`` (hand sum, both bay sides, the TG latch in both listings);
+       ``tests/test_assemble.py`` (one grid step short refused, at the bay drawn); the test
+       cell ``fd_tg1_t`` through signoff's drc, abutment, lvs, lef and original (``make
+       tgate``); ``fd_dfftgk_1`` in the library
    * - G1
      - OpenROAD takes every buffer of the library as a general buffer once the kit's buffer
        footprint loses its majority of the usable buffers, and one kit buffer made
@@ -243,6 +256,28 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - as G3
      - as G3
+   * - I13.1
+     - the order of least length put two gate contacts in one supply joint's gap, between
+       straps on both outer sides, where z3 found no room (``fd_cross_t`` and the flip-flop)
+     - high
+     - such a crowded joint counts as an unpartnered net, and unpartnered nets rank before
+       length
+     - ``tests/test_order.py`` (crowded pair, both methods); ``tests/test_assemble.py``
+       (``fd_cross_t`` takes breaks instead)
+   * - I13.2
+     - the order may leave two straps of one net apart, and a gate's driver strap behind
+       another net's strap, which Metal1 alone cannot join
+     - high
+     - Metal2 joins: a stub from the contact to a Via1, a Metal2 segment, a Via1 landing on
+       the strap, with Mn.c1 taken from the deck
+     - ``tests/test_tracks.py`` (Metal2 joins); ``fd_tg1_t`` and ``fd_dfftgk_1`` in the kit's
+       DRC and LVS
+   * - I13.3
+     - the first keeper sizing gave each keeper a 1.5 um nmos and a 0.13 um pmos, which one
+       column cannot draw
+     - medium
+     - a second sweep with one L for both devices of a keeper
+     - ``reports/flipflop.md``
    * - I19.1
      - no case built a cell whose tracks need more sites than ``MAX_EXTRA_SITES`` allows, so a
        wider limit went unseen

@@ -88,3 +88,51 @@ def test_committed_liberty_marks_dont_use_as_the_recipes_do(corner):
     library = liberty.read(ROOT / "lib" / f"finedelay_{corner}.lib")
     for name, cell in library.cells.items():
         assert cell.dont_use == recipe.read(ROOT / "cells" / f"{name}.toml").dont_use, name
+
+
+# ---------------------------------------------------------------- FLIP-FLOPS
+
+FLOP_RECIPE = '''cell = "fd_ff_t"
+function = "IQ"
+clocked_on = "CLK"
+next_state = "D"
+
+[pins]
+CLK = "input"
+D = "input"
+Q = "output"
+VDD = "power"
+VSS = "ground"
+'''
+
+
+def test_flip_flop_recipe_is_sequential(tmp_path):
+    rec = recipe.read(write_recipe(tmp_path, FLOP_RECIPE, "fd_ff_t"))
+    assert rec.sequential and (rec.clocked_on, rec.next_state) == ("CLK", "D")
+    assert not recipe.read(CASES / "cells" / "fd_rc_t.toml").sequential
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('next_state = "D"\n', "", "both clocked_on and next_state"),
+    ('clocked_on = "CLK"\n', "", "both clocked_on and next_state"),
+    ('clocked_on = "CLK"', 'clocked_on = "Q"', "clocked_on 'Q' is not an input pin"),
+])
+def test_flip_flop_recipe_refusals(tmp_path, old, new, words):
+    path = write_recipe(tmp_path, FLOP_RECIPE.replace(old, new), "fd_ff_t")
+    with pytest.raises(FinedelayError) as error:
+        recipe.read(path)
+    assert words in str(error.value) and "\n" not in str(error.value)
+
+
+def test_characteriser_leaves_a_flip_flop_out_and_refuses_it_by_name(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    write_recipe(cells, FLOP_RECIPE, "fd_ff_t")
+    write_recipe(cells, RC_RECIPE)
+    lines = []
+    assert char.combinational_cells(tmp_path, ["fd_ff_t", "fd_rc_t"], False,
+                                    lines.append) == ["fd_rc_t"]
+    assert lines == ["fd_ff_t: sequential characterisation is not built yet; left out of "
+                     "the Liberty"]
+    with pytest.raises(FinedelayError, match="fd_ff_t: sequential characterisation"):
+        char.combinational_cells(tmp_path, ["fd_ff_t"], True, lines.append)

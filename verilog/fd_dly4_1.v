@@ -9,7 +9,7 @@ module fd_dly4_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (2.93998, 2.89723);
+    (A => X) = (2.94018, 2.89779);
   endspecify
 endmodule
 `endcelldefine

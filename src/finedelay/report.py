@@ -190,6 +190,9 @@ def run(root=".", out=None, jobs=None, liberty_path=None, work=None):
         raise FinedelayError(f"no release cell has a recipe under {root / 'cells'}")
     library = liberty.read(liberty_path)
     recipes_by_cell = {cell: recipes.read(root / "cells" / f"{cell}.toml") for cell in built}
+    # A flip-flop has no hold delay to set beside a buffer's; its figures wait for its Liberty
+    waiting = [cell for cell in built if recipes_by_cell[cell].sequential]
+    built = [cell for cell in built if cell not in waiting]
     for cell in built:
         library.cell(cell)
     rows = measure(root, built, jobs, work)
@@ -201,7 +204,7 @@ def run(root=".", out=None, jobs=None, liberty_path=None, work=None):
         row.misses = misses(row, recipes_by_cell[row.name], library.cell(row.name))
         checks += cross_check(row, library.cell(row.name), vdd)
     failed = [check for check in checks if not check[4]]
-    text = render(ours, kit_rows, checks, [c for c in RELEASE_CELLS if c not in built],
+    text = render(ours, kit_rows, checks, [c for c in RELEASE_CELLS if c not in built], waiting,
                   liberty_path.relative_to(root) if liberty_path.is_relative_to(root)
                   else liberty_path, jobs)
     if failed:
@@ -220,7 +223,7 @@ def _hand_calculation(row):
             f"{row.width_um * row.height_um / row.hold_ps:.5f} um^2/ps")
 
 
-def render(ours, kit_rows, checks, not_built, liberty_path, jobs):
+def render(ours, kit_rows, checks, not_built, waiting, liberty_path, jobs):
     corner = find_corner(TYPICAL)
     head = ("| cell | sites | area um^2 | hold ps | rise ps | fall ps | area per ps um^2/ps "
             "| C_A fF | energy fJ |")
@@ -243,12 +246,15 @@ def render(ours, kit_rows, checks, not_built, liberty_path, jobs):
             f"| {row.figures['energy_fj']:.2f} | {kit_row.name} | {kit_row.hold_ps:.1f} "
             f"| {kit_row.area_per_ps:.5f} | {kit_row.figures['cin_ff']:.2f} "
             f"| {kit_row.figures['energy_fj']:.2f} |")
+    def state(cell):
+        return "sequential characterisation not built" if cell in waiting else "not built"
+
     for cell in not_built:
-        comparison.append(f"| {cell} | not built | | | | | | | | |")
+        comparison.append(f"| {cell} | {state(cell)} | | | | | | | | |")
     at_or_under = sum(row.area_per_ps <= row.nearest.area_per_ps for row in ours
                       if row.name in RELEASE_CELLS)
     miss_lines = [f"- {row.name}: {miss}" for row in ours for miss in row.misses]
-    miss_lines += [f"- {cell}: not built" for cell in not_built]
+    miss_lines += [f"- {cell}: {state(cell)}" for cell in not_built]
     check_lines = ["| cell | figure | bench | Liberty | within 5 % or 2 ps |", "|---|---|---|---|---|"]
     check_lines += [f"| {name} | {what} | {bench:.2f} | {table:.2f} | {'yes' if ok else 'no'} |"
                     for name, what, bench, table, ok in checks]

@@ -81,8 +81,17 @@ def views(cells, root=".", out="build", lib=None, report=print):
         if cell not in known:
             raise FinedelayError(f"unknown cell '{cell}': no cells/{cell}.toml")
     library = liberty.read(lib)
-    texts = {cell: render(cell, recipe.read(root / "cells" / f"{cell}.toml"), library)
-             for cell in cells or known}
+    recipes = {cell: recipe.read(root / "cells" / f"{cell}.toml") for cell in cells or known}
+    texts = {}
+    for cell, rec in recipes.items():
+        # A flip-flop's model waits for its Liberty
+        if rec.sequential:
+            message = f"{cell}: sequential characterisation is not built yet"
+            if cells:
+                raise FinedelayError(message)
+            report(f"{message}; no Verilog model")
+            continue
+        texts[cell] = render(cell, rec, library)
     for cell, text in texts.items():
         path = out / "verilog" / f"{cell}.v"
         write_text_atomic(path, text)

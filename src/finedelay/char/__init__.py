@@ -19,6 +19,21 @@ def recipe_cells(root):
     return sorted(path.stem for path in (Path(root) / "cells").glob("*.toml"))
 
 
+def combinational_cells(root, cells, named, report):
+    """The cells this characteriser measures: a flip-flop is left out with a line, or refused
+    where it is named."""
+    chosen = []
+    for cell in cells:
+        if recipe.read(Path(root) / "cells" / f"{cell}.toml").sequential:
+            message = f"{cell}: sequential characterisation is not built yet"
+            if named:
+                raise FinedelayError(message)
+            report(f"{message}; left out of the Liberty")
+            continue
+        chosen.append(cell)
+    return chosen
+
+
 def lef_area(cell, folders):
     """Width times height of the cell's LEF, from the first folder that holds one."""
     for folder in folders:
@@ -140,7 +155,7 @@ def characterise(cells, corner_name, root=".", out="build", extracted=None, jobs
     for cell in cells:
         if cell not in known:
             raise FinedelayError(f"unknown cell '{cell}': no cells/{cell}.toml")
-    chosen = list(cells) or known
+    chosen = combinational_cells(root, list(cells) or known, bool(cells), report)
     benches = {cell: prepare(cell, corner, root, out, extracted, max_step_ps, slews, loads)
                for cell in chosen}
 

@@ -34,13 +34,19 @@ Only a last line `SIGNOFF PASS` from `signoff run signoff/finedelay.toml` means 
 | cell | function | stages, k x W n / W p x L (um) | width | hold delay, typ |
 |---|---|---|---|---|
 | fd_dly2_1 | X = A | 2 x 0.15/0.15 x 0.25, 3 x 0.30/0.60 x 0.27 | 7 sites (3.36 um) | 610.4 ps |
-| fd_dly4_1 | X = A | 2 x 0.15/0.15 x 0.25, 4 x 0.30/0.30 x 0.38 twice, 3 x 0.30/0.30 x 0.13 | 17 sites (8.16 um) | 2835.7 ps |
+| fd_dly4_1 | X = A | 2 x 0.15/0.15 x 0.25, 4 x 0.30/0.30 x 0.38 twice, 3 x 0.30/0.30 x 0.13 | 17 sites (8.16 um) | 2836.2 ps |
 | fd_hold_1 | X = A | 1 x 0.15/0.15 x 0.25, 2 x 0.30/0.30 x 0.25 | 5 sites (2.40 um) | 343.4 ps |
 
 A stage of k devices in series per side, all gates on the stage input. Hold delay is the lesser
 of rise and fall at 96.6 ps input and 5 fF, on the extracted cell (`make report`,
 `reports/area.md`). All three pass signoff's drawn checks and its logic, liberty and arcs checks at
 `typ_1p20V_25C` and `slow_1p08V_125C`.
+
+`fd_dfftgk_1` is a transmission-gate flip-flop with uninterrupted weak keepers and no reset,
+Q taking D on the rising edge of CLK, 28 sites (13.44 um) wide. It passes signoff's drawn
+checks, and its four-flop chain captures every bit at the skewed corners (`dfftgk_skew`,
+`reports/flipflop.md`). Its Liberty and Verilog wait for the sequential characteriser, so a
+flow cannot use it yet.
 
 `fd_hold_1` is the hold buffer, the one cell a tool may insert. On our study block OpenROAD's
 `repair_timing -hold` met hold at every endpoint with it in 0.56 times the area of the kit's
@@ -86,17 +92,22 @@ We add the library to a design's `config.mk` as a user would, after `make librar
 
 The schematic is the only source of a cell's devices. `finedelay build` draws it in four steps.
 
-1. **Columns.** Each `sg13_lv_nmos` is paired with an `sg13_lv_pmos` on the same gate net and L.
-   Within a stack, devices pair by their place along it. A device left without a partner stops
-   the build with its name.
+1. **Columns.** An `sg13_lv_nmos` and an `sg13_lv_pmos` on the same pair of diffusion nets with
+   different gates and one L form a transmission-gate (TG) column. Every other `sg13_lv_nmos`
+   is paired with an `sg13_lv_pmos` on the same gate net and L. Within a stack, devices pair
+   by their place along it. A device left without a partner stops the build with its name.
 2. **Order** (`finedelay.order`). CP-SAT chooses the column order and the source/drain flip of
-   every device. It minimises the Activ length, with the joint pitches of our string primitives
-   from `rules.toml`. Where either row's facing nets differ, both rows take one diffusion break.
-   Ties go first to the order with fewer nets left without a partner terminal in the other row,
-   then to the one whose straps sit nearest the gates they drive. The solver runs on one worker
-   with a fixed seed and a deterministic-time limit. An optimum that is not proved within the
-   limit stops the build. For every cell of up to ten transistors, `order.brute_force` finds
-   the same length (`tests/test_order.py`).
+   every device. It first minimises the nets left without a partner terminal in the other row
+   and the crowded joints, then the Activ length, with the joint pitches of our string
+   primitives from `rules.toml`, then the distance from straps to the gates they drive. A
+   joint is crowded when it is a supply joint between two gates whose other sides both carry
+   a strap, so that both contacts would need its gap. Where either row's facing nets differ,
+   both rows take one diffusion break. A TG column carries a contact bay on one side, room for
+   its two gate contacts side by side, each under a Via1 landing. The solver runs on one worker
+   with a fixed seed and a deterministic-time limit, and takes each mirror image once, as brute
+   force does. An optimum that is not proved within the limit stops the build. For every cell
+   of up to ten transistors, `order.brute_force` finds the same order cost
+   (`tests/test_order.py`).
 3. **Strings.** The primitives draw both rows, the straps, the rail ties and the bridges over
    breaks.
 4. **Tracks** (`finedelay.tracks`). z3 places the gate contacts with their input pads or Metal1
@@ -105,10 +116,17 @@ The schematic is the only source of a cell's devices. `finedelay build` draws it
    constraint of its own. Every pin covers a point of the template's pin grid with room for a
    Via1. On that grid the router reached every pin of our cells in the routed checker block
    (`make checker-route`, signoff's `routed` check). The objective is the least total track span, then strings nearest the centre. A
-   resource limit bounds the search. When no assignment fits, the cell grows by a site, at most
+   resource limit bounds the search. When no assignment fits, a second try lets input pads
+   narrow to a Via1 landing, reach down and sit along a track from their contact, and lets
+   gate contacts use a third level. When that fails too, the cell grows by a site, at most
    twice, and then the build stops with the nets that do not fit.
 
-Tracks use Metal1 only. Metal2 is left to the router, as in 83 of the kit's 84 cells.
+A gate whose driver's strap lies behind another net's strap, a TG's gate, and two straps of
+one net that the columns leave apart are joined in Metal2: a Metal1 stub from the gate
+contact to a Via1, a Metal2 segment, and a Via1 landing on the strap. The LEF carries that
+Metal2 as an obstruction, as the kit does in `sg13g2_sdfbbp_1`. The delay cells use Metal1
+only. Cells are drawn again only when their schematic, recipe or the generator changes
+(`make gds`), since the flip-flop's tracks take z3 a few minutes.
 
 ## Reports
 
@@ -119,6 +137,9 @@ Tracks use Metal1 only. Metal2 is left to the router, as in 83 of the kit's 84 c
   cell, with the list of misses (`make report`).
 - `reports/hold_repair.md`: what OpenROAD's `repair_timing -hold` does with our cells beside
   the kit's, on a placed block of our own (`make hold-repair`, a few minutes, not part of CI).
+- `reports/flipflop.md`: `fd_dfftgk_1`'s circuit, its sizing against writes at the skewed
+  corners, and its clock load, clock energy and leakage beside `sg13g2_dfrbpq_1`
+  (`.venv/bin/python study/flipflop/size.py`).
 - `reports/checker.md`: the checker block, pipeline pairs whose mismatch drops a flag, with our
   cells on short paths that need them (`make checker-icarus` for its timing and Icarus runs,
   `make checker-route` for its ORFS run; both are part of `make test`).
@@ -128,6 +149,7 @@ Tracks use Metal1 only. Metal2 is left to the router, as in 83 of the kit's 84 c
 | command | writes |
 |---|---|
 | `finedelay build [CELL ...]` | `build/gds/CELL.gds`, `build/lef/CELL.lef` |
+| `make tgate` | the one-TG-column test cell `fd_tg1_t`, drawn and run through signoff's drc, abutment, lvs, lef and original checks |
 | `signoff extract signoff/finedelay.toml CELL ...` | `build/extracted/CELL.spice`, the netlist every simulation uses |
 | `finedelay char --corner C [CELL ...]` | `build/lib/finedelay_C.lib` |
 | `finedelay views [CELL ...]` | `build/verilog/CELL.v`, with delays from the typical Liberty |

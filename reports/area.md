@@ -13,7 +13,7 @@ Made by `finedelay report` (`make report`) with 8 ngspice workers on the netlist
 | cell | sites | area um^2 | hold ps | rise ps | fall ps | area per ps um^2/ps | C_A fF | energy fJ |
 |---|---|---|---|---|---|---|---|---|
 | fd_dly2_1 | 7 | 12.70 | 610.4 | 610.4 | 973.2 | 0.02081 | 2.36 | 27.22 |
-| fd_dly4_1 | 17 | 30.84 | 2835.7 | 2940.0 | 2835.7 | 0.01088 | 2.38 | 56.96 |
+| fd_dly4_1 | 17 | 30.84 | 2836.2 | 2940.2 | 2836.2 | 0.01088 | 2.39 | 56.98 |
 | fd_hold_1 | 5 | 9.07 | 343.4 | 401.2 | 343.4 | 0.02642 | 1.58 | 18.80 |
 
 ## Beside the nearest kit cell
@@ -21,11 +21,11 @@ Made by `finedelay report` (`make report`) with 8 ngspice workers on the netlist
 | cell | sites | area per ps um^2/ps | C_A fF | energy fJ | nearest kit cell | its hold ps | its area per ps | its C_A fF | its energy fJ |
 |---|---|---|---|---|---|---|---|---|---|
 | fd_dly2_1 | 7 | 0.02081 | 2.36 | 27.22 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
-| fd_dly4_1 | 17 | 0.01088 | 2.38 | 56.96 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
+| fd_dly4_1 | 17 | 0.01088 | 2.39 | 56.98 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
 | fd_hold_1 | 5 | 0.02642 | 1.58 | 18.80 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
 | fd_pdly2b_1 | not built | | | | | | | | |
 | fd_pgen_1 | not built | | | | | | | | |
-| fd_dfftgk_1 | not built | | | | | | | | |
+| fd_dfftgk_1 | sequential characterisation not built | | | | | | | | |
 
 2 of 5 release 0.1 cells are at or under the nearest kit cell's area per ps; the target is four of five. Later cells (fd_dly2_2, fd_dly4_2, fd_pdly2b_2, fd_pulsedlat_1, fd_hold_1) are listed where built and not counted.
 
@@ -47,7 +47,7 @@ Made by `finedelay report` (`make report`) with 8 ngspice workers on the netlist
 Area per ps worked out step by step from the LEF's SIZE and the hold delay above (`tests/test_report.py` holds the same formula to a written-out figure):
 
 - fd_dly2_1: 3.36 um x 3.78 um = 12.701 um^2, over 610.4 ps = 0.02081 um^2/ps
-- fd_dly4_1: 8.16 um x 3.78 um = 30.845 um^2, over 2835.7 ps = 0.01088 um^2/ps
+- fd_dly4_1: 8.16 um x 3.78 um = 30.845 um^2, over 2836.2 ps = 0.01088 um^2/ps
 - fd_hold_1: 2.4 um x 3.78 um = 9.072 um^2, over 343.4 ps = 0.02642 um^2/ps
 
 The bench against the Liberty `lib/finedelay_typ_1p20V_25C.lib` at the same point (0.0966 ns, 0.005 pF), a second simulation by `finedelay char`. The Liberty's energy is its rise and fall internal energy plus the load's and A's C V^2, which the bench counts and the Liberty leaves out.
@@ -57,9 +57,9 @@ The bench against the Liberty `lib/finedelay_typ_1p20V_25C.lib` at the same poin
 | fd_dly2_1 | hold delay, ps | 610.40 | 610.40 | yes |
 | fd_dly2_1 | C_A, fF | 2.36 | 2.36 | yes |
 | fd_dly2_1 | energy of a rise and a fall, fJ | 27.22 | 27.26 | yes |
-| fd_dly4_1 | hold delay, ps | 2835.67 | 2897.23 | yes |
-| fd_dly4_1 | C_A, fF | 2.38 | 2.38 | yes |
-| fd_dly4_1 | energy of a rise and a fall, fJ | 56.96 | 57.37 | yes |
+| fd_dly4_1 | hold delay, ps | 2836.23 | 2897.79 | yes |
+| fd_dly4_1 | C_A, fF | 2.39 | 2.39 | yes |
+| fd_dly4_1 | energy of a rise and a fall, fJ | 56.98 | 57.38 | yes |
 | fd_hold_1 | hold delay, ps | 343.43 | 345.75 | yes |
 | fd_hold_1 | C_A, fF | 1.58 | 1.58 | yes |
 | fd_hold_1 | energy of a rise and a fall, fJ | 18.80 | 18.81 | yes |
@@ -68,7 +68,7 @@ The bench against the Liberty `lib/finedelay_typ_1p20V_25C.lib` at the same poin
 
 A miss is an area per ps or an energy over the nearest kit cell's, and for a cell that OpenROAD may insert (one input, X = A) a Liberty capacitance on A over 3 fF or a max_capacitance under 22 fF.
 
-- fd_dly4_1: energy 56.96 fJ over sg13g2_dlygate4sd3_1's 53.11 fJ
+- fd_dly4_1: energy 56.98 fJ over sg13g2_dlygate4sd3_1's 53.11 fJ
 - fd_pdly2b_1: not built
 - fd_pgen_1: not built
-- fd_dfftgk_1: not built
+- fd_dfftgk_1: sequential characterisation not built
