@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from finedelay import kit, spice_run
+from finedelay import kit, spice_run, wrdata
 from finedelay.errors import FinedelayError
 
 # R = 1 kOhm, C = 1 pF: RC = 1 ns. A 1 ps input step, so the 50 % delay is ln 2 RC.
@@ -134,3 +134,32 @@ def test_garbled_raw_file_fails(folder):
     with pytest.raises(FinedelayError) as error:
         spice_run.read_raw_ascii(raw, deck.name)
     one_line_naming(error, "rc_raw.sp", "raw file")
+
+
+# ---------------------------------------------------------------- WRDATA FILES
+
+def test_wrdata_reads_columns_by_name(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-9 1.1\n")
+    assert wrdata.read(path, ("time", "v(a)"), 1e-9) == {"time": [0.0, 1e-9], "v(a)": [0.1, 1.1]}
+
+
+@pytest.mark.parametrize("text, stop_s, words", [
+    ("", 1e-9, "empty waveform"),
+    (" time v(b)\n 0 0\n 1e-9 1\n", 1e-9, "columns are 'time v(b)'"),
+    (" time v(a)\n 0 x\n 1e-9 1\n", 1e-9, "line 2: not 2 finite numbers"),
+    (" time v(a)\n 1e-9 0\n 0 1\n", 0, "line 3: time runs backwards"),
+    (" time v(a)\n 0 0\n", 0, "fewer than two time points"),
+    (" time v(a)\n 0 0\n 0.99e-9 1\n", 1e-9, "ends at 0.990 ns, before the stop at 1.000 ns"),
+])
+def test_wrdata_refusals_are_one_line(tmp_path, text, stop_s, words):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(FinedelayError) as error:
+        wrdata.read(path, ("time", "v(a)"), stop_s)
+    assert words in str(error.value) and "\n" not in str(error.value)
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(FinedelayError, match="No such file"):
+        wrdata.read(tmp_path / "none.txt", ("time",), 0)

@@ -13,6 +13,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "src"))
+
+from finedelay import wrdata  # noqa: E402
+from finedelay.errors import FinedelayError  # noqa: E402
+
 CHECKER_TIMING = ROOT / "block" / "checker" / "run.py"
 
 # Levels as fractions of VDD
@@ -71,36 +76,11 @@ class Schedule:
 # WAVEFORM
 
 def read_waveform(path, stop_s):
-    """Columns of a wrdata file as lists, by name; the file must reach stop_s."""
+    """Columns of the bench's wrdata file as lists, by name; the file must reach stop_s."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    lines = [line for line in text.split("\n") if line.strip()]
-    if not lines:
-        raise BenchError(f"{path}: empty waveform")
-    names = lines[0].lower().split()
-    if names != list(COLUMNS):
-        raise BenchError(f"{path}: columns are '{' '.join(names)}', not '{' '.join(COLUMNS)}'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
-            raise BenchError(f"{path} line {number}: not {len(COLUMNS)} finite numbers")
-        if rows and values[0] < rows[-1][0]:
-            raise BenchError(f"{path} line {number}: time runs backwards")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path}: fewer than two time points")
-
-    # The simulation ends by time, so a shorter file is a run that did not finish
-    if rows[-1][0] < stop_s * (1 - 1e-6):
-        raise BenchError(f"{path}: ends at {rows[-1][0] * 1e9:.3f} ns, before the stop at {stop_s * 1e9:.3f} ns")
-    return dict(zip(COLUMNS, map(list, zip(*rows))))
+        return wrdata.read(path, COLUMNS, stop_s)
+    except FinedelayError as error:
+        raise BenchError(str(error)) from None
 
 
 def crossings(times, values, level, rising):
