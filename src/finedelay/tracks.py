@@ -55,8 +55,8 @@ class Task:
     grow_down: bool = False # an input pad that may reach below its level
     strap_y: tuple = None   # (y0, y1) of the strap that a Metal2 segment lands on
     other: tuple = None     # (x0, x1) of a second strap of the net, for a 'join'
-    column: int = None      # a TG's column, whose two halves' contacts sit side by side
     other_y: tuple = None
+    column: int = None      # a TG's column, whose two halves' contacts sit side by side
 
 
 @dataclass
