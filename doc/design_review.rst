@@ -2,7 +2,7 @@ Design review cases
 ===================
 
 Every case of "finedelay — design review" (F1 to F14, D1 to D4, E1 to E4, G1 to G3), of the
-second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.3, I19.1 to I19.5), with the fix and the test
+second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.4, I19.1 to I19.5), with the fix and the test
 or run that covers it. A part that is not built yet
 keeps its row in ``signoff/pending``, which CI prints.
 
@@ -278,6 +278,13 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - medium
      - a second sweep with one L for both devices of a keeper
      - ``reports/flipflop.md``
+   * - I13.4
+     - z3's choice among equal optima followed what it had solved before in the same process,
+       so a cell built after another could differ from one built alone
+     - medium
+     - each track model in a z3 context of its own
+     - ``test_tracks_do_not_follow_what_z3_solved_before_in_the_process`` in
+       ``tests/test_assemble.py``
    * - I19.1
      - no case built a cell whose tracks need more sites than ``MAX_EXTRA_SITES`` allows, so a
        wider limit went unseen

@@ -502,12 +502,23 @@ def placed_by_net(name):
     return {c.task.net: c for c in p["placed"] if c.task.kind != "stub"}, p
 
 
-def test_chain4_tracks_that_cross_a_contact_take_the_other_level():
+def test_tracks_do_not_follow_what_z3_solved_before_in_the_process():
+    def choices():
+        placed, _ = placed_by_net("fd_chain4_t")
+        return {net: (c.level, c.x) for net, c in placed.items()}
+    first = choices()
+    placed_by_net("fd_stk2_t")
+    assert choices() == first
+
+
+def test_chain4_tracks_that_meet_a_contact_take_the_other_level_or_keep_m1_b():
     placed, _ = placed_by_net("fd_chain4_t")
-    # n1's track passes over stage 1, whose input pad is A's
-    assert placed["n1"].level != placed["A"].level
-    # n3's track starts beside n2's contact at the break
-    assert placed["n3"].level != placed["n2"].level
+    # n1's track over stage 1 against A's pad, n3's track against n2's contact at the break
+    for one, two in (("n1", "A"), ("n3", "n2")):
+        if placed[one].level == placed[two].level:
+            gap = min(max(q.x0 - p.x1, p.x0 - q.x1) for p in placed[one].metal
+                      for q in placed[two].metal)
+            assert gap >= rules.value("M1_b") - 1e-9, f"{one} and {two}"
 
 
 def test_chain4_n2_reaches_stage_3_under_the_n3_strap():
@@ -544,6 +555,144 @@ def test_gate_behind_another_strap_is_drawn_with_metal2():
     assert [c.task.net for c in joined] == ["GB"]
     assert len(list(region(layout, cell, "Via1").each())) == 2
     assert not region(layout, cell, "Metal2").is_empty()
+
+
+# ---------------------------------------------------------------- transmission gates
+
+def tg_column(layout, cell):
+    """GatPoly pieces of the TG column and the Activ region, for fd_tg1_t."""
+    a, _, p = assemble.prepare(*assemble.read(*case("fd_tg1_t")))
+    (index,) = [i for i, tg in enumerate(a.tg) if tg]
+    gx0, gx1 = p["gates"][index]
+    column = db.Region(db.Box(round(gx0 / DBU), 0, round(gx1 / DBU), round(3.78 / DBU)))
+    poly = region(layout, cell, "GatPoly").merged()
+    return [piece for piece in poly.each() if not (db.Region(piece) & column).is_empty()], a
+
+
+def test_tg_column_has_its_poly_cut_and_a_contact_on_each_half():
+    layout, _ = drawn_case("fd_tg1_t")
+    cell = layout.cell("fd_tg1_t")
+    pieces, a = tg_column(layout, cell)
+    assert len(pieces) == 2
+    t = row_template.load()
+    activ = region(layout, cell, "Activ")
+    cont = region(layout, cell, "Cont")
+    halves = sorted(pieces, key=lambda piece: piece.bbox().bottom)
+    for piece, band in zip(halves, (t.bands.nmos_y, t.bands.pmos_y)):
+        channel = (db.Region(piece) & activ).bbox()
+        assert band[0] <= um(channel.bottom) and um(channel.top) <= band[1]
+        assert len(list(cont.interacting(db.Region(piece)).each())) == 1
+    gap = db.Region(halves[1]).separation_check(db.Region(halves[0]), rule_dbu("Gat_b"))
+    assert gap.is_empty(), "the two halves sit closer than Gat.b"
+
+
+def rule_dbu(name):
+    return round(rules.value(name) / DBU)
+
+
+def test_tg_column_one_step_short_of_its_bay_is_refused(monkeypatch, fixed_order):
+    # The order as CP-SAT gives it at the full bay, so that only the bay changes
+    fixed_order(["XN2", "XNT", "XN1", "XNG"])
+    real = order.bay_offset
+    monkeypatch.setattr(order, "bay_offset", lambda length, other: rules.snap(
+        real(length, other) - rules.GRID))
+    message = refusal("fd_tg1_t")
+    assert message.startswith("fd_tg1_t: ") and "no track assignment fits" in message
+    assert "G" in message.split("Metal1 of ")[1]
+
+
+def test_tg_column_at_its_bay_is_drawn(fixed_order):
+    fixed_order(["XN2", "XNT", "XN1", "XNG"])
+    _, info = assemble.build_layout(*case("fd_tg1_t"))
+    assert info["sites"] == drawn_case("fd_tg1_t")[1]["sites"]
+
+
+@pytest.mark.parametrize("wp, fits", [(0.945, True), (0.95, False)])
+def test_tg_contacts_need_room_between_the_bands(tmp_path, wp, fits):
+    # low sits Cnt.a + M1.b over the NMOS, top 0.48 um over low, and top's pad needs 0.32 um
+    limit = 3.195 - 0.59 - 0.96
+    assert 0.7 + 0.945 == pytest.approx(limit)
+    copy = sized_copy(tmp_path, "fd_tg1_t", wn=0.7, wp=wp)
+    if fits:
+        assert "top" in assembly(*copy).level_y
+    else:
+        with pytest.raises(FinedelayError, match="no room for a TG's two gate contacts"):
+            assembly(*copy)
+
+
+# ---------------------------------------------------------------- Metal1 or Metal2
+
+def mirrored(straps, gates, span, driver, flip):
+    """The same row read from the other end, for a case in both orders."""
+    if not flip:
+        return straps, gates, span, driver
+
+    def turn(x0, x1):
+        return (10.0 - x1, 10.0 - x0)
+    straps = [assemble.Placed(s.net, *turn(s.x0, s.x1), s.index) for s in straps]
+    driver = assemble.Placed(driver.net, *turn(driver.x0, driver.x1), driver.index)
+    return straps, [turn(*g) for g in gates], turn(*span), driver
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("foreign_gate, blocked", [((2.5, 2.63), True), ((1.5, 1.63), False)])
+def test_a_strap_beyond_the_next_gate_blocks_metal1(flip, foreign_gate, blocked):
+    # X's strap at 1.0 um drives a gate at 3.0 um; Y's strap at 2.0 um lies between. The
+    # gate's poly may run under Y's strap, but not past the other column's gate.
+    driver = assemble.Placed("X", 1.0, 1.16)
+    straps = [driver, assemble.Placed("Y", 2.0, 2.16)]
+    gates = [foreign_gate, (3.0, 3.13)]
+    straps, gates, span, driver = mirrored(straps, gates, (3.0, 3.13), driver, flip)
+    assert assemble.blocked(straps, gates, (1, 1), "X", span, driver) is blocked
+
+
+# ---------------------------------------------------------------- widening for tracks
+
+@pytest.fixture
+def tracks_need(monkeypatch):
+    """Makes the Metal1 plan fit only from a given number of sites past the least width."""
+    def need(extra):
+        real_plan, tried = assemble.plan, []
+
+        def plan(a, loose=False):
+            if not loose:
+                tried.append(a.sites)
+            if a.sites < tried[0] + extra:
+                raise tracks.Unfit(f"{a.rec.cell}: no track assignment fits the Metal1 of n1")
+            return real_plan(a, loose)
+        monkeypatch.setattr(assemble, "plan", plan)
+        return tried
+    return need
+
+
+def test_tracks_that_fit_at_the_widening_limit_build_there(tracks_need):
+    tried = tracks_need(assemble.MAX_EXTRA_SITES)
+    a, _, _ = assemble.prepare(*assemble.read(*case("fd_stk2_t")))
+    assert a.sites == tried[0] + assemble.MAX_EXTRA_SITES
+    assert tried == list(range(tried[0], a.sites + 1))
+
+
+def test_tracks_that_need_one_site_past_the_limit_fail_naming_cell_and_sites(tracks_need):
+    tried = tracks_need(assemble.MAX_EXTRA_SITES + 1)
+    message = refusal("fd_stk2_t")
+    assert len(tried) == assemble.MAX_EXTRA_SITES + 1
+    assert message.startswith("fd_stk2_t: ")
+    assert f"in {tried[0]} to {tried[-1]} sites" in message
+
+
+# ---------------------------------------------------------------- strap for a gate group
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_group_takes_the_nearer_of_two_straps(order):
+    near, far = assemble.Placed("n1", 1.0, 1.16), assemble.Placed("n1", 3.0, 3.16)
+    assert assemble.nearest_strap([near, far][::order], 1.8) is near
+    assert assemble.nearest_strap([near, far][::order], 2.4) is far
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_straps_as_near_give_the_left_one(order):
+    left, right = assemble.Placed("n1", 1.0, 1.16), assemble.Placed("n1", 3.0, 3.16)
+    assert assemble.nearest_strap([left, right][::order], 2.08) is left
 
 
 # ---------------------------------------------------------------- sizes per stage

@@ -111,7 +111,8 @@ def test_without_the_space_nets_still_never_touch(monkeypatch):
     keep = tracks.apart
 
     def poly_only(p, q, space):
-        return z3.BoolVal(True) if p.layer == "Metal1" else keep(p, q, space)
+        # No space left on Metal1: apart by nothing, which separate() already holds
+        return keep(p, q, 0) if p.layer == "Metal1" else keep(p, q, space)
 
     monkeypatch.setattr(tracks, "apart", poly_only)
     rec, subckt = assemble.read("fd_hold_1", "cells/fd_hold_1.spice", "cells/fd_hold_1.toml")

@@ -21,7 +21,7 @@ CELL = "fd_dfftgk_1"
 # Zero-slack period of the slow corner (ss, 1.08 V, 125 C), rounded up to the picosecond:
 # clock-to-Q of early data plus setup at minimum D-to-Q plus push-out, the worse of D rising
 # and falling, on the extraction (reports/flipflop.md)
-PERIOD_PS = 643.0
+PERIOD_PS = 640.0
 
 # POINTS
 VDD = 1.08

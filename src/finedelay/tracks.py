@@ -144,10 +144,13 @@ def separate(p, q):
 class Model:
     def __init__(self, gap):
         self.gap = gap
-        self.optimize = z3.Optimize()
+        # A context of its own, so that what z3 chose before in this process cannot sway the
+        # choice among equal optima
+        self.ctx = z3.Context()
+        self.optimize = z3.Optimize(ctx=self.ctx)
         self.optimize.set("random_seed", SEED)
         self.optimize.set("rlimit", RESOURCE_LIMIT)
-        self.shift = z3.Int("shift")
+        self.shift = z3.Int("shift", self.ctx)
         lo, hi = (steps(v) for v in gap.shift)
         self.add(self.shift >= lo, self.shift <= hi)
         self.size = steps(rules.value("Cnt_a"))
@@ -179,10 +182,10 @@ class Model:
         levels = self.gap.levels
         if fixed:
             return fixed, steps(levels[fixed])
-        high = z3.Bool(f"high_{name}")
+        high = z3.Bool(f"high_{name}", self.ctx)
         bottom = z3.If(high, steps(levels["high"]), steps(levels["low"]))
         if self.gap.loose and "top" in levels:
-            top = z3.Bool(f"top_{name}")
+            top = z3.Bool(f"top_{name}", self.ctx)
             return (high, top), z3.If(top, steps(levels["top"]), bottom)
         return high, bottom
 
@@ -200,14 +203,14 @@ class Model:
     def pin_point(self, name, box):
         """box covers a grid point with room for a Via1 on it."""
         pitch_x, origin_x, pitch_y, origin_y = (steps(v) for v in self.gap.grid)
-        column, row = z3.Int(f"column_{name}"), z3.Int(f"row_{name}")
+        column, row = z3.Int(f"column_{name}", self.ctx), z3.Int(f"row_{name}", self.ctx)
         x, y = origin_x + pitch_x * column, origin_y + pitch_y * row
         self.add(box.x0 <= x - self.across, x + self.across <= box.x1,
                  box.y0 <= y - self.along, y + self.along <= box.y1)
 
     def contact(self, task, name):
         high, bottom = self.level(name, task.level)
-        x = z3.Int(f"contact_{name}")
+        x = z3.Int(f"contact_{name}", self.ctx)
         lo, hi = task.reach
         self.add(x >= self.moving(lo), x <= self.moving(hi))
         middle = bottom + self.half
@@ -219,19 +222,19 @@ class Model:
 
     def place_input(self, task, name):
         high, bottom, x, bar = self.contact(task, name)
-        top = z3.Int(f"top_{name}")
+        top = z3.Int(f"top_{name}", self.ctx)
         # A narrow pad is as wide as a Via1 landing, with the contact's endcaps up and down
         loose = self.gap.loose
-        narrow = z3.Bool(f"narrow_{name}") if loose else z3.BoolVal(False)
+        narrow = z3.Bool(f"narrow_{name}", self.ctx) if loose else z3.BoolVal(False, self.ctx)
         below = z3.If(narrow, self.endcap, 0)
         if task.grow_down or loose:
-            foot = z3.Int(f"foot_{name}")
+            foot = z3.Int(f"foot_{name}", self.ctx)
             self.add(foot <= bottom - below, foot >= steps(self.gap.floor))
         else:
             foot = bottom - below
         self.add(top >= bottom + self.size + below)
         half = z3.If(narrow, self.across, self.pad_half)
-        pad_x = z3.Int(f"pad_{name}") if loose else x
+        pad_x = z3.Int(f"pad_{name}", self.ctx) if loose else x
         pad = Box("Metal1", task.net, pad_x - half, foot, pad_x + half, top)
         # A pad away from its contact joins it along the contact's level
         apart_from_contact = pad_x != x
@@ -258,7 +261,7 @@ class Model:
 
     def place_driven(self, task, name):
         high, bottom, x, bar = self.contact(task, name)
-        sideways = z3.Bool(f"sideways_{name}")
+        sideways = z3.Bool(f"sideways_{name}", self.ctx)
         reach = z3.If(sideways, self.pad_half, self.half)
         s0, s1 = task.strap
         track = Box("Metal1", task.net, _low(self.moving(s0), x - reach), bottom,
@@ -272,8 +275,8 @@ class Model:
 
     def place_stub(self, task, name):
         high, bottom = self.level(name)
-        top = z3.Int(f"top_{name}")
-        left, right = z3.Int(f"left_{name}"), z3.Int(f"right_{name}")
+        top = z3.Int(f"top_{name}", self.ctx)
+        left, right = z3.Int(f"left_{name}", self.ctx), z3.Int(f"right_{name}", self.ctx)
         s0, s1 = task.strap
         stub = Box("Metal1", task.net, left, bottom, right, top)
         self.add(left <= self.moving(s0), right >= self.moving(s1), top >= bottom + self.size)
@@ -284,11 +287,12 @@ class Model:
 
     def place_metal2(self, task, name):
         high, bottom, x, bar = self.contact(task, name)
-        y = z3.Int(f"metal2_{name}")
+        y = z3.Int(f"metal2_{name}", self.ctx)
         via_half = steps(rules.value("V1_a")) // 2
 
         # Vertical stub from the contact to its Via1
-        low, high_end = z3.Int(f"stub_low_{name}"), z3.Int(f"stub_high_{name}")
+        low = z3.Int(f"stub_low_{name}", self.ctx)
+        high_end = z3.Int(f"stub_high_{name}", self.ctx)
         stub = Box("Metal1", task.net, x - self.across, low, x + self.across, high_end)
         area = rules.snap_up(rules.value("M1_d") / to_um(2 * self.across))
         self.add(low >= steps(self.gap.floor), low <= bottom - self.endcap,
@@ -321,7 +325,8 @@ class Model:
         via_half = steps(rules.value("V1_a")) // 2
         half = max(steps(rules.value("Mn_a")) // 2, via_half + steps(rules.value("Mn_c")))
         end = via_half + steps(rules.value("Mn_c1"))
-        left, right = z3.Int(f"metal2_left_{name}"), z3.Int(f"metal2_right_{name}")
+        left = z3.Int(f"metal2_left_{name}", self.ctx)
+        right = z3.Int(f"metal2_right_{name}", self.ctx)
         length = rules.snap_up(rules.value("Mn_d") / to_um(2 * half))
         for x in xs:
             self.add(left <= x - end, right >= x + end)
@@ -330,13 +335,13 @@ class Model:
         return Box("Metal2", net, left, y - half, right, y + half)
 
     def place_join(self, task, name):
-        y = z3.Int(f"metal2_{name}")
+        y = z3.Int(f"metal2_{name}", self.ctx)
         x_one, pad_one, via_one = self.landing(name, task.net, task.strap, task.strap_y, y)
         x_two, pad_two, via_two = self.landing(name, task.net, task.other, task.other_y, y)
         segment = self.segment(name, task.net, (x_one, x_two), y)
         self.placed += [pad_one, pad_two, segment]
         self.vias += [via_one, via_two]
-        return (z3.BoolVal(False), None, None, [pad_one, pad_two], [], [segment],
+        return (z3.BoolVal(False, self.ctx), None, None, [pad_one, pad_two], [], [segment],
                 [via_one, via_two])
 
     # Rules between shapes
@@ -410,7 +415,7 @@ class Model:
 
     def solve(self):
         self.optimize.minimize(sum(self.spans))
-        off_centre = z3.Int("off_centre")
+        off_centre = z3.Int("off_centre", self.ctx)
         centre = steps(self.gap.centre)
         self.add(off_centre >= self.shift - centre, off_centre >= centre - self.shift)
         self.optimize.minimize(off_centre)
