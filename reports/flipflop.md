@@ -89,7 +89,7 @@ fs at -40 C and at 125 C, whichever locked corner calls it.
 - Flop 1's D is a PWL of PRBS7 (x^7 + x^6 + 1, fixed seed 0b1010110). Each bit arrives on the
   falling edge before its capture edge, so flop 1 has half a period of setup and hold. Flops 2
   to 4 take their D from the previous Q, at the chain's own clock-to-Q.
-- The clock period is `PERIOD_PS`, 643 ps, set from the extraction's slow-corner zero-slack
+- The clock period is `PERIOD_PS`, 640 ps, set from the extraction's slow-corner zero-slack
   period in the timing table below. The run spans 44 rising edges and two more periods, in
   which the last writes are judged.
 - The flops power up in an unknown state, and flop k carries chain data only from edge k on,
@@ -186,7 +186,7 @@ The sweep chose c300-450_d500-750_o500-750_k150x1500-150x1500.
 
 ## Slow-corner timing and the chain period
 
-From `.venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted --jobs 4 measure
+From `.venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted2 --jobs 4 measure
 --flop build/extracted/fd_dfftgk_1.spice --kit build/extracted/sg13g2_dfrbpq_1.spice`, slow
 corner. Both netlists were written by `signoff extract signoff/finedelay.toml fd_dfftgk_1
 sg13g2_dfrbpq_1` from the drawn layouts, and carry the devices' diffusion areas and the wiring
@@ -194,48 +194,48 @@ capacitance.
 
 | cell | D | t_cCQ ps | setup t_s ps | t_dCQ ps | push-out ps | min T_DQ ps |
 |---|---|---|---|---|---|---|
-| fd_dfftgk_1 | rise | 418.1 | 176.5 | 465.5 | 47.3 | 642.0 |
-| fd_dfftgk_1 | fall | 460.0 | 109.9 | 503.9 | 44.0 | 613.9 |
+| fd_dfftgk_1 | rise | 413.8 | 177.4 | 461.8 | 47.9 | 639.1 |
+| fd_dfftgk_1 | fall | 458.6 | 114.3 | 503.0 | 44.3 | 617.2 |
 | sg13g2_dfrbpq_1 | rise | 268.2 | 254.6 | 312.8 | 44.6 | 567.4 |
 | sg13g2_dfrbpq_1 | fall | 287.7 | 248.9 | 307.1 | 19.4 | 555.9 |
 
 The chain's period at zero slack is clock-to-Q of early data plus setup plus push-out,
 t_cCQ + t_s + (t_dCQ - t_cCQ), which equals the least T_DQ. STA adds the Liberty's clock-to-Q,
 which is t_cCQ, to its setup, so the Liberty setup must be t_s plus the push-out. For our
-cell that is 223.9 ps for D rising and 153.9 ps for D falling, summed before rounding. The
+cell that is 225.3 ps for D rising and 158.6 ps for D falling, summed before rounding. The
 worse direction, D rising, sets the period, and `PERIOD_PS` is that period rounded up to the
 picosecond. It stands in for the period of the Liberty until one exists.
 
-Our period is 74.6 ps longer than the kit cell's. Our clock-to-Q is the longer and our setup
+Our period is about 72 ps longer than the kit cell's. Our clock-to-Q is the longer and our setup
 the shorter in both directions.
 
 On the schematic, from `.venv/bin/python study/flipflop/size.py --out build/flipflop2 --jobs 4
 measure` (`cells/fd_dfftgk_1.spice` and the kit's `sg13g2_stdcell.spice`), our t_cCQ is
 359.5 ps for D rising and 354.1 ps for D falling, and the period is the sweep's. The
-extraction adds about 59 and 106 ps to clock-to-Q and 95 ps to the period. The kit's netlist
+extraction adds about 54 and 105 ps to clock-to-Q and 92 ps to the period. The kit's netlist
 already carries its devices' diffusion areas, and the kit cell's period grows by 50.8 ps from
 516.6 ps on that netlist. Our schematic carries neither diffusion areas nor wiring, so a
 comparison of the two schematic netlists favours our cell.
 
 The plain sweep on the extractions agrees with the search. Its least T_DQ for our cell is
-642.1 ps at T_DC = 180 ps for D rising and 614.6 ps at 100 ps for D falling.
+639.2 ps at T_DC = 180 ps for D rising and 617.5 ps at 120 ps for D falling.
 
 | T_DC ps | T_CQ rise ps | T_DQ rise ps | T_CQ fall ps | T_DQ fall ps |
 |---|---|---|---|---|
-| 40 | inf | inf | 711.9 | 751.9 |
-| 60 | inf | inf | 595.3 | 655.3 |
-| 80 | inf | inf | 544.4 | 624.4 |
-| 100 | 896.5 | 996.5 | 514.6 | 614.6 |
-| 120 | 626.2 | 746.2 | 494.9 | 614.9 |
-| 140 | 532.9 | 672.9 | 481.1 | 621.1 |
-| 160 | 486.8 | 646.8 | 471.3 | 631.3 |
-| 180 | 462.1 | 642.1 | 464.4 | 644.4 |
-| 200 | 447.6 | 647.6 | 459.8 | 659.8 |
-| 220 | 438.3 | 658.3 | 456.9 | 676.9 |
-| 240 | 432.1 | 672.1 | 455.3 | 695.3 |
-| 260 | 427.8 | 687.8 | 454.7 | 714.7 |
-| 280 | 424.7 | 704.7 | 454.7 | 734.7 |
-| 300 | 422.5 | 722.5 | 455.2 | 755.2 |
+| 40 | inf | inf | 753.7 | 793.7 |
+| 60 | inf | inf | 610.0 | 670.0 |
+| 80 | inf | inf | 552.2 | 632.2 |
+| 100 | 950.7 | 1050.7 | 519.2 | 619.2 |
+| 120 | 634.7 | 754.7 | 497.5 | 617.5 |
+| 140 | 533.6 | 673.6 | 482.3 | 622.3 |
+| 160 | 484.8 | 644.8 | 471.5 | 631.5 |
+| 180 | 459.2 | 639.2 | 463.9 | 643.9 |
+| 200 | 444.3 | 644.3 | 458.8 | 658.8 |
+| 220 | 434.8 | 654.8 | 455.6 | 675.6 |
+| 240 | 428.5 | 668.5 | 453.8 | 693.8 |
+| 260 | 424.0 | 684.0 | 453.1 | 713.1 |
+| 280 | 420.9 | 700.9 | 453.0 | 733.0 |
+| 300 | 418.6 | 718.6 | 453.5 | 753.5 |
 
 Every point from -60 to 20 ps is a non-capture in both directions.
 
@@ -247,10 +247,10 @@ The same `measure` run on the extractions runs the bench's four points on
 
 | process | VDD V | temp C | writes checked | failed | late | not captured | worst capture margin ps |
 |---|---|---|---|---|---|---|---|
-| sf | 1.08 | -40 | 160 | 0 | 0 | 0 | 270.6 |
-| sf | 1.08 | 125 | 160 | 0 | 0 | 0 | 283.6 |
-| fs | 1.08 | -40 | 160 | 0 | 0 | 0 | 265.4 |
-| fs | 1.08 | 125 | 160 | 0 | 0 | 0 | 278.6 |
+| sf | 1.08 | -40 | 160 | 0 | 0 | 0 | 269.0 |
+| sf | 1.08 | 125 | 160 | 0 | 0 | 0 | 281.5 |
+| fs | 1.08 | -40 | 160 | 0 | 0 | 0 | 264.0 |
+| fs | 1.08 | 125 | 160 | 0 | 0 | 0 | 276.8 |
 
 No write fails, and the worst capture margin, at fs and -40 C, is 41 % of the period. On the
 schematic at its own period the chain also failed no write (the chosen row of the sweep
@@ -264,15 +264,15 @@ signoff makes, and its `failed_writes` is the figure of the spec row `dfftgk_1_s
 keeper's fight lies on the clock-to-Q path that the zero-slack period counts in full.
 
 We applied the patch to a copy of `cells/` and ran the chain on the patched schematic at
-`PERIOD_PS`, with `.venv/bin/python study/flipflop/size.py --out build/flipflop2/fault --jobs 4
-measure --flop <patched copy of the schematic> --period-ps 643`:
+`PERIOD_PS`, with `.venv/bin/python study/flipflop/size.py --out build/flipflop2/fault2 --jobs 4
+measure --flop <patched copy of the schematic> --period-ps 640`:
 
 | process | VDD V | temp C | writes checked | failed | late | not captured | worst capture margin ps |
 |---|---|---|---|---|---|---|---|
 | sf | 1.08 | -40 | 160 | 96 | 0 | 96 | none |
-| sf | 1.08 | 125 | 160 | 73 | 12 | 61 | -401.7 |
-| fs | 1.08 | -40 | 160 | 90 | 0 | 90 | 184.9 |
-| fs | 1.08 | 125 | 160 | 92 | 2 | 90 | -288.4 |
+| sf | 1.08 | 125 | 160 | 73 | 12 | 61 | -407.5 |
+| fs | 1.08 | -40 | 160 | 90 | 0 | 90 | 181.9 |
+| fs | 1.08 | 125 | 160 | 92 | 2 | 90 | -309.2 |
 
 351 of the 640 writes fail. "None" means that no write at that point moved Q into its bit, in
 time or late. The same run puts the patched schematic's t_cCQ for D rising at 805.5 ps and
@@ -292,10 +292,10 @@ the kit's LEF.
 |---|---|---|---|
 | reset | | none | RESET_B, active low |
 | width | | 28 sites (13.44 um) | 27 sites (12.96 um) |
-| C_CLK, fF | typ | 1.814 | 3.320 |
-| clock energy per cycle, D = 0 / D = 1, fJ | typ | 19.26 / 19.21 | 26.23 / 26.28 |
-| leakage, D = 0, CLK low / high, nW | typ | 0.520 / 0.522 | 2.509 / 6.972 |
-| leakage, D = 1, CLK low / high, nW | typ | 0.544 / 0.237 | 3.801 / 1.669 |
+| C_CLK, fF | typ | 1.787 | 3.320 |
+| clock energy per cycle, D = 0 / D = 1, fJ | typ | 18.88 / 18.83 | 26.23 / 26.28 |
+| leakage, D = 0, CLK low / high, nW | typ | 0.488 / 0.540 | 2.509 / 6.972 |
+| leakage, D = 1, CLK low / high, nW | typ | 0.544 / 0.450 | 3.801 / 1.669 |
 
 C_CLK is the same with D at 0 and at 1 for both cells. Our CLK pin drives one inverter of
 0.30/0.45 um, where the kit's drives 0.74/1.12 um, and our local clock nets load only the four
@@ -308,7 +308,7 @@ all others from the extractions. After a change to the layout, the extracted fig
 again from:
 
     signoff extract signoff/finedelay.toml fd_dfftgk_1 sg13g2_dfrbpq_1
-    .venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted --jobs 4 measure \
+    .venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted2 --jobs 4 measure \
         --flop build/extracted/fd_dfftgk_1.spice --kit build/extracted/sg13g2_dfrbpq_1.spice
 
 `PERIOD_PS` in `benches/flipflop/skew_bench.py` is then set again from the new zero-slack
