@@ -74,9 +74,30 @@ def test_table_extrapolates_past_its_last_slew():
     assert cell["tiny_dly"].delay_ps["rise"] == pytest.approx(550.0)
 
 
-def test_garbled_liberty_fails():
-    with pytest.raises(report.StudyError, match="unparsed Liberty text near line 12"):
-        report.parse_liberty(CASES / "tiny_garbled.lib")
+def test_garbled_liberty_fails_with_its_line():
+    with pytest.raises(report.StudyError) as error:
+        report.delay_cells(CASES / "tiny_garbled.lib", ["tiny_dly"], SLEW_PS)
+    message = str(error.value)
+    assert "tiny_garbled.lib:12: name or value expected" in message and "\n" not in message
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1us";', "unknown time_unit 1us"),
+    ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, nf);", "unknown capacitive_load_unit"),
+    ("variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+     "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;",
+     "unsupported table variables total_output_net_capacitance, input_net_transition"),
+    ("capacitance : 0.002;", "max_transition : 0.5;", "cell tiny_dly: no input capacitance"),
+    ("cell_fall (delay_2x2)", "fall_transition (delay_2x2)", "cell tiny_dly: no cell_fall"),
+])
+def test_delay_cells_refusals_are_one_line(tmp_path, old, new, message):
+    text = (CASES / "tiny_ns_pf.lib").read_text()
+    assert old in text
+    path = tmp_path / "changed.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(report.StudyError) as error:
+        report.delay_cells(path, ["tiny_dly"], SLEW_PS)
+    assert message in str(error.value) and "\n" not in str(error.value)
 
 
 def cell(name, delay, area):
@@ -156,6 +177,27 @@ def test_offered_copy_clears_dont_use_and_adds_a_missing_footprint(tmp_path):
     assert "(fd_dly2_1 dont_use cleared, fd_dly4_1 dont_use" in copy.read_text().splitlines()[0]
 
 
+def test_offered_copy_changes_only_the_offered_values(tmp_path):
+    copy = tmp_path / "offered.lib"
+    report.offer_library(CASES / "offer_dont_use.lib", copy)
+    source = (CASES / "offer_dont_use.lib").read_text()
+    cells = source.split("  cell (")
+    cells[1] = cells[1].replace("dont_use : true;", "dont_use : false;")
+    cells[2] = cells[2].replace("fd_dly4_1) {", 'fd_dly4_1) {\n    cell_footprint : "FDDLY4";', 1)
+    cells[2] = cells[2].replace("dont_use : true;", "dont_use : false;")
+    assert copy.read_text().split("\n", 1)[1] == "  cell (".join(cells)
+
+
+def test_offered_copy_refuses_a_cell_header_that_the_reader_skips(tmp_path):
+    source = tmp_path / "commented.lib"
+    text = (CASES / "offer_no_footprint.lib").read_text()
+    source.write_text(text.replace("library (offer_no_footprint) {",
+                                   "library (offer_no_footprint) {\n/*\n  cell (ghost) {\n*/"))
+    with pytest.raises(report.StudyError, match="cell headers in the text are not the cells read"):
+        report.offer_library(source, tmp_path / "offered.lib")
+    assert not (tmp_path / "offered.lib").exists()
+
+
 def test_offered_copy_of_a_buffer_without_footprint(tmp_path):
     copy = tmp_path / "offered.lib"
     assert report.offer_library(CASES / "offer_no_footprint.lib", copy) == [
@@ -165,7 +207,7 @@ def test_offered_copy_of_a_buffer_without_footprint(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("offer_all_offered.lib", "every X = A cell is already open to hold repair"),
-    ("tiny_garbled.lib", "unparsed Liberty text"),
+    ("tiny_garbled.lib", "tiny_garbled.lib:12: name or value expected"),
     ("missing.lib", "cannot read"),
 ])
 def test_bad_offer_source_fails(tmp_path, case, message):

@@ -1,10 +1,14 @@
 """The ngspice runner against hand calculations and garbled output."""
+import importlib.util
 import math
+from pathlib import Path
 
 import pytest
 
 from finedelay import kit, spice_run, wrdata
 from finedelay.errors import FinedelayError
+
+CASES = Path(__file__).parent / "cases" / "spice_run"
 
 # R = 1 kOhm, C = 1 pF: RC = 1 ns. A 1 ps input step, so the 50 % delay is ln 2 RC.
 RC_DECK = """* RC step
@@ -117,12 +121,79 @@ def test_measure_line_is_read_exactly():
     assert spice_run.parse_measures(text, ["tdel"], "d.sp") == {"tdel": 6.931459e-10}
 
 
-def test_failed_gmin_stepping_passes_only_when_a_later_method_completes():
-    failed = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
-    spice_run.check_output(failed + "Note: Source stepping completed\n", "op.sp")
+# ---------------------------------------------------------------- OPERATING POINT
+
+SINGULAR = "Warning: singular matrix:  check node nfl"
+SOURCE_DONE = "Note: Source stepping completed"
+
+
+def case_log(name):
+    return (CASES / f"{name}.log").read_text()
+
+
+def make_logs():
+    spec = importlib.util.spec_from_file_location("make_logs", CASES / "make_logs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_singular_matrix_then_completed_source_stepping_passes():
+    text = case_log("source_stepping")
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines.index(SINGULAR) < lines.index(SOURCE_DONE)
+    spice_run.check_output(text, "source_stepping.sp")
+
+
+def test_singular_matrix_with_no_completed_method_fails():
+    text = case_log("source_stepping")
+    cut = text[: text.index(SOURCE_DONE)]
     with pytest.raises(FinedelayError) as error:
-        spice_run.check_output(failed + "Warning: source stepping failed\n", "op.sp")
-    one_line_naming(error, "op.sp", "failed")
+        spice_run.check_output(cut, "source_stepping.sp")
+    one_line_naming(error, "source_stepping.sp", SINGULAR, "no operating-point method completed")
+
+
+def test_timestep_too_small_after_completed_source_stepping_fails():
+    with pytest.raises(FinedelayError) as error:
+        spice_run.check_output(case_log("timestep"), "timestep.sp")
+    one_line_naming(error, "timestep.sp", "Timestep too small")
+
+
+def test_operating_point_that_no_method_finds_fails():
+    with pytest.raises(FinedelayError) as error:
+        spice_run.check_output(case_log("no_method"), "no_method.sp")
+    one_line_naming(error, "no_method.sp", "ngspice reported")
+
+
+@pytest.mark.parametrize("lines, passes", [
+    ([SINGULAR, SOURCE_DONE], True),
+    ([SOURCE_DONE, SINGULAR], False),
+    (["Warning: Dynamic gmin stepping failed", "Warning: source stepping failed",
+      "Note: Transient op finished successfully"], True),
+    (["Note: Transient op finished successfully", "Warning: source stepping failed"], False),
+])
+def test_operating_point_lines_count_only_before_a_completed_method(lines, passes):
+    text = "\n".join(lines) + "\n"
+    if passes:
+        spice_run.check_output(text, "op.sp")
+    else:
+        with pytest.raises(FinedelayError) as error:
+            spice_run.check_output(text, "op.sp")
+        one_line_naming(error, "op.sp", "no operating-point method completed")
+
+
+def test_other_error_while_the_operating_point_is_open_fails():
+    text = "\n".join([SINGULAR, "Error: unknown subckt: x1 a b missing_cell", SOURCE_DONE])
+    with pytest.raises(FinedelayError) as error:
+        spice_run.check_output(text, "op.sp")
+    one_line_naming(error, "op.sp", "unknown subckt")
+
+
+def test_flop_deck_resolved_by_source_stepping_measures(tmp_path):
+    log, result = make_logs().run("source_stepping", tmp_path / "run")
+    assert result == {"qmax": pytest.approx(1.08, abs=0.01)}
+    output = log.read_text()
+    assert SINGULAR in output and SOURCE_DONE in output
 
 
 def test_garbled_raw_file_fails(folder):

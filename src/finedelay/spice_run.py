@@ -12,7 +12,9 @@ Two ways to read a run:
 - `waveforms(deck, vectors)`: `ngspice -b -r deck.raw deck` (ngspice makes no .meas
   in this mode), then the named vectors from the ASCII raw file.
 Any ngspice error line, a non-zero exit, a missing or unparsed result raises
-FinedelayError with the deck's name: never a zero, never a silent skip.
+FinedelayError with the deck's name: never a zero, never a silent skip. The one
+exception is the operating point, judged by ngspice's final word on it (see
+check_output).
 """
 import math
 import os
@@ -44,10 +46,19 @@ ERROR_PATTERN = re.compile(
     re.IGNORECASE,
 )
 
-# ngspice's operating-point homotopy: a failed gmin stepping is followed by another
-# method, and only a line saying that a later method completed makes it harmless.
-HOMOTOPY_FAILED = re.compile(r"^warning: (dynamic|true) gmin stepping failed$", re.IGNORECASE)
-HOMOTOPY_DONE = re.compile(r"^note: (true gmin|source) stepping completed$", re.IGNORECASE)
+# ngspice finds an operating point by trying one method after another: plain Newton,
+# gmin stepping (dynamic, true or spice3), source stepping, then a transient op. A
+# singular matrix or a failed method on the way only counts when no later method completes.
+OPERATING_POINT_TRYING = re.compile(
+    r"^warning: (singular matrix:|((dynamic|true|spice3) )?gmin stepping failed$|"
+    r"last gmin step failed$|source stepping failed$)",
+    re.IGNORECASE,
+)
+OPERATING_POINT_DONE = re.compile(
+    r"^note: (((dynamic|true|spice3) )?gmin stepping completed|source stepping completed|"
+    r"transient op finished successfully)$",
+    re.IGNORECASE,
+)
 
 # A .meas result line: name, '=', value, optional 'targ= ... trig= ...' or 'from= ... to= ...'.
 MEASURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(.*)$")
@@ -114,14 +125,23 @@ def _run(deck, raw_path=None):
 
 
 def check_output(output, deck):
-    """Fail on the first ngspice error line of a run's output, naming the deck."""
-    lines = [line.strip() for line in output.splitlines()]
-    for number, line in enumerate(lines):
-        if HOMOTOPY_FAILED.match(line) and any(HOMOTOPY_DONE.match(later)
-                                               for later in lines[number + 1:]):
-            continue
-        if ERROR_PATTERN.search(line):
+    """Fail on the first ngspice error line of a run's output, naming the deck.
+
+    Operating-point lines wait for ngspice's final word: a later completed method clears
+    them, and the first of them fails the run when none follows.
+    """
+    waiting = []
+    for line in output.splitlines():
+        line = line.strip()
+        if OPERATING_POINT_DONE.match(line):
+            waiting = []
+        elif OPERATING_POINT_TRYING.match(line):
+            waiting.append(line)
+        elif ERROR_PATTERN.search(line):
             raise FinedelayError(f"deck {deck}: ngspice reported '{line}'")
+    if waiting:
+        raise FinedelayError(f"deck {deck}: ngspice reported '{waiting[0]}' and no "
+                             f"operating-point method completed after it")
 
 
 def parse_measures(output, names, deck):

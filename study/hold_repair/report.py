@@ -11,6 +11,11 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
+
+from finedelay.char import liberty  # noqa: E402
+from finedelay.errors import FinedelayError  # noqa: E402
+
 TARGET = "make hold-repair"
 NEED_LOW_PS = 150.0
 NEED_HIGH_PS = 250.0
@@ -286,126 +291,81 @@ def parse_times(path):
 
 # LIBERTY
 
-GROUP = re.compile(r"\s*([A-Za-z_][\w.]*)\s*\(([^)]*)\)\s*\{")
-SIMPLE = re.compile(r"\s*([A-Za-z_][\w.]*)\s*:\s*(\"[^\"]*\"|[^;\s][^;\n]*?)\s*;")
-COMPLEX = re.compile(r"\s*([A-Za-z_][\w.]*)\s*\(([^)]*)\)\s*;")
-CLOSE = re.compile(r"\s*\}")
+TIME_UNITS = {"ns": 1000.0, "ps": 1.0}
+CAP_UNITS = {"pf": 1000.0, "ff": 1.0}
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+# The reader keeps no text positions, so the offered copy finds its edits in the text again
+CELL_HEADER = re.compile(r"^\s*cell\s*\(\s*\"?([^\s\")]+)\"?\s*\)\s*\{", re.MULTILINE)
 
 
-@dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-    spans: dict = field(default_factory=dict)
-    body: int = 0
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups
-                if group.kind == kind and (name is None or group.name == name)]
-
-
-def liberty_text(path):
-    return "\n".join(read_lines(path)) + "\n"
+def reading(function, *arguments):
+    """The package reader's result, its refusal turned into the study's."""
+    try:
+        return function(*arguments)
+    except FinedelayError as error:
+        raise StudyError(str(error)) from None
 
 
 @functools.cache
-def parse_liberty(path):
-    # Blank out comments and line continuations character for character, so that line
-    # numbers and attribute spans still point into the file's text
-    text = liberty_text(path)
-    text = re.sub(r"/\*.*?\*/", lambda m: re.sub(r"[^\n]", " ", m.group(0)), text, flags=re.S)
-    text = re.sub(r"\\(\s*\n)", r" \1", text)
-    match = GROUP.match(text)
-    if not match or match.group(1) != "library":
-        raise StudyError(f"{path}: no library group")
-    root = Group("library", match.group(2).strip().strip('"'))
-    stack = [root]
-    position = match.end()
-    while stack:
-        if m := CLOSE.match(text, position):
-            stack.pop()
-        elif m := GROUP.match(text, position):
-            group = Group(m.group(1), m.group(2).strip().strip('"'), body=m.end())
-            stack[-1].groups.append(group)
-            stack.append(group)
-        elif m := SIMPLE.match(text, position):
-            stack[-1].attributes[m.group(1)] = m.group(2).strip().strip('"')
-            stack[-1].spans[m.group(1)] = m.span(2)
-        elif m := COMPLEX.match(text, position):
-            stack[-1].attributes[m.group(1)] = m.group(2)
-        else:
-            start = len(text) - len(text[position:].lstrip())
-            line = text.count("\n", 0, start) + 1
-            raise StudyError(f"{path}: unparsed Liberty text near line {line}")
-        position = m.end()
-    if text[position:].strip():
-        raise StudyError(f"{path}: text after the library group")
-    return root
+def read_library(path):
+    return reading(liberty.read, path)
 
 
-def unit_scale(library, attribute, default, units, path):
-    """Factor from the library's unit (1ns, (1,pf) and the like) to the wanted unit."""
-    text = library.attributes.get(attribute, default)
-    m = re.fullmatch(r"\s*\"?(\d+(?:\.\d+)?)\s*,?\s*([a-zA-Z]+)\"?\s*", text)
-    if not m or m.group(2).lower() not in units:
-        raise StudyError(f"{path}: unknown {attribute} {text}")
-    return float(m.group(1)) * units[m.group(2).lower()]
+def present(value, where, what):
+    if value is None:
+        raise StudyError(f"{where}: no {what}")
+    return value
+
+
+def unit_factor(library, attribute, default, units, path):
+    """Factor from the library's unit to the wanted one; the reader keeps "1ns" or (1, pf)."""
+    value = library.attributes.get(attribute, default)
+    if isinstance(value, tuple):
+        scale, unit = value if len(value) == 2 else (None, "")
+    else:
+        m = re.fullmatch(r"\s*(\d+(?:\.\d+)?)\s*([a-zA-Z]+)\s*", str(value))
+        scale, unit = (float(m.group(1)), m.group(2)) if m else (None, "")
+    if not isinstance(scale, float) or str(unit).lower() not in units:
+        raise StudyError(f"{path}: unknown {attribute} {value}")
+    return scale * units[unit.lower()]
 
 
 def time_ps(library, path):
-    return unit_scale(library, "time_unit", "1ns", {"ns": 1000.0, "ps": 1.0}, path)
+    return unit_factor(library, "time_unit", "1ns", TIME_UNITS, path)
 
 
 def cap_ff(library, path):
-    return unit_scale(library, "capacitive_load_unit", "1,pf", {"pf": 1000.0, "ff": 1.0}, path)
+    return unit_factor(library, "capacitive_load_unit", (1.0, "pf"), CAP_UNITS, path)
 
 
-def numbers(text):
-    return [float(value) for value in re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", text)]
+def delay_at(library, table, slew, load, where):
+    """Bilinear lookup that extrapolates past the grid, as the timer does.
 
+    Table.value of the package raises outside the grid, where the timer extrapolates.
+    """
+    template = library.templates.get(table.template)
+    if template is None:
+        raise StudyError(f"{where}: no template {table.template}")
+    if template.variables != DELAY_VARIABLES:
+        raise StudyError(f"{where}: unsupported table variables {', '.join(template.variables)}")
 
-def interpolate(xs, ys, values, x, y):
-    """Bilinear lookup that extrapolates past the grid, as the timer does."""
     def segment(axis, point):
         if len(axis) == 1:
             return 0, 0, 0.0
         index = max(0, min(len(axis) - 2, sum(1 for a in axis if a <= point) - 1))
         return index, index + 1, (point - axis[index]) / (axis[index + 1] - axis[index])
 
-    i0, i1, u = segment(xs, x)
-    j0, j1, v = segment(ys, y)
+    i0, i1, u = segment(table.index_1, slew)
+    j0, j1, v = segment(table.index_2, load)
+    values = table.values
     return ((1 - u) * (1 - v) * values[i0][j0] + u * (1 - v) * values[i1][j0]
             + (1 - u) * v * values[i0][j1] + u * v * values[i1][j1])
 
 
-def table_lookup(library, table, slew, load, where):
-    templates = {group.name: group for group in library.find("lu_table_template")}
-    if table.name not in templates:
-        raise StudyError(f"{where}: no template {table.name}")
-    template = templates[table.name]
-    point = {"input_net_transition": slew, "total_output_net_capacitance": load}
-    axes, coordinates = [], []
-    for k in (1, 2):
-        variable = template.attributes.get(f"variable_{k}")
-        if variable is None:
-            continue
-        if variable not in point:
-            raise StudyError(f"{where}: unsupported table variable {variable}")
-        source = table.attributes.get(f"index_{k}") or template.attributes.get(f"index_{k}")
-        if not source:
-            raise StudyError(f"{where}: no index_{k}")
-        axes.append(numbers(source))
-        coordinates.append(point[variable])
-    if len(axes) == 1:
-        axes.append([0.0])
-        coordinates.append(0.0)
-    flat = numbers(table.attributes.get("values", ""))
-    if len(flat) != len(axes[0]) * len(axes[1]):
-        raise StudyError(f"{where}: table size differs from its indices")
-    grid = [flat[row * len(axes[1]):(row + 1) * len(axes[1])] for row in range(len(axes[0]))]
-    return interpolate(axes[0], axes[1], grid, *coordinates)
+def pins_by_direction(cell):
+    pins = list(cell.pins.values())
+    return ([pin for pin in pins if pin.direction == "input"],
+            [pin for pin in pins if pin.direction == "output"])
 
 
 @dataclass
@@ -424,32 +384,29 @@ class DelayCell:
 
 def delay_cells(path, names, slew_ps):
     """Area, footprint, input capacitance and delay into that capacitance of buffers."""
-    library = parse_liberty(path)
+    library = read_library(path)
     time_scale = time_ps(library, path)
     cap_scale = cap_ff(library, path)
     found = {}
-    for cell in library.find("cell"):
+    for cell in library.cells.values():
         if cell.name not in names:
             continue
         where = f"{path}: cell {cell.name}"
-        pins = cell.find("pin")
-        inputs = [pin for pin in pins if pin.attributes.get("direction") == "input"]
-        outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+        inputs, outputs = pins_by_direction(cell)
         if len(inputs) != 1 or len(outputs) != 1:
             raise StudyError(f"{where}: not a one-input, one-output cell")
-        input_ff = number(inputs[0].attributes.get("capacitance", "nan"), where) * cap_scale
-        timings = outputs[0].find("timing")
-        if not timings:
+        input_ff = present(inputs[0].capacitance, where, "input capacitance") * cap_scale
+        if not outputs[0].timings:
             raise StudyError(f"{where}: no timing arc")
+        tables = outputs[0].timings[0].tables
         delay = {}
         for edge in ("rise", "fall"):
-            tables = timings[0].find(f"cell_{edge}")
-            if not tables:
+            if f"cell_{edge}" not in tables:
                 raise StudyError(f"{where}: no cell_{edge}")
-            delay[edge] = table_lookup(library, tables[0], slew_ps[edge] / time_scale,
-                                       input_ff / cap_scale, where) * time_scale
-        found[cell.name] = DelayCell(cell.name, number(cell.attributes.get("area", "nan"), where),
-                                     cell.attributes.get("cell_footprint", ""), input_ff, delay)
+            delay[edge] = delay_at(library, tables[f"cell_{edge}"], slew_ps[edge] / time_scale,
+                                   input_ff / cap_scale, where) * time_scale
+        found[cell.name] = DelayCell(cell.name, present(cell.area, where, "area"), cell.footprint,
+                                     input_ff, delay)
     missing = sorted(set(names) - set(found))
     if missing:
         raise StudyError(f"{path}: no cell {', '.join(missing)}")
@@ -458,12 +415,8 @@ def delay_cells(path, names, slew_ps):
 
 def footprints_of(path, names):
     """Footprint of the named cells, or of every cell when names is None."""
-    return {cell.name: cell.attributes.get("cell_footprint", "")
-            for cell in parse_liberty(path).find("cell") if names is None or cell.name in names}
-
-
-def is_dont_use(cell):
-    return cell.attributes.get("dont_use", "false").strip().lower() == "true"
+    return {cell.name: cell.footprint for cell in read_library(path).cells.values()
+            if names is None or cell.name in names}
 
 
 @dataclass(frozen=True)
@@ -479,8 +432,8 @@ class Offer:
 
 def offers_of(path, names):
     """Footprint and dont_use of the named cells."""
-    return {cell.name: Offer(cell.attributes.get("cell_footprint", ""), is_dont_use(cell))
-            for cell in parse_liberty(path).find("cell") if cell.name in names}
+    return {cell.name: Offer(cell.footprint, cell.dont_use)
+            for cell in read_library(path).cells.values() if cell.name in names}
 
 
 def is_delay_footprint(footprint):
@@ -489,11 +442,9 @@ def is_delay_footprint(footprint):
 
 
 def is_plain_buffer(cell):
-    pins = cell.find("pin")
-    inputs = [pin for pin in pins if pin.attributes.get("direction") == "input"]
-    outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+    inputs, outputs = pins_by_direction(cell)
     return (len(inputs) == 1 and len(outputs) == 1
-            and outputs[0].attributes.get("function", "").strip() == inputs[0].name)
+            and outputs[0].function.strip() == inputs[0].name)
 
 
 def offered_footprint(name):
@@ -501,25 +452,46 @@ def offered_footprint(name):
     return f"FD{stem}" if is_delay_footprint(f"FD{stem}") else f"FDDLY{stem}"
 
 
+def cell_bodies(text, library, path):
+    """Text span of each cell's body, from its opening brace to the next cell or the end."""
+    headers = list(CELL_HEADER.finditer(text))
+    if [header.group(1) for header in headers] != list(library.cells):
+        raise StudyError(f"{path}: the cell headers in the text are not the cells read")
+    ends = [header.start() for header in headers[1:]] + [len(text)]
+    return {header.group(1): (header.end(), end) for header, end in zip(headers, ends)}
+
+
+def value_span(text, body, attribute, path, cell):
+    """Span of the value of a simple attribute that a cell's body holds once."""
+    pattern = re.compile(rf"^\s*{attribute}\s*:\s*(\"[^\"]*\"|[^;\s]+)\s*;", re.MULTILINE)
+    found = list(pattern.finditer(text, *body))
+    if len(found) != 1:
+        raise StudyError(f"{path}: cell {cell} holds {attribute} {len(found)} times in its text")
+    return found[0].span(1)
+
+
 def offer_library(source, destination):
     """Copy a Liberty with every X = A cell open to hold repair; return the changes."""
-    text = liberty_text(source)
+    text = "\n".join(read_lines(source)) + "\n"
+    library = reading(liberty.parse, text, str(source))
+    bodies = cell_bodies(text, library, source)
     edits, changes = [], []
-    for cell in parse_liberty(source).find("cell"):
+    for cell in library.cells.values():
         if not is_plain_buffer(cell):
             continue
+        body = bodies[cell.name]
         done = []
-        if is_dont_use(cell):
-            edits.append((*cell.spans["dont_use"], "false"))
+        if cell.dont_use:
+            edits.append((*value_span(text, body, "dont_use", source, cell.name), "false"))
             done.append("dont_use cleared")
-        footprint = cell.attributes.get("cell_footprint", "")
-        if not is_delay_footprint(footprint):
+        if not is_delay_footprint(cell.footprint):
             new = offered_footprint(cell.name)
-            if "cell_footprint" in cell.spans:
-                edits.append((*cell.spans["cell_footprint"], f'"{new}"'))
+            if cell.footprint:
+                edits.append((*value_span(text, body, "cell_footprint", source, cell.name),
+                              f'"{new}"'))
             else:
-                edits.append((cell.body, cell.body, f'\n    cell_footprint : "{new}";'))
-            done.append(f"footprint {footprint or 'none'} made {new}")
+                edits.append((body[0], body[0], f'\n    cell_footprint : "{new}";'))
+            done.append(f"footprint {cell.footprint or 'none'} made {new}")
         if done:
             changes.append((cell.name, " and ".join(done)))
     # With nothing to change the third run would only repeat the shipped one
@@ -538,12 +510,13 @@ def offer_library(source, destination):
 
 
 def pin_capacitance_ff(path, cell_name, pin_name):
-    library = parse_liberty(path)
-    for cell in library.find("cell", cell_name):
-        for pin in cell.find("pin", pin_name):
-            where = f"{path}: {cell_name}/{pin_name}"
-            return number(pin.attributes.get("capacitance", "nan"), where) * cap_ff(library, path)
-    raise StudyError(f"{path}: no pin {cell_name}/{pin_name}")
+    library = read_library(path)
+    cell = library.cells.get(cell_name)
+    pin = cell.pins.get(pin_name) if cell is not None else None
+    if pin is None:
+        raise StudyError(f"{path}: no pin {cell_name}/{pin_name}")
+    return present(pin.capacitance, f"{path}: {cell_name}/{pin_name}",
+                   "capacitance") * cap_ff(library, path)
 
 
 def pick_hold_buffer(cells):
@@ -698,8 +671,8 @@ def lef_macro_sizes(path):
 
 
 def liberty_areas(path, names):
-    return {cell.name: number(cell.attributes.get("area", "nan"), f"{path}: {cell.name}")
-            for cell in parse_liberty(path).find("cell") if cell.name in names}
+    return {cell.name: present(cell.area, f"{path}: {cell.name}", "area")
+            for cell in read_library(path).cells.values() if cell.name in names}
 
 
 def design_setting(file_name, pattern, what):
@@ -766,7 +739,7 @@ def load_study(work):
     for lef in libraries["lef"]:
         lef_sizes.update(lef_macro_sizes(lef))
     our_library = libraries["lib"][0]
-    our_cells = sorted(cell.name for cell in parse_liberty(our_library).find("cell"))
+    our_cells = sorted(read_library(our_library).cells)
     return Study(views, runs, need, parse_probes(work / "probe" / "probes.txt"),
                  parse_times(work / "times.txt"), parse_summary(work / "route" / "summary.txt"),
                  violations, warnings, libraries["kit_lib"][0], our_library,
