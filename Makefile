@@ -15,7 +15,7 @@ CORNERS   := typ_1p20V_25C slow_1p08V_125C
 CELLS     := $(basename $(notdir $(wildcard cells/*.toml)))
 # Kit cells that the area report measures beside ours
 KIT_CELLS := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16 \
-             sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
+             sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1 sg13g2_dfrbpq_1
 
 .PHONY: library test pytest gds extract char views report commit-views signoff tools clean
 
@@ -59,6 +59,13 @@ views: $(VENV)/.installed
 report: extract
 	signoff extract $(CONFIG) $(KIT_CELLS)
 	$(FINEDELAY) report
+
+# The flip-flop's setup, push-out, T_DQ sweep, race margin and chain, from the committed Liberty;
+# not part of test
+.PHONY: flop-report
+flop-report: tools build/gds/fd_dfftgk_1.gds $(VENV)/.installed
+	signoff extract $(CONFIG) fd_dfftgk_1 sg13g2_dfrbpq_1
+	$(FINEDELAY) flop-report
 
 # Copy the rebuilt views over the committed ones, which [[rebuilt]] holds equal
 commit-views:

@@ -2,7 +2,7 @@ Design review cases
 ===================
 
 Every case of "finedelay — design review" (F1 to F14, D1 to D4, E1 to E4, G1 to G3), of the
-second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.4, I19.1 to I19.5), with the fix and the test
+second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.4, I14.1 to I14.3, I19.1 to I19.5), with the fix and the test
 or run that covers it. A part that is not built yet
 keeps its row in ``signoff/pending``, which CI prints.
 
@@ -70,8 +70,11 @@ figure or a budget would be wrong, *low* means a cost in area or time.
    * - F8
      - the minimum T_DQ search stops at a non-capture
      - medium
-     - non-capture is T_CQ = infinity, last-crossing measures
-     - not built yet (``brief:proof:setup_at_min_dq``)
+     - non-capture is T_CQ = infinity, judged by Q's settled value, and last-crossing measures;
+       only an ngspice error or a garbled value stops the characterisation
+     - ``tests/test_sequential.py`` (a non-capture inside the window, minima at either end,
+       garbled and missing measures); signoff's ``arcs`` check of ``fd_dfftgk_1`` at both
+       corners: the cell works at each setup and hold and is disturbed 30 % short of it
    * - F9
      - a dropped z3 spacing constraint shorts nets or changes nothing
      - medium
@@ -99,8 +102,8 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - medium
      - ``set num_threads=1`` in every run folder's ``.spiceinit``, a pool of single-thread
        workers, short searches on a 3 x 3 template
-     - ``tests/test_spice_run.py``; ``finedelay char`` runs through the same run folders; the
-       sequential searches are not built yet
+     - ``tests/test_spice_run.py``; ``finedelay char`` runs through the same run folders, and
+       the flip-flop's searches run on a 3 x 3 constraint template, about 540 points a corner
    * - F13
      - the first step was several sessions of work
      - low
@@ -119,7 +122,10 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - setup in Liberty is T_DC at minimum T_DQ plus the push-out, four flip-flops in series at
        zero slack must pass
-     - not built yet (``brief:proof:setup_at_min_dq``)
+     - ``test_liberty_setup_is_t_s_plus_the_push_out`` in ``tests/test_sequential.py``; spec row
+       ``dfftgk_1_chain_zero_slack`` (``benches/flipflop/chain_bench.py``) at both corners;
+       ``make flop-report``: the same chain with setup t_s alone made 19 wrong captures of 160
+       at typ and 25 at slow (``reports/sequential.md``)
    * - C2
      - keepers sized at ss only stall the writer at a skewed corner
      - high
@@ -195,15 +201,17 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - wrong captures of the four-flop chain at the slow corner's zero-slack period at each
        skewed point, a Q crossing later than one period counted as one; the same points for
        ``fd_pdly2b_1``
-     - as E1 for ``fd_dfftgk_1``, with the period from ``reports/flipflop.md`` until the
-       Liberty exists; ``fd_pdly2b_1`` not built yet
+     - as E1 for ``fd_dfftgk_1``, at the period of the slow Liberty; ``fd_pdly2b_1`` not
+       built yet
        (``finedelay:spec:pdly2b_1_skew_switches``)
    * - E3
      - the flip-flop's searches overrun the CI budget on two cores
      - medium
      - one ngspice session per search with ``alterparam`` and ``reset``, 5 x 5 clock-to-Q
        tables
-     - not built yet (``brief:proof:setup_at_min_dq``)
+     - ``finedelay.char.session``; with four workers the flip-flop took 37 s at typ and 52 s at
+       slow for 540 points each (``finedelay char --jobs 4``); ``make test`` prints the
+       characterisation stage's time
    * - E4
      - a TG column's gate contacts do not fit at the 0.51 um contacted pitch
      - high
@@ -285,6 +293,28 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - each track model in a z3 context of its own
      - ``test_tracks_do_not_follow_what_z3_solved_before_in_the_process`` in
        ``tests/test_assemble.py``
+   * - I14.1
+     - each edge started from DC, while the stacked cells' inner nodes settle over
+       microseconds, so an edge soon after a toggle is faster and the Liberty of a hold-fix
+       cell was optimistic on the side hold depends on
+     - high
+     - every X = A edge measured from DC and 10 ns after a toggle the other way in one run,
+       the lesser delay written, the spread carried in the Liberty's comment
+     - ``tests/test_char.py`` (lesser start in both orders, an inverter keeps one start);
+       ``reports/area.md``, delay after a toggle: up to 97.6 ps for ``fd_dly4_1`` at slow
+   * - I14.2
+     - ``spice_run`` stopped on a singular-matrix line inside gmin stepping although source
+       stepping then converged
+     - medium
+     - the operating point is judged by ngspice's final word: a waiting line is cleared by a
+       later completed method, and fails when none completes
+     - ``tests/test_spice_run.py`` with real ngspice logs in ``tests/cases/spice_run``
+   * - I14.3
+     - the hold-repair study carried a Liberty parser of its own beside the package's
+     - low
+     - the study reads every Liberty through ``finedelay.char.liberty``
+     - ``tests/test_hold_repair.py``; ``make hold-repair`` on the views of b318a6a gave the
+       committed figures with both parsers
    * - I19.1
      - no case built a cell whose tracks need more sites than ``MAX_EXTRA_SITES`` allows, so a
        wider limit went unseen

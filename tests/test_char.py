@@ -1,14 +1,16 @@
 """The characteriser, on test cells whose figures have hand values."""
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from finedelay import char, spice_run
-from finedelay.char import combinational, liberty, spice
+
+from finedelay import char, holdbench, recipe, spice_run
+from finedelay.char import combinational, corners, liberty, spice
 from finedelay.errors import FinedelayError
 
-from cli_runner import run
+from cli_runner import refuse_char, run
 
 CASES = Path(__file__).parent / "cases" / "char"
 TYPICAL = "typ_1p20V_25C"
@@ -20,13 +22,7 @@ SLEWS, LOADS = (0.0186, 0.0966), (0.005, 0.022)
 
 def refuse(capsys, out, *argv):
     """A characterisation that must fail with one line and leave no Liberty."""
-    code, _, err = run(capsys, "char", *argv, "--root", str(CASES), "--out", str(out),
-                       "--extracted", str(CASES / "extracted"), "--jobs", "2")
-    assert code == 1
-    lines = err.splitlines()
-    assert len(lines) == 1 and lines[0].startswith("finedelay: error: "), err
-    assert not (out / "lib").exists() or not any((out / "lib").iterdir())
-    return lines[0]
+    return refuse_char(capsys, CASES, out, *argv)
 
 
 @pytest.fixture(scope="module")
@@ -196,3 +192,165 @@ def test_output_that_never_settles_fails(tmp_path, monkeypatch):
         char.characterise(["fd_rc_t"], TYPICAL, CASES, tmp_path, CASES / "extracted", jobs=2,
                           slews=SLEWS, loads=LOADS, report=lambda line: None)
     assert not (tmp_path / "lib").exists()
+
+
+# ---------------------------------------------------------------- TWO STARTS
+
+BUFFER_ARC = combinational.arcs("A", ["A"], "X")["A"][0]
+STATES = ((("A", 0),), (("A", 1),))
+
+
+def run_of(delay_ns, slew_ns, charge_fc):
+    measures = {"settled": 0.0, "delay": delay_ns * 1e-9, "slew": slew_ns * 1e-9,
+                "supply": -10e-15, "input": charge_fc * 1e-15}
+    return combinational.Run(measures, spice.Edge(0.1, 5.0))
+
+
+# Points of the test grid in (slew, load, rise then fall) order where the toggled start wins
+TOGGLED_WINS = (0, 3, 5, 6)
+
+
+def two_starts(order):
+    """A sweep of the buffer arc on the test grid in which each start wins at some points.
+
+    A run from DC has transition 0.2 ns and input charge 2.4 fC, one after the toggle 0.3 ns
+    and 3.6 fC, so that each entry shows the run it came from.
+    """
+    results = {}
+    for number, (slew, load, rising) in enumerate(
+            (slew, load, rising) for slew in SLEWS for load in LOADS for rising in (True, False)):
+        dc_delay = 1.0 + number / 10
+        toggled_delay = dc_delay + (-0.05 if number in TOGGLED_WINS else 0.05)
+        sign = -1 if rising else 1
+        runs = {combinational.DC: run_of(dc_delay, 0.2, sign * 2.4),
+                combinational.TOGGLED: run_of(toggled_delay, 0.3, sign * 3.6)}
+        results[(slew, load, rising)] = dict(list(runs.items())[::order])
+    return results
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lesser_of_two_starts_entry_by_entry_in_both_orders(order):
+    bench = SimpleNamespace(cell="fd_x_t", corner=corners.corner(TYPICAL))
+    leakages = {state: combinational.Leakage(0.0, 0.0) for state in STATES}
+    found = combinational.arc_tables(bench, BUFFER_ARC, SLEWS, LOADS, two_starts(order),
+                                     leakages)
+    expected = {"cell_rise": ((0.95, 1.2), (1.4, 1.55)),
+                "rise_transition": ((0.3, 0.2), (0.2, 0.3)),
+                "cell_fall": ((1.1, 1.25), (1.45, 1.7)),
+                "fall_transition": ((0.2, 0.3), (0.3, 0.2))}
+    for name, rows in expected.items():
+        assert [list(row) for row in found.tables[name]] == [pytest.approx(row) for row in rows]
+    # at (0.0966, 0.005) the rise came from DC and the fall after the toggle: 2.4 and 3.6 fC
+    assert found.capacitance["rise"] == pytest.approx(2.0e-3)
+    assert found.capacitance["fall"] == pytest.approx(3.0e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_start_spread_is_the_difference_greatest_in_size_in_both_orders(order):
+    # DC less toggled, ns: rise +0.03 at the first slew and -0.05 at the second,
+    # fall +0.02 at the first and +0.01 at the second
+    figures = {(0.0186, True): (1.00, 0.97), (0.0966, True): (1.10, 1.15),
+               (0.0186, False): (1.00, 0.98), (0.0966, False): (1.00, 0.99)}
+    items = list(figures.items())[::order]
+    results = {(slew, 0.005, rising): {combinational.DC: run_of(dc, 0.2, 1.0),
+                                       combinational.TOGGLED: run_of(toggled, 0.2, 1.0)}
+               for (slew, rising), (dc, toggled) in items}
+    spread = combinational.start_spread(BUFFER_ARC, results)
+    assert spread["rise"] == (pytest.approx(-0.05e-9), 0.0966, 0.005)
+    assert spread["fall"] == (pytest.approx(0.02e-9), 0.0186, 0.005)
+
+
+def test_only_an_x_equals_a_cell_has_two_starts():
+    assert combinational.arcs("A", ["A"], "X")["A"][0].two_starts
+    assert not combinational.arcs("!A", ["A"], "Y")["A"][0].two_starts
+    assert not any(arc.two_starts for arc in combinational.arcs("A & B", ["A", "B"], "X")["A"])
+    assert not combinational.arcs("A | B", ["A", "B"], "X")["B"][0].two_starts
+
+
+def test_toggle_lead_is_the_hold_bench_spacing():
+    assert spice.TOGGLE_LEAD_NS == holdbench.T_FALL - holdbench.T_RISE
+
+
+def case_bench(cell):
+    rec = recipe.read(CASES / "cells" / f"{cell}.toml")
+    netlist = CASES / "extracted" / f"{cell}.spice"
+    return rec, spice.Bench(cell, netlist, spice.subckt_ports(netlist, cell), dict(rec.pins),
+                            corners.corner(TYPICAL))
+
+
+@pytest.mark.parametrize("past, lead", [(-0.001, 10.0), (0.001, 10.001)])
+def test_toggle_waits_for_a_settling_window_past_the_lead(past, lead):
+    # a slew of 0.6 ns is a ramp of 1 ns
+    settle = spice.TOGGLE_LEAD_NS - 1.0 + past
+    _, bench = case_bench("fd_rc_t")
+    _, text, (first, second) = combinational._toggle_deck(bench, BUFFER_ARC, 0.6, 0.005, True,
+                                                          settle)
+    assert second.start - first.start == pytest.approx(lead)
+    assert first.stop == second.start and second.settle == settle
+    assert f"TD={second.start:.6g}n FALL=1" in text
+
+
+def characterise_case(cell, tmp_path):
+    """A case cell characterised on the test grid with its start spread asked for."""
+    rec, bench = case_bench(cell)
+    inputs = [pin for pin, kind in rec.pins.items() if kind == "input"]
+    output = next(pin for pin, kind in rec.pins.items() if kind == "output")
+    pool = spice.Pool(tmp_path / "runs", 2)
+    spreads = {}
+    found = combinational.characterise_cell(bench, rec.function, inputs, output, SLEWS, LOADS,
+                                            pool, 1.0, rec.footprint, spreads)
+    decks = sorted((tmp_path / "runs").glob("worker*/*.sp"))
+    return found, spreads, decks
+
+
+def test_ideal_buffer_has_both_starts_and_no_spread(tmp_path):
+    _, spreads, decks = characterise_case("fd_rc_t", tmp_path)
+    assert sum("_toggle_" in deck.name for deck in decks) == 2 * len(SLEWS) * len(LOADS)
+    # an ideal cell keeps no charge from one edge to the next
+    assert abs(spreads["fd_rc_t"].rise_ps) < 0.5 and abs(spreads["fd_rc_t"].fall_ps) < 0.5
+
+
+def test_inverter_keeps_one_start(tmp_path):
+    found, spreads, decks = characterise_case("fd_rcinv_t", tmp_path)
+    assert spreads == {}
+    assert decks and not any("_toggle" in deck.read_text() or "_toggle" in deck.name
+                             for deck in decks)
+    timing = found.pin("Y").timing("A")
+    assert timing.timing_sense == "negative_unate"
+    assert timing.table("cell_fall").entry(0.0186, 0.022) == \
+        pytest.approx(math.log(2) * R_OHM * 0.022e-12 * 1e9, rel=0.02)
+
+
+def test_missing_measure_of_the_toggle_run_fails(capsys, tmp_path):
+    line = refuse(capsys, tmp_path / "build", "--corner", TYPICAL, "fd_forgets_t")
+    assert "fd_forgets_t_A_rise_X_toggle_s0_0186_l0_001.sp" in line and "delay_toggled" in line
+
+
+def test_garbled_measure_of_the_toggle_run_fails_naming_deck_and_measure():
+    output = "delay = 4.7e-10 targ= 1e-9 trig= 5e-10\ndelay_toggled = 4.6e-10x\n"
+    with pytest.raises(FinedelayError) as error:
+        spice_run.parse_measures(output, spice.TOGGLE_MEASURES, "fd_rc_t_A_rise_X_toggle.sp")
+    message = str(error.value)
+    assert "\n" not in message and "fd_rc_t_A_rise_X_toggle.sp" in message
+    assert "delay_toggled" in message
+
+
+def test_spread_comment_reads_back():
+    spreads = {"fd_b_t": combinational.Spread(-0.04, 81.26),
+               "fd_a_t": combinational.Spread(54.44, 61.6)}
+    comment = "Header sentence." + combinational.spread_comment(spreads)
+    assert combinational.read_spreads(comment, "t.lib") == {
+        "fd_a_t": combinational.Spread(54.4, 61.6), "fd_b_t": combinational.Spread(-0.0, 81.3)}
+    assert combinational.spread_comment({}) == ""
+
+
+@pytest.mark.parametrize("comment, words", [
+    ("Header sentence.", "holds no start spread"),
+    (f"Header. {combinational.SPREAD_TEXT} fd_a_t 54.4 61.6", "does not end"),
+    (f"Header. {combinational.SPREAD_TEXT} fd_a_t 54.4.", "garbled start spread 'fd_a_t 54.4'"),
+    (f"Header. {combinational.SPREAD_TEXT} fd_a_t 54.4 x.", "garbled"),
+    (f"Header. {combinational.SPREAD_TEXT} fd_a_t 1.0 2.0, fd_a_t 1.0 2.0.", "given twice")])
+def test_garbled_spread_comment_fails_with_one_line(comment, words):
+    with pytest.raises(FinedelayError) as error:
+        combinational.read_spreads(comment, "t.lib")
+    assert words in str(error.value) and "\n" not in str(error.value)

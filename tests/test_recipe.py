@@ -122,17 +122,3 @@ def test_flip_flop_recipe_refusals(tmp_path, old, new, words):
     with pytest.raises(FinedelayError) as error:
         recipe.read(path)
     assert words in str(error.value) and "\n" not in str(error.value)
-
-
-def test_characteriser_leaves_a_flip_flop_out_and_refuses_it_by_name(tmp_path):
-    cells = tmp_path / "cells"
-    cells.mkdir()
-    write_recipe(cells, FLOP_RECIPE, "fd_ff_t")
-    write_recipe(cells, RC_RECIPE)
-    lines = []
-    assert char.combinational_cells(tmp_path, ["fd_ff_t", "fd_rc_t"], False,
-                                    lines.append) == ["fd_rc_t"]
-    assert lines == ["fd_ff_t: sequential characterisation is not built yet; left out of "
-                     "the Liberty"]
-    with pytest.raises(FinedelayError, match="fd_ff_t: sequential characterisation"):
-        char.combinational_cells(tmp_path, ["fd_ff_t"], True, lines.append)

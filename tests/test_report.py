@@ -2,7 +2,7 @@
 import pytest
 
 from finedelay import cli, lef, report
-from finedelay.char import liberty
+from finedelay.char import combinational, liberty
 from finedelay.errors import FinedelayError
 from finedelay.recipe import Recipe
 
@@ -166,14 +166,29 @@ def test_missing_lef_fails(tmp_path):
         lef.macro_size(tmp_path / "fd_t.lef", "fd_t")
 
 
-def report_refused(tmp_path, capsys, liberty_text):
-    """A report over a project whose one cell has no extraction; returns its one error line."""
+SPREAD = f"{combinational.SPREAD_TEXT} fd_dly2_1 10.4 10.5."
+CELL = "  cell (fd_dly2_1) {\n    area : 14.5152;\n  }\n"
+
+
+def liberty_text(comment=SPREAD, cells=CELL):
+    return f'library (t) {{\n  comment : "Header. {comment}";\n{cells}}}\n'
+
+
+def project(tmp_path, typical, slow):
+    """A project of one X = A cell with no extraction, and Liberty files where given."""
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "fd_dly2_1.toml").write_text(
         'cell = "fd_dly2_1"\nfunction = "A"\n[pins]\nA = "input"\nX = "output"\n'
         'VDD = "power"\nVSS = "ground"\n')
     (tmp_path / "lib").mkdir()
-    (tmp_path / "lib" / "finedelay_typ_1p20V_25C.lib").write_text(liberty_text)
+    for name, text in (("typ_1p20V_25C", typical), ("slow_1p08V_125C", slow)):
+        if text is not None:
+            (tmp_path / "lib" / f"finedelay_{name}.lib").write_text(text)
+
+
+def report_refused(tmp_path, capsys, typical, slow=liberty_text()):
+    """A report that must fail with one line and write nothing; returns the line."""
+    project(tmp_path, typical, slow)
     status = cli.main(["report", "--root", str(tmp_path), "--jobs", "1"])
     err = capsys.readouterr().err.strip().splitlines()
     assert status == 1 and len(err) == 1
@@ -182,11 +197,66 @@ def report_refused(tmp_path, capsys, liberty_text):
 
 
 def test_missing_extraction_fails_on_the_command_line(tmp_path, capsys):
-    line = report_refused(tmp_path, capsys,
-                          "library (t) {\n  cell (fd_dly2_1) {\n    area : 14.5152;\n  }\n}\n")
+    line = report_refused(tmp_path, capsys, liberty_text())
     assert "missing extraction" in line
 
 
 def test_a_cell_missing_from_the_liberty_fails(tmp_path, capsys):
-    line = report_refused(tmp_path, capsys, "library (t) {\n}\n")
+    line = report_refused(tmp_path, capsys, liberty_text(cells=""))
     assert "no cell fd_dly2_1" in line
+
+
+# START SPREAD
+
+def test_start_spreads_come_from_every_corners_liberty(tmp_path):
+    project(tmp_path, liberty_text(),
+            liberty_text(f"{combinational.SPREAD_TEXT} fd_dly2_1 13.0 -0.2, fd_x_t 1.0 1.0."))
+    typical = liberty.read(tmp_path / "lib" / "finedelay_typ_1p20V_25C.lib")
+    found = report.start_spreads(tmp_path / "lib" / "finedelay_typ_1p20V_25C.lib", typical,
+                                 {"fd_dly2_1": buffer_recipe()})
+    assert found == {("fd_dly2_1", "typ_1p20V_25C"): combinational.Spread(10.4, 10.5),
+                     ("fd_dly2_1", "slow_1p08V_125C"): combinational.Spread(13.0, -0.2)}
+
+
+def test_a_cell_that_is_not_x_equals_a_needs_no_spread(tmp_path):
+    inverter = buffer_recipe()
+    inverter.function = "!A"
+    typical = liberty.parse(liberty_text(comment=""))
+    assert report.start_spreads(tmp_path / "none.lib", typical, {"fd_t": inverter}) == {}
+
+
+@pytest.mark.parametrize("typical, slow, words", [
+    (liberty_text(comment=""), liberty_text(), "holds no start spread"),
+    (liberty_text(), liberty_text(f"{combinational.SPREAD_TEXT} fd_x_t 1.0 1.0."),
+     "gives no start spread of fd_dly2_1"),
+    (liberty_text(), liberty_text(f"{combinational.SPREAD_TEXT} fd_dly2_1 1.0."), "garbled"),
+    (liberty_text(), None, "cannot read")])
+def test_a_missing_or_garbled_start_spread_fails(tmp_path, capsys, typical, slow, words):
+    line = report_refused(tmp_path, capsys, typical, slow)
+    assert words in line
+
+
+def test_spread_table_in_the_report():
+    spreads = {("fd_t", "typ_1p20V_25C"): combinational.Spread(54.4, -0.2)}
+    text = report.render([], [], [], [], [], "lib/t.lib", 1, spreads)
+    assert "| fd_t | typ_1p20V_25C | 54.4 | -0.2 |" in text.splitlines()
+
+
+def race_row(cell, area_um2, clock_to_q_ns, hold_ns):
+    from finedelay.flop_report import RaceRow
+    return RaceRow(cell, area_um2, "none", {True: clock_to_q_ns, False: clock_to_q_ns},
+                   {True: hold_ns, False: hold_ns}, {True: 0.1, False: 0.1},
+                   {True: 0.03, False: 0.03})
+
+
+@pytest.mark.parametrize("ours_ns, counted", [(0.2734, True), (0.2000, False)])
+def test_flip_flop_counts_by_area_per_ps_of_race_margin(ours_ns, counted):
+    # Kit: 48.99 um^2 over 194.8 ps = 0.25149; ours: 50.80 um^2 over 261.7 ps = 0.19411,
+    # or over 188.3 ps = 0.26978, over the kit's
+    ours = race_row("fd_dfftgk_1", 50.80, ours_ns, 0.0117)
+    kit = race_row("sg13g2_dfrbpq_1", 48.99, 0.1807, -0.0141)
+    text = report.render([], [], [], [], (ours, kit), "lib/t.lib", 1, {})
+    assert f"{int(counted)} of 5 release 0.1 cells" in text
+    line = next(line for line in text.splitlines() if line.startswith("| fd_dfftgk_1 | 28 |"))
+    assert f"| {ours.area_per_ps:.5f} |" in line
+    assert ("- fd_dfftgk_1: area per ps of race margin over" in text) != counted

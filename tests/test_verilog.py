@@ -36,7 +36,11 @@ def test_logic_line_follows_the_function(function, line):
     assert verilog.logic_line("X", function) == line
 
 
-@pytest.mark.parametrize("model", sorted((ROOT / "verilog").glob("*.v")), ids=lambda p: p.stem)
+COMBINATIONAL_MODELS = [path for path in sorted((ROOT / "verilog").glob("*.v"))
+                        if not recipe.read(ROOT / "cells" / f"{path.stem}.toml").sequential]
+
+
+@pytest.mark.parametrize("model", COMBINATIONAL_MODELS, ids=lambda p: p.stem)
 def test_committed_specify_delays_are_the_typical_liberty_entries(model):
     library = liberty.read(ROOT / "lib" / "finedelay_typ_1p20V_25C.lib")
     delays = specify_delays(model.read_text())

@@ -9,7 +9,7 @@ module fd_dly2_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.610398, 0.98369);
+    (A => X) = (0.600202, 0.973762);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module fd_dly4_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (2.94018, 2.89779);
+    (A => X) = (2.88577, 2.83585);
   endspecify
 endmodule
 `endcelldefine

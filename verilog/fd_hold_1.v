@@ -9,7 +9,7 @@ module fd_hold_1 (A, X);
   buf (X, A);
 
   specify
-    (A => X) = (0.401211, 0.345753);
+    (A => X) = (0.399246, 0.343432);
   endspecify
 endmodule
 `endcelldefine

@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import assemble, char, kit, lef, report, verilog
+from . import assemble, char, flop_report, kit, lef, report, verilog
 from .atomic import write_text_atomic
 from .errors import FinedelayError
 
@@ -100,6 +100,15 @@ def main(argv=None):
                           help="ngspice runs at once (default: every core)")
     p_report.add_argument("--lib", help="typical Liberty to hold the bench against "
                                         "(default: ROOT/lib/finedelay_typ_1p20V_25C.lib)")
+    p_flop = sub.add_parser("flop-report",
+                            help="write reports/sequential.md and its T_DQ plot: fd_dfftgk_1's "
+                                 "setup, push-out, race margin and zero-slack chain")
+    p_flop.add_argument("--root", default=".", help="project folder holding lib/, lef/ and benches/")
+    p_flop.add_argument("--out", help="report to write (default: ROOT/reports/sequential.md); "
+                                      "the plot goes beside it as NAME_tdq.png")
+    p_flop.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once (default: every core)")
+    p_flop.add_argument("--extracted", help="folder of CELL.spice (default: ROOT/build/extracted)")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
@@ -115,6 +124,10 @@ def main(argv=None):
                       f"{row.area_per_ps:.5f} um^2/ps beside {row.nearest.name}'s "
                       f"{row.nearest.area_per_ps:.5f}, C_A {row.figures['cin_ff']:.2f} fF, "
                       f"{len(row.misses)} misses")
+        elif args.command == "flop-report":
+            for row in flop_report.run(args.root, args.out, args.jobs, extracted=args.extracted):
+                print(f"{row.cell}: race margin {row.race_ps:.1f} ps, "
+                      f"{row.area_per_ps:.4f} um^2/ps of race margin")
     except FinedelayError as error:
         print(f"finedelay: error: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,9 @@ from pathlib import Path
 from . import holdbench, recipe as recipes
 from .lef import macro_size
 from .atomic import write_text_atomic
-from .char import liberty
-from .char.corners import TYPICAL, corner as find_corner
+from .char import combinational, library_name, liberty
+from .char.corners import CORNERS, TYPICAL, corner as find_corner
+from .char.spice import TOGGLE_LEAD_NS
 from .errors import FinedelayError
 
 RELEASE_CELLS = ("fd_dly2_1", "fd_dly4_1", "fd_pdly2b_1", "fd_pgen_1", "fd_dfftgk_1")
@@ -88,7 +89,7 @@ def within_tolerance(measured, expected, unit_ps=False):
 def insertable(rec):
     """An X = A cell with one input, the kind OpenROAD's hold repair may insert."""
     inputs = [name for name, kind in rec.pins.items() if kind == "input"]
-    return len(inputs) == 1 and rec.function.strip() == inputs[0]
+    return combinational.is_buffer(rec.function, inputs)
 
 
 def misses(row, rec, cell_library):
@@ -124,6 +125,27 @@ def _required(value, what):
 
 
 # INPUTS
+
+def start_spreads(liberty_path, typical, cells):
+    """{(cell, corner): Spread} of each X = A cell in cells, a {name: recipe}, from the
+    comment of every corner's Liberty; the other corners' files lie beside the typical one."""
+    buffers = [cell for cell, rec in cells.items() if insertable(rec)]
+    by_corner = {}
+    for name in CORNERS if buffers else ():
+        path = liberty_path if name == TYPICAL else (
+            liberty_path.parent / f"{library_name(name)}.lib")
+        library = typical if name == TYPICAL else liberty.read(path)
+        comment = str(library.attributes.get("comment", ""))
+        by_corner[name] = (path, combinational.read_spreads(comment, path))
+    found = {}
+    for cell in buffers:
+        for name, (path, spreads) in by_corner.items():
+            if cell not in spreads:
+                raise FinedelayError(f"{path}: the library comment gives no start spread of "
+                                     f"{cell}")
+            found[(cell, name)] = spreads[cell]
+    return found
+
 
 def extraction(root, cell):
     path = Path(root) / "build" / "extracted" / f"{cell}.spice"
@@ -190,12 +212,21 @@ def run(root=".", out=None, jobs=None, liberty_path=None, work=None):
         raise FinedelayError(f"no release cell has a recipe under {root / 'cells'}")
     library = liberty.read(liberty_path)
     recipes_by_cell = {cell: recipes.read(root / "cells" / f"{cell}.toml") for cell in built}
-    # A flip-flop has no hold delay to set beside a buffer's; its figures wait for its Liberty
-    waiting = [cell for cell in built if recipes_by_cell[cell].sequential]
-    built = [cell for cell in built if cell not in waiting]
+    # A flip-flop has no hold delay: its figure is area per ps of race margin
+    flops = [cell for cell in built if recipes_by_cell[cell].sequential]
+    built = [cell for cell in built if cell not in flops]
     for cell in built:
         library.cell(cell)
+    spreads = start_spreads(liberty_path, library, {cell: recipes_by_cell[cell] for cell in built})
     rows = measure(root, built, jobs, work)
+    race = None
+    if flops:
+        # Imported here: the flip-flop report uses this module's tolerance
+        from . import flop_report
+        if flops != [flop_report.CELL]:
+            raise FinedelayError(f"the race-margin bench knows {flop_report.CELL}, not "
+                                 f"{', '.join(flops)}")
+        race = flop_report.race_rows(root, jobs, work / "flop")
     ours = [row for row in rows if not row.kit]
     kit_rows = [row for row in rows if row.kit]
     checks = []
@@ -204,9 +235,10 @@ def run(root=".", out=None, jobs=None, liberty_path=None, work=None):
         row.misses = misses(row, recipes_by_cell[row.name], library.cell(row.name))
         checks += cross_check(row, library.cell(row.name), vdd)
     failed = [check for check in checks if not check[4]]
-    text = render(ours, kit_rows, checks, [c for c in RELEASE_CELLS if c not in built], waiting,
+    text = render(ours, kit_rows, checks,
+                  [c for c in RELEASE_CELLS if c not in built and c not in flops], race,
                   liberty_path.relative_to(root) if liberty_path.is_relative_to(root)
-                  else liberty_path, jobs)
+                  else liberty_path, jobs, spreads)
     if failed:
         name, what, bench, table, _ = failed[0]
         raise FinedelayError(f"cross-check failed for {name}: {what} {bench:.2f} on the bench "
@@ -223,7 +255,20 @@ def _hand_calculation(row):
             f"{row.width_um * row.height_um / row.hold_ps:.5f} um^2/ps")
 
 
-def render(ours, kit_rows, checks, not_built, waiting, liberty_path, jobs):
+def race_lines(race):
+    """The flip-flop beside the kit's on the race-margin bench, both data edges."""
+    lines = ["| cell | sites | area um^2 | reset | t_cCQ ps, D rise / fall | t_h ps, D rise / fall "
+             "| race margin ps | area per ps um^2/ps |", "|---|---|---|---|---|---|---|---|"]
+    for row in race:
+        lines.append(
+            f"| {row.cell} | {round(row.area_um2 / ROW_HEIGHT_UM / SITE_UM)} | {row.area_um2:.2f} "
+            f"| {row.reset} | {row.t_ccq[True] * 1000:.1f} / {row.t_ccq[False] * 1000:.1f} "
+            f"| {row.t_h[True] * 1000:.1f} / {row.t_h[False] * 1000:.1f} | {row.race_ps:.1f} "
+            f"| {row.area_per_ps:.5f} |")
+    return lines
+
+
+def render(ours, kit_rows, checks, not_built, race, liberty_path, jobs, spreads):
     corner = find_corner(TYPICAL)
     head = ("| cell | sites | area um^2 | hold ps | rise ps | fall ps | area per ps um^2/ps "
             "| C_A fF | energy fJ |")
@@ -246,18 +291,43 @@ def render(ours, kit_rows, checks, not_built, waiting, liberty_path, jobs):
             f"| {row.figures['energy_fj']:.2f} | {kit_row.name} | {kit_row.hold_ps:.1f} "
             f"| {kit_row.area_per_ps:.5f} | {kit_row.figures['cin_ff']:.2f} "
             f"| {kit_row.figures['energy_fj']:.2f} |")
-    def state(cell):
-        return "sequential characterisation not built" if cell in waiting else "not built"
-
+    if race:
+        flop, kit_flop = race
+        comparison.append(f"| {flop.cell} | race margin, below | {flop.area_per_ps:.5f} | | "
+                          f"| {kit_flop.cell} | | {kit_flop.area_per_ps:.5f} | | |")
     for cell in not_built:
-        comparison.append(f"| {cell} | {state(cell)} | | | | | | | | |")
+        comparison.append(f"| {cell} | not built | | | | | | | | |")
     at_or_under = sum(row.area_per_ps <= row.nearest.area_per_ps for row in ours
                       if row.name in RELEASE_CELLS)
     miss_lines = [f"- {row.name}: {miss}" for row in ours for miss in row.misses]
-    miss_lines += [f"- {cell}: {state(cell)}" for cell in not_built]
+    if race:
+        at_or_under += flop.area_per_ps <= kit_flop.area_per_ps
+        if flop.area_per_ps > kit_flop.area_per_ps:
+            miss_lines.append(f"- {flop.cell}: area per ps of race margin over "
+                              f"{kit_flop.cell}'s")
+    miss_lines += [f"- {cell}: not built" for cell in not_built]
+    race_section = []
+    if race:
+        race_section = [
+            "## Flip-flop beside sg13g2_dfrbpq_1",
+            "",
+            f"The flip-flop's figure is area per ps of race margin t_cCQ - t_h (\"Low-Power "
+            "Multi-GHz Circuit Techniques for On-chip Clocking\", eq. 2.8) at "
+            f"{TYPICAL}, the worse of D rising and falling, with D and CLK slews of "
+            f"{SLEW_NS:g} ns and {LOAD_PF:g} pF on Q. Both flip-flops run on the bench of "
+            "`finedelay char` in this run. Our t_cCQ and t_h are read from the Liberty that "
+            "the same bench wrote, the kit cell's come from its own searches "
+            "(`reports/sequential.md` gives the method).",
+            "",
+            *race_lines(race),
+            "",
+        ]
     check_lines = ["| cell | figure | bench | Liberty | within 5 % or 2 ps |", "|---|---|---|---|---|"]
     check_lines += [f"| {name} | {what} | {bench:.2f} | {table:.2f} | {'yes' if ok else 'no'} |"
                     for name, what, bench, table, ok in checks]
+    spread_lines = ["| cell | corner | rise ps | fall ps |", "|---|---|---|---|"]
+    spread_lines += [f"| {cell} | {name} | {spread.rise_ps:.1f} | {spread.fall_ps:.1f} |"
+                     for (cell, name), spread in spreads.items()]
     lines = [
         f"<!-- Generated by: {COMMAND}; do not edit. -->",
         "# Area per ps of hold delay beside the kit",
@@ -287,6 +357,7 @@ def render(ours, kit_rows, checks, not_built, waiting, liberty_path, jobs):
         f"kit cell's area per ps; the target is four of five. Later cells "
         f"({', '.join(LATER_CELLS)}) are listed where built and not counted.",
         "",
+        *race_section,
         "## Kit cells on the same bench",
         "",
         head, rule, *[line(row) for row in kit_rows],
@@ -304,6 +375,19 @@ def render(ours, kit_rows, checks, not_built, waiting, liberty_path, jobs):
         "C V^2, which the bench counts and the Liberty leaves out.",
         "",
         *check_lines,
+        "",
+        "## Delay after a toggle",
+        "",
+        "The stacks' inner nodes settle over microseconds, so an edge soon after the input "
+        "toggled is faster than one from DC. `finedelay char` measures each edge of an X = A "
+        f"cell from the operating point and again {TOGGLE_LEAD_NS:g} ns after an edge the "
+        "other way (longer where the output needs more time to settle). Its Liberty holds the "
+        "lesser delay at each grid point. The table gives the delay from DC less that after "
+        "the toggle where the two differ most on the grid, from each corner's Liberty comment. "
+        "Hold needs the least delay, so a positive figure is the optimism that a start from DC "
+        "alone would leave in the Liberty.",
+        "",
+        *spread_lines,
         "",
         "## Misses",
         "",

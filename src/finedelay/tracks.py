@@ -162,6 +162,7 @@ class Model:
         self.across, self.along = (steps(v) for v in via_reach())
         self.fixed = [self.fixed_box(s) for s in gap.shapes]
         self.placed, self.spans, self.choices, self.vias = [], [], [], []
+        self.access = []            # the router's Metal2 landing at each pin's grid point
         self.narrow = []
 
     def add(self, *constraints):
@@ -201,12 +202,18 @@ class Model:
         return "high" if true(term) else "low"
 
     def pin_point(self, name, box):
-        """box covers a grid point with room for a Via1 on it."""
+        """box covers a grid point with room for a Via1 on it.
+
+        The router's Metal2 landing on that Via1 is kept one Metal2 space from the Metal2
+        joins of other nets, which the LEF gives it as obstructions.
+        """
         pitch_x, origin_x, pitch_y, origin_y = (steps(v) for v in self.gap.grid)
         column, row = z3.Int(f"column_{name}", self.ctx), z3.Int(f"row_{name}", self.ctx)
         x, y = origin_x + pitch_x * column, origin_y + pitch_y * row
         self.add(box.x0 <= x - self.across, x + self.across <= box.x1,
                  box.y0 <= y - self.along, y + self.along <= box.y1)
+        end = steps(rules.value("V1_a")) // 2 + steps(rules.value("Mn_c1"))
+        self.access.append(Box("Metal2", box.net, x - end, y - end, x + end, y + end))
 
     def contact(self, task, name):
         high, bottom = self.level(name, task.level)
@@ -382,6 +389,11 @@ class Model:
                     self.add(apart(p, q, poly_space))
                 if p.layer == "Metal2":
                     self.add(apart(p, q, metal2_space))
+        # Pin access past the joins
+        for landing in self.access:
+            for q in self.fixed + self.placed:
+                if q.layer == "Metal2" and q.net != landing.net:
+                    self.add(apart(landing, q, metal2_space))
         # Two Via1 of one net may coincide; otherwise V1.b holds whatever their nets
         via_space = steps(rules.value("V1_b"))
         for i, p in enumerate(self.vias):

@@ -19,6 +19,7 @@ import numpy as np
 from finedelay import kit, netlist, spice_run
 from finedelay.atomic import write_text_atomic
 from finedelay.char.corners import CORNERS, MODEL_FILE
+from finedelay.char.sequential import golden_minimum
 from finedelay.errors import FinedelayError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -328,21 +329,13 @@ def timing(workers, flop, corner, rising):
         early = t_cq(EARLY_DATA)
         if not math.isfinite(early):
             raise FinedelayError(f"{flop.subckt} at {corner.name}: no capture of early data ({direction})")
-        low, high = SEARCH
-        ratio = (math.sqrt(5) - 1) / 2
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        for _ in range(GOLDEN_STEPS):
-            if t_dq(left) < t_dq(right):
-                high, right = right, left
-                left = high - ratio * (high - low)
-            else:
-                low, left = left, right
-                right = low + ratio * (high - low)
-        best = min((t_dc for t_dc in points if t_dc != EARLY_DATA), key=t_dq)
-        if not math.isfinite(t_dq(best)):
-            raise FinedelayError(f"{flop.subckt} at {corner.name}: the search found no capture ({direction})")
+        try:
+            best, _, _ = golden_minimum(t_dq, *SEARCH, GOLDEN_STEPS)
+        except FinedelayError as error:
+            raise FinedelayError(f"{flop.subckt} at {corner.name}: {error} ({direction})") from None
         # A search that closed in on an end of its bracket may have missed a minimum beyond it
-        if math.isclose(low, SEARCH[0]) or math.isclose(high, SEARCH[1]):
+        closest = (SEARCH[1] - SEARCH[0]) * ((math.sqrt(5) - 1) / 2) ** GOLDEN_STEPS
+        if best - SEARCH[0] <= closest or SEARCH[1] - best <= closest:
             raise FinedelayError(f"{flop.subckt} at {corner.name}: the T_DQ minimum lies at an end of "
                                  f"the bracket {SEARCH[0]:g} to {SEARCH[1]:g} ns ({direction})")
     t_dcq = points[best]

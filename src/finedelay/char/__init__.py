@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import kit, recipe
 from ..lef import macro_size
 from ..errors import FinedelayError
-from . import combinational, corners, liberty, spice
+from . import combinational, corners, liberty, sequential, spice
 
 LIBRARY_PREFIX = "finedelay"
 
@@ -17,21 +17,6 @@ def library_name(corner_name):
 
 def recipe_cells(root):
     return sorted(path.stem for path in (Path(root) / "cells").glob("*.toml"))
-
-
-def combinational_cells(root, cells, named, report):
-    """The cells this characteriser measures: a flip-flop is left out with a line, or refused
-    where it is named."""
-    chosen = []
-    for cell in cells:
-        if recipe.read(Path(root) / "cells" / f"{cell}.toml").sequential:
-            message = f"{cell}: sequential characterisation is not built yet"
-            if named:
-                raise FinedelayError(message)
-            report(f"{message}; left out of the Liberty")
-            continue
-        chosen.append(cell)
-    return chosen
 
 
 def lef_area(cell, folders):
@@ -51,7 +36,12 @@ def header(corner, max_step_ps):
             "finedelay cells characterised in ngspice on their extracted netlists. Delays at "
             "50 % of VDD, transitions from 20 to 80 %, straight-ramp inputs, ideal capacitive "
             f"loads, a time step of at most {max_step_ps:g} ps and at most "
-            f"1/{spice.RAMP_STEPS} of the input ramp. Pin capacitance is the "
+            f"1/{spice.RAMP_STEPS} of the input ramp. Every run starts from the operating "
+            "point. An X = A cell's run then takes the input back "
+            f"{spice.TOGGLE_LEAD_NS:g} ns after the first edge, or once that edge has "
+            "settled where it takes longer, so that each edge is measured from DC and after a "
+            "toggle. Its tables hold at each grid point the start of lesser delay, with that "
+            "run's transition, energy and input charge. Pin capacitance is the "
             "charge into the pin over the swing at input transition "
             f"{combinational.REPORT_SLEW_NS:g} ns and load {combinational.REPORT_LOAD_PF:g} pF. "
             "Energy is drawn from VDD over the output edge, less leakage and, on a rising "
@@ -80,27 +70,41 @@ def header(corner, max_step_ps):
     }
 
 
+# Table variables by kind of arc
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+CONSTRAINT_VARIABLES = ("constrained_pin_transition", "related_pin_transition")
+ENERGY_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+
+
 def name_templates(library):
-    """One template per distinct grid; tables take its name."""
+    """One template per distinct grid and kind; tables take its name."""
     names = {}
     for cell in library.cells.values():
         for pin in cell.pins.values():
-            for group, kind, prefix, variables in (
-                    (pin.timings, "lu_table_template", "delay",
-                     ("input_net_transition", "total_output_net_capacitance")),
-                    (pin.powers, "power_lut_template", "energy",
-                     ("input_transition_time", "total_output_net_capacitance"))):
-                for arc in group:
-                    for table in arc.tables.values():
-                        key = (kind, table.index_1, table.index_2)
-                        if key not in names:
-                            base = f"{prefix}_{len(table.index_1)}x{len(table.index_2)}"
-                            taken = sum(1 for name in names.values() if name.startswith(base))
-                            name = base if not taken else f"{base}_{taken + 1}"
-                            names[key] = name
-                            library.templates[name] = liberty.Template(
-                                kind, variables, table.index_1, table.index_2)
-                        table.template = names[key]
+            groups = []
+            for timing in pin.timings:
+                if timing.timing_type in CONSTRAINT_TYPES:
+                    groups.append(("lu_table_template", "constraint", CONSTRAINT_VARIABLES, timing))
+                else:
+                    groups.append(("lu_table_template", "delay", DELAY_VARIABLES, timing))
+            groups += [("power_lut_template", "energy", ENERGY_VARIABLES, power)
+                       for power in pin.powers]
+            for kind, prefix, variables, arc in groups:
+                for table in arc.tables.values():
+                    key = (kind, prefix, table.index_1, table.index_2)
+                    if key not in names:
+                        size = f"{len(table.index_1)}"
+                        if table.index_2:
+                            size += f"x{len(table.index_2)}"
+                        base = f"{prefix}_{size}"
+                        taken = sum(1 for name in names.values() if name.startswith(base))
+                        name = base if not taken else f"{base}_{taken + 1}"
+                        names[key] = name
+                        library.templates[name] = liberty.Template(
+                            kind, variables[:2 if table.index_2 else 1], table.index_1,
+                            table.index_2)
+                    table.template = names[key]
 
 
 def prepare(cell, corner, root, out, extracted, max_step_ps, slews, loads):
@@ -129,11 +133,30 @@ def prepare(cell, corner, root, out, extracted, max_step_ps, slews, loads):
                              f"not {len(outputs)}")
 
     # grid and area
-    buffer = len(inputs) == 1 and combinational.parse_function(rec.function) == ("pin", inputs[0])
+    buffer = combinational.is_buffer(rec.function, inputs)
     combinational.check_grid(cell, slews, loads, buffer)
     area = lef_area(cell, [out / "lef", root / "lef"])
     return (spice.Bench(cell, netlist, ports, dict(rec.pins), corner, max_step_ps), rec,
             inputs, outputs[0], area)
+
+
+def prepare_flop(cell, rec, corner, out, extracted, root):
+    """A flip-flop's bench and LEF area, checked before any run starts."""
+    netlist = extracted / f"{cell}.spice"
+    if not netlist.is_file():
+        raise FinedelayError(f"missing extraction {netlist}: run 'signoff extract "
+                             f"signoff/finedelay.toml' after 'finedelay build'")
+    ports = spice.subckt_ports(netlist, cell)
+    if sorted(ports) != sorted(rec.pins):
+        raise FinedelayError(f"{netlist}: {cell} ports {' '.join(ports)} differ from the "
+                             f"recipe's pins {' '.join(rec.pins)}")
+    outputs = [pin for pin, kind in rec.pins.items() if kind == "output"]
+    if outputs != ["Q"] or rec.clocked_on != "CLK" or rec.next_state != "D":
+        raise FinedelayError(f"{cell}: the flip-flop bench drives CLK and D and reads Q; the "
+                             f"recipe has clocked_on '{rec.clocked_on}', next_state "
+                             f"'{rec.next_state}' and outputs {' '.join(outputs)}")
+    area = lef_area(cell, [out / "lef", root / "lef"])
+    return sequential.Bench(cell, netlist, ports, corner), area
 
 
 def characterise(cells, corner_name, root=".", out="build", extracted=None, jobs=1,
@@ -155,19 +178,25 @@ def characterise(cells, corner_name, root=".", out="build", extracted=None, jobs
     for cell in cells:
         if cell not in known:
             raise FinedelayError(f"unknown cell '{cell}': no cells/{cell}.toml")
-    chosen = combinational_cells(root, list(cells) or known, bool(cells), report)
+    recipes = {cell: recipe.read(root / "cells" / f"{cell}.toml") for cell in cells or known}
+    chosen = [cell for cell, rec in recipes.items() if not rec.sequential]
+    flops = [cell for cell, rec in recipes.items() if rec.sequential]
     benches = {cell: prepare(cell, corner, root, out, extracted, max_step_ps, slews, loads)
                for cell in chosen}
+    flop_benches = {cell: prepare_flop(cell, recipes[cell], corner, out, extracted, root)
+                    for cell in flops}
 
     # runs
     pool = spice.Pool(out / "char" / corner.name, jobs)
     library = liberty.Library(library_name(corner.name), header(corner, max_step_ps))
     library.operating_conditions[corner.name] = {
         "process": 1, "temperature": corner.temperature, "voltage": corner.vdd}
+    spreads = {}
     for cell, (cell_bench, rec, inputs, output, area) in benches.items():
         started, runs = time.monotonic(), pool.runs
         library.cells[cell] = combinational.characterise_cell(
-            cell_bench, rec.function, inputs, output, slews, loads, pool, area, rec.footprint)
+            cell_bench, rec.function, inputs, output, slews, loads, pool, area, rec.footprint,
+            spreads=spreads)
         library.cells[cell].dont_use = rec.dont_use
         report(f"{cell} {corner.name}: {pool.runs - runs} ngspice runs in "
                f"{time.monotonic() - started:.1f} s")
@@ -175,14 +204,25 @@ def characterise(cells, corner_name, root=".", out="build", extracted=None, jobs
             check_bends(cell_bench, library.cells[cell], rec.function, inputs, output,
                         slews, loads, pool, report)
 
+    for cell, (flop_bench, area) in flop_benches.items():
+        started, runs = time.monotonic(), pool.runs
+        rec = recipes[cell]
+        measured = sequential.measure(flop_bench, pool, name=cell)
+        library.cells[cell] = sequential.build_cell(
+            flop_bench, measured, area, rec.footprint, rec.dont_use, rec.clocked_on,
+            rec.next_state)
+        report(f"{cell} {corner.name}: {pool.runs - runs} ngspice points in "
+               f"{time.monotonic() - started:.1f} s")
+
     # one write, after every cell has passed
     name_templates(library)
+    library.attributes["comment"] += combinational.spread_comment(spreads)
     command = f"finedelay char --corner {corner.name}"
     if cells and sorted(cells) != known:
         command += " " + " ".join(cells)
     path = out / "lib" / f"{library.name}.lib"
     liberty.write(path, library, f"Generated by: {command}; do not edit.")
-    report(f"{path}: {len(chosen)} cells, {pool.runs} ngspice runs")
+    report(f"{path}: {len(chosen) + len(flops)} cells, {pool.runs} ngspice runs")
     return path
 
 

@@ -135,6 +135,7 @@ class Arc:
     output: str
     positive: bool
     side: tuple        # ((pin, level), ...) of the other inputs
+    two_starts: bool = False    # an X = A cell's arc, measured from DC and after a toggle
 
     @property
     def sense(self):
@@ -156,6 +157,7 @@ def arcs(function, inputs, output):
     (an XOR input) is not characterised yet and fails.
     """
     tree = parse_function(function)
+    buffer = is_buffer(function, inputs)
     found = {}
     for pin in inputs:
         others = [other for other in inputs if other != pin]
@@ -165,7 +167,7 @@ def arcs(function, inputs, output):
             low = evaluate(tree, {**side, pin: 0})
             high = evaluate(tree, {**side, pin: 1})
             if low != high:
-                found[pin].append(Arc(pin, output, high == 1, tuple(side.items())))
+                found[pin].append(Arc(pin, output, high == 1, tuple(side.items()), buffer))
         senses = {arc.positive for arc in found[pin]}
         if len(senses) > 1:
             raise FinedelayError(f"{output} = {function} is not unate in {pin}; "
@@ -173,6 +175,11 @@ def arcs(function, inputs, output):
         if not found[pin]:
             del found[pin]
     return found
+
+
+def is_buffer(function, inputs):
+    """X = A: one input, which the output follows."""
+    return len(inputs) == 1 and parse_function(function) == ("pin", inputs[0])
 
 
 # ---------------------------------------------------------------- GRID
@@ -237,14 +244,40 @@ def _output_rises(arc, rising):
     return rising == arc.positive
 
 
+# Starts of a measured edge: from the operating point, and a short time after a toggle.
+DC, TOGGLED = "dc", "toggled"
+
+
+@dataclass(frozen=True)
+class Run:
+    """One measured edge: its measures without suffix and its window."""
+    measures: dict
+    edge: spice.Edge
+
+
+def _deck_name(bench, arc, slew, load, rising, kind=""):
+    return spice.deck_name(bench.cell, arc.pin, "rise" if rising else "fall", arc.output,
+                           _levels_name(dict(arc.side)), kind, f"s{slew:g}", f"l{load:g}")
+
+
 def _deck(bench, arc, slew, load, rising, settle, probe=False):
-    name = spice.deck_name(bench.cell, arc.pin, "rise" if rising else "fall", arc.output,
-                           _levels_name(dict(arc.side)), "probe" if probe else "",
-                           f"s{slew:g}", f"l{load:g}")
+    name = _deck_name(bench, arc, slew, load, rising, "probe" if probe else "")
     edge = spice.Edge(slew / spice.RAMP_SHARE, settle)
     text = spice.transient_deck(bench, arc.pin, arc.output, dict(arc.side), slew, load, edge,
                                 rising, _output_rises(arc, rising), probe)
-    return name, text, edge
+    return name, text, [edge]
+
+
+def _toggle_deck(bench, arc, slew, load, rising, settle):
+    """The edge from the operating point, then the edge back; the first toggles the second."""
+    name = _deck_name(bench, arc, slew, load, rising, "toggle")
+    ramp = slew / spice.RAMP_SHARE
+    lead = max(spice.TOGGLE_LEAD_NS, ramp + settle)
+    first = spice.Edge(ramp, lead - ramp)
+    second = spice.Edge(ramp, settle, first.stop)
+    text = spice.toggle_deck(bench, arc.pin, arc.output, dict(arc.side), slew, load, first,
+                             second, rising, _output_rises(arc, rising))
+    return name, text, [first, second]
 
 
 def _settled(bench, arc, rising, result):
@@ -252,11 +285,12 @@ def _settled(bench, arc, rising, result):
     return abs(result["settled"] - target) <= spice.SETTLED_SHARE * bench.corner.vdd
 
 
-def _unsettled(bench, arc, settle, slew, load, rising, result):
+def _unsettled(bench, arc, settle, slew, load, rising, result, start=DC):
     target = bench.corner.vdd if _output_rises(arc, rising) else 0.0
+    moves = ("rises" if rising else "falls") + (" back" if start == TOGGLED else "")
     return FinedelayError(f"{bench.cell}: {arc.output} is at {result['settled']:.3g} V, not "
-                          f"{target:g} V, {settle:g} ns after {arc.pin} "
-                          f"{'rises' if rising else 'falls'} (slew {slew:g} ns, load {load:g} pF)")
+                          f"{target:g} V, {settle:g} ns after {arc.pin} {moves} "
+                          f"(slew {slew:g} ns, load {load:g} pF)")
 
 
 def settling_time(bench, arc, slews, load, pool):
@@ -282,20 +316,49 @@ def settling_time(bench, arc, slews, load, pool):
 
 
 def sweep(bench, arc, points, pool, settle):
-    """Both input edges of arc at each (slew, load), as {(slew, load, rising): (measures, edge)}."""
+    """Both input edges of arc at each (slew, load), as {(slew, load, rising): {start: Run}}.
+
+    Every edge starts from the operating point. On an arc with two starts each run goes on
+    with the edge back, so that each edge also has the start after a toggle.
+    """
     decks, runs = {}, {}
     for slew, load in points:
         for rising in (True, False):
-            name, text, edge = _deck(bench, arc, slew, load, rising, settle)
-            decks[name] = (text, spice.TRANSIENT_MEASURES)
-            runs[name] = ((slew, load, rising), edge)
+            if arc.two_starts:
+                name, text, edges = _toggle_deck(bench, arc, slew, load, rising, settle)
+                decks[name] = (text, spice.TOGGLE_MEASURES)
+            else:
+                name, text, edges = _deck(bench, arc, slew, load, rising, settle)
+                decks[name] = (text, spice.TRANSIENT_MEASURES)
+            runs[name] = (slew, load, rising, edges)
     results = {}
     for name, result in pool.measure(decks).items():
-        (slew, load, rising), edge = runs[name]
-        if not _settled(bench, arc, rising, result):
-            raise _unsettled(bench, arc, settle, slew, load, rising, result)
-        results[(slew, load, rising)] = (result, edge)
+        slew, load, rising, edges = runs[name]
+        for edge, (start, suffix, edge_rising) in zip(
+                edges, ((DC, "", rising), (TOGGLED, spice.TOGGLED_SUFFIX, not rising))):
+            measures = {key: result[key + suffix] for key in spice.TRANSIENT_MEASURES}
+            if not _settled(bench, arc, edge_rising, measures):
+                raise _unsettled(bench, arc, edge.settle, slew, load, edge_rising, measures,
+                                 start)
+            results.setdefault((slew, load, edge_rising), {})[start] = Run(measures, edge)
     return results
+
+
+def quickest(runs):
+    """The run of least delay among an edge's starts; a tie goes to the start from DC."""
+    return min(runs.items(), key=lambda item: (item[1].measures["delay"], item[0] != DC))[1]
+
+
+def start_spread(arc, results):
+    """For each output edge, the delay from DC less that after a toggle in ns, where it is
+    greatest in size over the grid, as {'rise' or 'fall': (difference, slew, load)}."""
+    found = {}
+    for (slew, load, rising), runs in sorted(results.items()):
+        out = "rise" if _output_rises(arc, rising) else "fall"
+        difference = runs[DC].measures["delay"] - runs[TOGGLED].measures["delay"]
+        if out not in found or abs(difference) > abs(found[out][0]):
+            found[out] = (difference, slew, load)
+    return found
 
 
 def energy_pj(vdd, supply_charge, window_ns, leakage_pw, load_pf, output_rises):
@@ -311,11 +374,12 @@ class ArcTables:
     tables: dict        # Liberty table name -> rows of values
     energy: dict        # rise_power / fall_power -> rows
     capacitance: dict   # rise / fall of the input -> pF at the report's point
+    spread: dict = None  # start_spread of an arc with two starts
 
 
-def characterise_arc(bench, arc, slews, loads, leakages, pool):
-    settle = settling_time(bench, arc, (slews[0], slews[-1]), loads[-1], pool)
-    results = sweep(bench, arc, [(slew, load) for slew in slews for load in loads], pool, settle)
+def arc_tables(bench, arc, slews, loads, results, leakages):
+    """Tables of an arc from its sweep: at each point, the delay, transition, energy and
+    input charge of the start with the least delay."""
     vdd = bench.corner.vdd
     side = dict(arc.side)
 
@@ -326,19 +390,20 @@ def characterise_arc(bench, arc, slews, loads, leakages, pool):
         row = {name: [] for name in names}
         for load in loads:
             for rising in (True, False):
-                result, edge = results[(slew, load, rising)]
+                run = quickest(results[(slew, load, rising)])
                 out = "rise" if _output_rises(arc, rising) else "fall"
                 after = tuple(sorted({**side, arc.pin: int(rising)}.items()))
-                row[f"cell_{out}"].append(result["delay"] * 1e9)
-                row[f"{out}_transition"].append(result["slew"] * 1e9)
-                row[f"{out}_power"].append(energy_pj(vdd, result["supply"], edge.window_ns,
-                                                     leakages[after].supply, load, out == "rise"))
+                row[f"cell_{out}"].append(run.measures["delay"] * 1e9)
+                row[f"{out}_transition"].append(run.measures["slew"] * 1e9)
+                row[f"{out}_power"].append(energy_pj(
+                    vdd, run.measures["supply"], run.edge.window_ns, leakages[after].supply,
+                    load, out == "rise"))
         for name in names:
             rows[name].append(tuple(row[name]))
 
     # charge into the pin over the swing
-    rise, _ = results[(REPORT_SLEW_NS, REPORT_LOAD_PF, True)]
-    fall, _ = results[(REPORT_SLEW_NS, REPORT_LOAD_PF, False)]
+    rise = quickest(results[(REPORT_SLEW_NS, REPORT_LOAD_PF, True)]).measures
+    fall = quickest(results[(REPORT_SLEW_NS, REPORT_LOAD_PF, False)]).measures
     capacitance = {"rise": -rise["input"] / vdd * 1e12, "fall": fall["input"] / vdd * 1e12}
     for name, value in capacitance.items():
         if value <= 0:
@@ -346,7 +411,58 @@ def characterise_arc(bench, arc, slews, loads, leakages, pool):
                                  f"{value:g} pF, not a positive charge over the swing")
     return ArcTables({name: tuple(rows[name]) for name in TABLE_NAMES},
                      {name: tuple(rows[name]) for name in ("rise_power", "fall_power")},
-                     capacitance)
+                     capacitance, start_spread(arc, results) if arc.two_starts else None)
+
+
+def characterise_arc(bench, arc, slews, loads, leakages, pool):
+    settle = settling_time(bench, arc, (slews[0], slews[-1]), loads[-1], pool)
+    points = [(slew, load) for slew in slews for load in loads]
+    results = sweep(bench, arc, points, pool, settle)
+    return arc_tables(bench, arc, slews, loads, results, leakages)
+
+
+# ---------------------------------------------------------------- START SPREAD
+
+@dataclass(frozen=True)
+class Spread:
+    """Delay from DC less delay after a toggle, greatest in size over the grid, in ps."""
+    rise_ps: float
+    fall_ps: float
+
+
+# Opens the sentence of a Liberty comment that carries each X = A cell's spread.
+SPREAD_TEXT = ("Start spreads in ps (the delay from DC less that after a toggle, where they "
+               "differ most on the grid, rise then fall) are")
+SPREAD_ENTRY = re.compile(r"([A-Za-z_]\w*) (-?\d+\.\d) (-?\d+\.\d)")
+
+
+def spread_comment(spreads):
+    """The sentence carrying {cell: Spread} in a Liberty comment; empty without a spread."""
+    if not spreads:
+        return ""
+    entries = ", ".join(f"{cell} {spread.rise_ps:.1f} {spread.fall_ps:.1f}"
+                        for cell, spread in sorted(spreads.items()))
+    return f" {SPREAD_TEXT} {entries}."
+
+
+def read_spreads(comment, origin):
+    """{cell: Spread} from a Liberty comment holding a spread_comment sentence."""
+    position = comment.find(SPREAD_TEXT)
+    if position < 0:
+        raise FinedelayError(f"{origin}: the library comment holds no start spread")
+    text = comment[position + len(SPREAD_TEXT):].strip()
+    if not text.endswith("."):
+        raise FinedelayError(f"{origin}: start spread does not end the library comment")
+    spreads = {}
+    for entry in text[:-1].split(", "):
+        match = SPREAD_ENTRY.fullmatch(entry)
+        if match is None:
+            raise FinedelayError(f"{origin}: garbled start spread '{entry}'")
+        cell, rise, fall = match.groups()
+        if cell in spreads:
+            raise FinedelayError(f"{origin}: start spread of {cell} given twice")
+        spreads[cell] = Spread(float(rise), float(fall))
+    return spreads
 
 
 def _mean(values):
@@ -354,8 +470,12 @@ def _mean(values):
     return sum(values) / len(values)
 
 
-def characterise_cell(bench, function, inputs, output, slews, loads, pool, area, footprint):
-    """A liberty.Cell for a cell with one output given by function, on a checked grid."""
+def characterise_cell(bench, function, inputs, output, slews, loads, pool, area, footprint,
+                      spreads=None):
+    """A liberty.Cell for a cell with one output given by function, on a checked grid.
+
+    An X = A cell's start spread goes into spreads, where given, under the cell's name.
+    """
     found = arcs(function, inputs, output)
     slews, loads = tuple(slews), tuple(loads)
 
@@ -365,7 +485,6 @@ def characterise_cell(bench, function, inputs, output, slews, loads, pool, area,
     for state, value in leakages.items():
         cell.leakages.append((when_text(dict(state)), value.total))
     cell.cell_leakage_power = _mean(value.total for value in leakages.values())
-
 
     # arcs of each input
     pins = {pin: liberty.Pin(pin, "input", max_transition=slews[-1]) for pin in inputs}
@@ -403,6 +522,11 @@ def characterise_cell(bench, function, inputs, output, slews, loads, pool, area,
                   for name in ("rise_power", "fall_power")}
         out.powers.append(liberty.InternalPower(
             pin, tables={name: liberty.Table(slews, loads, energy[name]) for name in energy}))
+
+        # spread between the starts
+        if spreads is not None and measured[0].spread is not None:
+            spreads[bench.cell] = Spread(*(measured[0].spread[edge][0] * 1e12
+                                           for edge in ("rise", "fall")))
     cell.pins = {**pins, output: out}
     return cell
 
@@ -444,9 +568,9 @@ def midpoint_misses(bench, arc, slews, loads, grid_tables, pool):
     misses = []
     for slew, load, where in points:
         for rising in (True, False):
-            result, _ = results[(slew, load, rising)]
+            measures = quickest(results[(slew, load, rising)]).measures
             out = "rise" if _output_rises(arc, rising) else "fall"
             for name, measure in ((f"cell_{out}", "delay"), (f"{out}_transition", "slew")):
                 misses.append(Miss(name, slew, load, where, grid_tables[name].value(slew, load),
-                                   result[measure] * 1e9))
+                                   measures[measure] * 1e9))
     return sorted(misses, key=lambda miss: -miss.share)

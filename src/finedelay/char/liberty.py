@@ -12,8 +12,12 @@ from ..errors import FinedelayError
 QUOTED = {
     "comment", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
     "pulling_resistance_unit", "function", "when", "sdf_cond", "related_pin",
-    "cell_footprint", "date", "revision",
+    "cell_footprint", "date", "revision", "clocked_on", "next_state",
 }
+
+# Numeric pin attributes in writing order
+PIN_NUMBERS = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+               "max_transition", "min_pulse_width_high", "min_pulse_width_low")
 NUMBER_FORMAT = "{:.6g}"
 
 # Header attributes that name a group, written after the groups they name.
@@ -113,15 +117,20 @@ class Pin:
     fall_capacitance: float = None
     max_capacitance: float = None
     max_transition: float = None
+    clock: bool = False
+    min_pulse_width_high: float = None
+    min_pulse_width_low: float = None
     timings: list = field(default_factory=list)
     powers: list = field(default_factory=list)
 
-    def timing(self, related_pin, when=""):
+    def timing(self, related_pin, when="", timing_type=None):
+        """The arc from related_pin; a flip-flop's pins also name the timing_type."""
         for timing in self.timings:
-            if timing.related_pin == related_pin and timing.when == when:
+            if (timing.related_pin == related_pin and timing.when == when
+                    and timing_type in (None, timing.timing_type)):
                 return timing
-        raise FinedelayError(f"pin {self.name} has no timing arc from {related_pin}"
-                             + (f" when {when}" if when else ""))
+        raise FinedelayError(f"pin {self.name} has no {timing_type or 'timing'} arc from "
+                             f"{related_pin}" + (f" when {when}" if when else ""))
 
     def power(self, related_pin, when=""):
         for power in self.powers:
@@ -131,12 +140,22 @@ class Pin:
                              + (f" when {when}" if when else ""))
 
 
+@dataclass(frozen=True)
+class FlipFlop:
+    """A cell's ff group: its state variables and how the clock loads the next state."""
+    state: str
+    inverted_state: str
+    clocked_on: str
+    next_state: str
+
+
 @dataclass
 class Cell:
     name: str
     area: float = None
     footprint: str = ""
     dont_use: bool = False
+    ff: FlipFlop = None
     leakages: list = field(default_factory=list)      # (when, value)
     cell_leakage_power: float = None
     pins: dict = field(default_factory=dict)
@@ -215,10 +234,10 @@ def _index(values):
 
 def _table_lines(name, table, indent):
     inner = indent + "  "
-    lines = [f"{indent}{name} ({table.template}) {{",
-             f"{inner}index_1 {_index(table.index_1)};",
-             f"{inner}index_2 {_index(table.index_2)};",
-             f"{inner}values ( \\"]
+    lines = [f"{indent}{name} ({table.template}) {{", f"{inner}index_1 {_index(table.index_1)};"]
+    if table.index_2:
+        lines.append(f"{inner}index_2 {_index(table.index_2)};")
+    lines.append(f"{inner}values ( \\")
     rows = ['"' + ", ".join(number(value) for value in row) + '"' for row in table.values]
     lines += [f"{inner}  {row}, \\" for row in rows[:-1]]
     lines += [f"{inner}  {rows[-1]} \\", f"{inner});", f"{indent}}}"]
@@ -234,8 +253,9 @@ def _pin_lines(pin, indent):
     inner = indent + "  "
     lines = [f"{indent}pin ({pin.name}) {{", _attribute("direction", pin.direction, inner)]
     _optional(lines, "function", pin.function, inner)
-    for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
-                 "max_transition"):
+    if pin.clock:
+        lines.append(_attribute("clock", "true", inner))
+    for name in PIN_NUMBERS:
         _optional(lines, name, getattr(pin, name), inner)
     deeper = inner + "  "
     for timing in pin.timings:
@@ -250,7 +270,7 @@ def _pin_lines(pin, indent):
         lines.append(f"{inner}}}")
     for power in pin.powers:
         lines.append(f"{inner}internal_power () {{")
-        lines.append(_attribute("related_pin", power.related_pin, deeper))
+        _optional(lines, "related_pin", power.related_pin, deeper)
         _optional(lines, "when", power.when, deeper)
         for name, table in power.tables.items():
             lines += _table_lines(name, table, deeper)
@@ -272,6 +292,11 @@ def _cell_lines(cell, indent):
                   _attribute("value", value, inner + "  ")]
         _optional(lines, "when", when, inner + "  ")
         lines.append(f"{inner}}}")
+    if cell.ff is not None:
+        lines += [f"{inner}ff ({cell.ff.state}, {cell.ff.inverted_state}) {{",
+                  _attribute("clocked_on", cell.ff.clocked_on, inner + "  "),
+                  _attribute("next_state", cell.ff.next_state, inner + "  "),
+                  f"{inner}}}"]
     for pin in cell.pins.values():
         lines += _pin_lines(pin, inner)
     lines.append(f"{indent}}}")
@@ -541,8 +566,9 @@ class _Builder:
                 self.fail(group.line, f"table {group.kind}: {name} does not rise")
         return Table(index_1, index_2, rows, template)
 
-    def arc_fields(self, group):
-        related = group.attribute("related_pin")
+    def arc_fields(self, group, own=False):
+        """related_pin, when and tables of an arc; own allows a pin's own power, with no pin."""
+        related = group.attribute("related_pin", "" if own else None)
         if related is None:
             self.fail(group.line, f"{group.kind} group has no related_pin")
         tables = {child.kind: self.table(child) for child in group.groups
@@ -556,9 +582,9 @@ class _Builder:
         if direction is None:
             self.fail(group.line, f"pin {group.arguments[0]} has no direction")
         pin = Pin(str(group.arguments[0]), str(direction),
-                  function=str(group.attribute("function", "")))
-        for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
-                     "max_transition"):
+                  function=str(group.attribute("function", "")),
+                  clock=self.flag_attribute(group, "clock"))
+        for name in PIN_NUMBERS:
             setattr(pin, name, self.number_attribute(group, name))
         for child in group.groups:
             if child.kind == "timing":
@@ -567,10 +593,21 @@ class _Builder:
                     related, str(child.attribute("timing_sense", "")),
                     str(child.attribute("timing_type", "combinational")), when,
                     str(child.attribute("sdf_cond", "")), tables))
-            elif child.kind == "internal_power" and child.attribute("related_pin") is not None:
-                related, when, tables = self.arc_fields(child)
+            elif child.kind == "internal_power":
+                related, when, tables = self.arc_fields(child, own=True)
                 pin.powers.append(InternalPower(related, when, tables))
         return pin
+
+    def flip_flop(self, group):
+        if len(group.arguments) != 2:
+            self.fail(group.line, "ff group needs two state names")
+        fields = []
+        for name in ("clocked_on", "next_state"):
+            value = group.attribute(name)
+            if value is None:
+                self.fail(group.line, f"ff group has no {name}")
+            fields.append(str(value))
+        return FlipFlop(str(group.arguments[0]), str(group.arguments[1]), *fields)
 
     def cell(self, group):
         if len(group.arguments) != 1:
@@ -585,6 +622,8 @@ class _Builder:
                 if value is None:
                     self.fail(child.line, "leakage_power group has no value")
                 cell.leakages.append((str(child.attribute("when", "")), value))
+            elif child.kind == "ff":
+                cell.ff = self.flip_flop(child)
             elif child.kind == "pin":
                 pin = self.pin(child)
                 if pin.name in cell.pins:

@@ -24,6 +24,12 @@ MAX_STEP_PS = 10.0
 # moved the supply charge of a rising output by 2 % against a 2 ps run.
 RAMP_STEPS = 10
 
+# A buffer's run takes its input back this long after the first edge starts, or once the
+# first edge's settling window is over where that is later. 10 ns is the rise-to-fall spacing
+# of the report's hold bench. The output has settled by then, and the stacks' inner nodes,
+# which drift for microseconds, still hold the first edge's charge.
+TOGGLE_LEAD_NS = 10.0
+
 # Output within this share of the swing from its rail at the end of a run counts as settled.
 SETTLED_SHARE = 0.01
 # Read the settled output this long before the run ends; ngspice refuses a FIND at its end.
@@ -52,17 +58,14 @@ class Bench:
 
 @dataclass(frozen=True)
 class Edge:
-    """One input ramp in ns: it starts at EDGE_START_NS and the run ends settle after it."""
+    """One input ramp in ns from start; its window ends settle after the ramp."""
     ramp: float
     settle: float
-
-    @property
-    def start(self):
-        return EDGE_START_NS
+    start: float = EDGE_START_NS
 
     @property
     def stop(self):
-        return EDGE_START_NS + self.ramp + self.settle
+        return self.start + self.ramp + self.settle
 
     @property
     def window_ns(self):
@@ -105,6 +108,54 @@ def _static_inputs(bench, levels):
             for pin, level in sorted(levels.items())]
 
 
+def _edge_measures(bench, pin, output, edge, rising, output_rising, suffix=""):
+    """Settled output, delay, output slew and the charges of one edge, read inside its window."""
+    vdd = bench.corner.vdd
+    a, x = bench.node(pin), bench.node(output)
+    into = "RISE" if rising else "FALL"
+    out = "RISE" if output_rising else "FALL"
+    low, high = (SLEW_LOW, SLEW_HIGH) if output_rising else (SLEW_HIGH, SLEW_LOW)
+    start = f"TD={edge.start:.6g}n"
+    window = f"FROM={edge.start:.6g}n TO={edge.stop:.6g}n"
+    return [
+        f".meas tran settled{suffix} FIND v({x}) AT={edge.stop - END_MARGIN_NS:.6g}n",
+        f".meas tran delay{suffix} TRIG v({a}) VAL={vdd * DELAY_LEVEL:g} {start} {into}=1 "
+        f"TARG v({x}) VAL={vdd * DELAY_LEVEL:g} {start} {out}=1",
+        f".meas tran slew{suffix} TRIG v({x}) VAL={vdd * low:g} {start} {out}=1 "
+        f"TARG v({x}) VAL={vdd * high:g} {start} {out}=1",
+        f".meas tran supply{suffix} INTEG i(VPOWER) {window}",
+        f".meas tran input{suffix} INTEG i(VIN_{pin}) {window}",
+    ]
+
+
+def _stimulus(bench, pin, output, side, load_pf, edges, rising, note):
+    """Inputs, the cell, its load and the run up to the last edge's stop."""
+    vdd = bench.corner.vdd
+    levels = (0.0, vdd) if rising else (vdd, 0.0)
+    points = [f"0 {levels[0]:g}"]
+    for number, edge in enumerate(edges):
+        before, after = levels[number % 2], levels[(number + 1) % 2]
+        points += [f"{edge.start:.6g}n {before:g}", f"{edge.start + edge.ramp:.6g}n {after:g}"]
+    points.append(f"{edges[-1].stop:.6g}n {levels[len(edges) % 2]:g}")
+    x = bench.node(output)
+    return _static_inputs(bench, side) + [
+        "",
+        "* STIMULUS",
+        f"* {note}",
+        f"VIN_{pin} {bench.node(pin)} 0 PWL({' '.join(points)})",
+        _instance(bench),
+        f"CLOAD {x} 0 {load_pf:g}p",
+        "",
+        f".tran 1p {edges[-1].stop:.6g}n 0 {_step_ps(bench, edges[0].ramp):.3g}p",
+        "",
+        "* MEASURES",
+    ]
+
+
+def _step_ps(bench, ramp_ns):
+    return min(bench.max_step_ps, ramp_ns * 1e3 / RAMP_STEPS)
+
+
 def transient_deck(bench, pin, output, side, slew_ns, load_pf, edge, rising, output_rising,
                    probe=False):
     """A run from the operating point through one ramp on pin; returns the deck's text.
@@ -112,51 +163,43 @@ def transient_deck(bench, pin, output, side, slew_ns, load_pf, edge, rising, out
     A probe measures only the output at the run's end, which ngspice finds however slow
     the output is; the other measures fail where the output has not crossed their levels.
     """
-    vdd = bench.corner.vdd
     direction = "rise" if rising else "fall"
     title = (f"{bench.cell} {pin} {direction} to {output} at {bench.corner.name}, "
              f"slew {slew_ns:g} ns, load {load_pf:g} pF")
-    a = bench.node(pin)
-    x = bench.node(output)
-    first, last = (0.0, vdd) if rising else (vdd, 0.0)
-    wave = (f"PWL(0 {first:g} {edge.start:.6g}n {first:g} "
-            f"{edge.start + edge.ramp:.6g}n {last:g} {edge.stop:.6g}n {last:g})")
-    into = "RISE" if rising else "FALL"
-    out = "RISE" if output_rising else "FALL"
-    low, high = (SLEW_LOW, SLEW_HIGH) if output_rising else (SLEW_HIGH, SLEW_LOW)
-    start = f"TD={edge.start:.6g}n"
-    step_ps = min(bench.max_step_ps, edge.ramp * 1e3 / RAMP_STEPS)
+    note = f"A straight ramp of {edge.ramp:.6g} ns, so {slew_ns:g} ns from 20 to 80 %."
     lines = _header(bench, title)
-    lines += _static_inputs(bench, side)
-    lines += [
-        "",
-        "* STIMULUS",
-        f"* A straight ramp of {edge.ramp:.6g} ns, so {slew_ns:g} ns from 20 to 80 %.",
-        f"VIN_{pin} {a} 0 {wave}",
-        _instance(bench),
-        f"CLOAD {x} 0 {load_pf:g}p",
-        "",
-        f".tran 1p {edge.stop:.6g}n 0 {step_ps:.3g}p",
-        "",
-        "* MEASURES",
-        f".meas tran settled FIND v({x}) AT={edge.stop - END_MARGIN_NS:.6g}n",
-    ]
-    if probe:
-        return "\n".join(lines + [".end", ""])
-    lines += [
-        f".meas tran delay TRIG v({a}) VAL={vdd * DELAY_LEVEL:g} {start} {into}=1 "
-        f"TARG v({x}) VAL={vdd * DELAY_LEVEL:g} {start} {out}=1",
-        f".meas tran slew TRIG v({x}) VAL={vdd * low:g} {start} {out}=1 "
-        f"TARG v({x}) VAL={vdd * high:g} {start} {out}=1",
-        f".meas tran supply INTEG i(VPOWER) FROM={edge.start:.6g}n TO={edge.stop:.6g}n",
-        f".meas tran input INTEG i(VIN_{pin}) FROM={edge.start:.6g}n TO={edge.stop:.6g}n",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    lines += _stimulus(bench, pin, output, side, load_pf, [edge], rising, note)
+    measures = _edge_measures(bench, pin, output, edge, rising, output_rising)
+    lines += measures[:1] if probe else measures
+    return "\n".join(lines + [".end", ""])
 
 
 TRANSIENT_MEASURES = ("settled", "delay", "slew", "supply", "input")
+
+
+def toggle_deck(bench, pin, output, side, slew_ns, load_pf, first, second, rising,
+                output_rising):
+    """A run through a ramp on pin and a ramp back; returns the deck's text.
+
+    The first edge starts from the operating point, the second a short time after the first
+    has toggled the output. The second edge's measures end in TOGGLED_SUFFIX.
+    """
+    direction = "rise" if rising else "fall"
+    title = (f"{bench.cell} {pin} {direction} and back to {output} at {bench.corner.name}, "
+             f"slew {slew_ns:g} ns, load {load_pf:g} pF")
+    note = (f"Straight ramps of {first.ramp:.6g} ns, so {slew_ns:g} ns from 20 to 80 %, "
+            f"{second.start - first.start:.6g} ns apart.")
+    lines = _header(bench, title)
+    lines += _stimulus(bench, pin, output, side, load_pf, [first, second], rising, note)
+    lines += _edge_measures(bench, pin, output, first, rising, output_rising)
+    lines += _edge_measures(bench, pin, output, second, not rising, not output_rising,
+                            TOGGLED_SUFFIX)
+    return "\n".join(lines + [".end", ""])
+
+
+TOGGLED_SUFFIX = "_toggled"
+TOGGLE_MEASURES = TRANSIENT_MEASURES + tuple(name + TOGGLED_SUFFIX
+                                             for name in TRANSIENT_MEASURES)
 
 
 def leakage_deck(bench, levels):
@@ -214,12 +257,15 @@ class Pool:
         with ThreadPoolExecutor(max_workers=self.jobs) as executor:
             futures = {executor.submit(self._measure, name, text, names): name
                        for name, (text, names) in decks.items()}
-            done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+            _, pending = wait(futures, return_when=FIRST_EXCEPTION)
             for future in pending:
                 future.cancel()
-            # in submission order, so that the same failure is named every time
-            for future in futures:
-                if future in done and future.exception() is not None:
+            # Let the runs under way end and take the first failure in submission order, so
+            # that a failure in every run is named the same way whichever ended first.
+            started = [future for future in futures if not future.cancelled()]
+            wait(started)
+            for future in started:
+                if future.exception() is not None:
                     raise future.exception()
         self.runs += len(decks)
         return {name: future.result() for future, name in futures.items()}

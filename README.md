@@ -44,9 +44,12 @@ of rise and fall at 96.6 ps input and 5 fF, on the extracted cell (`make report`
 
 `fd_dfftgk_1` is a transmission-gate flip-flop with uninterrupted weak keepers and no reset,
 Q taking D on the rising edge of CLK, 28 sites (13.44 um) wide. It passes signoff's drawn
-checks, and its four-flop chain captures every bit at the skewed corners (`dfftgk_skew`,
-`reports/flipflop.md`). Its Liberty and Verilog wait for the sequential characteriser, so a
-flow cannot use it yet.
+checks and its logic, liberty and arcs checks at both corners. Four of it in series capture
+every bit at the skewed corners (`dfftgk_skew`, `reports/flipflop.md`) and at each corner's
+zero-slack period (`dfftgk_chain`). Its Liberty setup is the setup at minimum D-to-Q plus the
+clock-to-Q push-out, so that STA, which adds the early-data clock-to-Q, times a chain at zero
+slack correctly (`reports/sequential.md`). Per ps of race margin it takes less area than
+`sg13g2_dfrbpq_1` (`reports/area.md`).
 
 `fd_hold_1` is the hold buffer, the one cell a tool may insert. On our study block OpenROAD's
 `repair_timing -hold` met hold at every endpoint with it in 0.56 times the area of the kit's
@@ -84,6 +87,11 @@ We add the library to a design's `config.mk` as a user would, after `make librar
   `dont_use` must make `fd_hold_1` `dont_use` too, or port buffering and `repair_design` take
   `fd_hold_1` as a buffer. With `sg13g2_buf_1` `dont_use`, the study's second user run got
   107 `fd_hold_1` from port buffering and `repair_design` (`reports/hold_repair.md`).
+- `fd_dfftgk_1` is `dont_use` as well, and goes in the RTL by name, as the checker's pipeline
+  flops do. Yosys maps a design's plain flip-flops to any usable flop of the Liberty, and a
+  flow's resizer swaps among them. We keep ours out of both: it has one drive, no reset and no
+  scan, and only our two corners, so a flow that times a fast corner would have no hold figure
+  for it. Add its LEF, GDS and the typical Liberty as for the other cells.
 - The kit's decap fill cells, placed after routing, can break M1.b next to a Via1 pad that the
   router put on a pin. We saw it once, on a kit `sg13g2_and2_1`. Our checker block fills with
   `sg13g2_fill_1` and `sg13g2_fill_2` only, which hold no devices.
@@ -140,6 +148,10 @@ only. Cells are drawn again only when their schematic, recipe or the generator c
 - `reports/flipflop.md`: `fd_dfftgk_1`'s circuit, its sizing against writes at the skewed
   corners, and its clock load, clock energy and leakage beside `sg13g2_dfrbpq_1`
   (`.venv/bin/python study/flipflop/size.py`).
+- `reports/sequential.md`: `fd_dfftgk_1`'s setup, push-out, hold and race margin at both
+  corners, its T_DQ sweep and plot, the cross-checks, and the zero-slack chain with the
+  Liberty setup and with setup at minimum D-to-Q alone (`make flop-report`, about two minutes,
+  not part of CI).
 - `reports/checker.md`: the checker block, pipeline pairs whose mismatch drops a flag, with our
   cells on short paths that need them (`make checker-icarus` for its timing and Icarus runs,
   `make checker-route` for its ORFS run; both are part of `make test`).
@@ -154,6 +166,7 @@ only. Cells are drawn again only when their schematic, recipe or the generator c
 | `finedelay char --corner C [CELL ...]` | `build/lib/finedelay_C.lib` |
 | `finedelay views [CELL ...]` | `build/verilog/CELL.v`, with delays from the typical Liberty |
 | `finedelay report` | `reports/area.md` |
+| `finedelay flop-report` | `reports/sequential.md` and its plot |
 | `make commit-views` | copies the built LEF, Liberty and Verilog over `lef/`, `lib/`, `verilog/` |
 
 Every command fails with one line and a non-zero exit on bad input, and writes each view
@@ -167,10 +180,12 @@ check holds the committed views equal to the ones CI builds.
     src/finedelay/      kit access, layers, row template, rule table, SPICE reader, PCells
                         (library 'finedelay'), CP-SAT order, z3 tracks, assembler, LEF writer,
                         hold bench, report, CLI
-    src/finedelay/char/ characteriser, corners, Liberty writer and reader
+    src/finedelay/char/ characteriser (combinational, and sequential in one ngspice session per
+                        search), corners, Liberty writer and reader
     lef/ lib/ verilog/  committed views, each with a first line naming the command that wrote it
     signoff/            sign-off configuration; finedelay.limits.toml is the locked specification
     benches/sizing/     the sizing sweep
+    benches/flipflop/   the flip-flop's chain benches, skewed corners and zero slack
     study/hold_repair/  the hold-repair block, its ORFS set-up and OpenROAD scripts
     study/order/        the order study on the kit's small cells
     block/checker/      the checker block: its generator, RTL, SDC, testbench and ORFS flow

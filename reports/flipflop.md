@@ -89,8 +89,10 @@ fs at -40 C and at 125 C, whichever locked corner calls it.
 - Flop 1's D is a PWL of PRBS7 (x^7 + x^6 + 1, fixed seed 0b1010110). Each bit arrives on the
   falling edge before its capture edge, so flop 1 has half a period of setup and hold. Flops 2
   to 4 take their D from the previous Q, at the chain's own clock-to-Q.
-- The clock period is `PERIOD_PS`, 640 ps, set from the extraction's slow-corner zero-slack
-  period in the timing table below. The run spans 44 rising edges and two more periods, in
+- The clock period is the slow Liberty's zero-slack period, clock-to-Q plus setup at the
+  bench's slew and load, the worse of D rising and falling, rounded up to the picosecond. For
+  the cell as drawn now that is 643 ps. The runs below were made at 640 ps, the zero-slack
+  period of the earlier drawing in the timing table below. The run spans 44 rising edges and two more periods, in
   which the last writes are judged.
 - The flops power up in an unknown state, and flop k carries chain data only from edge k on,
   so the first 4 edges are not checked. Each of the 4 flops is checked at each of the other
@@ -186,6 +188,10 @@ The sweep chose c300-450_d500-750_o500-750_k150x1500-150x1500.
 
 ## Slow-corner timing and the chain period
 
+The extracted figures in this report are of the drawing of commit e3c8f28. The cell was drawn
+again after it, so that the router can land a Via1 on CLK past the cell's Metal2 joins, and its
+figures as drawn now are those of `reports/sequential.md` and the Liberty.
+
 From `.venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted2 --jobs 4 measure
 --flop build/extracted/fd_dfftgk_1.spice --kit build/extracted/sg13g2_dfrbpq_1.spice`, slow
 corner. Both netlists were written by `signoff extract signoff/finedelay.toml fd_dfftgk_1
@@ -203,8 +209,7 @@ The chain's period at zero slack is clock-to-Q of early data plus setup plus pus
 t_cCQ + t_s + (t_dCQ - t_cCQ), which equals the least T_DQ. STA adds the Liberty's clock-to-Q,
 which is t_cCQ, to its setup, so the Liberty setup must be t_s plus the push-out. For our
 cell that is 225.3 ps for D rising and 158.6 ps for D falling, summed before rounding. The
-worse direction, D rising, sets the period, and `PERIOD_PS` is that period rounded up to the
-picosecond. It stands in for the period of the Liberty until one exists.
+worse direction, D rising, sets the period, 640 ps rounded up to the picosecond.
 
 Our period is about 72 ps longer than the kit cell's. Our clock-to-Q is the longer and our setup
 the shorter in both directions.
@@ -242,8 +247,7 @@ Every point from -60 to 20 ps is a non-capture in both directions.
 ## Writes at the skewed corners
 
 The same `measure` run on the extractions runs the bench's four points on
-`build/extracted/fd_dfftgk_1.spice`, at that netlist's zero-slack period rounded up, which is
-`PERIOD_PS`:
+`build/extracted/fd_dfftgk_1.spice`, at that netlist's zero-slack period rounded up, 640 ps:
 
 | process | VDD V | temp C | writes checked | failed | late | not captured | worst capture margin ps |
 |---|---|---|---|---|---|---|---|
@@ -264,7 +268,7 @@ signoff makes, and its `failed_writes` is the figure of the spec row `dfftgk_1_s
 keeper's fight lies on the clock-to-Q path that the zero-slack period counts in full.
 
 We applied the patch to a copy of `cells/` and ran the chain on the patched schematic at
-`PERIOD_PS`, with `.venv/bin/python study/flipflop/size.py --out build/flipflop2/fault2 --jobs 4
+640 ps, with `.venv/bin/python study/flipflop/size.py --out build/flipflop2/fault2 --jobs 4
 measure --flop <patched copy of the schematic> --period-ps 640`:
 
 | process | VDD V | temp C | writes checked | failed | late | not captured | worst capture margin ps |
@@ -311,14 +315,11 @@ again from:
     .venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted2 --jobs 4 measure \
         --flop build/extracted/fd_dfftgk_1.spice --kit build/extracted/sg13g2_dfrbpq_1.spice
 
-`PERIOD_PS` in `benches/flipflop/skew_bench.py` is then set again from the new zero-slack
-period.
+The skew bench takes its period from the committed slow Liberty, so `finedelay char` at the
+slow corner sets it again after a change.
 `signoff/finedelay.toml` lists the cell in `[library]` and holds the `dfftgk_skew` bench and
 the `dfftgk_keeper_wide` fault.
 
-These wait for the sequential characterisation:
-
-- The Liberty and the Verilog model of the cell. Until the Liberty gives the period,
-  `PERIOD_PS` stands in for it. `finedelay:spec:dfftgk_1_chain_zero_slack` stays pending
-  until the Liberty and its chain bench exist.
-- The R8 figure in `reports/area.md`, area per ps of race margin.
+The sequential characterisation, the Liberty and Verilog views, the zero-slack chain bench
+`dfftgk_chain` and the R8 figure, area per ps of race margin, are in `reports/sequential.md`
+and `reports/area.md`.
