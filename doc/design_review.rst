@@ -2,7 +2,7 @@ Design review cases
 ===================
 
 Every case of "finedelay — design review" (F1 to F14, D1 to D4, E1 to E4, G1 to G3), of the
-second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.4, I14.1 to I14.3, I19.1 to I19.5), with the fix and the test
+second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.4, I14.1 to I14.4, I19.1 to I19.5), with the fix and the test
 or run that covers it. A part that is not built yet
 keeps its row in ``signoff/pending``, which CI prints.
 
@@ -38,7 +38,7 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - high
      - frozen structural netlist, schematic written from the RTL
      - ``block/checker/flow/schematic.py`` writes the schematic from ``checker.v``
-       (``tests/test_checker_route.py``); signoff's ``routed`` check matches 1248 devices
+       (``tests/test_checker_route.py``); signoff's ``routed`` check matches 1052 devices
    * - F4
      - characterisation overruns CI's hour on two cores
      - medium
@@ -94,9 +94,11 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - the post-route checker simulation exceeds the sign-off budget
      - medium
      - two pairs of four stages, timed slice before routing
-     - the block has 1248 transistors; a 10 ns slice at slow took 21.3 s of CPU on the
-       extraction, and ``minutes`` of each bench comes from it (``reports/checker.md``); the two
-       ``checker_run`` corners take 16 to 25 CPU minutes each
+     - with ``fd_dfftgk_1`` in the pipeline the block has 1052 transistors; ``checker_run``
+       keeps KLU with ngspice's own steps, which took 45 % (typ) and 28 % (slow) of the fixed
+       10 ps step's time on the schematic with the same captured bits; post-route each
+       ``checker_run`` corner took about 8.4 CPU minutes, and each bench's ``minutes`` is at
+       least 2.2 times its end in a whole two-core run (``reports/checker.md``)
    * - F12
      - sequential characterisation runs too long, and ngspice starts two threads
      - medium
@@ -124,8 +126,8 @@ figure or a budget would be wrong, *low* means a cost in area or time.
        zero slack must pass
      - ``test_liberty_setup_is_t_s_plus_the_push_out`` in ``tests/test_sequential.py``; spec row
        ``dfftgk_1_chain_zero_slack`` (``benches/flipflop/chain_bench.py``) at both corners;
-       ``make flop-report``: the same chain with setup t_s alone made 19 wrong captures of 160
-       at typ and 25 at slow (``reports/sequential.md``)
+       ``make flop-report``: the same chain with setup t_s alone made 14 wrong captures of 160
+       at typ and 14 at slow (``reports/sequential.md``)
    * - C2
      - keepers sized at ss only stall the writer at a skewed corner
      - high
@@ -315,6 +317,16 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - the study reads every Liberty through ``finedelay.char.liberty``
      - ``tests/test_hold_repair.py``; ``make hold-repair`` on the views of b318a6a gave the
        committed figures with both parsers
+   * - I14.4
+     - the router found no access point on ``fd_dfftgk_1``'s CLK, which lay between the cell's
+       own Metal2 joins; with only a clear Via1 landing it needed 16 minutes to route CLK
+     - high
+     - z3 keeps a vertical Metal2 channel from each input pin's grid point up or down to the
+       row's edge, one Metal2 space from other nets' joins; its resource limit rose from 1e9
+       to 3e9 for the wide-keeper fault's drawing
+     - ``tests/test_tracks.py``, a vertical Metal2 channel at every input pin of the committed
+       LEF views and the check on hand geometry; ``make checker-route`` in about a minute with no
+       router violation (``reports/checker.md``)
    * - I19.1
      - no case built a cell whose tracks need more sites than ``MAX_EXTRA_SITES`` allows, so a
        wider limit went unseen

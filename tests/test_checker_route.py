@@ -18,6 +18,7 @@ import structural  # noqa: E402
 
 TINY = CASES / "tiny.v"
 TINY_DEF = CASES / "tiny_routed.def"
+CHECKER = ROOT / "block" / "checker" / "checker.v"
 
 
 def one_line_failure(capsys, code, *words):
@@ -84,6 +85,32 @@ def test_def_whose_count_disagrees_fails(tmp_path, capsys):
     one_line_failure(capsys, code, "COMPONENTS says 20")
 
 
+def checker_def(tmp_path, swap=None):
+    """A DEF whose components are the checker RTL's leaves, with one instance's master swapped."""
+    leaves = structural.flatten(structural.read_modules(CHECKER), "checker_block")
+    masters_by_name = {leaf.name: leaf.master for leaf in leaves}
+    if swap:
+        masters_by_name[swap[0]] = swap[1]
+    lines = [f"COMPONENTS {len(leaves)} ;"]
+    lines += [f"    - {name} {master} + PLACED ( 0 0 ) N ;" for name, master in masters_by_name.items()]
+    path = tmp_path / "checker.def"
+    path.write_text("\n".join(lines + ["END COMPONENTS", ""]))
+    return path
+
+
+def test_checker_counts_hold_our_flop(tmp_path, capsys):
+    assert masters.main(["--netlist", str(CHECKER), "--def", str(checker_def(tmp_path))]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^fd_dfftgk_1\s+16\s+16$", out, re.M)
+    assert re.search(r"^sg13g2_dfrbpq_1\s+9\s+9$", out, re.M)
+
+
+def test_our_flop_swapped_for_the_kit_flop_fails(tmp_path, capsys):
+    routed = checker_def(tmp_path, swap=("pair1_deep_flop4", "sg13g2_dfrbpq_1"))
+    code = masters.main(["--netlist", str(CHECKER), "--def", str(routed)])
+    one_line_failure(capsys, code, "fd_dfftgk_1", "sg13g2_dfrbpq_1")
+
+
 def test_missing_routed_database_fails(tmp_path, capsys):
     code = masters.main(["--netlist", str(TINY), "--def", str(tmp_path / "6_final.def")])
     one_line_failure(capsys, code, "cannot read")
@@ -136,7 +163,7 @@ def pin_orders():
     return orders
 
 
-@pytest.mark.parametrize("netlist", [TINY, ROOT / "block" / "checker" / "checker.v"], ids=["tiny", "checker"])
+@pytest.mark.parametrize("netlist", [TINY, CHECKER], ids=["tiny", "checker"])
 def test_every_rtl_instance_appears_once_on_its_nets(netlist, tmp_path):
     modules = structural.read_modules(netlist)
     top = structural.top_module(modules)

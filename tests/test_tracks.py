@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 import z3
@@ -7,6 +9,7 @@ from finedelay import assemble, rules, tracks
 from finedelay.errors import FinedelayError
 
 GRID = (0.48, 0.0, 0.42, 0.0)
+ROOT = Path(__file__).resolve().parents[1]
 LEVELS = {"low": 1.05, "high": 1.39}
 
 
@@ -214,3 +217,79 @@ def test_narrow_pad_only_in_the_loose_try():
     pad = placed.metal[0]
     assert round(pad.x1 - pad.x0, 3) == round(2 * tracks.via_reach()[0], 3)
     assert placed.endcaps == "y"
+
+
+# ---------------------------------------------------------------- PIN ACCESS IN THE VIEWS
+
+RECT = re.compile(r"RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;")
+
+
+def input_pins_and_metal2(text):
+    """{input pin: [Metal1 rects]} and the Metal2 obstruction rects of a LEF macro."""
+    pins, metal2, pin, layer, direction = {}, [], None, None, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin, direction = words[1], None
+        elif words[:1] == ["DIRECTION"]:
+            direction = words[1]
+        elif words[:1] == ["OBS"]:
+            pin = "OBS"
+        elif words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            box = tuple(float(value) for value in RECT.search(line).groups())
+            if pin == "OBS" and layer == "Metal2":
+                metal2.append(box)
+            elif pin not in (None, "OBS") and direction == "INPUT" and layer == "Metal1":
+                pins.setdefault(pin, []).append(box)
+    return pins, metal2
+
+
+def channel_open(point, metal2, up):
+    """No Metal2 within one space of the landing at point's column, above (up) or below it."""
+    x, y = point
+    end = rules.value("V1_a") / 2 + rules.value("Mn_c1")
+    space = rules.value("Mn_b") - 1e-9
+    for x0, y0, x1, y1 in metal2:
+        beside = x1 + space <= x - end or x + end + space <= x0
+        clear = y1 + space <= y - end if up else y + end + space <= y0
+        if not (beside or clear):
+            return False
+    return True
+
+
+def pin_points(rects):
+    """Pin grid points on a pin's Metal1 with room for a Via1."""
+    pitch_x, origin_x, pitch_y, origin_y = (0.48, 0.0, 0.42, 0.0)
+    across, along = tracks.via_reach()
+    for x0, y0, x1, y1 in rects:
+        for column in range(int(x0 / pitch_x) - 1, int(x1 / pitch_x) + 2):
+            for row in range(int(y0 / pitch_y) - 1, int(y1 / pitch_y) + 2):
+                x, y = origin_x + column * pitch_x, origin_y + row * pitch_y
+                slack = 1e-9
+                if (x0 <= x - across + slack and x + across <= x1 + slack
+                        and y0 <= y - along + slack and y + along <= y1 + slack):
+                    yield x, y
+
+
+@pytest.mark.parametrize("view", sorted((ROOT / "lef").glob("*.lef")), ids=lambda p: p.stem)
+def test_every_input_pin_keeps_a_vertical_metal2_channel(view):
+    pins, metal2 = input_pins_and_metal2(view.read_text())
+    assert pins, f"{view} has no input pin"
+    for pin, rects in pins.items():
+        assert any(channel_open(point, metal2, up) for point in pin_points(rects)
+                   for up in (True, False)), f"{view.stem} {pin}"
+
+
+@pytest.mark.parametrize("metal2, open_", [
+    # Joins above and below the landing leave no channel; one above leaves the way down
+    ([(6.6, 2.035, 8.3, 2.235), (5.6, 0.725, 8.7, 0.925)], False),
+    ([(6.6, 2.035, 8.3, 2.235)], True),
+    # A join one grid step closer than a Metal2 space beside the landing's column blocks it
+    ([(7.2 + 0.145 + 0.21 - 0.005, 0.0, 9.0, 3.78)], False),
+    ([(7.2 + 0.145 + 0.21, 0.0, 9.0, 3.78)], True),
+])
+def test_channel_check_on_hand_geometry(metal2, open_):
+    point = (7.2, 1.68)
+    assert any(channel_open(point, metal2, up) for up in (True, False)) == open_

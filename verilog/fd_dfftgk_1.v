@@ -12,8 +12,8 @@ module fd_dfftgk_1 (CLK, D, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.276694, 0.299046);
-    $setup(D, posedge CLK, 0.141065);
+    (posedge CLK => (Q +: D)) = (0.272264, 0.313989);
+    $setup(D, posedge CLK, 0.148673);
     $hold(posedge CLK, D, 0.0375);
   endspecify
 endmodule

@@ -29,12 +29,24 @@ CLOCK_LEVEL = 0.5
 # FLAG is sampled this long after ARM crosses its level, as in the Icarus monitor
 ARMED_SAMPLE_S = 100e-12
 
-# ngspice picks its own steps up to MAX_STEP_S. With its default trtol of 7 the fast bench's
-# first fall came one clock cycle late, and trtol=1 puts it back within 8 ps of a 2 ps step.
-TIME_STEP_S = 100e-12
-MAX_STEP_S = 1e-9
-OPTIONS = "klu trtol=1"
 EDGE_S = 20e-12
+
+
+@dataclass(frozen=True)
+class Setting:
+    name: str
+    options: str        # the .options line, empty for none
+    step_s: float
+    max_step_s: float
+    klu: bool
+
+
+# ngspice picks its own steps up to 1 ns. With its default trtol of 7 the fast bench's first
+# fall came one clock cycle late, and trtol=1 puts it back within 8 ps of a 2 ps step.
+OWN_STEPS = Setting("own", "klu trtol=1", 100e-12, 1e-9, klu=True)
+# Sparse 1.3 at a fixed 10 ps step, the deck that the own steps were first checked against
+FIXED_STEP = Setting("fixed", "", 10e-12, 10e-12, klu=False)
+SETTINGS = {setting.name: setting for setting in (OWN_STEPS, FIXED_STEP)}
 
 WAVEFORM = "flag_waveform.txt"
 COLUMNS = ("time", "v(clk)", "v(arm)", "v(flag)")
@@ -152,9 +164,11 @@ def schedule(speed, corner, checked_cycles):
 
 # DECK
 
-def deck(plan, header, netlist):
+def deck(plan, header, netlist, setting=OWN_STEPS, probes=()):
     """CLK rises half a period in and once a period after; ARM rises on the falling edge after the arming cycles."""
     period, half, edge = plan.period_ns, plan.period_ns / 2, EDGE_S * 1e9
+    vectors = " ".join(["v(clk) v(arm) v(flag)"] + [f"v(xchecker.{net})" for net in probes])
+    options = [f".options {setting.options}"] if setting.options else []
     return "\n".join([
         f"* checker_block error flag at a {period:g} ns period",
         f'.include "{header}"',
@@ -166,17 +180,17 @@ def deck(plan, header, netlist):
         f"Varm ARM 0 PWL(0 0 {plan.arm_ns:g}n 0 {plan.arm_ns + edge:g}n {{vdd}})",
         "Xchecker CLK ARM FLAG VDD VSS checker_block",
         "",
-        ".save v(clk) v(arm) v(flag)",
-        f".options {OPTIONS}",
+        f".save {vectors}",
+        *options,
         # Power up from zero instead of an operating point: the extraction's floating metal
         # pieces stall ngspice's gmin and source stepping for more than 15 minutes.
-        f".tran {TIME_STEP_S * 1e12:g}p {plan.stop_ns:g}n 0 {MAX_STEP_S * 1e9:g}n uic",
+        f".tran {setting.step_s * 1e12:g}p {plan.stop_ns:g}n 0 {setting.max_step_s * 1e9:g}n uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
         "rusage traniter tranpoints accept rejected",
-        f"wrdata {WAVEFORM} v(clk) v(arm) v(flag)",
+        f"wrdata {WAVEFORM} {vectors}",
         ".endc",
         ".end",
         "",
@@ -192,16 +206,16 @@ def environment_value(name):
     return value
 
 
-def check_log(text, log):
-    """Fails on any ngspice error line, and on a run that did not use KLU."""
+def check_log(text, log, klu=True):
+    """Fails on any ngspice error line, and on a KLU run that did not use KLU."""
     for line in text.split("\n"):
         if NGSPICE_ERROR.search(line):
             raise BenchError(f"ngspice reported '{line.strip()}'; see {log}")
-    if SOLVER_LINE not in text:
+    if klu and SOLVER_LINE not in text:
         raise BenchError(f"ngspice did not say '{SOLVER_LINE}'; see {log}")
 
 
-def run_deck(folder, text):
+def run_deck(folder, text, klu=True):
     """One single-thread ngspice run of text in folder; returns its CPU minutes."""
     deck_path = folder / "checker_flag.sp"
     deck_path.write_text(text)
@@ -220,7 +234,7 @@ def run_deck(folder, text):
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-    check_log(done.stdout + done.stderr, log)
+    check_log(done.stdout + done.stderr, log, klu)
     return (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
 
 

@@ -2,7 +2,7 @@ current_design checker_block
 
 # CLOCK
 # The clock tree is built in the netlist, so its delays must be propagated.
-set clock_period 5.1
+set clock_period 5.25
 create_clock -name checker_clock -period $clock_period [get_ports CLK]
 set_propagated_clock [get_clocks checker_clock]
 

@@ -4,7 +4,6 @@ module checker_block (CLK, ARM, FLAG);
   input CLK;
   input ARM;
   output FLAG;
-  wire tie_high;
   wire clock_trunk;
   wire clock_launch;
   wire clock_late;
@@ -205,10 +204,6 @@ module checker_block (CLK, ARM, FLAG);
   wire latch_reset_n;
   wire flag_n;
 
-  // TIES
-  // Pipeline flops run without reset, as the flop that will replace them
-  sg13g2_tiehi tie_pipeline (.L_HI(tie_high));
-
   // CLOCK TREE
   sg13g2_buf_4 clock_root (.A(CLK), .X(clock_trunk));
   sg13g2_buf_8 clock_launch_buffer (.A(clock_trunk), .X(clock_launch));
@@ -234,26 +229,26 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair0_short_stage1_load1 (.A(pair0_short_stage1_node1), .Y(pair0_short_stage1_load1_out));
   sg13g2_inv_1 pair0_short_stage1_inverter2 (.A(pair0_short_stage1_node1), .Y(pair0_short_stage1_node2));
   sg13g2_inv_1 pair0_short_stage1_load2 (.A(pair0_short_stage1_node2), .Y(pair0_short_stage1_load2_out));
-  sg13g2_dfrbpq_1 pair0_short_flop1 (.CLK(clock_launch), .D(pair0_short_stage1_node2), .RESET_B(tie_high), .Q(pair0_short_q1));
+  fd_dfftgk_1 pair0_short_flop1 (.CLK(clock_launch), .D(pair0_short_stage1_node2), .Q(pair0_short_q1));
   sg13g2_inv_1 pair0_short_stage2_inverter1 (.A(pair0_short_q1), .Y(pair0_short_stage2_node1));
   sg13g2_inv_1 pair0_short_stage2_load1 (.A(pair0_short_stage2_node1), .Y(pair0_short_stage2_load1_out));
   sg13g2_inv_1 pair0_short_stage2_inverter2 (.A(pair0_short_stage2_node1), .Y(pair0_short_stage2_node2));
   sg13g2_inv_1 pair0_short_stage2_load2 (.A(pair0_short_stage2_node2), .Y(pair0_short_stage2_load2_out));
   // Capture clock runs late, so this stage needs its hold cell
   fd_dly2_1 pair0_short_stage2_hold (.A(pair0_short_stage2_node2), .X(pair0_short_stage2_delayed));
-  sg13g2_dfrbpq_1 pair0_short_flop2 (.CLK(clock_late), .D(pair0_short_stage2_delayed), .RESET_B(tie_high), .Q(pair0_short_q2));
+  fd_dfftgk_1 pair0_short_flop2 (.CLK(clock_late), .D(pair0_short_stage2_delayed), .Q(pair0_short_q2));
   sg13g2_inv_1 pair0_short_stage3_inverter1 (.A(pair0_short_q2), .Y(pair0_short_stage3_node1));
   sg13g2_inv_1 pair0_short_stage3_load1 (.A(pair0_short_stage3_node1), .Y(pair0_short_stage3_load1_out));
   sg13g2_inv_1 pair0_short_stage3_inverter2 (.A(pair0_short_stage3_node1), .Y(pair0_short_stage3_node2));
   sg13g2_inv_1 pair0_short_stage3_load2 (.A(pair0_short_stage3_node2), .Y(pair0_short_stage3_load2_out));
-  sg13g2_dfrbpq_1 pair0_short_flop3 (.CLK(clock_launch), .D(pair0_short_stage3_node2), .RESET_B(tie_high), .Q(pair0_short_q3));
+  fd_dfftgk_1 pair0_short_flop3 (.CLK(clock_launch), .D(pair0_short_stage3_node2), .Q(pair0_short_q3));
   sg13g2_inv_1 pair0_short_stage4_inverter1 (.A(pair0_short_q3), .Y(pair0_short_stage4_node1));
   sg13g2_inv_1 pair0_short_stage4_load1 (.A(pair0_short_stage4_node1), .Y(pair0_short_stage4_load1_out));
   sg13g2_inv_1 pair0_short_stage4_inverter2 (.A(pair0_short_stage4_node1), .Y(pair0_short_stage4_node2));
   sg13g2_inv_1 pair0_short_stage4_load2 (.A(pair0_short_stage4_node2), .Y(pair0_short_stage4_load2_out));
   // Capture clock runs late, so this stage needs its hold cell
   fd_hold_1 pair0_short_stage4_hold (.A(pair0_short_stage4_node2), .X(pair0_short_stage4_delayed));
-  sg13g2_dfrbpq_1 pair0_short_flop4 (.CLK(clock_late_node3), .D(pair0_short_stage4_delayed), .RESET_B(tie_high), .Q(pair0_short_q4));
+  fd_dfftgk_1 pair0_short_flop4 (.CLK(clock_late_node3), .D(pair0_short_stage4_delayed), .Q(pair0_short_q4));
 
   // PAIR 0 DEEP PATH
   sg13g2_inv_1 pair0_deep_stage1_inverter1 (.A(prbs6), .Y(pair0_deep_stage1_node1));
@@ -276,7 +271,7 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair0_deep_stage1_load9 (.A(pair0_deep_stage1_node9), .Y(pair0_deep_stage1_load9_out));
   sg13g2_inv_1 pair0_deep_stage1_inverter10 (.A(pair0_deep_stage1_node9), .Y(pair0_deep_stage1_node10));
   sg13g2_inv_1 pair0_deep_stage1_load10 (.A(pair0_deep_stage1_node10), .Y(pair0_deep_stage1_load10_out));
-  sg13g2_dfrbpq_1 pair0_deep_flop1 (.CLK(clock_launch), .D(pair0_deep_stage1_node10), .RESET_B(tie_high), .Q(pair0_deep_q1));
+  fd_dfftgk_1 pair0_deep_flop1 (.CLK(clock_launch), .D(pair0_deep_stage1_node10), .Q(pair0_deep_q1));
   sg13g2_inv_1 pair0_deep_stage2_inverter1 (.A(pair0_deep_q1), .Y(pair0_deep_stage2_node1));
   sg13g2_inv_1 pair0_deep_stage2_load1 (.A(pair0_deep_stage2_node1), .Y(pair0_deep_stage2_load1_out));
   sg13g2_inv_1 pair0_deep_stage2_inverter2 (.A(pair0_deep_stage2_node1), .Y(pair0_deep_stage2_node2));
@@ -297,7 +292,7 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair0_deep_stage2_load9 (.A(pair0_deep_stage2_node9), .Y(pair0_deep_stage2_load9_out));
   sg13g2_inv_1 pair0_deep_stage2_inverter10 (.A(pair0_deep_stage2_node9), .Y(pair0_deep_stage2_node10));
   sg13g2_inv_1 pair0_deep_stage2_load10 (.A(pair0_deep_stage2_node10), .Y(pair0_deep_stage2_load10_out));
-  sg13g2_dfrbpq_1 pair0_deep_flop2 (.CLK(clock_launch), .D(pair0_deep_stage2_node10), .RESET_B(tie_high), .Q(pair0_deep_q2));
+  fd_dfftgk_1 pair0_deep_flop2 (.CLK(clock_launch), .D(pair0_deep_stage2_node10), .Q(pair0_deep_q2));
   sg13g2_inv_1 pair0_deep_stage3_inverter1 (.A(pair0_deep_q2), .Y(pair0_deep_stage3_node1));
   sg13g2_inv_1 pair0_deep_stage3_load1 (.A(pair0_deep_stage3_node1), .Y(pair0_deep_stage3_load1_out));
   sg13g2_inv_1 pair0_deep_stage3_inverter2 (.A(pair0_deep_stage3_node1), .Y(pair0_deep_stage3_node2));
@@ -318,7 +313,7 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair0_deep_stage3_load9 (.A(pair0_deep_stage3_node9), .Y(pair0_deep_stage3_load9_out));
   sg13g2_inv_1 pair0_deep_stage3_inverter10 (.A(pair0_deep_stage3_node9), .Y(pair0_deep_stage3_node10));
   sg13g2_inv_1 pair0_deep_stage3_load10 (.A(pair0_deep_stage3_node10), .Y(pair0_deep_stage3_load10_out));
-  sg13g2_dfrbpq_1 pair0_deep_flop3 (.CLK(clock_launch), .D(pair0_deep_stage3_node10), .RESET_B(tie_high), .Q(pair0_deep_q3));
+  fd_dfftgk_1 pair0_deep_flop3 (.CLK(clock_launch), .D(pair0_deep_stage3_node10), .Q(pair0_deep_q3));
   sg13g2_inv_1 pair0_deep_stage4_inverter1 (.A(pair0_deep_q3), .Y(pair0_deep_stage4_node1));
   sg13g2_inv_1 pair0_deep_stage4_load1 (.A(pair0_deep_stage4_node1), .Y(pair0_deep_stage4_load1_out));
   sg13g2_inv_1 pair0_deep_stage4_inverter2 (.A(pair0_deep_stage4_node1), .Y(pair0_deep_stage4_node2));
@@ -339,31 +334,31 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair0_deep_stage4_load9 (.A(pair0_deep_stage4_node9), .Y(pair0_deep_stage4_load9_out));
   sg13g2_inv_1 pair0_deep_stage4_inverter10 (.A(pair0_deep_stage4_node9), .Y(pair0_deep_stage4_node10));
   sg13g2_inv_1 pair0_deep_stage4_load10 (.A(pair0_deep_stage4_node10), .Y(pair0_deep_stage4_load10_out));
-  sg13g2_dfrbpq_1 pair0_deep_flop4 (.CLK(clock_launch), .D(pair0_deep_stage4_node10), .RESET_B(tie_high), .Q(pair0_deep_q4));
+  fd_dfftgk_1 pair0_deep_flop4 (.CLK(clock_launch), .D(pair0_deep_stage4_node10), .Q(pair0_deep_q4));
 
   // PAIR 1 SHORT PATH
   sg13g2_inv_1 pair1_short_stage1_inverter1 (.A(prbs3), .Y(pair1_short_stage1_node1));
   sg13g2_inv_1 pair1_short_stage1_load1 (.A(pair1_short_stage1_node1), .Y(pair1_short_stage1_load1_out));
   sg13g2_inv_1 pair1_short_stage1_inverter2 (.A(pair1_short_stage1_node1), .Y(pair1_short_stage1_node2));
   sg13g2_inv_1 pair1_short_stage1_load2 (.A(pair1_short_stage1_node2), .Y(pair1_short_stage1_load2_out));
-  sg13g2_dfrbpq_1 pair1_short_flop1 (.CLK(clock_launch), .D(pair1_short_stage1_node2), .RESET_B(tie_high), .Q(pair1_short_q1));
+  fd_dfftgk_1 pair1_short_flop1 (.CLK(clock_launch), .D(pair1_short_stage1_node2), .Q(pair1_short_q1));
   sg13g2_inv_1 pair1_short_stage2_inverter1 (.A(pair1_short_q1), .Y(pair1_short_stage2_node1));
   sg13g2_inv_1 pair1_short_stage2_load1 (.A(pair1_short_stage2_node1), .Y(pair1_short_stage2_load1_out));
   sg13g2_inv_1 pair1_short_stage2_inverter2 (.A(pair1_short_stage2_node1), .Y(pair1_short_stage2_node2));
   sg13g2_inv_1 pair1_short_stage2_load2 (.A(pair1_short_stage2_node2), .Y(pair1_short_stage2_load2_out));
   // Capture clock runs late, so this stage needs its hold cell
   fd_dly4_1 pair1_short_stage2_hold (.A(pair1_short_stage2_node2), .X(pair1_short_stage2_delayed));
-  sg13g2_dfrbpq_1 pair1_short_flop2 (.CLK(clock_late), .D(pair1_short_stage2_delayed), .RESET_B(tie_high), .Q(pair1_short_q2));
+  fd_dfftgk_1 pair1_short_flop2 (.CLK(clock_late), .D(pair1_short_stage2_delayed), .Q(pair1_short_q2));
   sg13g2_inv_1 pair1_short_stage3_inverter1 (.A(pair1_short_q2), .Y(pair1_short_stage3_node1));
   sg13g2_inv_1 pair1_short_stage3_load1 (.A(pair1_short_stage3_node1), .Y(pair1_short_stage3_load1_out));
   sg13g2_inv_1 pair1_short_stage3_inverter2 (.A(pair1_short_stage3_node1), .Y(pair1_short_stage3_node2));
   sg13g2_inv_1 pair1_short_stage3_load2 (.A(pair1_short_stage3_node2), .Y(pair1_short_stage3_load2_out));
-  sg13g2_dfrbpq_1 pair1_short_flop3 (.CLK(clock_launch), .D(pair1_short_stage3_node2), .RESET_B(tie_high), .Q(pair1_short_q3));
+  fd_dfftgk_1 pair1_short_flop3 (.CLK(clock_launch), .D(pair1_short_stage3_node2), .Q(pair1_short_q3));
   sg13g2_inv_1 pair1_short_stage4_inverter1 (.A(pair1_short_q3), .Y(pair1_short_stage4_node1));
   sg13g2_inv_1 pair1_short_stage4_load1 (.A(pair1_short_stage4_node1), .Y(pair1_short_stage4_load1_out));
   sg13g2_inv_1 pair1_short_stage4_inverter2 (.A(pair1_short_stage4_node1), .Y(pair1_short_stage4_node2));
   sg13g2_inv_1 pair1_short_stage4_load2 (.A(pair1_short_stage4_node2), .Y(pair1_short_stage4_load2_out));
-  sg13g2_dfrbpq_1 pair1_short_flop4 (.CLK(clock_launch), .D(pair1_short_stage4_node2), .RESET_B(tie_high), .Q(pair1_short_q4));
+  fd_dfftgk_1 pair1_short_flop4 (.CLK(clock_launch), .D(pair1_short_stage4_node2), .Q(pair1_short_q4));
 
   // PAIR 1 DEEP PATH
   sg13g2_inv_1 pair1_deep_stage1_inverter1 (.A(prbs3), .Y(pair1_deep_stage1_node1));
@@ -378,7 +373,7 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair1_deep_stage1_load5 (.A(pair1_deep_stage1_node5), .Y(pair1_deep_stage1_load5_out));
   sg13g2_inv_1 pair1_deep_stage1_inverter6 (.A(pair1_deep_stage1_node5), .Y(pair1_deep_stage1_node6));
   sg13g2_inv_1 pair1_deep_stage1_load6 (.A(pair1_deep_stage1_node6), .Y(pair1_deep_stage1_load6_out));
-  sg13g2_dfrbpq_1 pair1_deep_flop1 (.CLK(clock_launch), .D(pair1_deep_stage1_node6), .RESET_B(tie_high), .Q(pair1_deep_q1));
+  fd_dfftgk_1 pair1_deep_flop1 (.CLK(clock_launch), .D(pair1_deep_stage1_node6), .Q(pair1_deep_q1));
   sg13g2_inv_1 pair1_deep_stage2_inverter1 (.A(pair1_deep_q1), .Y(pair1_deep_stage2_node1));
   sg13g2_inv_1 pair1_deep_stage2_load1 (.A(pair1_deep_stage2_node1), .Y(pair1_deep_stage2_load1_out));
   sg13g2_inv_1 pair1_deep_stage2_inverter2 (.A(pair1_deep_stage2_node1), .Y(pair1_deep_stage2_node2));
@@ -391,7 +386,7 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair1_deep_stage2_load5 (.A(pair1_deep_stage2_node5), .Y(pair1_deep_stage2_load5_out));
   sg13g2_inv_1 pair1_deep_stage2_inverter6 (.A(pair1_deep_stage2_node5), .Y(pair1_deep_stage2_node6));
   sg13g2_inv_1 pair1_deep_stage2_load6 (.A(pair1_deep_stage2_node6), .Y(pair1_deep_stage2_load6_out));
-  sg13g2_dfrbpq_1 pair1_deep_flop2 (.CLK(clock_launch), .D(pair1_deep_stage2_node6), .RESET_B(tie_high), .Q(pair1_deep_q2));
+  fd_dfftgk_1 pair1_deep_flop2 (.CLK(clock_launch), .D(pair1_deep_stage2_node6), .Q(pair1_deep_q2));
   sg13g2_inv_1 pair1_deep_stage3_inverter1 (.A(pair1_deep_q2), .Y(pair1_deep_stage3_node1));
   sg13g2_inv_1 pair1_deep_stage3_load1 (.A(pair1_deep_stage3_node1), .Y(pair1_deep_stage3_load1_out));
   sg13g2_inv_1 pair1_deep_stage3_inverter2 (.A(pair1_deep_stage3_node1), .Y(pair1_deep_stage3_node2));
@@ -404,7 +399,7 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair1_deep_stage3_load5 (.A(pair1_deep_stage3_node5), .Y(pair1_deep_stage3_load5_out));
   sg13g2_inv_1 pair1_deep_stage3_inverter6 (.A(pair1_deep_stage3_node5), .Y(pair1_deep_stage3_node6));
   sg13g2_inv_1 pair1_deep_stage3_load6 (.A(pair1_deep_stage3_node6), .Y(pair1_deep_stage3_load6_out));
-  sg13g2_dfrbpq_1 pair1_deep_flop3 (.CLK(clock_launch), .D(pair1_deep_stage3_node6), .RESET_B(tie_high), .Q(pair1_deep_q3));
+  fd_dfftgk_1 pair1_deep_flop3 (.CLK(clock_launch), .D(pair1_deep_stage3_node6), .Q(pair1_deep_q3));
   sg13g2_inv_1 pair1_deep_stage4_inverter1 (.A(pair1_deep_q3), .Y(pair1_deep_stage4_node1));
   sg13g2_inv_1 pair1_deep_stage4_load1 (.A(pair1_deep_stage4_node1), .Y(pair1_deep_stage4_load1_out));
   sg13g2_inv_1 pair1_deep_stage4_inverter2 (.A(pair1_deep_stage4_node1), .Y(pair1_deep_stage4_node2));
@@ -417,7 +412,7 @@ module checker_block (CLK, ARM, FLAG);
   sg13g2_inv_1 pair1_deep_stage4_load5 (.A(pair1_deep_stage4_node5), .Y(pair1_deep_stage4_load5_out));
   sg13g2_inv_1 pair1_deep_stage4_inverter6 (.A(pair1_deep_stage4_node5), .Y(pair1_deep_stage4_node6));
   sg13g2_inv_1 pair1_deep_stage4_load6 (.A(pair1_deep_stage4_node6), .Y(pair1_deep_stage4_load6_out));
-  sg13g2_dfrbpq_1 pair1_deep_flop4 (.CLK(clock_launch), .D(pair1_deep_stage4_node6), .RESET_B(tie_high), .Q(pair1_deep_q4));
+  fd_dfftgk_1 pair1_deep_flop4 (.CLK(clock_launch), .D(pair1_deep_stage4_node6), .Q(pair1_deep_q4));
 
   // COMPARE
   sg13g2_xor2_1 pair0_xor (.A(pair0_short_q4), .B(pair0_deep_q4), .X(pair0_difference));

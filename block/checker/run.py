@@ -39,6 +39,7 @@ class Timing:
     setup: dict = field(default_factory=dict)
     delays: dict = field(default_factory=dict)
     masters: dict = field(default_factory=dict)
+    arrivals: dict = field(default_factory=dict)
     pulse_violations: bool = False
 
 
@@ -75,6 +76,29 @@ def hold_stages(text):
                 raise CheckerError(f"hold cell {name} drives no flop")
             stages.append((name, master, flop))
     return stages
+
+
+def launch_flop(text, flop):
+    """The flop whose Q starts the chain of one-input cells that ends at flop's D."""
+    cells = instances(text)
+    pins_by_name = {name: pins for _, name, pins in cells}
+    driver = {}
+    for _, name, pins in cells:
+        for output in ("Y", "X", "Q"):
+            if output in pins:
+                driver[pins[output]] = name
+    net = pins_by_name[flop]["D"]
+    for _ in cells:
+        if net not in driver:
+            raise CheckerError(f"net {net} on the path into {flop} has no driver")
+        name = driver[net]
+        pins = pins_by_name[name]
+        if "CLK" in pins:
+            return name
+        if set(pins) - {"Y", "X"} != {"A"}:
+            raise CheckerError(f"{name} on the path into {flop} is not a one-input cell")
+        net = pins["A"]
+    raise CheckerError(f"the path into {flop} runs in a loop")
 
 
 def without_hold_cells(text):
@@ -114,8 +138,8 @@ def devices_per_cell(spice_text):
 def size(args):
     counts = master_counts(NETLIST.read_text())
     devices = devices_per_cell((KIT_VERILOG.parent / "cdl/sg13g2_stdcell.cdl").read_text())
-    for cell in HOLD_CELLS:
-        devices.update(devices_per_cell((ROOT / "cells" / f"{cell}.spice").read_text()))
+    for path in sorted((ROOT / "cells").glob("fd_*.spice")):
+        devices.update(devices_per_cell(path.read_text()))
     total_cells = total_devices = 0
     print("master | instances | transistors each | transistors")
     for master in sorted(counts):
@@ -137,6 +161,8 @@ def parse_sta(text):
         if words[:1] == ["slack"] and len(words) == 4:
             target = timing.hold if words[1] == "min" else timing.setup
             target[words[2].removesuffix("/D")] = float(words[3])
+        elif words[:1] == ["arrival"] and len(words) == 3:
+            timing.arrivals[words[1].removesuffix("/CLK")] = float(words[2])
         elif words[:1] == ["delay"] and len(words) == 4:
             timing.masters[words[1]] = words[2]
             timing.delays[words[1]] = float(words[3])
@@ -176,12 +202,17 @@ def timing_figures(period, timings, stripped):
     text = NETLIST.read_text()
     stages = hold_stages(text)
 
-    lines.append("hold stage | corner | hold slack with (ns) | without (ns)")
+    lines.append("hold stage | corner | hold slack with (ns) | without (ns) | capture clock lag (ns)")
     for name, master, flop in stages:
+        launch = launch_flop(text, flop)
         for corner in CORNERS:
             with_cell = timings[corner].hold[flop]
             without = stripped[corner].hold[flop]
-            lines.append(f"{name} {master} | {corner} | {with_cell:.3f} | {without:.3f}")
+            arrivals = timings[corner].arrivals
+            if flop not in arrivals or launch not in arrivals:
+                raise CheckerError(f"OpenSTA printed no clock arrival at {flop} or {launch}")
+            lag = arrivals[flop] - arrivals[launch]
+            lines.append(f"{name} {master} | {corner} | {with_cell:.3f} | {without:.3f} | {lag:.3f}")
             if with_cell < 0:
                 misses.append(f"{flop} fails hold at {corner} with its hold cell")
             if without >= 0:

@@ -21,6 +21,13 @@ foreach pin [get_pins -hierarchical */D] {
   }
 }
 
+# CLOCK ARRIVALS
+# Read arrivals only after the slack search has updated the timing: OpenSTA 3.1.0 crashes on
+# an arrival property asked for before.
+foreach pin [get_pins -hierarchical */CLK] {
+  puts "arrival [get_full_name $pin] [format %.4f [get_property $pin arrival_max_rise]]"
+}
+
 # CELL DELAYS
 foreach inst [get_cells *] {
   set worst 0.0

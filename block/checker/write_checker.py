@@ -6,7 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+# PRBS and mismatch registers, reset by ARM
 FLOP = "sg13g2_dfrbpq_1"
+# Pipeline flops, without reset
+PIPELINE_FLOP = "fd_dfftgk_1"
 INVERTER = "sg13g2_inv_1"
 STAGES = 4
 SHORT_INVERTERS = 2
@@ -60,13 +63,6 @@ class Netlist:
         head += [f"  {direction} {name};" for direction, name in ports]
         wires = [f"  wire {name};" for name in self.wires]
         return "\n".join(head + wires + self.lines + ["endmodule", ""])
-
-
-def ties(netlist):
-    netlist.section("TIES")
-    netlist.comment("Pipeline flops run without reset, as the flop that will replace them")
-    netlist.wire("tie_high")
-    netlist.cell("sg13g2_tiehi", "tie_pipeline", L_HI="tie_high")
 
 
 def clock_tree(netlist):
@@ -124,7 +120,7 @@ def pipeline(netlist, pair_index, pair, kind):
                 data = f"{prefix}_delayed"
         q = f"pair{pair_index}_{kind}_q{stage}"
         netlist.wire(q)
-        netlist.cell(FLOP, f"pair{pair_index}_{kind}_flop{stage}", CLK=clock, D=data, RESET_B="tie_high", Q=q)
+        netlist.cell(PIPELINE_FLOP, f"pair{pair_index}_{kind}_flop{stage}", CLK=clock, D=data, Q=q)
         source = q
 
 
@@ -158,7 +154,6 @@ def compare(netlist):
 
 def build():
     netlist = Netlist()
-    ties(netlist)
     clock_tree(netlist)
     prbs(netlist)
     for index, pair in enumerate(PAIRS):

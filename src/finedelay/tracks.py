@@ -8,8 +8,9 @@ from . import rules
 from .errors import FinedelayError
 
 SEED = 1
-# z3's resource count for one solve, a count of its internal steps, not a time
-RESOURCE_LIMIT = 1_000_000_000
+# z3's resource count for one solve, a count of its internal steps, not a time. Pin access
+# past the Metal2 joins took fd_dfftgk_1 with a four times wider slave keeper past 1e9.
+RESOURCE_LIMIT = 3_000_000_000
 
 
 def via_reach():
@@ -162,7 +163,7 @@ class Model:
         self.across, self.along = (steps(v) for v in via_reach())
         self.fixed = [self.fixed_box(s) for s in gap.shapes]
         self.placed, self.spans, self.choices, self.vias = [], [], [], []
-        self.access = []            # the router's Metal2 landing at each pin's grid point
+        self.access = []            # (Metal2 landing at a pin's grid point, escapes up)
         self.narrow = []
 
     def add(self, *constraints):
@@ -204,8 +205,9 @@ class Model:
     def pin_point(self, name, box):
         """box covers a grid point with room for a Via1 on it.
 
-        The router's Metal2 landing on that Via1 is kept one Metal2 space from the Metal2
-        joins of other nets, which the LEF gives it as obstructions.
+        The router's Metal2 landing on that Via1 keeps a vertical Metal2 channel, up or down
+        to the row's edge, one Metal2 space from the Metal2 joins of other nets, which the LEF
+        gives it as obstructions. Metal2 runs vertically on this kit.
         """
         pitch_x, origin_x, pitch_y, origin_y = (steps(v) for v in self.gap.grid)
         column, row = z3.Int(f"column_{name}", self.ctx), z3.Int(f"row_{name}", self.ctx)
@@ -213,7 +215,8 @@ class Model:
         self.add(box.x0 <= x - self.across, x + self.across <= box.x1,
                  box.y0 <= y - self.along, y + self.along <= box.y1)
         end = steps(rules.value("V1_a")) // 2 + steps(rules.value("Mn_c1"))
-        self.access.append(Box("Metal2", box.net, x - end, y - end, x + end, y + end))
+        up = z3.Bool(f"escape_up_{name}", self.ctx)
+        self.access.append((Box("Metal2", box.net, x - end, y - end, x + end, y + end), up))
 
     def contact(self, task, name):
         high, bottom = self.level(name, task.level)
@@ -390,10 +393,13 @@ class Model:
                 if p.layer == "Metal2":
                     self.add(apart(p, q, metal2_space))
         # Pin access past the joins
-        for landing in self.access:
+        for landing, up in self.access:
             for q in self.fixed + self.placed:
                 if q.layer == "Metal2" and q.net != landing.net:
-                    self.add(apart(landing, q, metal2_space))
+                    self.add(z3.Or(q.x1 + metal2_space <= landing.x0,
+                                   landing.x1 + metal2_space <= q.x0,
+                                   z3.And(up, q.y1 + metal2_space <= landing.y0),
+                                   z3.And(z3.Not(up), landing.y1 + metal2_space <= q.y0)))
         # Two Via1 of one net may coincide; otherwise V1.b holds whatever their nets
         via_space = steps(rules.value("V1_b"))
         for i, p in enumerate(self.vias):

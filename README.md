@@ -132,7 +132,10 @@ The schematic is the only source of a cell's devices. `finedelay build` draws it
 A gate whose driver's strap lies behind another net's strap, a TG's gate, and two straps of
 one net that the columns leave apart are joined in Metal2: a Metal1 stub from the gate
 contact to a Via1, a Metal2 segment, and a Via1 landing on the strap. The LEF carries that
-Metal2 as an obstruction, as the kit does in `sg13g2_sdfbbp_1`. The delay cells use Metal1
+Metal2 as an obstruction, as the kit does in `sg13g2_sdfbbp_1`. Metal2 runs vertically on this
+kit, so z3 keeps a Metal2 channel from each input pin's grid point up or down to the row's edge,
+one Metal2 space from the joins of other nets. Without it the router took 16 minutes to reach
+`fd_dfftgk_1`'s CLK between two joins (`reports/checker.md`). The delay cells use Metal1
 only. Cells are drawn again only when their schematic, recipe or the generator changes
 (`make gds`), since the flip-flop's tracks take z3 a few minutes.
 

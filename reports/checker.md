@@ -12,13 +12,13 @@ file. The module is not called `checker` because that word is a keyword under `i
 | ARM | input | low holds the PRBS at its seed, the mismatch flops reset and FLAG set |
 | FLAG | output | 1 while both paths of every pair agree, latched low on any mismatch |
 
-ARM is the only reset. The pipeline flops have RESET_B tied high through one `sg13g2_tiehi`,
-the same way the reset-free `fd_dfftgk_1` will be wired once it replaces them.
+ARM is the only reset. The 16 pipeline flops are our `fd_dfftgk_1` (CLK, D, Q, rising edge, no
+reset), so the block needs no tie cell.
 
 - A 7-bit PRBS (x^7 + x^6 + 1, XNOR feedback) in `sg13g2_dfrbpq_1` uses ARM as reset. With
   XNOR feedback the all-zero reset state is a valid seed.
 - There are two pairs of four-stage pipelines. Pair 0 takes PRBS bit 6 and pair 1 takes bit 3.
-  Each stage ends in an `sg13g2_dfrbpq_1`.
+  Each stage ends in an `fd_dfftgk_1`.
 - Each short path has two FO2 inverters per stage. Each chain inverter drives the next one and
   a dead-end load inverter. The deep path has 10 FO2 inverters per stage in pair 0 and 6 in
   pair 1.
@@ -32,11 +32,12 @@ the same way the reset-free `fd_dfftgk_1` will be wired once it replaces them.
 ## Size
 
 `python block/checker/run.py size` counts device lines per cell from the kit's CDL and from
-`cells/*.spice`. A multi-finger device counts once.
+`cells/fd_*.spice`. A multi-finger device counts once.
 
 | master | instances | transistors |
 |---|---|---|
-| sg13g2_dfrbpq_1 | 25 | 800 |
+| fd_dfftgk_1 | 16 | 320 |
+| sg13g2_dfrbpq_1 | 9 | 288 |
 | sg13g2_inv_1 | 160 | 320 |
 | fd_dly2_1 | 1 | 10 |
 | fd_dly4_1 | 1 | 26 |
@@ -49,10 +50,11 @@ the same way the reset-free `fd_dfftgk_1` will be wired once it replaces them.
 | sg13g2_xor2_1 | 2 | 20 |
 | sg13g2_nand2_1 | 2 | 8 |
 | sg13g2_nor2_1 | 1 | 4 |
-| sg13g2_tiehi | 1 | 4 |
-| total | 201 | 1,248 |
+| total | 200 | 1,052 |
 
-`tests/test_checker.py` holds these instance counts against the netlist.
+`tests/test_checker.py` holds these instance counts against the netlist. Our flop has 20
+transistors against the kit flop's 32, so the pipeline is 192 transistors smaller than with
+`sg13g2_dfrbpq_1`, and the tie cell is gone.
 
 ## Clock tree and hold need
 
@@ -60,47 +62,44 @@ CLK drives `clock_root` (`sg13g2_buf_4`), which drives `clock_launch_buffer` (`s
 for 22 flops. A late branch from the same trunk, made of three `sg13g2_dlygate4sd2_1` and one
 `sg13g2_dlygate4sd1_1`, clocks the stage-2 capture flops of both short paths from its end
 (`clock_late`) and pair 0's stage-4 capture flop from the tap after its third gate
-(`clock_late_node3`). These branches are the stated hold needs. OpenSTA (no wires, propagated
-clocks) puts the capture clocks this far behind the launch clock:
-
-| capture clock | typ_1p20V_25C (ns) | slow_1p08V_125C (ns) |
-|---|---|---|
-| `clock_late`, stage 2 | 0.568 | 0.900 |
-| `clock_late_node3`, stage 4 of pair 0 | 0.435 | 0.685 |
+(`clock_late_node3`). These branches are the stated hold needs.
 
 We check the hold need with `python block/checker/run.py timing`. This command also times a
 second netlist, `build/checker/checker_without_hold_cells.v`, in which each hold cell is
 replaced by `sg13g2_buf_1`. All timing uses OpenSTA with no wires, the kit's Liberty and ours
-at the same corner, and propagated clocks.
+at the same corner, and propagated clocks. The capture clock lag is the rising clock arrival at
+the capture flop less that at the flop which launches the stage.
 
-| hold cell | corner | hold slack with it (ns) | with `sg13g2_buf_1` instead (ns) |
-|---|---|---|---|
-| fd_dly2_1 | typ_1p20V_25C | 0.188 | -0.259 |
-| fd_dly2_1 | slow_1p08V_125C | 0.342 | -0.412 |
-| fd_hold_1 | typ_1p20V_25C | 0.094 | -0.120 |
-| fd_hold_1 | slow_1p08V_125C | 0.196 | -0.190 |
-| fd_dly4_1 | typ_1p20V_25C | 2.459 | -0.259 |
-| fd_dly4_1 | slow_1p08V_125C | 4.090 | -0.412 |
+| hold cell | corner | hold slack with it (ns) | with `sg13g2_buf_1` instead (ns) | capture clock lag (ns) |
+|---|---|---|---|---|
+| fd_dly2_1 | typ_1p20V_25C | 0.208 | -0.253 | 0.565 |
+| fd_dly2_1 | slow_1p08V_125C | 0.334 | -0.409 | 0.895 |
+| fd_hold_1 | typ_1p20V_25C | 0.129 | -0.126 | 0.438 |
+| fd_hold_1 | slow_1p08V_125C | 0.193 | -0.204 | 0.690 |
+| fd_dly4_1 | typ_1p20V_25C | 2.483 | -0.253 | 0.565 |
+| fd_dly4_1 | slow_1p08V_125C | 4.029 | -0.409 | 0.895 |
 
-The worst hold slack in the whole block is 0.094 ns at typ and 0.196 ns at slow, both at
-`fd_hold_1`'s stage.
+Every stage fails hold without its hold cell and passes with it, at both corners. The worst
+hold slack in the whole block is 0.129 ns at typ and 0.193 ns at slow, both at `fd_hold_1`'s
+stage. These and the period figures below come from `make checker-icarus` under
+`taskset -c 5,6,7` on the tree committed with this report, with the Liberty that carries
+`fd_dfftgk_1` as drawn with pin access past its Metal2 joins.
 
 ## Periods
 
-The same `run.py timing` run gives these figures.
-
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| minimum period of the whole block (ns) | | 4.401 |
-| longest deep stage (ns) | 0.715 | 1.135 |
-| largest delay of a clock-tree cell (ns) | 0.201 | 0.316 |
-| delay of `fd_dly4_1` in place (ns) | 2.763 | 4.611 |
-| nominal period (ns) | 5.10 | 5.10 |
+| minimum period of the whole block (ns) | | 4.536 |
+| longest deep stage (ns) | 0.778 | 1.227 |
+| largest delay of a clock-tree cell (ns) | 0.198 | 0.311 |
+| delay of `fd_dly4_1` in place (ns) | 2.747 | 4.565 |
+| nominal period (ns) | 5.25 | 5.25 |
 | fast period (ns) | 0.60 | 0.95 |
 
 - **Nominal period.** We take the whole block's minimum period at slow and add a 15 % margin.
-  That gives 5.062 ns, which we round up to 5.10 ns in `block/checker/checker.sdc`. The stage
-  that sets the period is pair 1's short stage 2 (`fd_dly4_1`), not a deep path.
+  That gives 5.216 ns, which we round up to the next 0.05 ns, 5.25 ns in
+  `block/checker/checker.sdc`. The stage that sets the period is pair 1's short stage 2
+  (`fd_dly4_1`), not a deep path.
 - **Pulse rule.** The nominal period must also be longer than every hold cell's delay at each
   corner. A one-cycle data pulse shorter than a cell's delay disappears in the Verilog models,
   which use inertial delays.
@@ -111,8 +110,7 @@ The same `run.py timing` run gives these figures.
 
 ## Icarus runs
 
-`make checker-icarus` runs `run.py timing` and then `run.py icarus`. The whole target takes
-0.95 s (measured with `/usr/bin/time -f "%e s" make -s checker-icarus`).
+`make checker-icarus` runs `run.py timing` and then `run.py icarus`.
 
 Each run is set up as follows:
 
@@ -127,18 +125,22 @@ Each run is set up as follows:
   - A FLAG dip after arming counts as a fall once it has lasted 10 ps, so that a zero-width
     glitch between two events at one simulation time does not count.
   - Any X or Z on FLAG after arming is counted in `flag_unknown`, which fails the run.
+- `fd_dfftgk_1` takes its clock-to-Q from the SDF. Icarus annotates the edge path of
+  `verilog/fd_dfftgk_1.v` as it stands, so this model needs no plain copy.
 
 | corner | period (ns) | expected | armed | checked_cycles | flag_falls | flag_unknown | result |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 5.10 | no fall | 1 | 80 | 0 | 0 | pass |
+| typ_1p20V_25C | 5.25 | no fall | 1 | 80 | 0 | 0 | pass |
 | typ_1p20V_25C | 0.60 | falls | 1 | 80 | 1 | 0 | pass |
-| slow_1p08V_125C | 5.10 | no fall | 1 | 80 | 0 | 0 | pass |
+| slow_1p08V_125C | 5.25 | no fall | 1 | 80 | 0 | 0 | pass |
 | slow_1p08V_125C | 0.95 | falls | 1 | 80 | 1 | 0 | pass |
 
 The fault `checker_hold_cell_to_buffer` (`tests/faults/checker_hold_cell_to_buffer.patch`,
 listed in `signoff/finedelay.toml`) swaps `fd_dly2_1` for `sg13g2_buf_1` in a copy of the
-project. signoff's `faults` check runs `python3 block/checker/run.py icarus` on that copy, and
-the run at 5.10 ns sees the flag fall at both corners.
+project. We ran `python3 block/checker/run.py icarus` on a copy of the tree without `build/`,
+with the patch applied, at 5.20 ns on the drawing before the pin-access change. The runs at the
+nominal period print `FAIL (FLAG fell)` at both corners, with one fall each, and the fast runs
+pass as before. signoff's `faults` check gave the same lines in the whole run below.
 
 ## Icarus workarounds
 
@@ -165,36 +167,48 @@ ihp-sg13g2) with our LEF, Liberty and GDS added, and keeps the netlist as writte
   `SKIP_CTS_REPAIR_TIMING`, `SKIP_INCREMENTAL_REPAIR`, `SKIP_REPAIR_TIE_FANOUT` and both antenna
   repairs off. `CTS_ARGS = -clk_nets CLK` leaves clock-tree synthesis nothing to do, since CLK
   drives one buffer. Fill cells are `sg13g2_fill_1` and `sg13g2_fill_2` only.
-- `masters.py` compares each master's count in the routed database with the RTL. Every count
-  matches (201 instances), with 43 `sg13g2_fill_1` and 841 `sg13g2_fill_2` apart.
+- `masters.py` compares each master's count in the routed database with the RTL.
 
-The figures below are from `make checker-route` on commit e576c93, with the cells as CP-SAT
-and z3 draw them. The wall times are from an earlier run on commit d2f7858.
+The figures below are from `taskset -c 5,6,7 make checker-icarus checker-route` on the tree
+committed with this report, with the cells' GDS as `finedelay build` drew them for that commit
+(the make run was told to take them as they were).
 
 | figure | value |
 |---|---|
+| instances, as in the RTL | 200 |
+| fill cells | 51 `sg13g2_fill_1`, 831 `sg13g2_fill_2` |
 | core area | 5446.8 um² |
-| cell area, utilisation | 2317.0 um², 42.5 % |
-| wire length, vias | 1277 um, 521 |
+| cell area, utilisation | 2338.8 um², 42.9 % |
+| wire length, vias | 1157 um, 501 |
 | detailed-router violations | 0 |
-| wall time of `make checker-route` | 55 s with 3 threads on 8 cores, 73 s under `taskset -c 0,1` |
+| wall time of ORFS | 62 s on 3 cores |
 
-The router reached every pin of `fd_dly2_1`, `fd_dly4_1` and `fd_hold_1` on the platform's
-tracks. signoff's `routed` check passes on this database and GDS: the block uses every row cell
-as drawn, the kit's DRC finds no violation, and LVS matches 1248 devices.
+The router reached every pin. Metal2 runs vertically on this kit, and the cell's generator
+keeps a Metal2 channel from each input pin's grid point up or down to the row's edge, clear of
+the cell's own Metal2 joins. In `fd_dfftgk_1` all three joins now lie above y 2.035 um, and
+CLK and D are left open below. Detailed routing ended with no violation (`5_2_route.log`).
+An earlier drawing, which kept only the Via1 landing clear, left CLK between joins at y 0.925
+and 2.035 um. The router then needed 23 iterations and 16 min 35 s to clear Metal2 spacing and
+short violations at two CLK pins.
+
+signoff's `routed` check (`taskset -c 5,6,7 signoff run signoff/finedelay.toml --only routed
+-v`) passes on this database and GDS in every item of the block itself. The block uses every
+row cell as drawn, `fd_dfftgk_1` included, the kit's DRC finds no violation, and LVS matches
+1052 devices. The one failing item is the pending row `finedelay:routed:uses/fd_dfftgk_1`,
+which signoff asked to remove, as nothing failed under it. It is removed.
 
 `make checker-route` then runs the Icarus bench on the routed netlist (`6_final.v`), with an
 SDF that OpenSTA writes from it and the wires that ORFS extracted (`6_final.spef`, typical RC,
 read at both corners). Every run passes as on the RTL: armed, 80 checked cycles, no fall at
-5.10 ns and one fall at the fast period, at both corners.
+5.25 ns and one fall at the fast period, at both corners.
 
 ## Post-route ngspice
 
-signoff extracts the routed GDS with `signoff extract signoff/finedelay.toml checker_block`,
-which gives 1273 transistors and 8675 wire capacitors (C only). Two `command` benches run on
-that netlist at each corner through `benches/checker/flag_bench.py`. `checker_run` checks 64
-cycles at the nominal period, and `checker_fast` checks 14 cycles at the fast period, where
-FLAG must fall.
+signoff extracts the routed GDS as the `[[cell]]` `checker_block`. In the whole run below the
+extraction holds 1077 transistors (538 nmos, 539 pmos), 8178 wire capacitors and 883 resistors
+of 1e15 ohm that tie floating pieces to ground. Two `command` benches run on that netlist at
+each corner through `benches/checker/flag_bench.py`. `checker_run` checks 64 cycles at the
+nominal period, and `checker_fast` checks 14 cycles at the fast period, where FLAG must fall.
 
 The script writes the deck and runs one single-thread ngspice. The run starts from zero
 (`uic`) because the extraction's floating metal pieces keep an operating point from
@@ -204,13 +218,26 @@ converging. The deck saves CLK, ARM and FLAG, and the script counts from the wav
 - `armed` is 1 when FLAG stands at or above 0.9 VDD 100 ps after ARM rises.
 - `checked_cycles` counts rising CLK edges after ARM rises.
 
-ARM stays low for the same arming cycles as in Icarus (7 at 5.10 ns, 11 at the fast periods).
+ARM stays low for the same arming cycles as in Icarus (7 at the nominal period, 11 at the fast periods).
+
+| bench | corner | period (ns) | armed | checked_cycles | flag_falls | time points | Newton iterations | CPU minutes |
+|---|---|---|---|---|---|---|---|---|
+| checker_run | typ_1p20V_25C | 5.20 | 1 | 64 | 0 | 8680 | 46369 | 8.35 |
+| checker_run | slow_1p08V_125C | 5.20 | 1 | 64 | 0 | 8229 | 46578 | 8.49 |
+| checker_fast | typ_1p20V_25C | 0.60 | 1 | 14 | 1 | 1271 | 6381 | 0.97 |
+| checker_fast | slow_1p08V_125C | 0.95 | 1 | 14 | 1 | 1270 | 6300 | 0.99 |
+
+These rows come from the whole sign-off run below, made at 5.20 ns on the drawing before the
+pin-access change. Every checker spec row was met at both corners. The clean-clone CI run
+runs the same benches again on the block as routed now.
 
 ### Solver and time step
 
 The deck holds `.options klu trtol=1` and `.tran 100p STOP 0 1n uic`. ngspice picks its own
 time steps up to a TMAX of 1 ns, solves the matrix with KLU in place of Sparse 1.3, and holds
-the local truncation error to trtol=1 instead of its default of 7.
+the local truncation error to trtol=1 instead of its default of 7. STOP is 71 periods for
+`checker_run`, 372.75 ns at 5.25 ns. For `checker_fast` it is 15 ns at typ_1p20V_25C and 23.75 ns at
+slow_1p08V_125C.
 
 The ngspice 45 on this machine is built with KLU and prints `Using KLU as Direct Linear Solver`
 when the option takes effect. It skips an option it does not know without a message, so the
@@ -218,12 +245,40 @@ script fails a run whose log lacks that line, just as it fails a run with an ngs
 a waveform that stops short. The log also holds ngspice's counts of Newton iterations and time
 points.
 
-### Trials
+### Step setting with `fd_dfftgk_1`
 
-The base build (`make library`, `make checker-icarus`, `make checker-route`, then `signoff
-extract`) routed and extracted the block from commit 6f359dc. The commits since then, up to
-9be25ca, change Liberty attributes (`dont_use` and footprints), the recipes that write them,
-the limits and the hold-repair study. None of these reaches the block's netlist, LEF or GDS.
+Once `fd_dfftgk_1` was in the pipeline, we timed `checker_run` under the deck's own steps
+against Sparse 1.3 at a fixed 10 ps step, the deck the own steps were first checked against.
+`benches/checker/step_trial.py` runs the bench's deck under either setting, also saves the Q of
+every flop, and writes the bit each of the 25 flops holds 50 ps before each rising CLK edge
+after arming. Its `compare` command names every bit where two such files differ.
+
+Each trial was one `signoff sim build/trial/finedelay_trial.toml trial_own` (or `trial_fixed`)
+`--corner CORNER --schematic -j 1` on one core. `build/trial/finedelay_trial.toml` is an
+uncommitted copy of `signoff/finedelay.toml` with the two trial benches
+(`step_trial.py simulate nominal --setting own` or `--setting fixed`, `--checked-cycles 64`).
+These runs simulated the block's schematic from the RTL, not the post-route extraction, at the
+nominal period of that time, 5.35 ns (STOP 379.85 ns).
+
+| setting | corner | armed | checked_cycles | flag_falls | time points | Newton iterations | CPU minutes | wall minutes |
+|---|---|---|---|---|---|---|---|---|
+| own steps, KLU, trtol=1 | typ_1p20V_25C | 1 | 64 | 0 | 9433 | 50224 | 7.10 | 7.14 |
+| own steps, KLU, trtol=1 | slow_1p08V_125C | 1 | 64 | 0 | 9107 | 50753 | 6.33 | 6.35 |
+| fixed 10 ps, Sparse 1.3 | typ_1p20V_25C | 1 | 64 | 0 | 38776 | 106910 | 15.89 | 15.93 |
+| fixed 10 ps, Sparse 1.3 | slow_1p08V_125C | 1 | 64 | 0 | 38775 | 114200 | 22.46 | 22.69 |
+
+At each corner the two settings captured the same bits in all 25 flops over all 64 edges
+(`step_trial.py compare` on the two bits files). The own steps took 45 % of the fixed step's
+wall time at typ and 28 % at slow, so the product bench keeps KLU with its own steps.
+
+### Earlier trials on the block with kit flip-flops
+
+These trials chose the deck. They ran on the block as it was before `fd_dfftgk_1`, with
+25 `sg13g2_dfrbpq_1`, one `sg13g2_tiehi` and a nominal period of 5.10 ns. The base build
+(`make library`, `make checker-icarus`, `make checker-route`, then `signoff extract`) routed
+and extracted the block from commit 6f359dc. The commits since then, up to 9be25ca, change
+Liberty attributes (`dont_use` and footprints), the recipes that write them, the limits and
+the hold-repair study. None of these reaches the block's netlist, LEF or GDS.
 
 Each trial is one `signoff sim` of one bench at one corner with its own `--out`, pinned by
 `taskset` to one of cores 2 to 7, with up to six running at once. The trials used a copy of
@@ -248,10 +303,10 @@ switch. The rows of the chosen setting come from the final script run through
 | klu 1n trtol 1 (chosen) | `klu trtol=1` | `.tran 100p STOP 0 1n uic` | 1 ns |
 | reference 2p | `klu trtol=1` | `.tran 1p STOP 0 2p uic` | 2 ps |
 
-STOP is 362.1 ns for `checker_run`. For `checker_fast` it is 15 ns at typ_1p20V_25C and
-23.75 ns at slow_1p08V_125C.
+In these trials STOP was 362.1 ns for `checker_run`, and `checker_fast` ran with the STOP it
+has now.
 
-#### `checker_run` at 5.10 ns
+#### `checker_run` at 5.10 ns, kit flip-flops
 
 | setting | corner | armed | checked_cycles | flag_falls | time points | Newton iterations | CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -279,7 +334,7 @@ STOP is 362.1 ns for `checker_run`. For `checker_fast` it is 15 ns at typ_1p20V_
 | klu 1n trtol 1 (chosen) | typ_1p20V_25C | 1 | 64 | 0 | 8213 | 43767 | 9.74 |
 | klu 1n trtol 1 (chosen) | slow_1p08V_125C | 1 | 64 | 0 | 7599 | 41204 | 9.40 |
 
-#### `checker_fast` at 0.60 ns (typ_1p20V_25C) and 0.95 ns (slow_1p08V_125C)
+#### `checker_fast` at 0.60 ns (typ_1p20V_25C) and 0.95 ns (slow_1p08V_125C), kit flip-flops
 
 The first fall is the time of FLAG's first fall after arming, counted from the start of the
 run. Time points are the steps that ngspice accepted.
@@ -313,7 +368,7 @@ load on the machine. The chosen deck, run once more through the trial switch, to
 the same time points and iterations as in the tables. We therefore compare settings by their
 Newton iterations, which do not move from run to run.
 
-### Results
+#### Results of the earlier trials
 
 - KLU leaves the time points and the iterations as they are, and the waveforms agree to
   within 0.2 nV. It cuts the matrix work. In `checker_run` at typ with a 100 ps TMAX, the
@@ -343,12 +398,49 @@ The Icarus flag monitor still counts a dip as a fall once it has lasted 10 ps (`
 `block/checker/flag_monitor.v`). That figure came from the old deck's fixed step. The
 post-route bench counts every crossing, whatever its width.
 
+#### Not run in the earlier trials
+
+- klu 100p gear at slow_1p08V_125C and in `checker_fast`.
+- The two reltol settings in `checker_fast`, after both failed in `checker_run`.
+- The 2 ps reference in `checker_run`.
+
 ### Inside a whole sign-off run
 
-signoff's time-out is wall time, and it starts its checks together. We ran `.ci/run` twice on
-a clean clone with an empty HOME under `taskset -c 0,1`. The first run, on commit 1723566, had
-the benches' `minutes` raised to 60 in that clone only, so that no bench could time out. The
-second, on commit ca95364, had the `minutes` set from the first. Both ended SIGNOFF OPEN with
+signoff's time-out is wall time, and it starts its checks together. We ran
+`taskset -c 6,7 signoff run signoff/finedelay.toml` once in the working tree, with the block at
+5.20 ns on the drawing before the pin-access change, rather than in a clean clone, so the stages
+before sign-off were not timed. The run took 23.4 minutes (1404 s) and ended SIGNOFF FAIL, for two reasons outside the
+benches. `routed` failed only on the pending row `finedelay:routed:uses/fd_dfftgk_1`, which is
+now met, and `faults` gave ERROR because the fault `dfftgk_keeper_wide` could not draw its
+patched flop (z3 stopped at its resource limit). `spec` was OPEN on the rows of cells not built
+yet, and every bench row passed.
+
+With z3's resource limit raised from 1e9 to 3e9 in `src/finedelay/tracks.py`, a later
+`taskset -c 5,6,7 signoff run signoff/finedelay.toml --only faults -v` caught all three faults
+in 1926 s. The patched flop drew in about 10.5 minutes and gave 351 failed skewed writes. Most
+of the rest was the check's clean copy, which ran every spec bench one at a time.
+
+The end of a bench is the time its slower corner ended, counted from the start of
+`signoff run`, from the times of each corner's log under `build/signoff/finedelay/spec/`.
+
+| bench | `minutes` in the configuration | end of its slower corner (minutes) | 2.2 times that |
+|---|---|---|---|
+| dfftgk_skew | 3 | 0.82 | 1.8 |
+| dfftgk_chain | 5 | 1.08 | 2.4 |
+| checker_run | 27 | 9.80 | 21.6 |
+| checker_fast | 30 | 10.80 | 23.8 |
+
+signoff ran two corners at a time. Both `dfftgk_skew` corners came first, then `dfftgk_chain`,
+then the two `checker_run` corners side by side, and each `checker_fast` corner after one
+`checker_run` corner had ended. Every bench's `minutes` still holds 2.2 times its end.
+
+#### Earlier runs
+
+The `minutes` of `checker_run` and `checker_fast` in `signoff/finedelay.toml` come from two
+earlier runs on the block with kit flip-flops. We ran `.ci/run` twice on a clean clone with an
+empty HOME under `taskset -c 0,1`. The first run, on commit 1723566, had the benches' `minutes`
+raised to 60 in that clone only, so that no bench could time out. The second, on commit
+ca95364, had the `minutes` set from the first. Both ended SIGNOFF OPEN with
 the same 13 checks passed as before, and all five checker rows met at both corners. signoff
 ran the two `checker_run` corners side by side from its start and each `checker_fast` corner
 after one of them had ended.
@@ -370,14 +462,11 @@ of `signoff run`, so that it holds whether signoff's clock starts with the run o
 check: 27 for `checker_run` and 30 for `checker_fast`. The stages before sign-off took at most
 7.4 minutes in these runs, so they and the largest `minutes` add up to 38 minutes.
 
-### Not run in these trials
-
-- klu 100p gear at slow_1p08V_125C and in `checker_fast`.
-- The two reltol settings in `checker_fast`, after both failed in `checker_run`.
-- The 2 ps reference in `checker_run`.
-
 ## Not run
 
 - The routed block's timing in OpenROAD with a slow RC corner, and antennas.
 - Hold at the fast corner.
 - A post-route run of the hold-cell fault: the fault runs the Icarus bench on the RTL.
+- The step-setting trial on the post-route extraction. It ran on the schematic only.
+- `.ci/run` on a clean clone with `fd_dfftgk_1` in the block, so the stage times of a whole CI
+  run, the routing stage above included, are not measured on two cores.

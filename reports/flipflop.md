@@ -91,7 +91,7 @@ fs at -40 C and at 125 C, whichever locked corner calls it.
   to 4 take their D from the previous Q, at the chain's own clock-to-Q.
 - The clock period is the slow Liberty's zero-slack period, clock-to-Q plus setup at the
   bench's slew and load, the worse of D rising and falling, rounded up to the picosecond. For
-  the cell as drawn now that is 643 ps. The runs below were made at 640 ps, the zero-slack
+  the cell as drawn now that is 652 ps. The runs below were made at 640 ps, the zero-slack
   period of the earlier drawing in the timing table below. The run spans 44 rising edges and two more periods, in
   which the last writes are judged.
 - The flops power up in an unknown state, and flop k carries chain data only from edge k on,

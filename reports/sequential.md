@@ -17,14 +17,14 @@ t_cCQ, the Liberty setup and t_h are read from the committed Liberty files `lib/
 
 | corner | D | t_cCQ ps | t_s ps | t_dCQ ps | push-out ps | Liberty setup ps | t_h ps |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 276.7 | 111.2 | 306.5 | 29.8 | 141.1 | 37.5 |
-| typ_1p20V_25C | fall | 299.0 | 78.9 | 321.2 | 22.1 | 101.0 | 21.9 |
-| slow_1p08V_125C | rise | 418.9 | 173.8 | 468.7 | 49.9 | 223.7 | 64.8 |
-| slow_1p08V_125C | fall | 462.8 | 114.6 | 501.6 | 38.7 | 153.4 | 37.5 |
+| typ_1p20V_25C | rise | 272.3 | 111.2 | 309.7 | 37.5 | 148.7 | 37.5 |
+| typ_1p20V_25C | fall | 314.0 | 80.2 | 341.4 | 27.4 | 107.6 | 14.1 |
+| slow_1p08V_125C | rise | 412.5 | 172.5 | 475.8 | 63.3 | 235.8 | 72.7 |
+| slow_1p08V_125C | fall | 487.5 | 118.9 | 532.5 | 45.0 | 163.8 | 21.9 |
 
 ## T_DQ sweep at typ_1p20V_25C
 
-T_DC from -100 ps in steps of 10 ps, 61 points for each data edge, in the thesis's Fig. 2.14 form ("Low-Power Multi-GHz Circuit Techniques for On-chip Clocking", §2.4.5, eq. 2.6 and 2.7). The plot `sequential_tdq.png` shows both curves with t_s and the search's least T_DQ marked. For D rise the sweep's least T_DQ is 417.8 ps at T_DC = 110.0 ps, and the search's 417.8 ps at t_s = 111.2 ps. For D fall the sweep's least T_DQ is 400.1 ps at T_DC = 80.0 ps, and the search's 400.1 ps at t_s = 78.9 ps.
+T_DC from -100 ps in steps of 10 ps, 61 points for each data edge, in the thesis's Fig. 2.14 form ("Low-Power Multi-GHz Circuit Techniques for On-chip Clocking", §2.4.5, eq. 2.6 and 2.7). The plot `sequential_tdq.png` shows both curves with t_s and the search's least T_DQ marked. For D rise the sweep's least T_DQ is 420.9 ps at T_DC = 110.0 ps, and the search's 420.9 ps at t_s = 111.2 ps. For D fall the sweep's least T_DQ is 421.6 ps at T_DC = 80.0 ps, and the search's 421.6 ps at t_s = 80.2 ps.
 
 ![T_CQ and T_DQ against T_DC](sequential_tdq.png)
 
@@ -43,54 +43,54 @@ T_DC from -100 ps in steps of 10 ps, 61 points for each data edge, in the thesis
 | 0.0 | no capture | no capture | no capture | no capture |
 | 10.0 | no capture | no capture | no capture | no capture |
 | 20.0 | no capture | no capture | no capture | no capture |
-| 30.0 | no capture | no capture | 534.9 | 564.9 |
-| 40.0 | no capture | no capture | 417.3 | 457.3 |
-| 50.0 | no capture | no capture | 372.2 | 422.2 |
-| 60.0 | 777.2 | 837.2 | 347.2 | 407.2 |
-| 70.0 | 462.3 | 532.3 | 331.1 | 401.1 |
-| 80.0 | 381.8 | 461.8 | 320.1 | 400.1 |
-| 90.0 | 343.5 | 433.5 | 312.2 | 402.2 |
-| 100.0 | 321.2 | 421.2 | 306.5 | 406.5 |
-| 110.0 | 307.8 | 417.8 | 302.2 | 412.2 |
-| 120.0 | 299.4 | 419.4 | 299.1 | 419.1 |
-| 130.0 | 293.8 | 423.8 | 296.8 | 426.8 |
-| 140.0 | 290.0 | 430.0 | 295.2 | 435.2 |
-| 150.0 | 287.3 | 437.3 | 294.2 | 444.2 |
-| 160.0 | 285.2 | 445.2 | 293.6 | 453.6 |
-| 170.0 | 283.5 | 453.5 | 293.4 | 463.4 |
-| 180.0 | 282.2 | 462.2 | 293.5 | 473.5 |
-| 190.0 | 281.1 | 471.1 | 293.8 | 483.8 |
-| 200.0 | 280.2 | 480.2 | 294.3 | 494.3 |
-| 210.0 | 279.4 | 489.4 | 294.9 | 504.9 |
-| 220.0 | 278.8 | 498.8 | 295.5 | 515.5 |
-| 230.0 | 278.3 | 508.3 | 296.2 | 526.2 |
-| 240.0 | 277.9 | 517.9 | 296.8 | 536.8 |
-| 250.0 | 277.5 | 527.5 | 297.4 | 547.4 |
-| 260.0 | 277.3 | 537.3 | 297.8 | 557.8 |
-| 270.0 | 277.1 | 547.1 | 298.2 | 568.2 |
-| 280.0 | 276.9 | 556.9 | 298.5 | 578.5 |
-| 290.0 | 276.8 | 566.8 | 298.7 | 588.7 |
-| 300.0 | 276.7 | 576.7 | 298.8 | 598.8 |
-| 310.0 | 276.7 | 586.7 | 298.9 | 608.9 |
-| 320.0 | 276.7 | 596.7 | 298.9 | 618.9 |
-| 330.0 | 276.6 | 606.6 | 299.0 | 629.0 |
-| 340.0 | 276.6 | 616.6 | 299.0 | 639.0 |
-| 350.0 | 276.6 | 626.6 | 299.0 | 649.0 |
-| 360.0 | 276.6 | 636.6 | 299.0 | 659.0 |
-| 370.0 | 276.6 | 646.6 | 299.0 | 669.0 |
-| 380.0 | 276.6 | 656.6 | 299.0 | 679.0 |
-| 390.0 | 276.6 | 666.6 | 299.0 | 689.0 |
-| 400.0 | 276.6 | 676.6 | 299.0 | 699.0 |
-| 410.0 | 276.6 | 686.6 | 299.0 | 709.0 |
-| 420.0 | 276.6 | 696.6 | 299.0 | 719.0 |
-| 430.0 | 276.6 | 706.6 | 299.0 | 729.0 |
-| 440.0 | 276.6 | 716.6 | 299.0 | 739.0 |
-| 450.0 | 276.6 | 726.6 | 299.0 | 749.0 |
-| 460.0 | 276.6 | 736.6 | 299.0 | 759.0 |
-| 470.0 | 276.6 | 746.6 | 299.0 | 769.0 |
-| 480.0 | 276.6 | 756.6 | 299.0 | 779.0 |
-| 490.0 | 276.6 | 766.6 | 299.0 | 789.0 |
-| 500.0 | 276.6 | 776.6 | 299.0 | 799.0 |
+| 30.0 | no capture | no capture | 629.4 | 659.4 |
+| 40.0 | no capture | no capture | 448.4 | 488.4 |
+| 50.0 | no capture | no capture | 396.8 | 446.8 |
+| 60.0 | 805.8 | 865.8 | 370.2 | 430.2 |
+| 70.0 | 472.7 | 542.7 | 353.4 | 423.4 |
+| 80.0 | 386.0 | 466.0 | 341.6 | 421.6 |
+| 90.0 | 346.6 | 436.6 | 332.8 | 422.8 |
+| 100.0 | 324.3 | 424.3 | 326.1 | 426.1 |
+| 110.0 | 310.9 | 420.9 | 320.8 | 430.8 |
+| 120.0 | 302.4 | 422.4 | 316.5 | 436.5 |
+| 130.0 | 296.7 | 426.7 | 313.1 | 443.1 |
+| 140.0 | 292.5 | 432.5 | 310.5 | 450.5 |
+| 150.0 | 289.4 | 439.4 | 308.5 | 458.5 |
+| 160.0 | 286.8 | 446.8 | 307.1 | 467.1 |
+| 170.0 | 284.7 | 454.7 | 306.1 | 476.1 |
+| 180.0 | 282.8 | 462.8 | 305.6 | 485.6 |
+| 190.0 | 281.2 | 471.2 | 305.4 | 495.4 |
+| 200.0 | 279.7 | 479.7 | 305.6 | 505.6 |
+| 210.0 | 278.5 | 488.5 | 306.0 | 516.0 |
+| 220.0 | 277.4 | 497.4 | 306.7 | 526.7 |
+| 230.0 | 276.4 | 506.4 | 307.6 | 537.6 |
+| 240.0 | 275.6 | 515.6 | 308.5 | 548.5 |
+| 250.0 | 274.9 | 524.9 | 309.5 | 559.5 |
+| 260.0 | 274.3 | 534.3 | 310.4 | 570.4 |
+| 270.0 | 273.9 | 543.9 | 311.2 | 581.2 |
+| 280.0 | 273.5 | 553.5 | 312.0 | 592.0 |
+| 290.0 | 273.2 | 563.2 | 312.5 | 602.5 |
+| 300.0 | 273.0 | 573.0 | 313.0 | 613.0 |
+| 310.0 | 272.8 | 582.8 | 313.3 | 623.3 |
+| 320.0 | 272.6 | 592.6 | 313.5 | 633.5 |
+| 330.0 | 272.5 | 602.5 | 313.7 | 643.7 |
+| 340.0 | 272.5 | 612.5 | 313.8 | 653.8 |
+| 350.0 | 272.4 | 622.4 | 313.9 | 663.9 |
+| 360.0 | 272.4 | 632.4 | 313.9 | 673.9 |
+| 370.0 | 272.3 | 642.3 | 313.9 | 683.9 |
+| 380.0 | 272.3 | 652.3 | 313.9 | 693.9 |
+| 390.0 | 272.3 | 662.3 | 314.0 | 704.0 |
+| 400.0 | 272.3 | 672.3 | 314.0 | 714.0 |
+| 410.0 | 272.3 | 682.3 | 314.0 | 724.0 |
+| 420.0 | 272.3 | 692.3 | 314.0 | 734.0 |
+| 430.0 | 272.3 | 702.3 | 314.0 | 744.0 |
+| 440.0 | 272.3 | 712.3 | 314.0 | 754.0 |
+| 450.0 | 272.3 | 722.3 | 314.0 | 764.0 |
+| 460.0 | 272.3 | 732.3 | 314.0 | 774.0 |
+| 470.0 | 272.3 | 742.3 | 314.0 | 784.0 |
+| 480.0 | 272.3 | 752.3 | 314.0 | 794.0 |
+| 490.0 | 272.3 | 762.3 | 314.0 | 804.0 |
+| 500.0 | 272.3 | 772.3 | 314.0 | 814.0 |
 
 ## Race margin beside sg13g2_dfrbpq_1 (R8)
 
@@ -98,14 +98,14 @@ The race margin is t_cCQ - t_h (thesis eq. 2.8) of each data edge at typ_1p20V_2
 
 | cell | reset | area um^2 | D | t_cCQ ps | t_h ps | t_cCQ - t_h ps | t_s ps | push-out ps |
 |---|---|---|---|---|---|---|---|---|
-| fd_dfftgk_1 | none | 50.80 | rise | 276.7 | 37.5 | 239.2 | 111.2 | 29.8 |
-| fd_dfftgk_1 | none | 50.80 | fall | 299.0 | 21.9 | 277.2 | 78.9 | 22.1 |
+| fd_dfftgk_1 | none | 50.80 | rise | 272.3 | 37.5 | 234.8 | 111.2 | 37.5 |
+| fd_dfftgk_1 | none | 50.80 | fall | 314.0 | 14.1 | 299.9 | 80.2 | 27.4 |
 | sg13g2_dfrbpq_1 | RESET_B, tied to VDD | 48.99 | rise | 180.8 | -13.3 | 194.1 | 154.6 | 25.1 |
 | sg13g2_dfrbpq_1 | RESET_B, tied to VDD | 48.99 | fall | 191.2 | -48.4 | 239.6 | 150.4 | 12.7 |
 
 | cell | race margin ps (worse edge) | area per ps of race margin um^2/ps |
 |---|---|---|
-| fd_dfftgk_1 | 239.2 (D rise) | 0.2124 |
+| fd_dfftgk_1 | 234.8 (D rise) | 0.2164 |
 | sg13g2_dfrbpq_1 | 194.1 (D rise) | 0.2524 |
 
 ## Zero-slack chain
@@ -114,12 +114,12 @@ The race margin is t_cCQ - t_h (thesis eq. 2.8) of each data edge at typ_1p20V_2
 
 | corner | setup taken as | period ps | writes checked | wrong captures | late | not captured | worst capture margin ps |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | Liberty | 418 | 160 | 0 | 0 | 0 | 122.6 |
-| typ_1p20V_25C | t_s alone | 388 | 160 | 19 | 10 | 9 | -323.4 |
-| slow_1p08V_125C | Liberty | 643 | 160 | 0 | 0 | 0 | 180.4 |
-| slow_1p08V_125C | t_s alone | 593 | 160 | 25 | 10 | 15 | -465.0 |
+| typ_1p20V_25C | Liberty | 422 | 160 | 0 | 0 | 0 | 106.8 |
+| typ_1p20V_25C | t_s alone | 395 | 160 | 14 | 8 | 6 | -306.2 |
+| slow_1p08V_125C | Liberty | 652 | 160 | 0 | 0 | 0 | 153.6 |
+| slow_1p08V_125C | t_s alone | 607 | 160 | 14 | 7 | 7 | -501.8 |
 
-With setup taken as t_s alone the chain captures wrong data at typ_1p20V_25C (19 of 160), slow_1p08V_125C (25 of 160); the push-out adds up along the chain.
+With setup taken as t_s alone the chain captures wrong data at typ_1p20V_25C (14 of 160), slow_1p08V_125C (14 of 160); the push-out adds up along the chain.
 
 ## Cross-checks
 
@@ -130,12 +130,12 @@ With setup taken as t_s alone the chain captures wrong data at typ_1p20V_25C (19
 
 | check | measured | against | limit | within |
 |---|---|---|---|---|
-| Liberty setup, D rise, typ_1p20V_25C | 141.06 ps (t_s + push-out) | 141.06 ps | 1 % | yes |
-| Liberty setup, D fall, typ_1p20V_25C | 101.00 ps (t_s + push-out) | 101.00 ps | 1 % | yes |
-| Liberty setup, D rise, slow_1p08V_125C | 223.72 ps (t_s + push-out) | 223.72 ps | 1 % | yes |
-| Liberty setup, D fall, slow_1p08V_125C | 153.36 ps (t_s + push-out) | 153.36 ps | 1 % | yes |
-| t_s, D rise, typ_1p20V_25C | 111.00 ps (slope bisection) | 111.22 ps (golden section) | 5 % | yes |
-| clock-to-Q, Q rise, typ_1p20V_25C | 276.69 ps (hand deck) | 276.69 ps (cell_rise) | 5 % or 2 ps | yes |
+| Liberty setup, D rise, typ_1p20V_25C | 148.67 ps (t_s + push-out) | 148.67 ps | 1 % | yes |
+| Liberty setup, D fall, typ_1p20V_25C | 107.59 ps (t_s + push-out) | 107.59 ps | 1 % | yes |
+| Liberty setup, D rise, slow_1p08V_125C | 235.81 ps (t_s + push-out) | 235.81 ps | 1 % | yes |
+| Liberty setup, D fall, slow_1p08V_125C | 163.82 ps (t_s + push-out) | 163.82 ps | 1 % | yes |
+| t_s, D rise, typ_1p20V_25C | 110.81 ps (slope bisection) | 111.22 ps (golden section) | 5 % | yes |
+| clock-to-Q, Q rise, typ_1p20V_25C | 272.26 ps (hand deck) | 272.26 ps (cell_rise) | 5 % or 2 ps | yes |
 | chain at the Liberty setup, typ_1p20V_25C | 0 wrong of 160 | 0 wrong | 0 | yes |
 | chain at the Liberty setup, slow_1p08V_125C | 0 wrong of 160 | 0 wrong | 0 | yes |
 
@@ -145,10 +145,10 @@ With setup taken as t_s alone the chain captures wrong data at typ_1p20V_25C (19
 - The searches and the sweep run in `ngspice -p` sessions under `build/flop_report/spice/`, one per search, stepping the deck's parameters with `alterparam` and `reset`.
 - The hand deck runs once as `ngspice -b clock_to_q_typ.sp` in `build/flop_report/hand/`, beside a copy of our extraction.
 - The chain runs are:
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 418 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_liberty`
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 388 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_ts`
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 643 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_liberty`
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 593 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_ts`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 422 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_liberty`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 395 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_ts`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 652 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_liberty`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 607 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_ts`
 
 ## Not run
 
