@@ -2,7 +2,7 @@ Design review cases
 ===================
 
 Every case of "finedelay — design review" (F1 to F14, D1 to D4, E1 to E4, G1 to G3), of the
-second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.4, I14.1 to I14.4, I19.1 to I19.5), with the fix and the test
+second review of the plan (C1 to C5) and of the issues (I12.1, I12.2, I13.1 to I13.4, I14.1 to I14.4, I19.1 to I19.5, I25.1), with the fix and the test
 or run that covers it. A part that is not built yet
 keeps its row in ``signoff/pending``, which CI prints.
 
@@ -126,8 +126,8 @@ figure or a budget would be wrong, *low* means a cost in area or time.
        zero slack must pass
      - ``test_liberty_setup_is_t_s_plus_the_push_out`` in ``tests/test_sequential.py``; spec row
        ``dfftgk_1_chain_zero_slack`` (``benches/flipflop/chain_bench.py``) at both corners;
-       ``make flop-report``: the same chain with setup t_s alone made 14 wrong captures of 160
-       at typ and 14 at slow (``reports/sequential.md``)
+       ``make flop-report``: the same chain with setup t_s alone made 19 wrong captures of 160
+       at typ and 30 at slow (``reports/sequential.md``)
    * - C2
      - keepers sized at ss only stall the writer at a skewed corner
      - high
@@ -360,3 +360,9 @@ figure or a budget would be wrong, *low* means a cost in area or time.
      - a 30 ps Liberty delay with bench figures just inside and just past the floor, both
        sides
      - ``tests/test_report.py``
+   * - I25.1
+     - four ``fd_dfftgk_1`` in series miss bits at the period STA gives them
+     - high
+     - clock inverters 0.50/0.75 um; setup searched with CLK phases of half the loop period,
+       written as ``min_pulse_width``
+     - spec row ``dfftgk_1_chain_zero_slack``; ``tests/test_sequential.py``

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from finedelay.char import zero_slack
+
 from chain_testing import (DELAY, PERIOD, VDD, bench, chain, count, environment, failures, one_line_failure, plan,
                            run, transition, waveform)
 
@@ -97,26 +99,41 @@ def test_flop_that_keeps_the_old_bit_is_a_wrong_capture():
 
 # ZERO-SLACK PERIOD
 
-@pytest.mark.parametrize("case, worse, sums, period", [
-    ("flop_rise_worse.lib", "rise", (330 + 140, 400 + 50), 470),
-    ("flop_fall_worse.lib", "fall", (330 + 140, 400 + 102.3), 503),
+# Hand sums for the cases at CLK 0.0966 ns into the 1.2 fF D pin. Clock-to-Q and transition lie
+# 0.05 of the way from 1 to 5 fF, and setup 0.287 of the way from 0.0186 to 0.0966 ns.
+RISE_SUM = 320.5 + (100 + 40 * 0.0324 / 0.078)
+FALL_SUM = {"flop_rise_worse.lib": 390.5 + (20 + 30 * 0.0224 / 0.078),
+            "flop_fall_worse.lib": 390.5 + (80 + 22.3 * 0.0224 / 0.078)}
+
+
+@pytest.mark.parametrize("case, worse, period", [
+    ("flop_rise_worse.lib", "rise", 438),
+    ("flop_fall_worse.lib", "fall", 477),
 ])
-def test_period_is_the_worse_sum_of_clock_to_q_and_setup(case, worse, sums, period):
+def test_period_is_the_worse_sum_of_clock_to_q_and_setup(case, worse, period):
     found = chain.zero_slack_period(CASES / case, *SLOW)
-    assert [direction.sum_ps for direction in found.directions] == pytest.approx(sums)
+    assert [direction.sum_ps for direction in found.directions] == pytest.approx([RISE_SUM, FALL_SUM[case]])
     assert found.worse.name == worse
     assert found.ps == period
 
 
+def test_clock_to_q_drives_the_d_pin_and_setup_takes_its_transition():
+    found = chain.zero_slack_period(CASES / "flop_rise_worse.lib", *SLOW)
+    assert found.d_capacitance_pf == pytest.approx(0.0012)
+    assert [direction.clock_to_q_ns for direction in found.directions] == pytest.approx([0.3205, 0.3905])
+    assert [direction.transition_ns for direction in found.directions] == pytest.approx([0.051, 0.041])
+
+
 def test_sum_on_a_whole_picosecond_is_not_rounded_up_past_it():
-    rise = chain.zero_slack_period(CASES / "flop_rise_worse.lib", *SLOW).worse
-    assert rise.sum_ps > 470
-    assert chain.Period("case", (rise,)).ps == 470
+    direction = zero_slack.Direction("rise", 0.33, 0.05, 0.14)
+    assert direction.sum_ps > 470
+    assert zero_slack.Period("case", (direction,), 0.0012).ps == 470
 
 
 def test_hold_arc_is_not_taken_for_the_setup():
     found = chain.zero_slack_period(CASES / "flop_rise_worse.lib", *SLOW)
-    assert [direction.setup_ns for direction in found.directions] == pytest.approx([0.14, 0.05])
+    assert [direction.setup_ns * 1000 for direction in found.directions] == pytest.approx(
+        [RISE_SUM - 320.5, FALL_SUM["flop_rise_worse.lib"] - 390.5])
 
 
 def variant(tmp_path, old, new, case="flop_rise_worse.lib"):
@@ -139,9 +156,11 @@ def variant(tmp_path, old, new, case="flop_rise_worse.lib"):
     ("timing_type : hold_rising", "timing_type : setup_rising", "2 setup_rising arcs from CLK"),
     ("timing_type : rising_edge", "timing_type : falling_edge", "0 rising_edge arcs from CLK"),
     ('index_1 ("0.0186, 0.0966, 0.3294");\n          index_2 ("0.0186',
-     'index_1 ("0.1, 0.2, 0.3294");\n          index_2 ("0.0186', "0.0966 lies outside the table's index 0.1"),
+     'index_1 ("0.052, 0.2, 0.3294");\n          index_2 ("0.0186', "0.051 lies outside the table's index 0.052"),
     ('index_2 ("0.001, 0.005, 0.02");\n          values ("0.3,',
-     'index_2 ("0.006, 0.01, 0.02");\n          values ("0.3,', "0.005 lies outside the table's index 0.006"),
+     'index_2 ("0.0013, 0.005, 0.02");\n          values ("0.3,', "0.0012 lies outside the table's index 0.0013"),
+    ("capacitance : 0.0012;", "", "pin D has no positive capacitance"),
+    ("rise_transition (delay_3x3)", "rise_unused (delay_3x3)", "rising_edge rise_transition is missing"),
     ("rise_constraint (constraint_3x3) {\n          index_1 (\"0.0186, 0.0966, 0.3294\");\n"
      "          index_2 (\"0.0186, 0.0966, 0.3294\");\n          values (\"0.11",
      "rise_constraint (constraint_9x9) {\n          index_1 (\"0.0186, 0.0966, 0.3294\");\n"
@@ -157,6 +176,12 @@ def variant(tmp_path, old, new, case="flop_rise_worse.lib"):
 def test_liberty_without_what_the_period_needs_fails(tmp_path, old, new, words):
     with pytest.raises(chain.BenchError, match=words.replace("(", r"\(")):
         chain.zero_slack_period(variant(tmp_path, old, new), *SLOW)
+
+
+def test_q_transition_on_the_setup_index_edge_is_inside(tmp_path):
+    path = variant(tmp_path, 'index_1 ("0.0186, 0.0966, 0.3294");\n          index_2 ("0.0186',
+                   'index_1 ("0.041, 0.0966, 0.3294");\n          index_2 ("0.0186')
+    assert chain.zero_slack_period(path, *SLOW).directions[1].setup_ns == pytest.approx(0.02)
 
 
 def test_missing_liberty_fails():

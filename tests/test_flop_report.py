@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from finedelay import flop_report
-from finedelay.char import sequential
+from finedelay.char import sequential, zero_slack
 from finedelay.char.corners import TYPICAL, corner
 from finedelay.errors import FinedelayError
 
@@ -57,19 +57,45 @@ def test_a_race_margin_without_one_edge_fails_with_one_line():
 
 # ---------------------------------------------------------------- CHAIN PERIOD
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_chain_period_takes_the_worse_edge_rounded_up(order):
-    edges = [0.2734, 0.2966][::order]
-    setups = [0.14215, 0.10421][::order]
-    clock_to_q = dict(zip(flop_report.EDGES, edges))
-    setup = dict(zip(flop_report.EDGES, setups))
-    # 273.4 + 142.15 = 415.55 ps, against 296.6 + 104.21 = 400.81 ps
-    assert flop_report.chain_period_ps(clock_to_q, setup) == 416
+def test_t_s_alone_takes_each_edges_own_push_out_off_its_setup():
+    rise = zero_slack.Direction("rise", 0.2581, 0.0347, 0.1222)
+    fall = zero_slack.Direction("fall", 0.3007, 0.0314, 0.0794)
+    period = zero_slack.Period("case", (rise, fall), 0.00235, 0.0966)
+    # 258.1 + 122.2 - 37.5 = 342.8 ps, against 300.7 + 79.4 - 27.4 = 352.7 ps
+    alone = flop_report.t_s_alone(period, {True: 0.0375, False: 0.0274})
+    assert [direction.sum_ps for direction in alone.directions] == pytest.approx([342.8, 352.7])
+    assert (period.ps, alone.ps) == (381, 353)
 
 
-def test_chain_period_on_a_whole_picosecond_stays():
-    # 0.3 + 0.34 is 0.6400000000000001 in floating point
-    assert flop_report.chain_period_ps({True: 0.3, False: 0.3}, {True: 0.34, False: 0.3}) == 640
+# ---------------------------------------------------------------- PHASE
+
+CHAIN_CASE = Path(__file__).parent / "cases" / "chain_bench" / "flop_rise_worse.lib"
+
+
+def with_pulse_widths(tmp_path, lines):
+    text = CHAIN_CASE.read_text()
+    anchor = "      clock : true;\n"
+    assert anchor in text
+    path = tmp_path / "phase.lib"
+    path.write_text(text.replace(anchor, anchor + "".join(f"      {line}\n" for line in lines)))
+    return path
+
+
+def test_phase_is_the_pulse_width_written_for_both_levels(tmp_path):
+    path = with_pulse_widths(tmp_path, ["min_pulse_width_high : 0.19;", "min_pulse_width_low : 0.19;"])
+    assert flop_report.liberty_phase(path) == pytest.approx(0.19)
+
+
+@pytest.mark.parametrize("lines", [
+    ["min_pulse_width_high : 0.19;", "min_pulse_width_low : 0.18;"],
+    ["min_pulse_width_high : 0.18;", "min_pulse_width_low : 0.19;"],
+    ["min_pulse_width_high : 0.19;"],
+    [],
+])
+def test_pulse_widths_that_are_not_one_phase_fail(tmp_path, lines):
+    with pytest.raises(FinedelayError, match="are not one phase") as error:
+        flop_report.liberty_phase(with_pulse_widths(tmp_path, lines))
+    assert one_line(error)
 
 
 # ---------------------------------------------------------------- CHECKS
@@ -85,7 +111,7 @@ def fresh(t_s, push_out=0.0288, t_ccq=0.2734):
 
 
 def checks(setup_ns, t_s, slope_ns=None, hand_ns=0.2734, wrong=0):
-    inputs = flop_report.Inputs(Path("."), {}, figures(setup_ns), {}, None, 1.0, 1.0, Path("."))
+    inputs = flop_report.Inputs(Path("."), {}, figures(setup_ns), {}, {}, None, 1.0, 1.0, Path("."))
     chains = [flop_report.ChainCount(TYPICAL, "Liberty", 416, 160, wrong, wrong, 0)]
     found = flop_report.checks_of(inputs, fresh(t_s), (slope_ns or t_s, 0.06), hand_ns, chains)
     return {check.what.split(",")[0]: check.passed for check in found

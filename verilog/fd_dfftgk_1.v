@@ -12,9 +12,9 @@ module fd_dfftgk_1 (CLK, D, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.272264, 0.313989);
-    $setup(D, posedge CLK, 0.148673);
-    $hold(posedge CLK, D, 0.0375);
+    (posedge CLK => (Q +: D)) = (0.270641, 0.278732);
+    $setup(D, posedge CLK, 0.194937);
+    $hold(posedge CLK, D, 0.0257812);
   endspecify
 endmodule
 `endcelldefine

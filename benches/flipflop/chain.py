@@ -1,5 +1,4 @@
 import bisect
-import math
 import os
 import re
 import subprocess
@@ -12,7 +11,7 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from finedelay.errors import FinedelayError  # noqa: E402
 from finedelay import wrdata  # noqa: E402
-from finedelay.char import liberty  # noqa: E402
+from finedelay.char import zero_slack  # noqa: E402
 from finedelay.netlist import subckt_ports  # noqa: E402
 
 CELL = "fd_dfftgk_1"
@@ -41,15 +40,6 @@ NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(
 OPERATING_POINT_WARNING = re.compile(r"^\s*warning: singular matrix", re.IGNORECASE)
 HOMOTOPY_DONE = re.compile(r"^\s*note: (dynamic gmin|true gmin|source) stepping completed", re.IGNORECASE)
 KIT_INIT = Path("ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-
-# LIBERTY
-TIME_UNIT = "1ns"
-LOAD_UNIT = (1.0, "pf")
-CLOCK_PIN = "CLK"
-# Where each template variable of the flop's tables stands at the bench: CLK slew, D slew, load
-BENCH_POINT = {"input_net_transition": SLEW_PS / 1000, "related_pin_transition": SLEW_PS / 1000,
-               "constrained_pin_transition": SLEW_PS / 1000, "total_output_net_capacitance": LOAD_FF / 1000}
-
 
 class BenchError(Exception):
     pass
@@ -304,102 +294,13 @@ def point_line(label, result):
 
 # ZERO-SLACK PERIOD
 
-@dataclass(frozen=True)
-class Direction:
-    """One direction of D (and so of Q) with its Liberty clock-to-Q and setup, ns."""
-    name: str
-    clock_to_q_ns: float
-    setup_ns: float
-
-    @property
-    def sum_ps(self):
-        return (self.clock_to_q_ns + self.setup_ns) * 1000
-
-
-@dataclass(frozen=True)
-class Period:
-    liberty: str
-    directions: tuple
-    d_capacitance_pf: float = None
-
-    @property
-    def worse(self):
-        return max(self.directions, key=lambda direction: direction.sum_ps)
-
-    @property
-    def ps(self):
-        # Round off the sum's float noise first, so that 640 ps read as 640.0000000001 stays 640
-        return math.ceil(round(self.worse.sum_ps, 6))
-
-    def lines(self):
-        lines = [f"Liberty {self.liberty} at CLK and D slew {SLEW_PS / 1000:g} ns and Q load {LOAD_FF / 1000:g} pF"]
-        for direction in self.directions:
-            lines.append(f"D {direction.name}: clock-to-Q cell_{direction.name} {direction.clock_to_q_ns * 1000:.1f} ps "
-                         f"plus setup {direction.name}_constraint {direction.setup_ns * 1000:.1f} ps, "
-                         f"{direction.sum_ps:.1f} ps")
-        return lines + [f"period_ps = {self.ps}",
-                        f"the period is D {self.worse.name}'s sum, the worse, rounded up to the picosecond"]
-
-
-def liberty_arc(pin, timing_type, origin):
-    found = [timing for timing in pin.timings if timing.related_pin == CLOCK_PIN and timing.timing_type == timing_type]
-    if len(found) != 1:
-        raise BenchError(f"{origin}: {CELL} pin {pin.name} has {len(found)} {timing_type} arcs from {CLOCK_PIN}, "
-                         "not one")
-    return found[0]
-
-
-def bench_value(library, timing, name, origin):
-    """The table's value at the bench's slews and load, in the order its template names them."""
-    what = f"{origin}: {CELL} {timing.timing_type} {name}"
-    table = timing.tables.get(name)
-    if table is None:
-        raise BenchError(f"{what} is missing")
-    template = library.templates.get(table.template)
-    if template is None:
-        raise BenchError(f"{what} names no template of the library ('{table.template}')")
-    unknown = [variable for variable in template.variables if variable not in BENCH_POINT]
-    if len(template.variables) != 2 or unknown:
-        raise BenchError(f"{what} is indexed by {', '.join(template.variables) or 'nothing'}, not two of "
-                         f"{', '.join(BENCH_POINT)}")
-    try:
-        return table.value(*(BENCH_POINT[variable] for variable in template.variables))
-    except FinedelayError as error:
-        raise BenchError(f"{what}: {error}") from None
-
-
 def zero_slack_period(path, vdd, temperature):
-    """The Liberty's clock-to-Q plus setup at the bench's slews and load, the worse of D rising
-    (Q rising) and D falling, for a library characterised at vdd and temperature."""
-    path = Path(path)
-    origin = str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    """The period that STA gives the chain at zero slack at the bench's CLK slew, for a library
+    characterised at vdd and temperature."""
     try:
-        library = liberty.read(path)
+        return zero_slack.zero_slack_period(path, CELL, SLEW_PS / 1000, vdd, temperature, ROOT)
     except FinedelayError as error:
         raise BenchError(str(error)) from None
-    try:
-        cell = library.cell(CELL)
-        d_pin, q_pin = cell.pin("D"), cell.pin("Q")
-    except FinedelayError as error:
-        raise BenchError(f"{origin}: {error}") from None
-
-    units = (("time_unit", TIME_UNIT), ("capacitive_load_unit", LOAD_UNIT))
-    for name, wanted in units:
-        if library.attributes.get(name) != wanted:
-            raise BenchError(f"{origin}: {name} is {library.attributes.get(name)}, not {wanted}")
-    for name, wanted, unit in (("nom_voltage", vdd, "V"), ("nom_temperature", temperature, "C")):
-        value = library.attributes.get(name)
-        if value is None:
-            raise BenchError(f"{origin}: {name} is missing")
-        if not isinstance(value, float) or not math.isclose(value, wanted, abs_tol=1e-9):
-            raise BenchError(f"{origin}: {name} is {value}, not the bench's {wanted:g} {unit}")
-
-    setup = liberty_arc(d_pin, "setup_rising", origin)
-    clock_to_q = liberty_arc(q_pin, "rising_edge", origin)
-    directions = tuple(Direction(name, bench_value(library, clock_to_q, f"cell_{name}", origin),
-                                 bench_value(library, setup, f"{name}_constraint", origin))
-                       for name in ("rise", "fall"))
-    return Period(origin, directions, d_pin.capacitance)
 
 
 # RUN

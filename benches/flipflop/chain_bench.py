@@ -65,8 +65,7 @@ def hand_setting(name, netlist, folder):
 
 def load_line(d_capacitance_pf):
     pin = "the next flop's D pin" + (f" ({d_capacitance_pf * 1000:.2f} fF in the Liberty)" if d_capacitance_pf else "")
-    return (f"Q1 to Q{STAGES - 1} each drive {pin} and no wire; Q{STAGES} drives {LOAD_FF:g} fF, "
-            f"the load of the Liberty's clock-to-Q")
+    return f"Q1 to Q{STAGES - 1} each drive {pin} and no wire; Q{STAGES} drives {LOAD_FF:g} fF"
 
 
 def figures(result):

@@ -6,12 +6,12 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import holdbench, report, spice_run
 from .atomic import write_text_atomic
-from .char import library_name, liberty, sequential, spice
+from .char import library_name, liberty, sequential, spice, zero_slack
 from .char.corners import CORNERS, TYPICAL, corner as find_corner
 from .errors import FinedelayError
 from .lef import macro_size
@@ -72,11 +72,11 @@ def area_per_race_ps(area_um2, margin_ps):
     return area_um2 / margin_ps
 
 
-def chain_period_ps(clock_to_q, setup):
-    """The worse edge's clock-to-Q plus setup in ps, rounded up to the picosecond."""
-    worst = max((clock_to_q[rising] + setup[rising]) * 1000 for rising in EDGES)
-    # Round off float noise first, so that 416.0000000001 stays 416
-    return math.ceil(round(worst, 6))
+def t_s_alone(period, push_out):
+    """The zero-slack period with each edge's setup less its push-out (ns, True for D rising)."""
+    directions = tuple(replace(direction, setup_ns=direction.setup_ns - push_out[direction.name == "rise"])
+                       for direction in period.directions)
+    return replace(period, directions=directions)
 
 
 @dataclass
@@ -132,34 +132,46 @@ def liberty_figures(path, corner):
         raise FinedelayError(f"{path}: {error}") from None
 
 
+def liberty_phase(path):
+    """The CLK phase of the characteriser's setup searches, which it writes as both pulse widths."""
+    clock = liberty.read(path).cell(CELL).pin("CLK")
+    high, low = clock.min_pulse_width_high, clock.min_pulse_width_low
+    if high is None or high != low:
+        raise FinedelayError(f"{path}: {CELL} CLK min_pulse_width_high {high} and _low {low} are "
+                             "not one phase")
+    return high
+
+
 # ---------------------------------------------------------------- SEARCHES
 
-def bench_parameters(rising):
-    """Deck parameters of a data edge at the report point."""
+def bench_parameters(rising, phase=None):
+    """Deck parameters of a data edge at the report point, CLK low and high for phase around
+    the edge where one is given."""
     ramp = SLEW_NS / sequential.RAMP_SHARE
     old, new = (0, 1) if rising else (1, 0)
-    return dict(dramp=ramp, cramp=ramp, cload=LOAD_PF, old=old, new=new)
+    return dict(dramp=ramp, cramp=ramp, cload=LOAD_PF, old=old, new=new,
+                **sequential.phase_parameters(phase, SLEW_NS))
 
 
 def sweep_times():
     return [round(SWEEP_FROM_NS + number * SWEEP_STEP_NS, 6) for number in range(SWEEP_POINTS)]
 
 
-def setup_task(rising):
+def setup_task(rising, phase):
     def task(runner):
-        return sequential.setup_search(runner, rising, SLEW_NS, SLEW_NS)[0]
+        return sequential.setup_search(runner, rising, SLEW_NS, SLEW_NS, phase=phase)[0]
     return task
 
 
-def sweep_task(rising):
+def sweep_task(rising, phase):
     """{T_DC: T_CQ} in ns over the sweep, infinity for a non-capture."""
     def task(runner):
-        common = bench_parameters(rising)
+        common = bench_parameters(rising, phase)
         return {t_dc: runner.clock_to_q(tdc=t_dc, **common)[0] for t_dc in sweep_times()}
     return task
 
 
-def slope_task(rising):
+def slope_task(rising, phase):
     """t_s by bisection on the slope of T_DQ, from the earliest capture on.
 
     The earliest capture is found by its own bisection, so that nothing of the golden-section
@@ -167,7 +179,7 @@ def slope_task(rising):
     has no sign there.
     """
     def task(runner):
-        common = bench_parameters(rising)
+        common = bench_parameters(rising, phase)
 
         def t_cq(t_dc):
             return runner.clock_to_q(tdc=t_dc, **common)[0]
@@ -334,6 +346,7 @@ class Inputs:
     root: Path
     liberties: dict         # corner name -> path
     figures: dict           # corner name -> {rising: LibertyEdge}
+    phases: dict            # corner name -> CLK phase of the setup searches, ns
     benches: dict           # corner name -> our sequential.Bench
     kit_bench: object
     area_um2: float
@@ -352,10 +365,11 @@ def extraction(extracted, cell):
 def read_inputs(root, extracted=None):
     root = Path(root)
     extracted = Path(extracted) if extracted else root / "build" / "extracted"
-    liberties, figures, benches = {}, {}, {}
+    liberties, figures, phases, benches = {}, {}, {}, {}
     for name, corner in CORNERS.items():
         liberties[name] = root / "lib" / f"{library_name(name)}.lib"
         figures[name] = liberty_figures(liberties[name], corner)
+        phases[name] = liberty_phase(liberties[name])
 
     # netlists and areas
     netlist = extraction(extracted, CELL)
@@ -375,7 +389,7 @@ def read_inputs(root, extracted=None):
     for needed in (root / HAND_DECK, root / CHAIN_BENCH):
         if not needed.is_file():
             raise FinedelayError(f"missing {needed}")
-    return Inputs(root, liberties, figures, benches, kit_bench, width * height,
+    return Inputs(root, liberties, figures, phases, benches, kit_bench, width * height,
                   kit_width * kit_height, netlist)
 
 
@@ -390,7 +404,8 @@ def worker_count(jobs):
 
 def race_tasks(inputs):
     """The runs that the R8 rows need: our setups at typ and the kit flop's constraints."""
-    tasks = {f"setup_{TYPICAL}_{edge_name(rising)}": (setup_task(rising), inputs.benches[TYPICAL])
+    tasks = {f"setup_{TYPICAL}_{edge_name(rising)}": (setup_task(rising, inputs.phases[TYPICAL]),
+                                                      inputs.benches[TYPICAL])
              for rising in EDGES}
     tasks["kit_constraint"] = (sequential.constraint_task(SLEW_NS, SLEW_NS), inputs.kit_bench)
     return tasks
@@ -470,11 +485,13 @@ def run(root=".", out=None, jobs=None, work=None, extracted=None, say=print):
     inputs = read_inputs(root, extracted)
 
     # searches and the sweep, one ngspice session each
-    tasks = {f"sweep_{edge_name(rising)}": (sweep_task(rising), inputs.benches[TYPICAL])
+    typical = inputs.phases[TYPICAL]
+    tasks = {f"sweep_{edge_name(rising)}": (sweep_task(rising, typical), inputs.benches[TYPICAL])
              for rising in EDGES}
-    tasks["slope_rise"] = (slope_task(True), inputs.benches[TYPICAL])
+    tasks["slope_rise"] = (slope_task(True, typical), inputs.benches[TYPICAL])
     tasks.update(race_tasks(inputs))
-    tasks.update({f"setup_{name}_{edge_name(rising)}": (setup_task(rising), inputs.benches[name])
+    tasks.update({f"setup_{name}_{edge_name(rising)}": (setup_task(rising, inputs.phases[name]),
+                                                        inputs.benches[name])
                   for name in CORNERS if name != TYPICAL for rising in EDGES})
     pool = spice.Pool(work / "spice", jobs)
     results = sequential.run_tasks(pool, "flop", tasks)
@@ -489,15 +506,13 @@ def run(root=".", out=None, jobs=None, work=None, extracted=None, say=print):
 
     # zero-slack chain, with the Liberty setup and with t_s alone
     runs = []
-    for name in CORNERS:
-        figures = inputs.figures[name]
-        clock_to_q = {rising: figures[rising].clock_to_q for rising in EDGES}
-        setup = {rising: figures[rising].setup for rising in EDGES}
-        alone = {rising: figures[rising].setup - setups[(name, rising)].push_out for rising in EDGES}
-        for label, values in (("Liberty", setup), ("t_s alone", alone)):
-            period = chain_period_ps(clock_to_q, values)
+    for name, corner in CORNERS.items():
+        period = zero_slack.zero_slack_period(inputs.liberties[name], CELL, SLEW_NS, corner.vdd,
+                                              corner.temperature, root)
+        alone = t_s_alone(period, {rising: setups[(name, rising)].push_out for rising in EDGES})
+        for label, values in (("Liberty", period), ("t_s alone", alone)):
             folder = work / "chain" / f"{name}_{'liberty' if label == 'Liberty' else 'ts'}"
-            runs.append((name, label, period, folder))
+            runs.append((name, label, values.ps, folder))
     with ThreadPoolExecutor(max_workers=jobs) as executor:
         chains = list(executor.map(
             lambda chain: run_chain(root, *chain[:3], inputs.netlist, chain[3]), runs))
@@ -626,6 +641,12 @@ def render(inputs, setups, sweeps, slope, chains, checks, rows, jobs, points, ro
         f"- The first rising edge at {sequential.FIRST_EDGE_NS:g} ns writes the old bit, CLK "
         f"falls at {sequential.FIRST_FALL_NS:g} ns, and the edge at {sequential.EDGE_NS:g} ns "
         "is measured. D turns to the new bit T_DC before that edge.",
+        "- The setup searches and the sweep hold CLK low for one phase before the measured edge "
+        "and high for one phase after it. The phase is the Liberty's minimum pulse width, half "
+        "the period at which STA times the flop's Q straight into its own D after a first "
+        "characterisation with long phases: "
+        + " and ".join(f"{phase * 1000:.1f} ps at {name}" for name, phase in inputs.phases.items())
+        + ". t_cCQ comes from the long phases.",
         "- T_CQ runs from the edge to Q's last crossing. When Q does not end within "
         f"{sequential.SETTLED_SHARE * 100:g} % of the swing from the new bit's rail, the point is a "
         "non-capture and T_CQ is infinite.",
@@ -635,7 +656,8 @@ def render(inputs, setups, sweeps, slope, chains, checks, rows, jobs, points, ro
         f"is the T_CQ there. t_cCQ is the T_CQ of data that turns {sequential.EARLY_DATA_NS:g} "
         "ns before the edge, and the push-out is t_dCQ - t_cCQ.",
         "- Hold t_h is the time after the edge at which a data change pushes the captured bit's "
-        f"T_CQ out to t_dCQ, from a bisection of {sequential.BISECTION_STEPS} steps.",
+        "T_CQ out to the t_dCQ of a setup search with long phases, from a bisection of "
+        f"{sequential.BISECTION_STEPS} steps.",
         "- STA adds the Liberty's clock-to-Q, which is t_cCQ, to the setup, so the Liberty's "
         "setup is t_s plus the push-out.",
         "",
@@ -667,7 +689,9 @@ def render(inputs, setups, sweeps, slope, chains, checks, rows, jobs, points, ro
         f"{typical.vdd:g} V and {typical.temperature:g} C. The figure takes the worse edge, "
         f"and the area is the LEF size: `lef/{CELL}.lef` for ours and the kit's "
         f"`sg13g2_stdcell.lef` for {KIT_CELL}. Our t_cCQ and t_h are the typical Liberty's, "
-        f"made by the same bench on which we measure {KIT_CELL} here.",
+        f"made by the same bench on which we measure {KIT_CELL} here. Our t_s and push-out "
+        f"come from the search with one phase around the edge, and {KIT_CELL}'s from a search "
+        "with long phases.",
         "",
         *race_lines,
         "",
@@ -676,9 +700,11 @@ def render(inputs, setups, sweeps, slope, chains, checks, rows, jobs, points, ro
         "## Zero-slack chain",
         "",
         f"`{CHAIN_BENCH}` runs four {CELL} in series, Q straight into D, over a PRBS at the "
-        "period given. The period is the worse edge's Liberty clock-to-Q plus a setup, rounded "
-        "up to the picosecond: once the Liberty setup, once the setup taken as t_s alone (the "
-        "Liberty setup less the fresh push-out).",
+        "period given. The period is the one that STA gives the chain at zero slack: the worse "
+        f"edge's Liberty clock-to-Q at CLK slew {SLEW_NS:g} ns into the D pin's capacitance, plus "
+        "a setup at the Q transition there, rounded up to the picosecond. We take the setup once "
+        "from the Liberty and once as t_s alone, the Liberty setup less the push-out of the "
+        "fresh search.",
         "",
         *chain_lines,
         "",

@@ -415,8 +415,9 @@ def chain(workers, flop, period_ps):
 
 # SWEEP OF SIZES
 
-# The clock inverters stay at the smallest size: the CLK pin sees the first of them
-CLOCK_SIZES = ((0.3, 0.45),)
+# The clock inverters take the widest size of the band. CN and CP run beside MB in the layout,
+# and narrower inverters leave them still switching at the next edge at the chain's period.
+CLOCK_SIZES = ((0.5, 0.75),)
 PATH_SIZES = ((0.3, 0.45), (0.4, 0.6), (0.5, 0.75))
 OUT_SIZES = ((0.5, 0.75),)
 # The keeper nmos fights a pmos writer behind a TG, the hardest write at fs, and the keeper

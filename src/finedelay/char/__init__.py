@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import kit, recipe
 from ..lef import macro_size
 from ..errors import FinedelayError
-from . import combinational, corners, liberty, sequential, spice
+from . import combinational, corners, liberty, sequential, spice, zero_slack
 
 LIBRARY_PREFIX = "finedelay"
 
@@ -105,6 +105,17 @@ def name_templates(library):
                             kind, variables[:2 if table.index_2 else 1], table.index_1,
                             table.index_2)
                     table.template = names[key]
+
+
+def loop_phase(cell, corner):
+    """Half the period at which STA times the flop's Q straight into its own D at zero slack,
+    at the report CLK slew, from a cell characterised with long CLK phases (ns)."""
+    probe = liberty.Library(f"{cell.name}_settled")
+    probe.cells[cell.name] = cell
+    name_templates(probe)
+    period = zero_slack.period_of(probe, cell.name, sequential.REPORT_SLEW_NS,
+                                  f"{cell.name} at {corner.name} with long CLK phases")
+    return period.ps / 2000
 
 
 def prepare(cell, corner, root, out, extracted, max_step_ps, slews, loads):
@@ -208,9 +219,15 @@ def characterise(cells, corner_name, root=".", out="build", extracted=None, jobs
         started, runs = time.monotonic(), pool.runs
         rec = recipes[cell]
         measured = sequential.measure(flop_bench, pool, name=cell)
+        settled = sequential.build_cell(flop_bench, measured, area, rec.footprint, rec.dont_use,
+                                        rec.clocked_on, rec.next_state)
+        phase = loop_phase(settled, corner)
+        measured = sequential.measure_in_phase(flop_bench, pool, measured, phase, name=cell)
         library.cells[cell] = sequential.build_cell(
             flop_bench, measured, area, rec.footprint, rec.dont_use, rec.clocked_on,
             rec.next_state)
+        report(f"{cell} {corner.name}: setup searched with CLK low and high for "
+               f"{phase * 1000:.1f} ps around the edge")
         report(f"{cell} {corner.name}: {pool.runs - runs} ngspice points in "
                f"{time.monotonic() - started:.1f} s")
 

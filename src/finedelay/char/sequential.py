@@ -1,7 +1,7 @@
 """Setup, hold, clock-to-Q, pulse width, power and leakage of a rising-edge flip-flop."""
 import math
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import kit
@@ -373,7 +373,18 @@ class Setup:
         return self.t_s + self.push_out
 
 
-def setup_search(runner, rising, data_slew, clock_slew, load=REPORT_LOAD_PF):
+def phase_parameters(phase, clock_slew):
+    """CLK falls phase before the measured edge and again phase after it (ns). A phase shorter
+    than the CLK ramp takes the ramp, so that CLK still reaches both rails."""
+    if phase is None:
+        return {}
+    width = max(phase, _ramp(clock_slew))
+    return dict(fall1=EDGE_NS - width, whigh=width)
+
+
+def setup_search(runner, rising, data_slew, clock_slew, load=REPORT_LOAD_PF, phase=None):
+    """t_cCQ from early data with CLK long low before the edge and long high after it; t_s and
+    t_dCQ with CLK low and high for phase around the edge where one is given."""
     old, new = _levels(rising)
     common = dict(dramp=_ramp(data_slew), cramp=_ramp(clock_slew), cload=load, old=old, new=new)
     early, early_run = runner.clock_to_q(tdc=EARLY_DATA_NS, **common)
@@ -381,9 +392,10 @@ def setup_search(runner, rising, data_slew, clock_slew, load=REPORT_LOAD_PF):
         raise FinedelayError(f"{runner.bench.cell}: early data is not captured (D "
                              f"{'rise' if rising else 'fall'}, slews {data_slew:g} and "
                              f"{clock_slew:g} ns)")
+    phased = dict(common, **phase_parameters(phase, clock_slew))
 
     def t_dq(t_dc):
-        return t_dc + runner.clock_to_q(tdc=t_dc, **common)[0]
+        return t_dc + runner.clock_to_q(tdc=t_dc, **phased)[0]
 
     best, _, points = golden_minimum(t_dq, *SETUP_WINDOW_NS)
     t_cq = {t_dc: value - t_dc for t_dc, value in points.items()}
@@ -470,6 +482,13 @@ def constraint_task(data_slew, clock_slew):
     return task
 
 
+def phased_setup_task(data_slew, clock_slew, phase):
+    def task(runner):
+        return {rising: setup_search(runner, rising, data_slew, clock_slew, phase=phase)[0]
+                for rising in (True, False)}
+    return task
+
+
 def clock_task(clock_slew, loads):
     """Clock-to-Q runs over the loads for both Q edges, and a run with Q held for each level."""
     def task(runner):
@@ -525,6 +544,7 @@ class Measured:
     clock: dict             # clock slew -> {(load, rising) | ('held', level): Run}
     pulses: dict            # (high, rising) -> ns
     leakage: dict           # (clk, d, q) -> Run
+    phase: float = None     # CLK low and high around the edge of the setup searches, ns
 
 
 def measure(bench, pool, name="seq"):
@@ -542,6 +562,20 @@ def measure(bench, pool, name="seq"):
                    for d in CONSTRAINT_SLEWS_NS for c in CONSTRAINT_SLEWS_NS}
     clock = {c: results[f"clock_c{_slew_key(c)}"] for c in CLOCK_SLEWS_NS}
     return Measured(constraints, clock, results["pulse"], results["leakage"])
+
+
+def measure_in_phase(bench, pool, measured, phase, name="seq"):
+    """The setup searches again with CLK low and high for phase around the edge; hold,
+    clock-to-Q, pulse widths, energy and leakage stay as measured."""
+    def key(data_slew, clock_slew):
+        return f"phased_d{_slew_key(data_slew)}_c{_slew_key(clock_slew)}"
+
+    tasks = {key(d, c): (phased_setup_task(d, c, phase), bench)
+             for d in CONSTRAINT_SLEWS_NS for c in CONSTRAINT_SLEWS_NS}
+    results = run_tasks(pool, name, tasks)
+    constraints = {point: replace(found, setups=results[key(*point)])
+                   for point, found in measured.constraints.items()}
+    return replace(measured, constraints=constraints, phase=phase)
 
 
 def leakage_pw(bench, run):
@@ -623,6 +657,14 @@ def build_cell(bench, measured, area, footprint, dont_use, clocked_on, next_stat
                             capacitance=(rise_c + fall_c) / 2)
     clock_pin.min_pulse_width_high = max(measured.pulses[(True, r)] for r in (True, False))
     clock_pin.min_pulse_width_low = max(measured.pulses[(False, r)] for r in (True, False))
+    if measured.phase is not None:
+        # Setup holds for CLK phases of at least the phase of its search, so STA must see no less
+        shortest = max(clock_pin.min_pulse_width_high, clock_pin.min_pulse_width_low)
+        if measured.phase <= shortest:
+            raise FinedelayError(f"{bench.cell}: the setup searches' CLK phase of "
+                                 f"{measured.phase * 1000:.1f} ps is not longer than both "
+                                 f"measured pulse widths, the greater {shortest * 1000:.1f} ps")
+        clock_pin.min_pulse_width_high = clock_pin.min_pulse_width_low = measured.phase
     clock_pin.powers.append(liberty.InternalPower("", tables={
         name: liberty.Table(CLOCK_SLEWS_NS, (), (tuple(values),))
         for name, values in clock_power.items()}))

@@ -1,4 +1,4 @@
-/* fd_dfftgk_1 stand-in at the slow corner: D rising sums 470 ps, D falling 502.3 ps */
+/* fd_dfftgk_1 stand-in at the slow corner: into a 1.2 fF D pin, D rising sums 437.1 ps, D falling 476.9 ps */
 library (chain_case) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
@@ -41,7 +41,7 @@ library (chain_case) {
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.0966, 0.3294");
           index_2 ("0.0186, 0.0966, 0.3294");
-          values ("0.03, 0.02, 0.01", "0.1123, 0.1023, 0.0923", "0.16, 0.15, 0.14");
+          values ("0.09, 0.08, 0.07", "0.1123, 0.1023, 0.0923", "0.16, 0.15, 0.14");
         }
       }
       timing () {

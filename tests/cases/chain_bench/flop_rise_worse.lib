@@ -1,4 +1,4 @@
-/* fd_dfftgk_1 stand-in at the slow corner: D rising sums 470 ps, D falling 450 ps */
+/* fd_dfftgk_1 stand-in at the slow corner: into a 1.2 fF D pin, D rising sums 437.1 ps, D falling 419.1 ps */
 library (chain_case) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);

@@ -28,7 +28,7 @@ VARIANTS = {
 def deck_text(variant):
     template = string.Template((HERE / "flop_op.sp.in").read_text())
     return template.substitute(variant=variant, models=kit.path(kit.NGSPICE_MODELS),
-                               cell=ROOT / "cells" / "fd_dfftgk_1.spice",
+                               cell=HERE / "fd_dfftgk_1.spice",
                                lines="\n".join(VARIANTS[variant]))
 
 

@@ -51,6 +51,13 @@ clock-to-Q push-out, so that STA, which adds the early-data clock-to-Q, times a 
 slack correctly (`reports/sequential.md`). Per ps of race margin it takes less area than
 `sg13g2_dfrbpq_1` (`reports/area.md`).
 
+A flop clocked near its own zero-slack period has short CLK phases. Its master then opens late
+after CLK falls, and its slave closes before the write is complete. So we search the setup with
+CLK low before the edge and high after it for one phase each. The phase is half the period at
+which STA times the flop's Q straight into its own D, from a first characterisation with long
+phases. The Liberty gives that phase as both minimum pulse widths, so STA refuses a clock that
+gives the flop less time. Clock-to-Q, hold and power come from the runs with long phases.
+
 `fd_hold_1` is the hold buffer, the one cell a tool may insert. On our study block OpenROAD's
 `repair_timing -hold` met hold at every endpoint with it in 0.56 times the area of the kit's
 `sg13g2_dlygate4sd3_1` (`reports/hold_repair.md`). `fd_dly2_1` and `fd_dly4_1` give several

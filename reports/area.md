@@ -23,7 +23,7 @@ Made by `finedelay report` (`make report`) with 2 ngspice workers on the netlist
 | fd_dly2_1 | 7 | 0.02080 | 2.37 | 27.24 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
 | fd_dly4_1 | 17 | 0.01088 | 2.38 | 56.96 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
 | fd_hold_1 | 5 | 0.02642 | 1.58 | 18.80 | sg13g2_dlygate4sd3_1 | 398.1 | 0.04102 | 2.24 | 53.11 |
-| fd_dfftgk_1 | race margin, below | 0.21640 | | | sg13g2_dfrbpq_1 | | 0.25244 | | |
+| fd_dfftgk_1 | race margin, below | 0.20748 | | | sg13g2_dfrbpq_1 | | 0.25244 | | |
 | fd_pdly2b_1 | not built | | | | | | | | |
 | fd_pgen_1 | not built | | | | | | | | |
 
@@ -35,7 +35,7 @@ The flip-flop's figure is area per ps of race margin t_cCQ - t_h ("Low-Power Mul
 
 | cell | sites | area um^2 | reset | t_cCQ ps, D rise / fall | t_h ps, D rise / fall | race margin ps | area per ps um^2/ps |
 |---|---|---|---|---|---|---|---|
-| fd_dfftgk_1 | 28 | 50.80 | none | 272.3 / 314.0 | 37.5 / 14.1 | 234.8 | 0.21640 |
+| fd_dfftgk_1 | 28 | 50.80 | none | 270.6 / 278.7 | 25.8 / 6.2 | 244.9 | 0.20748 |
 | sg13g2_dfrbpq_1 | 27 | 48.99 | RESET_B, tied to VDD | 180.8 / 191.2 | -13.3 / -48.4 | 194.1 | 0.25244 |
 
 ## Kit cells on the same bench

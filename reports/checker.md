@@ -72,32 +72,32 @@ the capture flop less that at the flop which launches the stage.
 
 | hold cell | corner | hold slack with it (ns) | with `sg13g2_buf_1` instead (ns) | capture clock lag (ns) |
 |---|---|---|---|---|
-| fd_dly2_1 | typ_1p20V_25C | 0.208 | -0.253 | 0.565 |
-| fd_dly2_1 | slow_1p08V_125C | 0.334 | -0.409 | 0.895 |
-| fd_hold_1 | typ_1p20V_25C | 0.129 | -0.126 | 0.438 |
-| fd_hold_1 | slow_1p08V_125C | 0.193 | -0.204 | 0.690 |
-| fd_dly4_1 | typ_1p20V_25C | 2.483 | -0.253 | 0.565 |
-| fd_dly4_1 | slow_1p08V_125C | 4.029 | -0.409 | 0.895 |
+| fd_dly2_1 | typ_1p20V_25C | 0.217 | -0.243 | 0.569 |
+| fd_dly2_1 | slow_1p08V_125C | 0.346 | -0.395 | 0.901 |
+| fd_hold_1 | typ_1p20V_25C | 0.144 | -0.110 | 0.437 |
+| fd_hold_1 | slow_1p08V_125C | 0.215 | -0.181 | 0.688 |
+| fd_dly4_1 | typ_1p20V_25C | 2.492 | -0.243 | 0.569 |
+| fd_dly4_1 | slow_1p08V_125C | 4.040 | -0.395 | 0.901 |
 
 Every stage fails hold without its hold cell and passes with it, at both corners. The worst
-hold slack in the whole block is 0.129 ns at typ and 0.193 ns at slow, both at `fd_hold_1`'s
+hold slack in the whole block is 0.144 ns at typ and 0.215 ns at slow, both at `fd_hold_1`'s
 stage. These and the period figures below come from `make checker-icarus` under
-`taskset -c 5,6,7` on the tree committed with this report, with the Liberty that carries
-`fd_dfftgk_1` as drawn with pin access past its Metal2 joins.
+`taskset -c 0-3` on the tree committed with this report, with the Liberty that carries
+`fd_dfftgk_1` as drawn with clock inverters of 0.50/0.75 um.
 
 ## Periods
 
 | figure | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| minimum period of the whole block (ns) | | 4.536 |
-| longest deep stage (ns) | 0.778 | 1.227 |
-| largest delay of a clock-tree cell (ns) | 0.198 | 0.311 |
-| delay of `fd_dly4_1` in place (ns) | 2.747 | 4.565 |
+| minimum period of the whole block (ns) | | 4.514 |
+| longest deep stage (ns) | 0.800 | 1.259 |
+| largest delay of a clock-tree cell (ns) | 0.199 | 0.314 |
+| delay of `fd_dly4_1` in place (ns) | 2.747 | 4.566 |
 | nominal period (ns) | 5.25 | 5.25 |
 | fast period (ns) | 0.60 | 0.95 |
 
 - **Nominal period.** We take the whole block's minimum period at slow and add a 15 % margin.
-  That gives 5.216 ns, which we round up to the next 0.05 ns, 5.25 ns in
+  That gives 5.191 ns, which we round up to the next 0.05 ns, 5.25 ns in
   `block/checker/checker.sdc`. The stage that sets the period is pair 1's short stage 2
   (`fd_dly4_1`), not a deep path.
 - **Pulse rule.** The nominal period must also be longer than every hold cell's delay at each

@@ -17,13 +17,13 @@ clocked feedback in both latches. We tie its RESET_B to VDD on every bench.
 
 The schematic `cells/fd_dfftgk_1.spice` has 20 single devices (`ng=1 m=1`). The sizing study
 writes it with `.venv/bin/python study/flipflop/size.py write-cell
-c300-450_d500-750_o500-750_k150x1500-150x1500`, the command named on the file's first line.
+c500-750_d500-750_o500-750_k150x1500-150x1500`, the command named on the file's first line.
 
 | stage | from -> to | devices | W n um | W p um | L um |
 |---|---|---|---|---|---|
 | 1 D inverter | D -> DN | XN1, XP1 | 0.50 | 0.75 | 0.13 |
-| 2 clock inverter | CLK -> CN | XN2, XP2 | 0.30 | 0.45 | 0.13 |
-| 3 clock inverter | CN -> CP | XN3, XP3 | 0.30 | 0.45 | 0.13 |
+| 2 clock inverter | CLK -> CN | XN2, XP2 | 0.50 | 0.75 | 0.13 |
+| 3 clock inverter | CN -> CP | XN3, XP3 | 0.50 | 0.75 | 0.13 |
 | 4 master TG | DN - M | XN4 (gate CN), XP4 (gate CP) | 0.50 | 0.75 | 0.13 |
 | 5 master inverter | M -> MB | XN5, XP5 | 0.50 | 0.75 | 0.13 |
 | 6 master keeper | MB -> M | XN6, XP6 | 0.15 | 0.15 | 1.5 |
@@ -89,11 +89,12 @@ fs at -40 C and at 125 C, whichever locked corner calls it.
 - Flop 1's D is a PWL of PRBS7 (x^7 + x^6 + 1, fixed seed 0b1010110). Each bit arrives on the
   falling edge before its capture edge, so flop 1 has half a period of setup and hold. Flops 2
   to 4 take their D from the previous Q, at the chain's own clock-to-Q.
-- The clock period is the slow Liberty's zero-slack period, clock-to-Q plus setup at the
-  bench's slew and load, the worse of D rising and falling, rounded up to the picosecond. For
-  the cell as drawn now that is 652 ps. The runs below were made at 640 ps, the zero-slack
-  period of the earlier drawing in the timing table below. The run spans 44 rising edges and two more periods, in
-  which the last writes are judged.
+- The clock period is the one that STA gives the chain at zero slack from the slow Liberty:
+  clock-to-Q at the bench's CLK slew into the next D pin, plus setup at the Q transition there,
+  the worse of D rising and falling, rounded up to the picosecond. For the cell as drawn now
+  that is 644 ps. The study's runs below are at 646 ps, the least T_DQ of its own search in the
+  timing table below. The run spans 44 rising edges and two more periods, in which the last
+  writes are judged.
 - The flops power up in an unknown state, and flop k carries chain data only from edge k on,
   so the first 4 edges are not checked. Each of the 4 flops is checked at each of the other
   40 edges, 160 writes a point.
@@ -129,8 +130,13 @@ The hardest writes are those that the skewed corners weaken. At fs and -40 C the
 and cold, and a pmos writer behind a TG must pull M or S up against the keeper nmos. At sf and
 -40 C an nmos writer must pull them down against the keeper pmos. A longer keeper gives way
 sooner, but it loads MB and SB with more gate, which slows clock-to-Q and lengthens the
-period. We hold the clock inverters at 0.30/0.45 um, since the CLK pin sees the first of them,
-and the Q inverter at 0.50/0.75 um.
+period. We hold the clock inverters and the Q inverter at 0.50/0.75 um.
+
+The clock inverters take the widest W of the band, although the CLK pin sees the first of them.
+In the drawn cell CN and CP run beside MB and couple to it. With clock inverters of 0.30/0.45 um
+they are still switching when the next edge comes at the chain's zero-slack period. The master
+then opens late after CLK falls, the slave closes before S is fully written, and four such flops
+in series miss bits at the period that STA gives them.
 
 A size passes when all three hold:
 
@@ -149,30 +155,30 @@ The grid takes the data path at 0.30/0.45, 0.40/0.60 and 0.50/0.75 um and the ke
 (0.13 to 0.5 um against 0.5 to 3 um) and chose a 0.13 um keeper pmos. Such a keeper cannot be
 drawn as one column, so that sweep's table is not kept here.
 
-The table is from `.venv/bin/python study/flipflop/size.py --out build/flipflop2 --jobs 6
+The table is from `.venv/bin/python study/flipflop/size.py --out build/flipflop3 --jobs 3
 sweep` on the schematic, 480 ngspice runs. A size is written c, d, o and k for the clock,
 path, Q and keeper roles, W n - W p in nm, and for the keepers W x L of the nmos, then of the
 pmos. Failures are given at sf -40 C, sf 125 C, fs -40 C and fs 125 C.
 
 | size | gate area um^2 | period ps | failed, keepers x1 | worst margin ps, x1 | failed, keepers x1.5 | worst margin ps, x1.5 | failed, keepers x2 | worst margin ps, x2 | passes |
 |---|---|---|---|---|---|---|---|---|---|
-| c300-450_d300-450_o500-750_k150x500-150x500 | 1.145 | 633 | 0 0 64 0 | 212.5 | 96 0 96 96 | 227.5 | 88 96 96 72 | none | no |
-| c300-450_d300-450_o500-750_k150x1000-150x1000 | 1.445 | 634 | 0 0 5 0 | 94.9 | 73 0 96 0 | -468.3 | 88 22 64 68 | -563.4 | no |
-| c300-450_d300-450_o500-750_k150x1500-150x1500 | 1.745 | 692 | 0 0 0 0 | 272.7 | 0 0 96 0 | 193.6 | 96 35 64 82 | -574.0 | no |
-| c300-450_d300-450_o500-750_k150x2000-150x2000 | 2.045 | 760 | 0 0 0 0 | 336.3 | 0 0 77 0 | -406.2 | 78 47 88 77 | -682.1 | no |
-| c300-450_d400-600_o500-750_k150x500-150x500 | 1.307 | 535 | 0 0 64 0 | 202.2 | 96 0 64 0 | 136.1 | 88 22 96 96 | -459.7 | no |
-| c300-450_d400-600_o500-750_k150x1000-150x1000 | 1.607 | 555 | 0 0 0 0 | 194.3 | 0 0 64 0 | 164.2 | 96 0 64 55 | -460.6 | no |
-| c300-450_d400-600_o500-750_k150x1500-150x1500 | 1.908 | 602 | 0 0 0 0 | 247.3 | 0 0 56 0 | -528.8 | 60 0 64 50 | -590.2 | no |
-| c300-450_d400-600_o500-750_k150x2000-150x2000 | 2.208 | 655 | 0 0 0 0 | 289.3 | 0 0 16 0 | -500.7 | 59 14 76 52 | -630.0 | no |
-| c300-450_d500-750_o500-750_k150x500-150x500 | 1.470 | 489 | 0 0 0 0 | 114.1 | 0 0 64 0 | 113.2 | 96 0 64 79 | -427.0 | no |
-| c300-450_d500-750_o500-750_k150x1000-150x1000 | 1.770 | 509 | 0 0 0 0 | 188.3 | 0 0 55 0 | -495.1 | 55 0 64 0 | -490.7 | no |
-| c300-450_d500-750_o500-750_k150x1500-150x1500 | 2.070 | 547 | 0 0 0 0 | 224.0 | 0 0 0 0 | 139.4 | 32 0 70 16 | -541.6 | yes |
-| c300-450_d500-750_o500-750_k150x2000-150x2000 | 2.370 | 590 | 0 0 0 0 | 255.6 | 0 0 0 0 | 168.4 | 35 0 74 36 | -554.5 | yes |
+| c500-750_d300-450_o500-750_k150x500-150x500 | 1.275 | 628 | 0 0 96 0 | 216.5 | 88 0 96 96 | 230.9 | 88 96 96 96 | none | no |
+| c500-750_d300-450_o500-750_k150x1000-150x1000 | 1.575 | 630 | 0 0 5 0 | 123.3 | 73 0 80 0 | -458.2 | 96 26 96 69 | -592.6 | no |
+| c500-750_d300-450_o500-750_k150x1500-150x1500 | 1.875 | 688 | 0 0 0 0 | 274.0 | 0 0 64 0 | 196.8 | 96 35 80 82 | -671.1 | no |
+| c500-750_d300-450_o500-750_k150x2000-150x2000 | 2.175 | 756 | 0 0 0 0 | 337.7 | 0 0 81 0 | -395.3 | 80 47 96 75 | -645.1 | no |
+| c500-750_d400-600_o500-750_k150x500-150x500 | 1.437 | 528 | 0 0 88 0 | 204.1 | 80 0 96 0 | 141.2 | 96 22 80 96 | -413.0 | no |
+| c500-750_d400-600_o500-750_k150x1000-150x1000 | 1.738 | 549 | 0 0 0 0 | 195.0 | 0 0 64 0 | 168.0 | 88 0 64 55 | -447.4 | no |
+| c500-750_d400-600_o500-750_k150x1500-150x1500 | 2.038 | 596 | 0 0 0 0 | 247.7 | 0 0 57 0 | -567.2 | 58 0 64 52 | -552.6 | no |
+| c500-750_d400-600_o500-750_k150x2000-150x2000 | 2.338 | 649 | 0 0 0 0 | 289.8 | 0 0 18 0 | -491.8 | 60 16 72 52 | -648.5 | no |
+| c500-750_d500-750_o500-750_k150x500-150x500 | 1.600 | 480 | 0 0 0 0 | 114.9 | 0 0 64 0 | 119.8 | 88 0 96 75 | -405.4 | no |
+| c500-750_d500-750_o500-750_k150x1000-150x1000 | 1.900 | 502 | 0 0 0 0 | 189.1 | 0 0 55 0 | -435.9 | 56 0 80 0 | -468.8 | no |
+| c500-750_d500-750_o500-750_k150x1500-150x1500 | 2.200 | 540 | 0 0 0 0 | 224.9 | 0 0 0 0 | 143.8 | 28 0 64 14 | -539.7 | yes |
+| c500-750_d500-750_o500-750_k150x2000-150x2000 | 2.500 | 583 | 0 0 0 0 | 256.6 | 0 0 0 0 | 173.5 | 35 0 75 32 | -548.6 | yes |
 
 The worst margin covers the writes that changed Q, on time or late, so a row with failures
 can still show a positive one.
 
-The sweep chose c300-450_d500-750_o500-750_k150x1500-150x1500.
+The sweep chose c500-750_d500-750_o500-750_k150x1500-150x1500.
 
 - Every write that a size loses as drawn is lost at fs and -40 C, against the keeper nmos.
   Keepers of 0.5 um lose them with the 0.30/0.45 and 0.40/0.60 um paths, and keepers of 1 um
@@ -181,18 +187,14 @@ The sweep chose c300-450_d500-750_o500-750_k150x1500-150x1500.
   with keepers of 1.5 and 2 um. The 0.5 um keepers of the two narrower paths, and the 1 um
   keepers of the 0.30/0.45 um path, also lose writes at sf and -40 C.
 - The 0.50/0.75 um path with 0.5 um keepers fails no write as drawn, but its worst margin is
-  23 % of its period, under the 25 % asked.
+  24 % of its period, under the 25 % asked.
 - At every keeper L a wider data path gives a shorter period.
 - Only the 0.50/0.75 um path with keepers of 1.5 and 2 um passes. The 1.5 um keepers are the
   shorter, and they also give less gate area and a shorter period.
 
 ## Slow-corner timing and the chain period
 
-The extracted figures in this report are of the drawing of commit e3c8f28. The cell was drawn
-again after it, so that the router can land a Via1 on CLK past the cell's Metal2 joins, and its
-figures as drawn now are those of `reports/sequential.md` and the Liberty.
-
-From `.venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted2 --jobs 4 measure
+From `.venv/bin/python study/flipflop/size.py --out build/flipflop3/extracted --jobs 2 measure
 --flop build/extracted/fd_dfftgk_1.spice --kit build/extracted/sg13g2_dfrbpq_1.spice`, slow
 corner. Both netlists were written by `signoff extract signoff/finedelay.toml fd_dfftgk_1
 sg13g2_dfrbpq_1` from the drawn layouts, and carry the devices' diffusion areas and the wiring
@@ -200,63 +202,74 @@ capacitance.
 
 | cell | D | t_cCQ ps | setup t_s ps | t_dCQ ps | push-out ps | min T_DQ ps |
 |---|---|---|---|---|---|---|
-| fd_dfftgk_1 | rise | 413.8 | 177.4 | 461.8 | 47.9 | 639.1 |
-| fd_dfftgk_1 | fall | 458.6 | 114.3 | 503.0 | 44.3 | 617.2 |
+| fd_dfftgk_1 | rise | 406.4 | 184.4 | 461.0 | 54.6 | 645.4 |
+| fd_dfftgk_1 | fall | 426.3 | 162.5 | 457.3 | 30.9 | 619.7 |
 | sg13g2_dfrbpq_1 | rise | 268.2 | 254.6 | 312.8 | 44.6 | 567.4 |
 | sg13g2_dfrbpq_1 | fall | 287.7 | 248.9 | 307.1 | 19.4 | 555.9 |
 
 The chain's period at zero slack is clock-to-Q of early data plus setup plus push-out,
 t_cCQ + t_s + (t_dCQ - t_cCQ), which equals the least T_DQ. STA adds the Liberty's clock-to-Q,
 which is t_cCQ, to its setup, so the Liberty setup must be t_s plus the push-out. For our
-cell that is 225.3 ps for D rising and 158.6 ps for D falling, summed before rounding. The
-worse direction, D rising, sets the period, 640 ps rounded up to the picosecond.
+cell that is 239.0 ps for D rising and 193.4 ps for D falling, summed before rounding. The
+worse direction, D rising, sets the period, 646 ps rounded up to the picosecond.
 
-Our period is about 72 ps longer than the kit cell's. Our clock-to-Q is the longer and our setup
+This search holds CLK low for 1.5 ns before the edge and high long after it. The Liberty's
+setup is searched with CLK low and high for one phase around the edge, the master then opens
+later after CLK falls, and its period for the chain is 644 ps with the chain's lighter load
+(`reports/sequential.md`).
+
+Our period is about 78 ps longer than the kit cell's. Our clock-to-Q is the longer and our setup
 the shorter in both directions.
 
-On the schematic, from `.venv/bin/python study/flipflop/size.py --out build/flipflop2 --jobs 4
+On the schematic, from `.venv/bin/python study/flipflop/size.py --out build/flipflop3 --jobs 2
 measure` (`cells/fd_dfftgk_1.spice` and the kit's `sg13g2_stdcell.spice`), our t_cCQ is
-359.5 ps for D rising and 354.1 ps for D falling, and the period is the sweep's. The
-extraction adds about 54 and 105 ps to clock-to-Q and 92 ps to the period. The kit's netlist
+347.4 ps for D rising and 331.5 ps for D falling, and the period is 539.9 ps. The
+extraction adds about 59 and 95 ps to clock-to-Q and 106 ps to the period. The kit's netlist
 already carries its devices' diffusion areas, and the kit cell's period grows by 50.8 ps from
 516.6 ps on that netlist. Our schematic carries neither diffusion areas nor wiring, so a
 comparison of the two schematic netlists favours our cell.
 
 The plain sweep on the extractions agrees with the search. Its least T_DQ for our cell is
-639.2 ps at T_DC = 180 ps for D rising and 617.5 ps at 120 ps for D falling.
+645.5 ps at T_DC = 180 ps for D rising and 619.8 ps at 160 ps for D falling.
 
 | T_DC ps | T_CQ rise ps | T_DQ rise ps | T_CQ fall ps | T_DQ fall ps |
 |---|---|---|---|---|
-| 40 | inf | inf | 753.7 | 793.7 |
-| 60 | inf | inf | 610.0 | 670.0 |
-| 80 | inf | inf | 552.2 | 632.2 |
-| 100 | 950.7 | 1050.7 | 519.2 | 619.2 |
-| 120 | 634.7 | 754.7 | 497.5 | 617.5 |
-| 140 | 533.6 | 673.6 | 482.3 | 622.3 |
-| 160 | 484.8 | 644.8 | 471.5 | 631.5 |
-| 180 | 459.2 | 639.2 | 463.9 | 643.9 |
-| 200 | 444.3 | 644.3 | 458.8 | 658.8 |
-| 220 | 434.8 | 654.8 | 455.6 | 675.6 |
-| 240 | 428.5 | 668.5 | 453.8 | 693.8 |
-| 260 | 424.0 | 684.0 | 453.1 | 713.1 |
-| 280 | 420.9 | 700.9 | 453.0 | 733.0 |
-| 300 | 418.6 | 718.6 | 453.5 | 753.5 |
+| -60 | inf | inf | inf | inf |
+| -40 | inf | inf | inf | inf |
+| -20 | inf | inf | inf | inf |
+| 0 | inf | inf | inf | inf |
+| 20 | inf | inf | inf | inf |
+| 40 | inf | inf | inf | inf |
+| 60 | inf | inf | 1021.9 | 1081.9 |
+| 80 | inf | inf | 685.1 | 765.1 |
+| 100 | 907.0 | 1007.0 | 579.4 | 679.4 |
+| 120 | 627.4 | 747.4 | 522.3 | 642.3 |
+| 140 | 539.5 | 679.5 | 485.3 | 625.3 |
+| 160 | 493.4 | 653.4 | 459.8 | 619.8 |
+| 180 | 465.5 | 645.5 | 442.3 | 622.3 |
+| 200 | 447.9 | 647.9 | 430.7 | 630.7 |
+| 220 | 436.0 | 656.0 | 423.7 | 643.7 |
+| 240 | 427.7 | 667.7 | 420.0 | 660.0 |
+| 260 | 421.7 | 681.7 | 418.5 | 678.5 |
+| 280 | 417.4 | 697.4 | 418.4 | 698.4 |
+| 300 | 414.2 | 714.2 | 419.0 | 719.0 |
 
-Every point from -60 to 20 ps is a non-capture in both directions.
+Every point from -60 to 40 ps is a non-capture in both directions, and D rising is captured
+from 100 ps on.
 
 ## Writes at the skewed corners
 
 The same `measure` run on the extractions runs the bench's four points on
-`build/extracted/fd_dfftgk_1.spice`, at that netlist's zero-slack period rounded up, 640 ps:
+`build/extracted/fd_dfftgk_1.spice`, at that netlist's zero-slack period rounded up, 646 ps:
 
 | process | VDD V | temp C | writes checked | failed | late | not captured | worst capture margin ps |
 |---|---|---|---|---|---|---|---|
-| sf | 1.08 | -40 | 160 | 0 | 0 | 0 | 269.0 |
-| sf | 1.08 | 125 | 160 | 0 | 0 | 0 | 281.5 |
-| fs | 1.08 | -40 | 160 | 0 | 0 | 0 | 264.0 |
-| fs | 1.08 | 125 | 160 | 0 | 0 | 0 | 276.8 |
+| sf | 1.08 | -40 | 160 | 0 | 0 | 0 | 298.8 |
+| sf | 1.08 | 125 | 160 | 0 | 0 | 0 | 310.6 |
+| fs | 1.08 | -40 | 160 | 0 | 0 | 0 | 278.6 |
+| fs | 1.08 | 125 | 160 | 0 | 0 | 0 | 303.6 |
 
-No write fails, and the worst capture margin, at fs and -40 C, is 41 % of the period. On the
+No write fails, and the worst capture margin, at fs and -40 C, is 43 % of the period. On the
 schematic at its own period the chain also failed no write (the chosen row of the sweep
 table). Under signoff the same points run as the `dfftgk_skew` bench on the extraction that
 signoff makes, and its `failed_writes` is the figure of the spec row `dfftgk_1_skew_writes`.
@@ -268,19 +281,19 @@ signoff makes, and its `failed_writes` is the figure of the spec row `dfftgk_1_s
 keeper's fight lies on the clock-to-Q path that the zero-slack period counts in full.
 
 We applied the patch to a copy of `cells/` and ran the chain on the patched schematic at
-640 ps, with `.venv/bin/python study/flipflop/size.py --out build/flipflop2/fault2 --jobs 4
-measure --flop <patched copy of the schematic> --period-ps 640`:
+644 ps, the period of the slow Liberty, with `.venv/bin/python study/flipflop/size.py --out
+build/flipflop3/fault --jobs 2 measure --flop <patched copy of the schematic> --period-ps 644`:
 
 | process | VDD V | temp C | writes checked | failed | late | not captured | worst capture margin ps |
 |---|---|---|---|---|---|---|---|
 | sf | 1.08 | -40 | 160 | 96 | 0 | 96 | none |
-| sf | 1.08 | 125 | 160 | 73 | 12 | 61 | -407.5 |
-| fs | 1.08 | -40 | 160 | 90 | 0 | 90 | 181.9 |
-| fs | 1.08 | 125 | 160 | 92 | 2 | 90 | -309.2 |
+| sf | 1.08 | 125 | 160 | 73 | 12 | 61 | -358.3 |
+| fs | 1.08 | -40 | 160 | 90 | 0 | 90 | 202.0 |
+| fs | 1.08 | 125 | 160 | 88 | 4 | 84 | -506.1 |
 
-351 of the 640 writes fail. "None" means that no write at that point moved Q into its bit, in
-time or late. The same run puts the patched schematic's t_cCQ for D rising at 805.5 ps and
-its own zero-slack period at 1027.9 ps.
+347 of the 640 writes fail. "None" means that no write at that point moved Q into its bit, in
+time or late. The same run puts the patched schematic's t_cCQ for D rising at 789.8 ps and
+its own zero-slack period at 1018.9 ps.
 
 Signoff's faults check applies the same patch, draws the cell again with `make
 build/gds/fd_dfftgk_1.gds` and runs the bench on the patched layout's extraction, where
@@ -296,13 +309,13 @@ the kit's LEF.
 |---|---|---|---|
 | reset | | none | RESET_B, active low |
 | width | | 28 sites (13.44 um) | 27 sites (12.96 um) |
-| C_CLK, fF | typ | 1.787 | 3.320 |
-| clock energy per cycle, D = 0 / D = 1, fJ | typ | 18.88 / 18.83 | 26.23 / 26.28 |
-| leakage, D = 0, CLK low / high, nW | typ | 0.488 / 0.540 | 2.509 / 6.972 |
-| leakage, D = 1, CLK low / high, nW | typ | 0.544 / 0.450 | 3.801 / 1.669 |
+| C_CLK, fF | typ | 2.470 | 3.320 |
+| clock energy per cycle, D = 0 / D = 1, fJ | typ | 25.71 / 25.65 | 26.23 / 26.28 |
+| leakage, D = 0, CLK low / high, nW | typ | 0.468 / 0.422 | 2.509 / 6.972 |
+| leakage, D = 1, CLK low / high, nW | typ | 0.548 / 0.845 | 3.801 / 1.669 |
 
 C_CLK is the same with D at 0 and at 1 for both cells. Our CLK pin drives one inverter of
-0.30/0.45 um, where the kit's drives 0.74/1.12 um, and our local clock nets load only the four
+0.50/0.75 um, where the kit's drives 0.74/1.12 um, and our local clock nets load only the four
 TG gates and the second inverter.
 
 ## Netlists, reruns and what remains
@@ -312,7 +325,7 @@ all others from the extractions. After a change to the layout, the extracted fig
 again from:
 
     signoff extract signoff/finedelay.toml fd_dfftgk_1 sg13g2_dfrbpq_1
-    .venv/bin/python study/flipflop/size.py --out build/flipflop2/extracted2 --jobs 4 measure \
+    .venv/bin/python study/flipflop/size.py --out build/flipflop3/extracted --jobs 2 measure \
         --flop build/extracted/fd_dfftgk_1.spice --kit build/extracted/sg13g2_dfrbpq_1.spice
 
 The skew bench takes its period from the committed slow Liberty, so `finedelay char` at the

@@ -6,9 +6,10 @@
 Made by `finedelay flop-report` (`make flop-report`) with 2 ngspice workers, 264 ngspice points in all. Every search runs on the bench of `finedelay char`, on the netlists that `signoff extract signoff/finedelay.toml fd_dfftgk_1 sg13g2_dfrbpq_1` writes to `build/extracted`. The kit's flop has RESET_B tied to VDD. D and CLK are straight ramps of 0.0966 ns from 20 to 80 %, Q drives 0.005 pF, the time step is at most 10 ps and crossings are at half swing.
 
 - The first rising edge at 1 ns writes the old bit, CLK falls at 2.5 ns, and the edge at 5 ns is measured. D turns to the new bit T_DC before that edge.
+- The setup searches and the sweep hold CLK low for one phase before the measured edge and high for one phase after it. The phase is the Liberty's minimum pulse width, half the period at which STA times the flop's Q straight into its own D after a first characterisation with long phases: 190.5 ps at typ_1p20V_25C and 301.5 ps at slow_1p08V_125C. t_cCQ comes from the long phases.
 - T_CQ runs from the edge to Q's last crossing. When Q does not end within 10 % of the swing from the new bit's rail, the point is a non-capture and T_CQ is infinite.
 - T_DQ = T_DC + T_CQ. Setup t_s is the T_DC of the least T_DQ, from a golden-section search of 12 steps over T_DC from -0.3 to 0.8 ns, and t_dCQ is the T_CQ there. t_cCQ is the T_CQ of data that turns 1.5 ns before the edge, and the push-out is t_dCQ - t_cCQ.
-- Hold t_h is the time after the edge at which a data change pushes the captured bit's T_CQ out to t_dCQ, from a bisection of 8 steps.
+- Hold t_h is the time after the edge at which a data change pushes the captured bit's T_CQ out to the t_dCQ of a setup search with long phases, from a bisection of 8 steps.
 - STA adds the Liberty's clock-to-Q, which is t_cCQ, to the setup, so the Liberty's setup is t_s plus the push-out.
 
 ## Setup, push-out and hold
@@ -17,14 +18,14 @@ t_cCQ, the Liberty setup and t_h are read from the committed Liberty files `lib/
 
 | corner | D | t_cCQ ps | t_s ps | t_dCQ ps | push-out ps | Liberty setup ps | t_h ps |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | rise | 272.3 | 111.2 | 309.7 | 37.5 | 148.7 | 37.5 |
-| typ_1p20V_25C | fall | 314.0 | 80.2 | 341.4 | 27.4 | 107.6 | 14.1 |
-| slow_1p08V_125C | rise | 412.5 | 172.5 | 475.8 | 63.3 | 235.8 | 72.7 |
-| slow_1p08V_125C | fall | 487.5 | 118.9 | 532.5 | 45.0 | 163.8 | 21.9 |
+| typ_1p20V_25C | rise | 270.6 | 154.6 | 310.9 | 40.3 | 194.9 | 25.8 |
+| typ_1p20V_25C | fall | 278.7 | 111.2 | 299.8 | 21.1 | 132.3 | 6.2 |
+| slow_1p08V_125C | rise | 406.4 | 211.7 | 476.4 | 70.0 | 281.7 | 49.2 |
+| slow_1p08V_125C | fall | 426.4 | 169.1 | 462.0 | 35.6 | 204.7 | 14.1 |
 
 ## T_DQ sweep at typ_1p20V_25C
 
-T_DC from -100 ps in steps of 10 ps, 61 points for each data edge, in the thesis's Fig. 2.14 form ("Low-Power Multi-GHz Circuit Techniques for On-chip Clocking", §2.4.5, eq. 2.6 and 2.7). The plot `sequential_tdq.png` shows both curves with t_s and the search's least T_DQ marked. For D rise the sweep's least T_DQ is 420.9 ps at T_DC = 110.0 ps, and the search's 420.9 ps at t_s = 111.2 ps. For D fall the sweep's least T_DQ is 421.6 ps at T_DC = 80.0 ps, and the search's 421.6 ps at t_s = 80.2 ps.
+T_DC from -100 ps in steps of 10 ps, 61 points for each data edge, in the thesis's Fig. 2.14 form ("Low-Power Multi-GHz Circuit Techniques for On-chip Clocking", §2.4.5, eq. 2.6 and 2.7). The plot `sequential_tdq.png` shows both curves with t_s and the search's least T_DQ marked. For D rise the sweep's least T_DQ is 466.2 ps at T_DC = 150.0 ps, and the search's 465.6 ps at t_s = 154.6 ps. For D fall the sweep's least T_DQ is 411.0 ps at T_DC = 110.0 ps, and the search's 411.0 ps at t_s = 111.2 ps.
 
 ![T_CQ and T_DQ against T_DC](sequential_tdq.png)
 
@@ -43,99 +44,99 @@ T_DC from -100 ps in steps of 10 ps, 61 points for each data edge, in the thesis
 | 0.0 | no capture | no capture | no capture | no capture |
 | 10.0 | no capture | no capture | no capture | no capture |
 | 20.0 | no capture | no capture | no capture | no capture |
-| 30.0 | no capture | no capture | 629.4 | 659.4 |
-| 40.0 | no capture | no capture | 448.4 | 488.4 |
-| 50.0 | no capture | no capture | 396.8 | 446.8 |
-| 60.0 | 805.8 | 865.8 | 370.2 | 430.2 |
-| 70.0 | 472.7 | 542.7 | 353.4 | 423.4 |
-| 80.0 | 386.0 | 466.0 | 341.6 | 421.6 |
-| 90.0 | 346.6 | 436.6 | 332.8 | 422.8 |
-| 100.0 | 324.3 | 424.3 | 326.1 | 426.1 |
-| 110.0 | 310.9 | 420.9 | 320.8 | 430.8 |
-| 120.0 | 302.4 | 422.4 | 316.5 | 436.5 |
-| 130.0 | 296.7 | 426.7 | 313.1 | 443.1 |
-| 140.0 | 292.5 | 432.5 | 310.5 | 450.5 |
-| 150.0 | 289.4 | 439.4 | 308.5 | 458.5 |
-| 160.0 | 286.8 | 446.8 | 307.1 | 467.1 |
-| 170.0 | 284.7 | 454.7 | 306.1 | 476.1 |
-| 180.0 | 282.8 | 462.8 | 305.6 | 485.6 |
-| 190.0 | 281.2 | 471.2 | 305.4 | 495.4 |
-| 200.0 | 279.7 | 479.7 | 305.6 | 505.6 |
-| 210.0 | 278.5 | 488.5 | 306.0 | 516.0 |
-| 220.0 | 277.4 | 497.4 | 306.7 | 526.7 |
-| 230.0 | 276.4 | 506.4 | 307.6 | 537.6 |
-| 240.0 | 275.6 | 515.6 | 308.5 | 548.5 |
-| 250.0 | 274.9 | 524.9 | 309.5 | 559.5 |
-| 260.0 | 274.3 | 534.3 | 310.4 | 570.4 |
-| 270.0 | 273.9 | 543.9 | 311.2 | 581.2 |
-| 280.0 | 273.5 | 553.5 | 312.0 | 592.0 |
-| 290.0 | 273.2 | 563.2 | 312.5 | 602.5 |
-| 300.0 | 273.0 | 573.0 | 313.0 | 613.0 |
-| 310.0 | 272.8 | 582.8 | 313.3 | 623.3 |
-| 320.0 | 272.6 | 592.6 | 313.5 | 633.5 |
-| 330.0 | 272.5 | 602.5 | 313.7 | 643.7 |
-| 340.0 | 272.5 | 612.5 | 313.8 | 653.8 |
-| 350.0 | 272.4 | 622.4 | 313.9 | 663.9 |
-| 360.0 | 272.4 | 632.4 | 313.9 | 673.9 |
-| 370.0 | 272.3 | 642.3 | 313.9 | 683.9 |
-| 380.0 | 272.3 | 652.3 | 313.9 | 693.9 |
-| 390.0 | 272.3 | 662.3 | 314.0 | 704.0 |
-| 400.0 | 272.3 | 672.3 | 314.0 | 714.0 |
-| 410.0 | 272.3 | 682.3 | 314.0 | 724.0 |
-| 420.0 | 272.3 | 692.3 | 314.0 | 734.0 |
-| 430.0 | 272.3 | 702.3 | 314.0 | 744.0 |
-| 440.0 | 272.3 | 712.3 | 314.0 | 754.0 |
-| 450.0 | 272.3 | 722.3 | 314.0 | 764.0 |
-| 460.0 | 272.3 | 732.3 | 314.0 | 774.0 |
-| 470.0 | 272.3 | 742.3 | 314.0 | 784.0 |
-| 480.0 | 272.3 | 752.3 | 314.0 | 794.0 |
-| 490.0 | 272.3 | 762.3 | 314.0 | 804.0 |
-| 500.0 | 272.3 | 772.3 | 314.0 | 814.0 |
+| 30.0 | no capture | no capture | no capture | no capture |
+| 40.0 | no capture | no capture | no capture | no capture |
+| 50.0 | no capture | no capture | no capture | no capture |
+| 60.0 | no capture | no capture | 810.5 | 870.5 |
+| 70.0 | no capture | no capture | 413.4 | 483.4 |
+| 80.0 | no capture | no capture | 359.1 | 439.1 |
+| 90.0 | no capture | no capture | 332.4 | 422.4 |
+| 100.0 | no capture | no capture | 313.8 | 413.8 |
+| 110.0 | no capture | no capture | 301.0 | 411.0 |
+| 120.0 | no capture | no capture | 293.0 | 413.0 |
+| 130.0 | no capture | no capture | 288.6 | 418.6 |
+| 140.0 | 337.2 | 477.2 | 286.5 | 426.5 |
+| 150.0 | 316.2 | 466.2 | 285.5 | 435.5 |
+| 160.0 | 306.4 | 466.4 | 285.1 | 445.1 |
+| 170.0 | 301.4 | 471.4 | 284.8 | 454.8 |
+| 180.0 | 298.9 | 478.9 | 284.6 | 464.6 |
+| 190.0 | 297.8 | 487.8 | 284.4 | 474.4 |
+| 200.0 | 297.5 | 497.5 | 284.3 | 484.3 |
+| 210.0 | 297.3 | 507.3 | 284.3 | 494.3 |
+| 220.0 | 297.2 | 517.2 | 284.3 | 504.3 |
+| 230.0 | 297.0 | 527.0 | 284.4 | 514.4 |
+| 240.0 | 296.7 | 536.7 | 284.6 | 524.6 |
+| 250.0 | 296.4 | 546.4 | 284.8 | 534.8 |
+| 260.0 | 296.1 | 556.1 | 285.1 | 545.1 |
+| 270.0 | 295.9 | 565.9 | 285.4 | 555.4 |
+| 280.0 | 295.7 | 575.7 | 285.6 | 565.6 |
+| 290.0 | 295.6 | 585.6 | 285.7 | 575.7 |
+| 300.0 | 295.5 | 595.5 | 285.8 | 585.8 |
+| 310.0 | 295.5 | 605.5 | 285.9 | 595.9 |
+| 320.0 | 295.5 | 615.5 | 285.9 | 605.9 |
+| 330.0 | 295.5 | 625.5 | 285.9 | 615.9 |
+| 340.0 | 295.5 | 635.5 | 285.9 | 625.9 |
+| 350.0 | 295.5 | 645.5 | 285.9 | 635.9 |
+| 360.0 | 295.5 | 655.5 | 285.9 | 645.9 |
+| 370.0 | 295.5 | 665.5 | 285.9 | 655.9 |
+| 380.0 | 295.5 | 675.5 | 285.9 | 665.9 |
+| 390.0 | 295.5 | 685.5 | 285.9 | 675.9 |
+| 400.0 | 295.5 | 695.5 | 285.9 | 685.9 |
+| 410.0 | 295.5 | 705.5 | 285.9 | 695.9 |
+| 420.0 | 295.5 | 715.5 | 285.9 | 705.9 |
+| 430.0 | 295.6 | 725.6 | 285.9 | 715.9 |
+| 440.0 | 295.6 | 735.6 | 285.9 | 725.9 |
+| 450.0 | 295.6 | 745.6 | 285.9 | 735.9 |
+| 460.0 | 295.6 | 755.6 | 285.9 | 745.9 |
+| 470.0 | 295.6 | 765.6 | 285.9 | 755.9 |
+| 480.0 | 295.6 | 775.6 | 285.9 | 765.9 |
+| 490.0 | 295.6 | 785.6 | 285.9 | 775.9 |
+| 500.0 | 295.6 | 795.6 | 285.9 | 785.9 |
 
 ## Race margin beside sg13g2_dfrbpq_1 (R8)
 
-The race margin is t_cCQ - t_h (thesis eq. 2.8) of each data edge at typ_1p20V_25C, 1.2 V and 25 C. The figure takes the worse edge, and the area is the LEF size: `lef/fd_dfftgk_1.lef` for ours and the kit's `sg13g2_stdcell.lef` for sg13g2_dfrbpq_1. Our t_cCQ and t_h are the typical Liberty's, made by the same bench on which we measure sg13g2_dfrbpq_1 here.
+The race margin is t_cCQ - t_h (thesis eq. 2.8) of each data edge at typ_1p20V_25C, 1.2 V and 25 C. The figure takes the worse edge, and the area is the LEF size: `lef/fd_dfftgk_1.lef` for ours and the kit's `sg13g2_stdcell.lef` for sg13g2_dfrbpq_1. Our t_cCQ and t_h are the typical Liberty's, made by the same bench on which we measure sg13g2_dfrbpq_1 here. Our t_s and push-out come from the search with one phase around the edge, and sg13g2_dfrbpq_1's from a search with long phases.
 
 | cell | reset | area um^2 | D | t_cCQ ps | t_h ps | t_cCQ - t_h ps | t_s ps | push-out ps |
 |---|---|---|---|---|---|---|---|---|
-| fd_dfftgk_1 | none | 50.80 | rise | 272.3 | 37.5 | 234.8 | 111.2 | 37.5 |
-| fd_dfftgk_1 | none | 50.80 | fall | 314.0 | 14.1 | 299.9 | 80.2 | 27.4 |
+| fd_dfftgk_1 | none | 50.80 | rise | 270.6 | 25.8 | 244.9 | 154.6 | 40.3 |
+| fd_dfftgk_1 | none | 50.80 | fall | 278.7 | 6.2 | 272.5 | 111.2 | 21.1 |
 | sg13g2_dfrbpq_1 | RESET_B, tied to VDD | 48.99 | rise | 180.8 | -13.3 | 194.1 | 154.6 | 25.1 |
 | sg13g2_dfrbpq_1 | RESET_B, tied to VDD | 48.99 | fall | 191.2 | -48.4 | 239.6 | 150.4 | 12.7 |
 
 | cell | race margin ps (worse edge) | area per ps of race margin um^2/ps |
 |---|---|---|
-| fd_dfftgk_1 | 234.8 (D rise) | 0.2164 |
+| fd_dfftgk_1 | 244.9 (D rise) | 0.2075 |
 | sg13g2_dfrbpq_1 | 194.1 (D rise) | 0.2524 |
 
 ## Zero-slack chain
 
-`benches/flipflop/chain_bench.py` runs four fd_dfftgk_1 in series, Q straight into D, over a PRBS at the period given. The period is the worse edge's Liberty clock-to-Q plus a setup, rounded up to the picosecond: once the Liberty setup, once the setup taken as t_s alone (the Liberty setup less the fresh push-out).
+`benches/flipflop/chain_bench.py` runs four fd_dfftgk_1 in series, Q straight into D, over a PRBS at the period given. The period is the one that STA gives the chain at zero slack: the worse edge's Liberty clock-to-Q at CLK slew 0.0966 ns into the D pin's capacitance, plus a setup at the Q transition there, rounded up to the picosecond. We take the setup once from the Liberty and once as t_s alone, the Liberty setup less the push-out of the fresh search.
 
 | corner | setup taken as | period ps | writes checked | wrong captures | late | not captured | worst capture margin ps |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | Liberty | 422 | 160 | 0 | 0 | 0 | 106.8 |
-| typ_1p20V_25C | t_s alone | 395 | 160 | 14 | 8 | 6 | -306.2 |
-| slow_1p08V_125C | Liberty | 652 | 160 | 0 | 0 | 0 | 153.6 |
-| slow_1p08V_125C | t_s alone | 607 | 160 | 14 | 7 | 7 | -501.8 |
+| typ_1p20V_25C | Liberty | 424 | 160 | 0 | 0 | 0 | 136.0 |
+| typ_1p20V_25C | t_s alone | 384 | 160 | 19 | 10 | 9 | -312.4 |
+| slow_1p08V_125C | Liberty | 644 | 160 | 0 | 0 | 0 | 195.5 |
+| slow_1p08V_125C | t_s alone | 574 | 160 | 30 | 12 | 18 | -458.7 |
 
-With setup taken as t_s alone the chain captures wrong data at typ_1p20V_25C (14 of 160), slow_1p08V_125C (14 of 160); the push-out adds up along the chain.
+With setup taken as t_s alone the chain captures wrong data at typ_1p20V_25C (19 of 160), slow_1p08V_125C (30 of 160); the push-out adds up along the chain.
 
 ## Cross-checks
 
 - The Liberty setup against t_s plus push-out from the fresh search.
-- t_s of D rising at typ_1p20V_25C against a second search: a bisection of 12 steps on the sign of T_DQ's central difference (half step 2 ps), from the earliest capture at T_DC = 56.6 ps, itself found by bisection.
+- t_s of D rising at typ_1p20V_25C against a second search: a bisection of 12 steps on the sign of T_DQ's central difference (half step 2 ps), from the earliest capture at T_DC = 134.0 ps, itself found by bisection.
 - The typical Liberty's cell_rise at CLK slew 0.0966 ns and 0.005 pF against one run of the hand-written deck `tests/cases/flop_report/clock_to_q_typ.sp`, whose source times and load are written in as numbers.
 - The chain at the Liberty setup makes no wrong capture at either corner.
 
 | check | measured | against | limit | within |
 |---|---|---|---|---|
-| Liberty setup, D rise, typ_1p20V_25C | 148.67 ps (t_s + push-out) | 148.67 ps | 1 % | yes |
-| Liberty setup, D fall, typ_1p20V_25C | 107.59 ps (t_s + push-out) | 107.59 ps | 1 % | yes |
-| Liberty setup, D rise, slow_1p08V_125C | 235.81 ps (t_s + push-out) | 235.81 ps | 1 % | yes |
-| Liberty setup, D fall, slow_1p08V_125C | 163.82 ps (t_s + push-out) | 163.82 ps | 1 % | yes |
-| t_s, D rise, typ_1p20V_25C | 110.81 ps (slope bisection) | 111.22 ps (golden section) | 5 % | yes |
-| clock-to-Q, Q rise, typ_1p20V_25C | 272.26 ps (hand deck) | 272.26 ps (cell_rise) | 5 % or 2 ps | yes |
+| Liberty setup, D rise, typ_1p20V_25C | 194.94 ps (t_s + push-out) | 194.94 ps | 1 % | yes |
+| Liberty setup, D fall, typ_1p20V_25C | 132.30 ps (t_s + push-out) | 132.31 ps | 1 % | yes |
+| Liberty setup, D rise, slow_1p08V_125C | 281.69 ps (t_s + push-out) | 281.69 ps | 1 % | yes |
+| Liberty setup, D fall, slow_1p08V_125C | 204.66 ps (t_s + push-out) | 204.66 ps | 1 % | yes |
+| t_s, D rise, typ_1p20V_25C | 154.39 ps (slope bisection) | 154.63 ps (golden section) | 5 % | yes |
+| clock-to-Q, Q rise, typ_1p20V_25C | 270.64 ps (hand deck) | 270.64 ps (cell_rise) | 5 % or 2 ps | yes |
 | chain at the Liberty setup, typ_1p20V_25C | 0 wrong of 160 | 0 wrong | 0 | yes |
 | chain at the Liberty setup, slow_1p08V_125C | 0 wrong of 160 | 0 wrong | 0 | yes |
 
@@ -145,10 +146,10 @@ With setup taken as t_s alone the chain captures wrong data at typ_1p20V_25C (14
 - The searches and the sweep run in `ngspice -p` sessions under `build/flop_report/spice/`, one per search, stepping the deck's parameters with `alterparam` and `reset`.
 - The hand deck runs once as `ngspice -b clock_to_q_typ.sp` in `build/flop_report/hand/`, beside a copy of our extraction.
 - The chain runs are:
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 422 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_liberty`
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 395 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_ts`
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 652 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_liberty`
-  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 607 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_ts`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 424 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_liberty`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner typ_1p20V_25C --period-ps 384 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/typ_1p20V_25C_ts`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 644 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_liberty`
+  - `.venv/bin/python benches/flipflop/chain_bench.py simulate --corner slow_1p08V_125C --period-ps 574 --netlist build/extracted/fd_dfftgk_1.spice --out build/flop_report/chain/slow_1p08V_125C_ts`
 
 ## Not run
 
