@@ -455,12 +455,17 @@ after one of them had ended.
 | checker_run, ca95364 | slow_1p08V_125C | 10.41 | 10.49 | 11.5 |
 | checker_fast, ca95364 | typ_1p20V_25C | 1.41 | 1.41 | 13.0 |
 | checker_fast, ca95364 | slow_1p08V_125C | 1.34 | 1.35 | 13.3 |
+| checker_run, 5e5cb29 | typ_1p20V_25C | 9.79 | 9.80 | 11.6 |
+| checker_run, 5e5cb29 | slow_1p08V_125C | 9.65 | 9.68 | 14.3 |
+| checker_fast, 5e5cb29 | typ_1p20V_25C | 1.43 | 1.44 | 4.6 |
+| checker_fast, 5e5cb29 | slow_1p08V_125C | 1.30 | 1.31 | 3.1 |
 
-The same deck took 17 % more CPU time in the second run. Each bench's `minutes` in
-`signoff/finedelay.toml` is at least 2.2 times the latest of its ends, counted from the start
-of `signoff run`, so that it holds whether signoff's clock starts with the run or with the
-check: 27 for `checker_run` and 30 for `checker_fast`. The stages before sign-off took at most
-7.4 minutes in these runs, so they and the largest `minutes` add up to 38 minutes.
+The same deck took 17 % more CPU time in the second run. In the clean-clone run of 5e5cb29,
+with `fd_dfftgk_1` in the pipeline, signoff ran `checker_fast` first and `arcs` beside the
+benches, so the slow `checker_run` corner started only after both `checker_fast` corners.
+Each bench's `minutes` in `signoff/finedelay.toml` is at least 2.2 times the latest of its
+ends, counted from the start of `signoff run`, so that it holds whether signoff's clock starts
+with the run or with the check: 32 for `checker_run` and 30 for `checker_fast`.
 
 ## Not run
 
