@@ -459,13 +459,19 @@ after one of them had ended.
 | checker_run, 5e5cb29 | slow_1p08V_125C | 9.65 | 9.68 | 14.3 |
 | checker_fast, 5e5cb29 | typ_1p20V_25C | 1.43 | 1.44 | 4.6 |
 | checker_fast, 5e5cb29 | slow_1p08V_125C | 1.30 | 1.31 | 3.1 |
+| checker_run, 7ccd661 | typ_1p20V_25C | 10.65 | 10.71 | 13.1 |
+| checker_run, 7ccd661 | slow_1p08V_125C | 10.20 | 10.21 | 12.5 |
+| checker_fast, 7ccd661 | typ_1p20V_25C | 1.76 | 1.77 | 14.2 |
+| checker_fast, 7ccd661 | slow_1p08V_125C | 1.67 | 1.68 | 14.8 |
 
 The same deck took 17 % more CPU time in the second run. In the clean-clone run of 5e5cb29,
 with `fd_dfftgk_1` in the pipeline, signoff ran `checker_fast` first and `arcs` beside the
 benches, so the slow `checker_run` corner started only after both `checker_fast` corners.
-Each bench's `minutes` in `signoff/finedelay.toml` is at least 2.2 times the latest of its
-ends, counted from the start of `signoff run`, so that it holds whether signoff's clock starts
-with the run or with the check: 32 for `checker_run` and 30 for `checker_fast`.
+In the run of 7ccd661 every stage before sign-off took up to twice as long as in that of
+5e5cb29, and signoff ran both `checker_run` corners first. Each bench's `minutes` in
+`signoff/finedelay.toml` is at least 2.2 times the latest of its ends, counted from the start
+of `signoff run`, so that it holds whether signoff's clock starts with the run or with the
+check: 32 for `checker_run` and 33 for `checker_fast`.
 
 ## Not run
 
